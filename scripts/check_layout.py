@@ -1,0 +1,252 @@
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+GRID_UM = 0.005
+
+# sky130 GDS layers (layer, datatype)
+DIFF = (65, 20)
+TAP = (65, 44)
+NWELL = (64, 20)
+POLY = (66, 20)
+LICON = (66, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+
+# conductor, its label texts, the cut above it
+METALS = [
+    ("li1", (67, 20), [(67, 5), (67, 16)], (67, 44)),
+    ("met1", (68, 20), [(68, 5), (68, 16)], (68, 44)),
+    ("met2", (69, 20), [(69, 5), (69, 16)], (69, 44)),
+    ("met3", (70, 20), [(70, 5), (70, 16)], (70, 44)),
+    ("met4", (71, 20), [(71, 5), (71, 16)], None),
+]
+
+PASS, FAIL, UNREADABLE = 0, 1, 2
+
+
+class Unreadable(Exception):
+    pass
+
+
+def ring_spec(text):
+    kind, _, net = text.partition(":")
+    if kind not in ("p", "n") or not net:
+        raise argparse.ArgumentTypeError(f"ring must be p:NET or n:NET, got {text!r}")
+    return kind, net
+
+
+def parse_args(argv):
+    parser = argparse.ArgumentParser(description="Tap ring and gate centroid check of an input-pair cell.")
+    parser.add_argument("gds")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--pair", nargs=2, required=True, metavar=("NETA", "NETB"))
+    parser.add_argument("--ring", type=ring_spec, action="append", required=True, metavar="TYPE:NET")
+    args = parser.parse_args(argv)
+    if args.pair[0] == args.pair[1]:
+        parser.error("the two pair nets must differ")
+    return args
+
+
+# LAYOUT AND NETS
+
+def load_cell(path, cell_name):
+    if not os.path.isfile(path):
+        raise Unreadable(f"no GDS file {path}")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise Unreadable(f"cannot read {path}: {str(error).splitlines()[0]}")
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise Unreadable(f"no cell {cell_name} in {path}")
+
+    # Flatten so every net and label lands in one circuit, because Magic puts devices and labels in different cells.
+    cell.flatten(True)
+    return layout, cell
+
+
+class Extraction:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        l2n = self.l2n
+
+        def polygons(spec, name):
+            return l2n.make_polygon_layer(layout.layer(*spec), name)
+
+        self.diff = polygons(DIFF, "diff")
+        self.poly = polygons(POLY, "poly")
+        tap = polygons(TAP, "tap")
+        nwell = polygons(NWELL, "nwell")
+        licon = polygons(LICON, "licon")
+        psdm = polygons(PSDM, "psdm")
+        nsdm = polygons(NSDM, "nsdm")
+
+        source_drain = self.diff - self.poly
+        self.taps = {"p": tap & psdm, "n": tap & nsdm}
+        l2n.register(source_drain, "source_drain")
+        l2n.register(self.taps["p"], "ptap")
+        l2n.register(self.taps["n"], "ntap")
+
+        # front end
+        for layer in (self.poly, source_drain, self.taps["p"], self.taps["n"], nwell, licon):
+            l2n.connect(layer)
+        for layer in (self.poly, source_drain, self.taps["p"], self.taps["n"]):
+            l2n.connect(licon, layer)
+        l2n.connect(self.taps["n"], nwell)
+
+        # metal stack
+        below = licon
+        for name, spec, label_specs, cut_spec in METALS:
+            metal = polygons(spec, name)
+            l2n.connect(metal)
+            l2n.connect(below, metal)
+            for label_spec in label_specs:
+                label = l2n.make_text_layer(layout.layer(*label_spec), f"{name}_{label_spec[1]}")
+                l2n.connect(metal, label)
+            if cut_spec is not None:
+                below = polygons(cut_spec, f"{name}_cut")
+                l2n.connect(below)
+                l2n.connect(metal, below)
+
+        l2n.extract_netlist()
+        circuit = next(l2n.netlist().each_circuit_top_down())
+        self.nets = list(circuit.each_net())
+
+    def nets_named(self, name):
+        # A net carrying several different labels is named "a,b" by KLayout.
+        found = [net for net in self.nets if name in (net.name or "").split(",")]
+        if not found:
+            raise Unreadable(f"no label for net {name}")
+        return found
+
+    def region_of(self, name, layer):
+        region = db.Region()
+        for net in self.nets_named(name):
+            region += self.l2n.shapes_of_net(net, layer, True)
+        return region.merged()
+
+    def gates(self, name):
+        gates = (self.region_of(name, self.poly) & self.diff).merged()
+        if gates.is_empty():
+            raise Unreadable(f"no gates on net {name}")
+        return gates
+
+    def ring(self, kind, name):
+        return self.region_of(name, self.taps[kind])
+
+
+# GEOMETRY
+
+def centroid(region):
+    area = 0
+    moment_x = 0
+    moment_y = 0
+    for polygon in region.each():
+        contours = [list(polygon.each_point_hull())]
+        contours += [list(polygon.each_point_hole(index)) for index in range(polygon.holes())]
+        for points in contours:
+            for first, second in zip(points, points[1:] + points[:1]):
+                cross = first.x * second.y - second.x * first.y
+                area += cross
+                moment_x += (first.x + second.x) * cross
+                moment_y += (first.y + second.y) * cross
+    # Hull and holes come back with opposite orientation, so the plain sums already subtract the holes.
+    return moment_x / (3 * area), moment_y / (3 * area)
+
+
+def enclosures(ring, target):
+    """(outer hull, hole) pairs of ring polygons whose hole contains the target box."""
+    found = []
+    for polygon in ring.each():
+        hull = db.Polygon(list(polygon.each_point_hull()))
+        for index in range(polygon.holes()):
+            hole = db.Polygon(list(polygon.each_point_hole(index)))
+            if (db.Region(target) - db.Region(hole)).is_empty():
+                found.append((hull, hole))
+    return found
+
+
+def nested(inner, outer):
+    for hull, _ in inner:
+        for _, hole in outer:
+            if (db.Region(hull) - db.Region(hole)).is_empty():
+                return True
+    return False
+
+
+# CHECK
+
+def check(args):
+    layout, cell = load_cell(args.gds, args.cell)
+    extraction = Extraction(layout, cell)
+    dbu = layout.dbu
+    net_a, net_b = args.pair
+
+    gates_a = extraction.gates(net_a)
+    gates_b = extraction.gates(net_b)
+    rings = [(kind, net, extraction.ring(kind, net)) for kind, net in args.ring]
+
+    results = []
+    failures = []
+
+    results.append(("gates_a", str(gates_a.count())))
+    results.append(("gates_b", str(gates_b.count())))
+    xa, ya = centroid(gates_a)
+    xb, yb = centroid(gates_b)
+    for label, value in (("centroid_a_x_um", xa), ("centroid_a_y_um", ya),
+                         ("centroid_b_x_um", xb), ("centroid_b_y_um", yb),
+                         ("centroid_dx_um", xb - xa), ("centroid_dy_um", yb - ya)):
+        results.append((label, f"{round(value * dbu, 4) + 0.0:.4f}"))
+
+    # Compare in database units with a small slack for the float division.
+    limit = GRID_UM / dbu + 1e-6
+    for axis, delta in (("x", xb - xa), ("y", yb - ya)):
+        if abs(delta) > limit:
+            failures.append(f"gate centroids of {net_a} and {net_b} differ by {abs(delta) * dbu:.4f} um in {axis}")
+
+    target = (gates_a + gates_b).bbox()
+    found = []
+    for kind, net, region in rings:
+        name = f"ring_{kind}_{net}"
+        enclosing = enclosures(region, target)
+        found.append(enclosing)
+        results.append((f"{name}_closed", "1" if enclosing else "0"))
+        if region.is_empty():
+            failures.append(f"ring {kind}:{net} has no {kind}+ tap on net {net}")
+        elif not enclosing:
+            failures.append(f"ring {kind}:{net} is not closed around the gates of {net_a} and {net_b}")
+
+    for index in range(len(rings) - 1):
+        inner_kind, inner_net, _ = rings[index]
+        outer_kind, outer_net, _ = rings[index + 1]
+        inside = nested(found[index], found[index + 1])
+        results.append((f"ring_{inner_kind}_{inner_net}_inside_{outer_kind}_{outer_net}", "1" if inside else "0"))
+        if not inside:
+            failures.append(f"ring {inner_kind}:{inner_net} does not lie inside ring {outer_kind}:{outer_net}")
+
+    for label, value in results:
+        print(f"{label} = {value}")
+    return failures
+
+
+def main(argv=None):
+    args = parse_args(argv)
+    try:
+        failures = check(args)
+    except Unreadable as error:
+        print(f"check_layout: FAIL: {error}")
+        return UNREADABLE
+    if failures:
+        print("check_layout: FAIL: " + "; ".join(failures))
+        return FAIL
+    print("check_layout: PASS")
+    return PASS
+
+
+if __name__ == "__main__":
+    sys.exit(main())

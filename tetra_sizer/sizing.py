@@ -1,0 +1,108 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+DEFAULT_PATH = Path("design/r2r_opamp/sizing.toml")
+
+PAIR_DEVICES = {
+    "pair_n": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pair_p": "sky130_fd_pr__pfet_g5v0d10v5",
+}
+WELL_NETS = ("tail", "vdd")
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Pair:
+    name: str
+    device: str
+    w: float  # um, width of one device
+    l: float  # um
+    nf: int
+    units: int  # devices on each side of the pair
+    well: str | None = None  # pair_p only
+
+
+# FIELD CHECKS
+
+def _number(where, entry, key):
+    value = entry[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"{where} '{key}' must be a number, not {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{where} '{key}' must be positive, not {value!r}")
+    return float(value)
+
+
+def _count(where, entry, key):
+    value = entry[key]
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise SizingError(f"{where} '{key}' must be an integer, not {value!r}")
+    if value < 1:
+        raise SizingError(f"{where} '{key}' must be at least 1, not {value!r}")
+    return value
+
+
+def _pair(label, name, entry):
+    where = f"{label}: [{name}]"
+    if not isinstance(entry, dict):
+        raise SizingError(f"{where} must be a table")
+
+    required = ["device", "w", "l", "nf", "units"]
+    if name == "pair_p":
+        required.append("well")
+    for key in required:
+        if key not in entry:
+            raise SizingError(f"{where} lacks '{key}'")
+    for key in entry:
+        if key not in required:
+            raise SizingError(f"{where} has unknown key '{key}'")
+
+    device = entry["device"]
+    if device != PAIR_DEVICES[name]:
+        raise SizingError(f"{where} 'device' must be {PAIR_DEVICES[name]}, not {device!r}")
+
+    well = entry.get("well")
+    if well is not None and well not in WELL_NETS:
+        raise SizingError(f"{where} 'well' must be \"tail\" or \"vdd\", not {well!r}")
+
+    return Pair(
+        name=name,
+        device=device,
+        w=_number(where, entry, "w"),
+        l=_number(where, entry, "l"),
+        nf=_count(where, entry, "nf"),
+        units=_count(where, entry, "units"),
+        well=well,
+    )
+
+
+# LOADING
+
+def parse(text, label="sizing.toml"):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{label}: not valid TOML ({error})") from None
+
+    pairs = {}
+    for name in PAIR_DEVICES:
+        if name not in data:
+            raise SizingError(f"{label}: entry [{name}] is missing")
+        pairs[name] = _pair(label, name, data[name])
+    return pairs
+
+
+def load(path=DEFAULT_PATH):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read ({error.strerror or error})") from None
+    except UnicodeDecodeError:
+        raise SizingError(f"{path}: not UTF-8 text") from None
+    return parse(text, label=str(path))
