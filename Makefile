@@ -17,7 +17,7 @@ XSCHEM := xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: cells venv lock params annotate netlist layout check-layout pytest signoff test clean
+.PHONY: cells venv lock params annotate netlist layout gds check-layout pytest signoff test clean
 
 cells: netlist layout
 
@@ -55,12 +55,20 @@ netlist: venv
 			|| { echo "netlist: build/netlist/$$cell.spice has no .subckt $$cell"; exit 1; }; \
 	done
 
-layout: params
+# A sizing that can't be drawn leaves no layout at all, not the previous one
+layout:
+	rm -f $(CELLS:%=build/gds/%.gds)
+	$(MAKE) --no-print-directory params
+	$(MAKE) --no-print-directory gds
+
+# Magic only, from the parameter file already in build/
+gds:
 	rm -f $(CELLS:%=build/gds/%.gds)
 	mkdir -p build/gds build/log
 	for cell in $(CELLS); do \
 		$(MAGIC) layout/$$cell.tcl < /dev/null > build/log/$$cell.layout.log 2>&1 \
-			|| { grep '^layout:' build/log/$$cell.layout.log || tail -20 build/log/$$cell.layout.log; exit 1; }; \
+			|| { grep '^layout:' build/log/$$cell.layout.log || tail -20 build/log/$$cell.layout.log; \
+				rm -f $(CELLS:%=build/gds/%.gds); exit 1; }; \
 		test -s build/gds/$$cell.gds || { echo "layout: no build/gds/$$cell.gds"; exit 1; }; \
 		echo "build/gds/$$cell.gds written"; \
 	done
@@ -79,10 +87,11 @@ signoff:
 	signoff run signoff/r2r_opamp.toml
 
 test:
-	$(MAKE) --no-print-directory cells
-	$(MAKE) --no-print-directory check-layout
-	$(MAKE) --no-print-directory pytest
-	$(MAKE) --no-print-directory signoff
+	for target in cells check-layout pytest signoff; do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$target; \
+		echo "make test: $$target took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 Hand-over band of the r2r_opamp input pairs
-* handover_band.sh rewrites the .lib, .temp and vdd lines for each corner.
+* handover_band.sh rewrites the .lib, .temp, vdd, itail and vwell lines for each corner.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=3.3
@@ -12,6 +12,7 @@ vvdd vdd 0 {vdd}
 vcm cm 0 0
 vdn dn 0 {vdd-vdrain}
 vdp dp 0 {vdrain}
+vwell nw sp 0  ; n-well on the PMOS tail, as in the sizing file
 
 * TAIL MIRRORS
 iref_n vdd bn {itail}
@@ -25,9 +26,9 @@ xmp_tail sp bp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 mult=1
 xmn1 dn cm sn 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 mult=8 m=8
 xmn2 dn cm sn 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 mult=8 m=8
 
-* PMOS PAIR, 12 UNITS OF 10/2 A SIDE, WELL ON VDD
-xmp1 dp cm sp vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 mult=12 m=12
-xmp2 dp cm sp vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 mult=12 m=12
+* PMOS PAIR, 12 UNITS OF 10/2 A SIDE
+xmp1 dp cm sp nw sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 mult=12 m=12
+xmp2 dp cm sp nw sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 mult=12 m=12
 
 .control
 set noaskquit

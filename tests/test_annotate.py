@@ -1,0 +1,106 @@
+import dataclasses
+import pathlib
+
+import pytest
+
+from tetra_sizer import annotate, cli, sizing
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "annotate_small.sch"
+
+
+@pytest.fixture
+def pairs():
+    loaded = sizing.load(ROOT / "design" / "r2r_opamp" / "sizing.toml")
+    return {
+        "pair_n": dataclasses.replace(loaded["pair_n"], w=12.5, l=1.0, units=4),
+        "pair_p": dataclasses.replace(loaded["pair_p"], w=20.0, units=16),
+    }
+
+
+def instance_block(text, name):
+    start = text.index(f"{{name={name}")
+    return text[start:text.index("}\n", start)]
+
+
+def test_values_written(pairs):
+    result = annotate.annotate_text(CASE.read_text(), pairs)
+    assert result.instances == ["M1", "M2", "M3"]
+    for name in ("M1", "M2"):
+        block = instance_block(result.text, name)
+        assert "\nW=12.5\n" in block
+        assert "\nL=1\n" in block
+        assert "\nmult=4\n" in block
+    assert "W=20 L=2 nf=1 mult=16" in instance_block(result.text, "M3")
+
+
+def test_other_text_untouched(pairs):
+    result = annotate.annotate_text(CASE.read_text(), pairs)
+    assert 'descr="keep W=99 and mult=3 here"' in result.text
+    assert "tclcommand=\"puts \\{W=7\\}\"" in result.text
+    assert "{sizing=pair_n W=10 in a text is not an instance}" in result.text
+    assert "\nW=10\nL=1\nnf=1\nmult=1\n" in instance_block(result.text, "M9")
+
+
+def test_second_pass_changes_nothing(pairs):
+    once = annotate.annotate_text(CASE.read_text(), pairs)
+    twice = annotate.annotate_text(once.text, pairs)
+    assert twice.changes == []
+    assert twice.text == once.text
+
+
+def test_missing_attribute_added(pairs):
+    text = CASE.read_text().replace("name=M3 W=10 ", "name=M3 ")
+    result = annotate.annotate_text(text, pairs)
+    assert "M3 W absent -> 20" in [str(change) for change in result.changes]
+    assert "mult=16 model=pfet_g5v0d10v5 spiceprefix=X sizing=pair_p W=20}" in result.text
+
+
+def test_unknown_entry(pairs):
+    text = CASE.read_text().replace("sizing=pair_p", "sizing=pair_x")
+    with pytest.raises(annotate.AnnotateError, match=r"M3 names unknown sizing entry \[pair_x\]"):
+        annotate.annotate_text(text, pairs)
+
+
+def test_unterminated_brace(pairs):
+    text = CASE.read_text().rstrip().rstrip("}")
+    with pytest.raises(annotate.AnnotateError, match="unterminated brace"):
+        annotate.annotate_text(text, pairs)
+
+
+def test_malformed_record(pairs):
+    text = CASE.read_text().replace("160 -80 0 0 {name=M3", "160 -80 0 {name=M3")
+    with pytest.raises(annotate.AnnotateError, match="malformed instance record"):
+        annotate.annotate_text(text, pairs)
+
+
+def test_no_sized_instance(tmp_path, pairs):
+    path = tmp_path / "plain.sch"
+    path.write_text(CASE.read_text().replace("sizing=", "note="))
+    with pytest.raises(annotate.AnnotateError, match="no instance carries a sizing attribute"):
+        annotate.annotate_file(path, pairs)
+
+
+# COMMAND LINE
+
+def test_check_and_write(tmp_path, capsys):
+    schematic = tmp_path / "case.sch"
+    schematic.write_text(CASE.read_text())
+    source = tmp_path / "sizing.toml"
+    source.write_text((ROOT / "design" / "r2r_opamp" / "sizing.toml").read_text().replace("units = 8", "units = 4"))
+
+    assert cli.main(["annotate", "--check", "--sizing", str(source), str(schematic)]) == 1
+    assert "M1 mult 8 -> 4" in capsys.readouterr().err
+    assert cli.main(["annotate", "--sizing", str(source), str(schematic)]) == 0
+    assert cli.main(["annotate", "--check", "--sizing", str(source), str(schematic)]) == 0
+
+
+def test_missing_schematic(tmp_path, capsys):
+    assert cli.main(["annotate", str(tmp_path / "absent.sch")]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_committed_schematics_match_sizing():
+    schematics = [str(ROOT / "xschem" / f"{cell}.sch") for cell in ("r2r_pair_n", "r2r_pair_p")]
+    sizing_path = str(ROOT / "design" / "r2r_opamp" / "sizing.toml")
+    assert cli.main(["annotate", "--check", "--sizing", sizing_path, *schematics]) == 0
