@@ -87,7 +87,7 @@ signoff:
 	signoff run signoff/r2r_opamp.toml
 
 test:
-	for target in cells check-layout pytest signoff; do \
+	@for target in cells check-layout pytest signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$target; \
 		echo "make test: $$target took $$(( $$(date +%s) - start )) s"; \

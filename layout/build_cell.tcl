@@ -1,5 +1,3 @@
-# Shared by the per-cell scripts: reads the parameter file, checks, draws and
-# writes the GDS through a temporary file so a failed run leaves nothing behind.
 set layout_dir [file dirname [file normalize [info script]]]
 source [file join $layout_dir devices.tcl]
 source [file join $layout_dir pair.tcl]
@@ -12,6 +10,7 @@ proc tetra::fail {message} {
 proc tetra::build_cell {cell family entry} {
     set params_file build/r2r_opamp/params.tcl
     set final build/gds/$cell.gds
+    # Written under another name first, so a failed run leaves no GDS behind
     set partial build/gds/$cell.partial.gds
     file delete -force $final $partial
 
