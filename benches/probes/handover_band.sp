@@ -23,6 +23,7 @@ xmp_ref bp bp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 mult=1
 xmp_tail sp bp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 mult=1
 
 * NMOS PAIR, 8 UNITS OF 10/2 A SIDE
+* m multiplies the device and its reported gm. The kit's mult only scales the mismatch term.
 xmn1 dn cm sn 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 mult=8 m=8
 xmn2 dn cm sn 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 mult=8 m=8
 

@@ -1,0 +1,76 @@
+Design review of r2r_opamp
+==========================
+
+r2r_opamp is a rail-to-rail op-amp on the SKY130 thick-oxide devices, with complementary input pairs under square-root constant-gm control, cascode summing mirrors and a Monticelli class-AB output stage with RC Miller compensation. It runs from 3.3 V and must still meet its rows on a 2.5 V rail.
+
+The table lists the findings R1 to R10 of Design review of the plan, and as S1 and S2 cases 1 and 2 of Cases from a second review of the plan, which our probes confirmed. A part still to come is named by its row key in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 15 30 25
+
+   * - id
+     - case
+     - severity
+     - fix
+     - covering test or run
+   * - R1
+     - Class-AB loop stacks at L = 0.5 um against output devices at 1 um idle the output pair near 5 uA instead of 80 uA.
+     - blocks pm and ugf rows
+     - Every device of one loop is 2, 1 or n copies of one unit at one L.
+     - Output pair current against n x IB from ngspice operating points, every corner and supply, within 25% (to come, tetra:invariant:output_n_ib).
+   * - R2
+     - The output pole is predicted without the gate-node capacitance C1, about twice too high, and the confirmation bench with open Miller branches measures another pole.
+     - breaks the 25% prediction, then pm rows
+     - p2 with C1 from the tables, the Rz C1 pole in the PM equation, and p2 measured by .pz on the compensated amplifier.
+     - Predicted GBW and p2 against ngspice within 25% at tt and 3.3 V, mid-supply and one rail step, with a hand figure in the tests (to come, tetra:invariant:prediction_25pct and tetra:tool:confirm).
+   * - R3
+     - At 2.5 uA a device the pairs sit in weak inversion, so Gm nearly doubles when one tail takes 20 uA and PM falls to about 37 degrees at the rail steps.
+     - blocks pm rows at the rail steps, degrades gbw_spread
+     - Every figure is evaluated at every loop-bench step in each input-stage mode, UGF at the lowest Gm and PM at the highest, and the search trades inversion level against the 2.5 V overlap.
+     - Loop bench at tt and ss_cold on both supplies, pm_deg at the 0 V and VDD steps, gbw_spread printed (to come, tetra:bench:loop and tetra:tool:sizing).
+   * - R4
+     - A summing mirror at L = 1 um and gm/ID of 10 adds about 7 mV of input-referred offset.
+     - blocks offset_sigma_2v5
+     - Mirror terms are weighted by gm,mirror / Gm, and the mirrors run at gm/ID of 5 or less and L of 4 to 8 um with their pole in the PM equation.
+     - Predicted sigma against ``make mc500`` (to come, tetra:tool:sizing and tetra:bench:mc_500).
+   * - R5
+     - A design at 1.9 mV sigma reads above 2 mV in about 30% of 40-sample sets.
+     - blocks offset_sigma_2v5
+     - The design target is a predicted sigma of 1.69 mV or less. The 2 mV limit is unchanged.
+     - ``make mc500`` at 1.69 mV or less, and the 40-sample offset row in CI (to come, tetra:bench:mc_500 and tetra:bench:offset).
+   * - R6
+     - In the two-instance offset bench each instance draws its own mismatch, and the open-loop copy rails in about 89% of samples.
+     - blocks offset_sigma_2v5
+     - Mismatch runs hold one instance in unity feedback and read vos_mv = v(out) - v(inp). The two-instance set-up serves nominal checks only.
+     - ``make mc500`` with no lost sample (to come, tetra:bench:offset and tetra:bench:mc_500).
+   * - R7
+     - A cascode bias at a quarter of the mirror W/L leaves the mirror devices 9 to 71 mV into triode.
+     - breaks the headroom invariant
+     - The bias device is sized from the tables for VDS = VDSAT + 150 mV with body effect, about a tenth of the mirror W/L.
+     - Headroom invariant on every summing-mirror device at both supplies and every common-mode step (to come, tetra:invariant:headroom).
+   * - R8
+     - At 2.5 V and ss -40 C both input tails could starve over a band of about 210 mV with a single loop-bench step in it.
+     - risk to ugf_2v5 and gain_2v5 in the hand-over band
+     - The tool models the band with triode tails and the loop bench adds 25 mV steps there. The NMOS pair moves to nfet_05v0_nvt only if no g5v0d10v5 sizing holds UGF and gain.
+     - Hand-over probe at the starting sizes, both pairs above half gm from 1.00 V to 1.21 V (exists, benches/probes/README.md). Loop bench at ss_cold and 2.5 V, ugf_mhz and gain_db at every step (to come, tetra:bench:loop).
+   * - R9
+     - The upper PMOS stack diode in the vdd well leaves the IB sink 61 mV at 2.5 V and ss -40 C.
+     - blocks the 2.5 V rows at ss -40 C
+     - That diode and the floating PMOS sit in n-wells tied to their own sources, which leaves 310 mV.
+     - Headroom invariant on the IB sink at ss_cold and 2.5 V (to come, tetra:invariant:headroom).
+   * - R10
+     - The 2-core CI budget rests on an assumed time per loop step that no run has measured.
+     - CI over 60 minutes
+     - The first loop-bench run on the extracted netlist measures the time of one step. Bench cost is cut first, never a row or a corner.
+     - Wall time of each CI step and nproc printed by ``.ci/run`` (exists). Time per step on the extracted netlist (to come, tetra:bench:loop).
+   * - S1
+     - At ff 125 C the NMOS half-gm point falls at 0.78 V, below the fine steps that start at 0.8 V, and the PMOS band runs 0.19 V past their end at VDD - 0.9 V. Gaps of 165 mV (3.3 V) and 125 mV (2.5 V) are left across both bands, where a UGF or PM dip passes unseen.
+     - UGF or PM limit broken between steps while every row passes
+     - Fine steps of 25 mV from 0.4 V to VDD - 0.6 V at every corner and supply, in both the loop bench and the search.
+     - Hand-over probe at ff 125 C, tt 27 C and ss -40 C on both supplies (exists, benches/probes/README.md). Step list of the loop bench and of the search (to come, tetra:bench:loop and tetra:tool:sizing).
+   * - S2
+     - The budget counts about 1,400 loop steps, but the benches make 4,022 with the plan's window and 5,623 with the S1 window, faults included. At 2 s a step the loop steps alone take 67 to 94 minutes on 2 cores.
+     - CI over 60 minutes
+     - The limit per step on the extracted netlist is 0.75 s (0.53 s with 10 minutes kept for the other runs), met with one model load per run and few AC points.
+     - Step count and single-load timing probe (exists, benches/probes/README.md). Time per step on the extracted netlist held to the limit (to come, tetra:bench:loop).
