@@ -42,6 +42,17 @@ def test_good_sizing_draws(project):
     assert leftovers(project) == ["r2r_pair_n.gds", "r2r_pair_p.gds"]
     assert (project / "build" / "gds" / "r2r_pair_n.gds").read_bytes() != b"stale"
 
+    # Hand figure: A units sit in columns 1 4 5 8 (ABBA) and 2 3 6 7 (BAAB),
+    # a mean of 4.5 columns at a pitch of L + 0.58 + 1.0 = 3.58 um.
+    check = subprocess.run([os.environ["PYTHON_EXE"], str(ROOT / "scripts" / "check_layout.py"),
+                            str(project / "build" / "gds" / "r2r_pair_n.gds"), "--cell", "r2r_pair_n",
+                            "--pair", "inp", "inn", "--ring", "p:vss"], capture_output=True, text=True)
+    assert check.returncode == 0, check.stdout + check.stderr
+    values = dict(line.split(" = ") for line in check.stdout.splitlines()[:-1])
+    assert values["gates_a"] == "8"
+    assert float(values["centroid_a_x_um"]) == pytest.approx(4.5 * 3.58, abs=0.005)
+    assert float(values["centroid_b_x_um"]) == pytest.approx(4.5 * 3.58, abs=0.005)
+
 
 @pytest.mark.parametrize("old, new, message", [
     ("units = 8", "units = 6", "[pair_n]: units = 6 is not a positive multiple of 4"),
