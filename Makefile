@@ -74,11 +74,17 @@ gds:
 	done
 
 # CHECKS
-check-layout:
+check-layout: venv
 	$(KLAYOUT_PYTHON) scripts/check_layout.py build/gds/r2r_pair_n.gds --cell r2r_pair_n \
 		--pair inp inn --ring p:vss
 	$(KLAYOUT_PYTHON) scripts/check_layout.py build/gds/r2r_pair_p.gds --cell r2r_pair_p \
 		--pair inp inn --ring n:well --ring p:vss
+	rm -rf build/ext
+	for cell in $(CELLS); do \
+		CELL=$$cell $(MAGIC) layout/extract_coupling.tcl < /dev/null > build/log/$$cell.coupling.log 2>&1 \
+			|| { grep '^extract:' build/log/$$cell.coupling.log || tail -20 build/log/$$cell.coupling.log; exit 1; }; \
+		$(VENV)/bin/python scripts/pair_coupling.py build/ext/$$cell.cap.spice --pair dinp dinn --swap inp inn; \
+	done
 
 pytest: venv
 	$(VENV)/bin/pytest -q

@@ -3,7 +3,7 @@ Design review of r2r_opamp
 
 r2r_opamp is a rail-to-rail op-amp on the SKY130 thick-oxide devices, with complementary input pairs under square-root constant-gm control, cascode summing mirrors and a Monticelli class-AB output stage with RC Miller compensation. It runs from 3.3 V and must still meet its rows on a 2.5 V rail.
 
-The table lists the findings R1 to R10 of Design review of the plan, and as S1 and S2 cases 1 and 2 of Cases from a second review of the plan, which our probes confirmed. A part still to come is named by its row key in the pending list.
+The table lists the findings R1 to R10 of Design review of the plan, and as S1 and S2 cases 1 and 2 of Cases from a second review of the plan, which the probes of benches/probes showed to hold for the plan. C1 to C5 come from a review of the later changes (the wider step window, the step-time limit and the input-pair cells). A part still to come is named by its row key in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -74,3 +74,30 @@ The table lists the findings R1 to R10 of Design review of the plan, and as S1 a
      - CI over 60 minutes
      - The limit per step on the extracted netlist is 0.75 s (0.53 s with 10 minutes kept for the other runs), met with one model load per run and few AC points.
      - Step count and single-load timing probe (exists, benches/probes/README.md). Time per step on the extracted netlist held to the limit (to come, tetra:bench:loop).
+   * - C1
+     - One AC sweep of the extracted pair cells alone took 148 ms at 10 points a decade and 500 to 560 ms at 100, against 1 to 7 ms for the schematic. A Middlebrook step needs two sweeps and the whole block has more units, so 0.53 s a step may not hold.
+     - CI over 60 minutes
+     - The loop bench uses 10 AC points a decade over a shortened range, set from this measurement.
+     - Single-step probe on the extracted pair netlists (run once, not committed). Time per step on the extracted block (to come, tetra:bench:loop).
+   * - C2
+     - Every supply setting, mismatch sample and fault of the loop bench is an ngspice run of its own with a model load of about 6.2 s. About 150 runs take 7.8 minutes on 2 cores, most of the 10 minutes kept for other work.
+     - CI over 60 minutes
+     - The budget is counted as runs times the load plus steps times the step time.
+     - Step and run count (to come, tetra:bench:loop).
+   * - C3
+     - With 20 uA in the NMOS tail the tail node rises to 1.84 to 2.03 V at VCM = 3.3 V, past the table's highest VSB of 1.6 V, at the steps where PM is taken.
+     - wrong figures at the top steps
+     - The VSB grid reaches 2.4 V and a lookup outside the table is an error.
+     - Lookup test at VSB = 2.0 V (to come, tetra:tool:tables).
+   * - C4
+     - Both rows had the same bus order, so dinp coupled 14.8 fF to the tail against 8.5 fF for dinn in r2r_pair_n (21.0 against 13.0 fF in r2r_pair_p). That limits CMRR at high frequency.
+     - minor
+     - The upper row swaps the drain buses and the gate buses, and the metal3 spines run dinp, inp, tail, inn, dinn. The tail couplings are now 10.84 and 11.10 fF (n) and 16.16 and 16.43 fF (p), equal to the figures of the signoff extraction.
+     - ``scripts/pair_coupling.py`` in ``make check-layout`` on both cells, with its tests (exists).
+   * - C5
+     - Most of the 111 steps at 3.3 V lie in the fine window, so a plain mean over all steps pulls gbw_spread towards mid-range.
+     - minor
+     - gbw_spread is taken over the VDD/20 steps only.
+     - Loop bench (to come, tetra:bench:loop and tetra:stretch:gbw_spread).
+
+Tying the PMOS well and the dummies of r2r_pair_p to the tail was found sound in the same review. The tail is an AC ground for the differential signal, so the 216 fF from well to vss enters no pole of the loop, and the dummies carry no current.

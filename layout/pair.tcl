@@ -100,7 +100,7 @@ proc pair::draw {params} {
     # Spines on metal3, right of the array
     set spine_x [dict create]
     set index 0
-    foreach net {tail dinp dinn inp inn} {
+    foreach net {dinp inp tail inn dinn} {
         dict set spine_x $net [expr {$right + 1.2 + $index * 1.4}]
         incr index
     }
@@ -108,6 +108,13 @@ proc pair::draw {params} {
     for {set row 0} {$row < 2} {incr row} {
         set y [expr {$row * $pitch_y}]
         set column 0
+
+        # The upper row swaps the two drain buses and the two gate buses, so
+        # each side sees the same neighbours and the same coupling to them.
+        if {$row == 1} {
+            set bus_y [dict create tail -1.35 dinp 0.45 dinn -0.45 rail 1.35]
+            set gate_y [dict create A [expr {$w / 2.0 + 1.7}] B [expr {$w / 2.0 + 0.9}]]
+        }
         foreach kind [pair::pattern $units $row] {
             set x [expr {$column * $pitch_x}]
             tetra::place $cellname u${row}_${column} $x $y
@@ -146,9 +153,9 @@ proc pair::draw {params} {
 
     # RINGS
     set bottom [expr {-$w / 2.0 - 2.0}]
-    set top [expr {$pitch_y + [dict get $gate_y B] + 1.2}]
+    set top [expr {$pitch_y + $w / 2.0 + 1.7 + 1.2}]
     set ring_left [expr {$left - 1.6}]
-    set ring_right [expr {[dict get $spine_x inn] + 1.4}]
+    set ring_right [expr {[dict get $spine_x dinn] + 1.4}]
     if {$pmos} {
         set inner 0.0
         set outer 2.2
@@ -171,7 +178,7 @@ proc pair::draw {params} {
 
     # SPINES AND PORTS
     set spine_bottom [expr {[dict get $bus_y tail] - 0.5}]
-    set spine_top [expr {$pitch_y + [dict get $gate_y B] + 0.5}]
+    set spine_top [expr {$pitch_y + $w / 2.0 + 1.7 + 0.5}]
     foreach net {tail dinp dinn inp inn} {
         set x [dict get $spine_x $net]
         tetra::vwire metal3 $x $spine_bottom $spine_top 0.8

@@ -1,0 +1,110 @@
+import pathlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "pair_coupling.py"
+CASES = ROOT / "tests" / "cases" / "coupling"
+BALANCED = (CASES / "balanced.spice").read_text()
+RESULT_LINE = re.compile(r"^\w+ = -?\d+\.\d{4}$")
+
+
+def run(path, swap=True, extra=()):
+    command = [sys.executable, str(SCRIPT), str(path), "--pair", "dinp", "dinn", *extra]
+    if swap:
+        command += ["--swap", "inp", "inn"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    *body, last = result.stdout.splitlines()
+    for line in body:
+        assert RESULT_LINE.match(line), f"unparsed line {line!r}"
+    assert (last == "pair_coupling: PASS") == (result.returncode == 0), result.stdout
+    return result.returncode, dict(line.split(" = ") for line in body), last
+
+
+def variant(tmp_path, old, new):
+    assert old in BALANCED
+    path = tmp_path / "case.spice"
+    path.write_text(BALANCED.replace(old, new, 1))
+    return path
+
+
+def test_balanced():
+    code, values, _ = run(CASES / "balanced.spice")
+    assert code == 0
+    assert values["dinp_total_ff"] == values["dinn_total_ff"] == "33.7000"
+    assert values["worst_share_above_floor"] == "0.0000"
+
+
+@pytest.mark.parametrize("old, new, code", [
+    ("C1 dinn tail 10.0f", "C1 dinn tail 8.49f", 1),   # dinn low, just past 15%
+    ("C0 dinp tail 10.0f", "C0 dinp tail 8.49f", 1),   # dinp low, just past 15%
+    ("C1 dinn tail 10.0f", "C1 dinn tail 8.51f", 0),   # just inside
+    ("C0 dinp tail 10.0f", "C0 dinp tail 8.51f", 0),
+    ("C5 dinn inp 0.7f", "C5 dinn inp 0.21f", 0),      # 0.49 fF apart, under the floor
+    ("C5 dinn inp 0.7f", "C5 dinn inp 0.19f", 1),      # 0.51 fF apart
+    ("C4 dinp inn 0.7f", "C4 dinp inp 0.7f", 1),       # gate coupling on the wrong side
+])
+def test_limits(tmp_path, old, new, code):
+    assert run(variant(tmp_path, old, new))[0] == code
+
+
+def test_worst_share_both_orders(tmp_path):
+    _, low_b, _ = run(variant(tmp_path, "C1 dinn tail 10.0f", "C1 dinn tail 9.0f"))
+    _, low_a, _ = run(variant(tmp_path, "C0 dinp tail 10.0f", "C0 dinp tail 9.0f"))
+    assert low_b["worst_share_above_floor"] == low_a["worst_share_above_floor"] == "0.1000"
+
+
+def test_swap_is_needed():
+    code, _, last = run(CASES / "balanced.spice", swap=False)
+    assert code == 1
+    assert "dinp-inp 8.00 fF against dinn-inp 0.70 fF" in last
+
+
+def test_units_by_hand():
+    # 1.5 fF + 0.5e-15 F + 0.002 pF = 4.0 fF on each side
+    code, values, _ = run(CASES / "units.spice")
+    assert code == 0
+    assert values["dinp_tail_ff"] == values["dinn_tail_ff"] == "4.0000"
+
+
+def test_layout_before_the_swap_fails():
+    code, _, last = run(CASES / "before_swap.spice")
+    assert code == 1
+    assert "dinp-tail 14.79 fF against dinn-tail 8.54 fF" in last
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("C7 dinn vss 9.0f", "C7 dinn vss 9.0x", "is not a capacitance"),
+    ("C7 dinn vss 9.0f", "C7 dinn vss -9.0f", "is not a capacitance"),
+    ("C7 dinn vss 9.0f", "C7 dinn 9.0f", "needs two nets and a value"),
+    ("C9 tail vss 9.8f", "L9 tail vss 1n", "unparsed line"),
+])
+def test_garbled(tmp_path, old, new, message):
+    code, _, last = run(variant(tmp_path, old, new))
+    assert code == 2
+    assert message in last
+
+
+def test_no_capacitor(tmp_path):
+    path = tmp_path / "case.spice"
+    path.write_text("".join(line + "\n" for line in BALANCED.splitlines() if not line.startswith("C")))
+    code, _, last = run(path)
+    assert code == 2
+    assert "holds no capacitor" in last
+
+
+def test_net_missing(tmp_path):
+    path = tmp_path / "case.spice"
+    path.write_text("".join(line + "\n" for line in BALANCED.splitlines() if " dinn " not in line))
+    code, _, last = run(path)
+    assert code == 2
+    assert "no capacitor on net dinn" in last
+
+
+def test_missing_file(tmp_path):
+    code, _, last = run(tmp_path / "absent.spice")
+    assert code == 2
+    assert "cannot read" in last

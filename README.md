@@ -23,7 +23,7 @@ Every Python package the project imports (numpy, scipy, optuna, pandas, jinja2, 
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification rows and the planted faults |
 | xschem | netlists of the schematics, the LVS reference |
-| Magic | layout generators in `layout/` |
+| Magic | layout generators in `layout/`, and the flat extraction read by `scripts/pair_coupling.py` |
 | KLayout Python (`$PYTHON_EXE`) | `scripts/check_layout.py`, the guard-ring and centroid check |
 | ngspice | benches and probes |
 
@@ -38,7 +38,7 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 | `annotate` | writes the sizing into the committed schematics in `xschem/` |
 | `netlist` | netlists annotated copies of the schematics into `build/netlist/` |
 | `layout` | draws every cell into `build/gds/`, or leaves none when the sizing can't be drawn |
-| `check-layout` | runs `scripts/check_layout.py` on the built cells |
+| `check-layout` | runs `scripts/check_layout.py` and, on a flat Magic extraction, `scripts/pair_coupling.py` on the built cells |
 | `test` | `cells`, `check-layout`, pytest and `signoff run`, with the time of each |
 | `lock` | copies the locked specification files from `../shared/lock` (developer checkouts only) |
 
@@ -49,4 +49,4 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 | `r2r_pair_n` | `inp inn dinp dinn tail vss` | two sides of `units` NMOS devices, p+ guard ring on `vss` |
 | `r2r_pair_p` | `inp inn dinp dinn tail well vss` | two sides of `units` PMOS devices in an n-well on `well`, n+ ring on `well` inside a p+ ring on `vss` |
 
-Each side is drawn as single-finger units in two rows, ABBA over BAAB, so both sides share one centroid. Each row ends in a dummy at both sides, tied to the pair's rail. The unit count must be a multiple of 4, the unit width 4 to 100 um (the kit's bins) and the length 0.5 to 20 um. A sizing the generator can't draw stops the build with a message naming the entry.
+Each side is drawn as single-finger units in two rows, ABBA over BAAB, so both sides share one centroid. Each row ends in a dummy at both sides, tied to the pair's rail. The upper row swaps the drain buses and the gate buses of the lower one, so both drains see the same coupling. `scripts/pair_coupling.py` fails a cell where a drain's coupling to any net differs from the other drain's by more than 15% and 0.5 fF. The unit count must be a multiple of 4, the unit width 4 to 100 um (the kit's bins) and the length 0.5 to 20 um. A sizing the generator can't draw stops the build with a message naming the entry.
