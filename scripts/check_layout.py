@@ -4,6 +4,8 @@ import sys
 
 import klayout.db as db
 
+from verdict import Unreadable, finish
+
 GRID_UM = 0.005
 
 # sky130 GDS layers (layer, datatype)
@@ -24,11 +26,7 @@ METALS = [
     ("met4", (71, 20), [(71, 5), (71, 16)], None),
 ]
 
-PASS, FAIL, UNREADABLE = 0, 1, 2
 
-
-class Unreadable(Exception):
-    pass
 
 
 def ring_spec(text):
@@ -229,23 +227,11 @@ def check(args):
         if not inside:
             failures.append(f"ring {inner_kind}:{inner_net} does not lie inside ring {outer_kind}:{outer_net}")
 
-    for label, value in results:
-        print(f"{label} = {value}")
-    return failures
+    return results, failures
 
 
 def main(argv=None):
-    args = parse_args(argv)
-    try:
-        failures = check(args)
-    except Unreadable as error:
-        print(f"check_layout: FAIL: {error}")
-        return UNREADABLE
-    if failures:
-        print("check_layout: FAIL: " + "; ".join(failures))
-        return FAIL
-    print("check_layout: PASS")
-    return PASS
+    return finish("check_layout", check, parse_args(argv))
 
 
 if __name__ == "__main__":

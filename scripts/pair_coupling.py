@@ -3,15 +3,11 @@ import re
 import sys
 from collections import defaultdict
 
-PASS, FAIL, UNREADABLE = 0, 1, 2
+from verdict import Unreadable, finish
 
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 VALUE = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)$")
 SKIPPED = ("*", ".", "+", "X", "M", "R")
-
-
-class Unreadable(Exception):
-    pass
 
 
 def parse_args(argv):
@@ -98,23 +94,11 @@ def check(args):
     results.append((f"{net_a}_total_ff", totals[0]))
     results.append((f"{net_b}_total_ff", totals[1]))
     results.append(("worst_share_above_floor", worst))
-    for label, value in results:
-        print(f"{label} = {value:.4f}")
-    return failures
+    return [(label, f"{value:.4f}") for label, value in results], failures
 
 
 def main(argv=None):
-    args = parse_args(argv)
-    try:
-        failures = check(args)
-    except Unreadable as error:
-        print(f"pair_coupling: FAIL: {error}")
-        return UNREADABLE
-    if failures:
-        print("pair_coupling: FAIL: " + "; ".join(failures))
-        return FAIL
-    print("pair_coupling: PASS")
-    return PASS
+    return finish("pair_coupling", check, parse_args(argv))
 
 
 if __name__ == "__main__":
