@@ -63,7 +63,6 @@ layout:
 
 # Magic only, from the parameter file already in build/
 gds:
-	rm -f $(CELLS:%=build/gds/%.gds)
 	mkdir -p build/gds build/log
 	for cell in $(CELLS); do \
 		$(MAGIC) layout/$$cell.tcl < /dev/null > build/log/$$cell.layout.log 2>&1 \

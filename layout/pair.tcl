@@ -91,9 +91,17 @@ proc pair::draw {params} {
     set left [expr {-$pitch_x / 2.0}]
     set right [expr {($columns - 0.5) * $pitch_x}]
 
-    # Buses across each row, relative to the row centre
-    set bus_y [dict create tail -1.35 dinp -0.45 dinn 0.45 rail 1.35]
-    set gate_y [dict create A [expr {$w / 2.0 + 0.9}] B [expr {$w / 2.0 + 1.7}]]
+    # Buses across each row, relative to the row centre. The upper row swaps the
+    # two drain buses and the two gate buses, so each side sees the same neighbours
+    # and the same coupling to them.
+    set tail_y -1.35
+    set rail_y 1.35
+    set gate_low [expr {$w / 2.0 + 0.9}]
+    set gate_high [expr {$w / 2.0 + 1.7}]
+    set row_buses [list \
+        [dict create tail $tail_y dinp -0.45 dinn 0.45 rail $rail_y] \
+        [dict create tail $tail_y dinp 0.45 dinn -0.45 rail $rail_y]]
+    set row_gates [list [dict create A $gate_low B $gate_high] [dict create A $gate_high B $gate_low]]
     set gate_net [dict create A inp B inn]
     set drain_net [dict create A dinp B dinn]
 
@@ -108,13 +116,8 @@ proc pair::draw {params} {
     for {set row 0} {$row < 2} {incr row} {
         set y [expr {$row * $pitch_y}]
         set column 0
-
-        # The upper row swaps the two drain buses and the two gate buses, so
-        # each side sees the same neighbours and the same coupling to them.
-        if {$row == 1} {
-            set bus_y [dict create tail -1.35 dinp 0.45 dinn -0.45 rail 1.35]
-            set gate_y [dict create A [expr {$w / 2.0 + 1.7}] B [expr {$w / 2.0 + 0.9}]]
-        }
+        set bus_y [lindex $row_buses $row]
+        set gate_y [lindex $row_gates $row]
         foreach kind [pair::pattern $units $row] {
             set x [expr {$column * $pitch_x}]
             tetra::place $cellname u${row}_${column} $x $y
@@ -153,11 +156,10 @@ proc pair::draw {params} {
 
     # RINGS
     set bottom [expr {-$w / 2.0 - 2.0}]
-    set top [expr {$pitch_y + $w / 2.0 + 1.7 + 1.2}]
+    set top [expr {$pitch_y + $gate_high + 1.2}]
     set ring_left [expr {$left - 1.6}]
     set ring_right [expr {[dict get $spine_x dinn] + 1.4}]
     if {$pmos} {
-        set inner 0.0
         set outer 2.2
         tetra::ring sky130_fd_pr__nfet_g5v0d10v5 [expr {$ring_left - $outer}] [expr {$bottom - $outer}] \
             [expr {$ring_right + $outer}] [expr {$top + $outer}] vss
@@ -168,7 +170,7 @@ proc pair::draw {params} {
 
     # rail buses run left onto the inner ring
     for {set row 0} {$row < 2} {incr row} {
-        set by [expr {$row * $pitch_y + [dict get $bus_y rail]}]
+        set by [expr {$row * $pitch_y + $rail_y}]
         tetra::hwire metal2 $by $ring_left [expr {$right - 0.3}] 0.4
         tetra::via1 $ring_left $by
     }
@@ -177,8 +179,8 @@ proc pair::draw {params} {
     property FIXED_BBOX ""
 
     # SPINES AND PORTS
-    set spine_bottom [expr {[dict get $bus_y tail] - 0.5}]
-    set spine_top [expr {$pitch_y + $w / 2.0 + 1.7 + 0.5}]
+    set spine_bottom [expr {$tail_y - 0.5}]
+    set spine_top [expr {$pitch_y + $gate_high + 0.5}]
     foreach net {tail dinp dinn inp inn} {
         set x [dict get $spine_x $net]
         tetra::vwire metal3 $x $spine_bottom $spine_top 0.8

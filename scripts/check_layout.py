@@ -27,8 +27,6 @@ METALS = [
 ]
 
 
-
-
 def ring_spec(text):
     kind, _, net = text.partition(":")
     if kind not in ("p", "n") or not net:
