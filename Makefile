@@ -17,7 +17,7 @@ XSCHEM := xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: cells venv lock params annotate netlist layout gds check-layout pytest signoff test clean
+.PHONY: cells venv lock tables params annotate netlist layout gds check-layout pytest signoff test clean
 
 cells: netlist layout
 
@@ -33,6 +33,10 @@ venv: $(VENV)/.installed
 # LOCKED FILES, FOR A DEVELOPER CHECKOUT ONLY
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# DEVICE TABLES
+tables: venv
+	$(SIZER) tables
 
 # SIZING TO VIEWS
 params: venv
@@ -92,7 +96,7 @@ signoff:
 	signoff run signoff/r2r_opamp.toml
 
 test:
-	@for target in cells check-layout pytest signoff; do \
+	@for target in cells tables check-layout pytest signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$target; \
 		echo "make test: $$target took $$(( $$(date +%s) - start )) s"; \

@@ -3,7 +3,7 @@ Design review of r2r_opamp
 
 r2r_opamp is a rail-to-rail op-amp on the SKY130 thick-oxide devices, with complementary input pairs under square-root constant-gm control, cascode summing mirrors and a Monticelli class-AB output stage with RC Miller compensation. It runs from 3.3 V and must still meet its rows on a 2.5 V rail.
 
-The table lists the findings R1 to R10 of Design review of the plan, and as S1 and S2 cases 1 and 2 of Cases from a second review of the plan, which the probes of benches/probes showed to hold for the plan. C1 to C5 come from a review of the later changes (the wider step window, the step-time limit and the input-pair cells). A part still to come is named by its row key in the pending list.
+The table lists the findings R1 to R10 of Design review of the plan, and as S1 and S2 cases 1 and 2 of Cases from a second review of the plan, which the probes of benches/probes showed to hold for the plan. C1 to C5 come from a review of the later changes (the wider step window, the step-time limit and the input-pair cells). T1 and T2 were found while the device tables were built. A part still to come is named by its row key in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,7 @@ The table lists the findings R1 to R10 of Design review of the plan, and as S1 a
      - With 20 uA in the NMOS tail the tail node rises to 1.84 to 2.03 V at VCM = 3.3 V, past the table's highest VSB of 1.6 V, at the steps where PM is taken.
      - wrong figures at the top steps
      - The VSB grid reaches 2.4 V and a lookup outside the table is an error.
-     - Lookup test at VSB = 2.0 V (to come, tetra:tool:tables).
+     - Lookup at VSB = 2.0 V and 2.4 V on a committed table excerpt, and just past 2.4 V as an error (exists, ``tests/test_lookup.py``).
    * - C4
      - Both rows had the same bus order, so dinp coupled 14.8 fF to the tail against 8.5 fF for dinn in r2r_pair_n (21.0 against 13.0 fF in r2r_pair_p). That limits CMRR at high frequency.
      - minor
@@ -99,5 +99,16 @@ The table lists the findings R1 to R10 of Design review of the plan, and as S1 a
      - minor
      - gbw_spread is taken over the VDD/20 steps only.
      - Loop bench (to come, tetra:bench:loop and tetra:stretch:gbw_spread).
+
+   * - T1
+     - The tables hold devices of W = 10 um. The nfet gds per width of the kit is 18.6% lower at 14 um and 19.8% higher at 7.5 um, inside the same model bin, and 45% lower at 5 um. ID and gm stay within 2.7% from 7.5 to 20 um, and the pfet within 2% inside the bin.
+     - wrong gm/gds, so wrong DC gain, for any unit width other than 10 um
+     - None in the tables. The sizing draws every device as units of the table's width, or characterises the unit widths it uses.
+     - Second simulation at 14 um with the nfet gds a listed miss (exists, ``tests/test_tables.py``). Width probe (exists, ``benches/probes/width_scaling.py``). Unit widths of the sizing (to come, tetra:tool:sizing).
+   * - T2
+     - A ``set rndseed`` in ``.spiceinit`` leaves the mismatch draws of ngspice 45 random, because ngspice seeds again after reading that file. Two runs of the Pelgrom deck seeded that way gave different sigmas (run once while the tables were built, not committed).
+     - fixed-seed mismatch runs that are not repeatable
+     - The seed is set by ``.option seed`` in the deck itself.
+     - Two Pelgrom runs giving the same results file byte for byte (exists, ``tests/test_pelgrom.py``). The offset and mc benches (to come, tetra:bench:offset and tetra:bench:mc_40).
 
 Tying the PMOS well and the dummies of r2r_pair_p to the tail was found sound in the same review. The tail is an AC ground for the differential signal, so the 216 fF from well to vss enters no pole of the loop, and the dummies carry no current.

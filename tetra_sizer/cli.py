@@ -1,7 +1,10 @@
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-from tetra_sizer import annotate, emit, sizing
+from tetra_sizer import annotate, corners, emit, lookup, pelgrom, plots, sizing, spice, summary, tables
+from tetra_sizer import kit as kits
 
 
 def _params(arguments):
@@ -35,6 +38,41 @@ def _annotate(arguments):
     return 0
 
 
+def _tables(arguments):
+    kit = kits.find()
+    listed = corners.load(arguments.corners)
+    chosen = corners.select(listed, arguments.only) if arguments.only else listed
+    out = Path(arguments.out)
+    jobs = arguments.jobs or tables.workers()
+    print(f"tables: {len(chosen)} corners on {min(jobs, len(chosen))} workers into {out}")
+
+    # The mismatch run goes alongside the corners, because it needs one model load of its own
+    failed = None
+    with ThreadPoolExecutor(max_workers=1) as side:
+        mismatch = side.submit(pelgrom.run, kit, out / "pelgrom.toml")
+        try:
+            tables.build(kit, chosen, out, jobs=jobs)
+        except tables.TableError as error:
+            failed = error
+        figures = mismatch.result()
+    print(f"{out / 'pelgrom.toml'}: written")
+
+    # The summary and the plot use what was built, even after a failed corner
+    fitted = {device: figures[device]["avt_mv_um"] for device in kits.DEVICES}
+    built = [corner for corner in chosen
+             if all(tables.table_path(out, corner.name, device).is_file() for device in kits.DEVICES)]
+    if built:
+        path, _ = summary.write(out, built, pelgrom=fitted)
+        print(summary.plain(summary.rows(out, built)))
+        print(f"{path}: written")
+    if any(corner.name == plots.CORNER for corner in built):
+        print(f"{plots.plot_tt(out, out / 'tt_gm_id.png')}: written")
+
+    if failed:
+        raise failed
+    return 0
+
+
 class _Parser(argparse.ArgumentParser):
     # One line and status 1 for a usage error, like every other user error
     def error(self, message):
@@ -57,6 +95,13 @@ def build_parser():
     sized.add_argument("schematics", nargs="+", metavar="SCH")
     sized.set_defaults(run=_annotate)
 
+    characterise = commands.add_parser("tables", help="characterise both devices at every corner")
+    characterise.add_argument("--corners", default=str(corners.DEFAULT_PATH))
+    characterise.add_argument("--out", default=str(tables.DEFAULT_OUT))
+    characterise.add_argument("--jobs", type=int, default=0, help="parallel corners (default: nproc)")
+    characterise.add_argument("--only", nargs="+", metavar="CORNER", help="build these corners alone")
+    characterise.set_defaults(run=_tables)
+
     return parser
 
 
@@ -64,7 +109,8 @@ def main(argv=None):
     arguments = build_parser().parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (sizing.SizingError, annotate.AnnotateError) as error:
+    except (sizing.SizingError, annotate.AnnotateError, kits.KitError, corners.CornerError, spice.SpiceError,
+            tables.TableError, lookup.OutsideTable, pelgrom.PelgromError, plots.PlotError) as error:
         print(f"tetra-sizer: {error}", file=sys.stderr)
         return 1
     except OSError as error:

@@ -1,0 +1,290 @@
+import math
+import os
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from tetra_sizer import kit as kits
+from tetra_sizer import spice
+
+DEFAULT_OUT = Path("build/tables")
+
+# GRID
+L_UM = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 4.0, 8.0)
+VGS_STEP = 0.025
+VGS_MAX = 3.3
+VGS = tuple(round(VGS_STEP * step, 4) for step in range(round(VGS_MAX / VGS_STEP) + 1))
+VDS = (0.1, 0.2, 0.4, 0.8, 1.65, 2.5, 3.3)
+VSB = (0.0, 0.4, 0.8, 1.2, 1.6, 2.0, 2.4)
+W_UM = 10.0
+NF = 1
+
+# Operating-point values saved from the kit's inner BSIM4 device
+SAVED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vth", "vdsat")
+AXES = ("l", "vgs", "vds", "vsb")
+VALUES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "vth", "vdsat")
+DERIVED = ("gm_id", "gm_gds", "ft", "id_w")
+COLUMNS = AXES + VALUES + DERIVED
+
+# Table name -> sign of the swept voltages; a pfet is swept with its source at 0 V
+POLARITY = {"nfet_g5v0d10v5": 1, "pfet_g5v0d10v5": -1}
+
+
+class TableError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Table:
+    path: Path
+    meta: dict
+    data: pd.DataFrame
+
+
+# DECK
+
+def _inner(instance, subcircuit):
+    return f"m.{instance}.m{subcircuit}"
+
+
+def _instances(device):
+    prefix = "xn" if POLARITY[device] > 0 else "xp"
+    return [f"{prefix}{index}" for index in range(len(L_UM))]
+
+
+def _saved_vectors(device, subcircuit):
+    return [f"@{_inner(instance, subcircuit)}[{name}]" for instance in _instances(device) for name in SAVED]
+
+
+def sweep_file(device, vds_index, vsb_index):
+    return f"{device}_d{vds_index}_b{vsb_index}.txt"
+
+
+def deck(kit, corner, subcircuits=None):
+    """One deck for both devices at one corner: every L side by side, VGS swept by dc."""
+    subcircuits = subcircuits or kits.DEVICES
+    lines = [
+        f"tetra-sizer device tables, corner {corner.name}",
+        kit.lib_line(corner.process),
+        f".temp {corner.temp:g}",
+        # Model bins picked by W/nf, as in the kit's testbenches and our benches
+        ".option wnflag=1",
+    ]
+
+    for device, subcircuit in subcircuits.items():
+        tag = "n" if POLARITY[device] > 0 else "p"
+        lines += ["", f"* {device.upper()}",
+                  f"vg{tag} g{tag} 0 0", f"vd{tag} d{tag} 0 0", f"vb{tag} b{tag} 0 0"]
+        for instance, length in zip(_instances(device), L_UM):
+            lines.append(f"{instance} d{tag} g{tag} 0 b{tag} {subcircuit} w={W_UM:g} l={length:g} nf={NF}")
+
+    lines += ["", ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    saved = [vector for device, subcircuit in subcircuits.items() for vector in _saved_vectors(device, subcircuit)]
+    lines.append("save " + " ".join(saved))
+
+    sweeps = 0
+    for device, subcircuit in subcircuits.items():
+        sign = POLARITY[device]
+        tag = "n" if sign > 0 else "p"
+        vectors = " ".join(_saved_vectors(device, subcircuit))
+        for vsb_index, vsb in enumerate(VSB):
+            lines.append(f"alter vb{tag} dc = {-sign * vsb:g}")
+            for vds_index, vds in enumerate(VDS):
+                lines.append(f"alter vd{tag} dc = {sign * vds:g}")
+                lines.append(f"dc vg{tag} 0 {sign * VGS_MAX:g} {sign * VGS_STEP:g}")
+                lines.append(f"wrdata {sweep_file(device, vds_index, vsb_index)} {vectors}")
+                lines.append("destroy all")
+                sweeps += 1
+    lines += [f'echo "sweeps = {sweeps}" >> {spice.RESULTS}', ".endc", ".end"]
+    return "\n".join(lines) + "\n", sweeps
+
+
+# SWEEP FILES TO TABLES
+
+def _read_sweep(path, header):
+    try:
+        with open(path) as stream:
+            names = stream.readline().split()
+            rows = np.loadtxt(stream, ndmin=2)
+    except OSError:
+        raise TableError(f"{path}: missing") from None
+    except ValueError as error:
+        raise TableError(f"{path}: unparsed line ({error})") from None
+
+    if names != ["v-sweep"] + header:
+        raise TableError(f"{path}: unexpected columns")
+    if rows.shape != (len(VGS), len(header) + 1):
+        raise TableError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns, expected "
+                         f"{len(VGS)} of {len(header) + 1}")
+    if not np.all(np.isfinite(rows)):
+        raise TableError(f"{path}: a value is not finite")
+    return rows
+
+
+def device_frame(folder, device, subcircuit):
+    """The table of one device from the sweep files of one corner run."""
+    sign = POLARITY[device]
+    header = _saved_vectors(device, subcircuit)
+    blocks = []
+    for vsb_index, vsb in enumerate(VSB):
+        for vds_index, vds in enumerate(VDS):
+            rows = _read_sweep(Path(folder) / sweep_file(device, vds_index, vsb_index), header)
+            vgs = sign * rows[:, 0]
+            if not np.allclose(vgs, VGS, atol=1e-6):
+                raise TableError(f"{folder}: the VGS sweep of {device} is not the grid")
+            for index, length in enumerate(L_UM):
+                raw = dict(zip(SAVED, rows[:, 1 + index * len(SAVED):1 + (index + 1) * len(SAVED)].T))
+                blocks.append(_derive(raw, length, vds, vsb))
+
+    frame = pd.concat(blocks, ignore_index=True)
+    frame = frame.sort_values(["l", "vsb", "vds", "vgs"], kind="stable").reset_index(drop=True)
+    return frame[list(COLUMNS)]
+
+
+def _derive(raw, length, vds, vsb):
+    # The op values cgg, cgs and cgd of BSIM4 leave out the overlap capacitances,
+    # which are a quarter of the gate capacitance at short L, so they are added here.
+    cgg = raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"]
+    cgs = -raw["cgs"] + raw["cgso"]
+    cgd = -raw["cgd"] + raw["cgdo"]
+    count = len(raw["id"])
+    frame = pd.DataFrame({
+        "l": np.full(count, length),
+        "vgs": np.array(VGS),
+        "vds": np.full(count, vds),
+        "vsb": np.full(count, vsb),
+        "id": raw["id"],
+        "gm": raw["gm"],
+        "gds": raw["gds"],
+        "gmbs": raw["gmbs"],
+        "cgg": cgg,
+        "cgs": cgs,
+        "cgd": cgd,
+        "vth": raw["vth"],
+        "vdsat": raw["vdsat"],
+    })
+    frame["gm_id"] = frame["gm"] / frame["id"]
+    frame["gm_gds"] = frame["gm"] / frame["gds"]
+    frame["ft"] = frame["gm"] / (2 * math.pi * frame["cgg"])
+    frame["id_w"] = frame["id"] / W_UM
+    return frame
+
+
+# CSV
+
+def _meta_lines(meta):
+    return "".join(f"# {key} = {value}\n" for key, value in meta.items())
+
+
+def write_table(path, frame, meta):
+    path = Path(path)
+    with open(path, "w") as stream:
+        stream.write(_meta_lines(meta))
+        frame.to_csv(stream, index=False, float_format="%.7e")
+
+
+def read_table(path):
+    """A table written by write_table, checked for a whole grid of finite numbers."""
+    path = Path(path)
+    meta = {}
+    try:
+        with open(path) as stream:
+            for line in stream:
+                if not line.startswith("#"):
+                    break
+                key, _, value = line[1:].partition("=")
+                if not _:
+                    raise TableError(f"{path}: unparsed header line {line.strip()!r}")
+                meta[key.strip()] = value.strip()
+            data = pd.read_csv(path, comment="#", dtype=float)
+    except OSError as error:
+        raise TableError(f"{path}: cannot read ({error.strerror or error})") from None
+    except (ValueError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
+        raise TableError(f"{path}: garbled ({str(error).splitlines()[0]})") from None
+
+    if tuple(data.columns) != COLUMNS:
+        raise TableError(f"{path}: columns are not {', '.join(COLUMNS)}")
+    for key in ("kit", "corner", "device", "w_um", "nf"):
+        if key not in meta:
+            raise TableError(f"{path}: header has no {key}")
+    values = data.to_numpy()
+    if not np.all(np.isfinite(values)):
+        raise TableError(f"{path}: a value is not finite")
+
+    axes = [np.unique(data[name].to_numpy()) for name in AXES]
+    expected = math.prod(len(axis) for axis in axes)
+    if len(data) != expected or data.duplicated(list(AXES)).any():
+        raise TableError(f"{path}: {len(data)} rows do not make a whole grid of "
+                         f"{' x '.join(str(len(axis)) for axis in axes)}")
+    data = data.sort_values(["l", "vsb", "vds", "vgs"], kind="stable").reset_index(drop=True)
+    return Table(path=path, meta=meta, data=data)
+
+
+def table_path(root, corner_name, device):
+    return Path(root) / corner_name / f"{device}.csv"
+
+
+# ONE CORNER
+
+def build_corner(kit, corner, out=DEFAULT_OUT, subcircuits=None):
+    """Simulate one corner and write its tables; on failure no table of the corner is left."""
+    subcircuits = subcircuits or kits.DEVICES
+    out = Path(out)
+    final = out / corner.name
+    staging = out / f".{corner.name}.partial"
+    run_folder = out / "run" / corner.name
+    for folder in (final, staging, run_folder):
+        shutil.rmtree(folder, ignore_errors=True)
+
+    try:
+        text, sweeps = deck(kit, corner, subcircuits)
+        results = spice.run(text, run_folder, expect=["sweeps"], name="tables")
+        if results["sweeps"] != sweeps:
+            raise TableError(f"{sweeps} sweeps in the deck, {results['sweeps']:g} done")
+
+        staging.mkdir(parents=True)
+        for device, subcircuit in subcircuits.items():
+            frame = device_frame(run_folder, device, subcircuit)
+            meta = {
+                "kit": kit.name, "corner": corner.name, "process": corner.process, "temp": f"{corner.temp:g}",
+                "device": subcircuit, "w_um": f"{W_UM:g}", "nf": NF, "wnflag": 1,
+                "signs": "nfet as simulated; pfet vgs, vds, vsb, id and vth as magnitudes",
+                "generator": "tetra_sizer.tables",
+            }
+            write_table(staging / f"{device}.csv", frame, meta)
+        staging.rename(final)
+    except (spice.SpiceError, TableError, kits.KitError) as error:
+        shutil.rmtree(staging, ignore_errors=True)
+        raise TableError(f"corner {corner.name}: {error}") from None
+    return final
+
+
+def workers():
+    """Cores this process may use, as nproc counts them."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def build(kit, corners, out=DEFAULT_OUT, jobs=None, subcircuits=None, progress=print):
+    """Every corner in parallel workers; raises naming every corner that failed."""
+    jobs = max(1, min(jobs or workers(), len(corners)))
+    failures = []
+
+    def one(corner):
+        try:
+            build_corner(kit, corner, out, subcircuits)
+            progress(f"tables: {corner.name} written")
+        except TableError as error:
+            failures.append(str(error))
+            progress(f"tables: {error}")
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(one, corners))
+    if failures:
+        raise TableError("; ".join(sorted(failures)))

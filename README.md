@@ -2,7 +2,7 @@
 
 tetra-sizer sizes amplifiers built from the SKY130 thick-oxide devices (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`) and carries the sizing into xschem schematics, Magic layouts and ngspice benches. Its first block is `r2r_opamp`, a rail-to-rail op-amp for 3.3 V front ends that must also meet its rows on a 2.5 V rail. A two-stage Miller op-amp follows.
 
-So far the input-pair cells of `r2r_opamp` are built. Their sizes stand in `design/r2r_opamp/sizing.toml`, which is hand-written from the plan's starting point until the sizing tool writes it.
+So far the device tables of both devices and the input-pair cells of `r2r_opamp` are built. The pair sizes stand in `design/r2r_opamp/sizing.toml`, which is hand-written from the plan's starting point until the sizing tool writes it.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ make cells
 make test
 ```
 
-`make cells` installs the Python environment in `.venv` on first use, then builds the netlists (`build/netlist/`) and layouts (`build/gds/`) from the sizing file. `make test` builds them again from source, runs the layout check and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. `.ci/run` does the same on a fresh clone, installing what it needs.
+`make cells` installs the Python environment in `.venv` on first use, then builds the netlists (`build/netlist/`) and layouts (`build/gds/`) from the sizing file. `make test` builds them again from source, builds the device tables, runs the layout check and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. pytest reads the tables that `make tables` wrote, and a missing table fails its tests. `.ci/run` does the same on a fresh clone, installing what it needs.
 
 Every Python package the project imports (numpy, scipy, optuna, pandas, jinja2, pytest) comes from PyPI, so none has a stand-in.
 
@@ -25,7 +25,8 @@ Every Python package the project imports (numpy, scipy, optuna, pandas, jinja2, 
 | xschem | netlists of the schematics, the LVS reference |
 | Magic | layout generators in `layout/`, and the flat extraction read by `scripts/pair_coupling.py` |
 | KLayout Python (`$PYTHON_EXE`) | `scripts/check_layout.py`, the guard-ring and centroid check |
-| ngspice | benches and probes |
+| ngspice | device tables, benches and probes |
+| gnuplot | the plot of the device tables |
 
 The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which names every figure not yet met and every row, cell and fault not yet built. CI prints that list.
 
@@ -34,13 +35,81 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 | target | does |
 |---|---|
 | `venv` | installs the package and its dependencies into `.venv` |
+| `tables` | characterises both devices at every corner into `build/tables/` |
 | `params` | writes the layout parameter file `build/r2r_opamp/params.tcl` from the sizing file |
 | `annotate` | writes the sizing into the committed schematics in `xschem/` |
 | `netlist` | netlists annotated copies of the schematics into `build/netlist/` |
 | `layout` | draws every cell into `build/gds/`, or leaves none when the sizing can't be drawn |
 | `check-layout` | runs `scripts/check_layout.py` and, on a flat Magic extraction, `scripts/pair_coupling.py` on the built cells |
-| `test` | `cells`, `check-layout`, pytest and `signoff run`, with the time of each |
+| `test` | `cells`, `tables`, `check-layout`, pytest and `signoff run`, with the time of each |
 | `lock` | copies the locked specification files from `../shared/lock` (developer checkouts only) |
+
+## Device tables
+
+`make tables` (`tetra-sizer tables`) characterises `nfet_g5v0d10v5` and `pfet_g5v0d10v5` at the corners of `spec/corners.toml`, which are the seven corners of the limits file under the same names. For each corner one ngspice process loads `libs.tech/combined/sky130.lib.spice` once. It holds one device of W = 10 um and nf = 1 for every L, and sweeps VGS by `dc` at every VDS and VSB. The corners run in parallel, as many at once as `nproc` gives, each in its own folder under `build/tables/run/`. The Pelgrom run goes alongside them.
+
+| axis | grid |
+|---|---|
+| L | 0.5, 0.6, 0.8, 1, 1.5, 2, 4, 8 um |
+| VGS | 0 to 3.3 V in 25 mV steps |
+| VDS | 0.1, 0.2, 0.4, 0.8, 1.65, 2.5, 3.3 V |
+| VSB | 0 to 2.4 V in 0.4 V steps |
+
+| file | contents |
+|---|---|
+| `build/tables/CORNER/DEVICE.csv` | one row per grid point: `id gm gds gmbs cgg cgs cgd vth vdsat` and the derived `gm_id gm_gds ft id_w`, under `# key = value` header lines (kit, corner, device, width) |
+| `build/tables/pelgrom.toml` | sigma of the VGS difference of 100 diode pairs at 5 uA, at W/L = 10/1 and 10/4 um, tt 27 C, and the pair AVT fitted over both sizes |
+| `build/tables/summary.md` | VGS at 1 uA/um, the highest gm/ID, and gm/gds and fT at gm/ID = 10, at L = 1 um, VDS = 1.65 V and VSB = 0 |
+| `build/tables/tt_gm_id.png` | gm/ID against ID/W and fT against gm/ID of both devices at tt |
+
+The pfet columns are magnitudes (VSG, VSD, VBS, the drain current and VTH). The operating-point capacitances of BSIM4 leave out the overlap capacitances, which are a quarter of the gate capacitance at L = 1 um, so `cgg`, `cgs` and `cgd` have them added and fT is gm / (2 pi cgg). Model bins are picked by W/nf (`.option wnflag=1`), as in the kit's testbenches. A corner that fails leaves no table of its own, and the build stops with its name.
+
+The mismatch seed is set by `.option seed=7` in the deck. A `set rndseed` in `.spiceinit` does not fix the draws in ngspice 45, which seeds again after reading that file.
+
+`tetra_sizer.lookup` interpolates a table in the way of the gm/ID starter kit:
+
+```
+from tetra_sizer.lookup import Lookup
+nfet = Lookup.load("build/tables", "ss_cold", "nfet_g5v0d10v5")
+nfet("ID_W", l=2.0, gm_id=12, vsb=2.0)   # A/um
+nfet.width(5e-6, 12, 2.0, vsb=2.0)       # um for 5 uA
+```
+
+The quantities are `ID_W`, `GM_ID`, `GM_GDS`, `FT`, `VGS`, `VTH`, `VDSAT`, `CGG_W`, `CGS_W`, `CGD_W` and `GMBS_GM`, at a gm/ID or at a density ID/W. VDS defaults to the grid value nearest half the highest VDS and VSB to 0. Each VGS curve is used where its gm/ID falls strictly with VGS and the density is at least 1e-10 A/um. Between grid curves the lookup is linear in log L, VDS and VSB. A point off the grid in L, VDS or VSB, or a gm/ID or density that one of the surrounding curves does not reach, is an error.
+
+### Figures of the last build
+
+From `make tables` on this machine (nproc 8), at L = 1 um, VDS = 1.65 V and VSB = 0:
+
+| corner | device | VGS at 1 uA/um | highest gm/ID | gm/gds at gm/ID = 10 | fT at gm/ID = 10 |
+|---|---|---|---|---|---|
+| tt | nfet | 0.907 V | 18.7 /V | 327 | 1.29 GHz |
+| tt | pfet | 1.198 V | 21.9 /V | 161 | 0.72 GHz |
+| ss_cold | nfet | 1.007 V | 24.0 /V | 355 | 1.98 GHz |
+| ss_cold | pfet | 1.345 V | 27.9 /V | 170 | 0.92 GHz |
+
+The Pelgrom run gave a pair AVT of 12.16 mV um (nfet) and 17.44 mV um (pfet). The kit's mismatch parameters give 11.60 and 16.97 mV um by hand, and `tests/test_pelgrom.py` holds the run to them within 15%. Each sigma of 100 samples carries a relative standard error of about 7%.
+
+### Width
+
+The tables hold one width, and ID, gm and gds are taken to scale with W. `benches/probes/width_scaling.py` compares kit devices of other widths with the 10 um device at one point each (nfet L = 1 um, VGS = 1.0 V, VDS = 1.65 V, VSB = 0; pfet L = 2 um, VSG = 1.2 V, VSD = 1.65 V, VBS = 0.8 V, tt 27 C). It printed the change per width below:
+
+| device | W | ID/W | gm/W | gds/W |
+|---|---|---|---|---|
+| nfet | 5 um | -5.2% | -7.6% | -45.2% |
+| nfet | 7.5 um | -0.9% | -1.8% | +19.8% |
+| nfet | 14 um | +0.7% | +1.4% | -18.6% |
+| nfet | 20 um | +2.0% | +2.7% | -21.2% |
+| pfet | 5 um | +18.6% | +16.6% | +14.9% |
+| pfet | 7.5 um | +1.3% | +1.1% | +1.0% |
+| pfet | 14 um | -1.1% | -1.0% | -0.9% |
+| pfet | 20 um | -1.9% | -1.7% | -1.5% |
+
+The gds of the nfet does not scale with W, even inside the 7 to 15 um model bin of the table's width, and below 7 um both devices leave that bin. A device drawn as units of 10 um matches the table. Any other unit width needs a table of its own before the sizing can trust gm/gds there.
+
+### Listed misses
+
+- The nfet gds of a 14 um device is 18.6% below the table's, against 2% in `tests/test_tables.py` (`test_table_against_direct_operating_point`, a strict expected failure). The id and gm of both devices and the pfet gds are within 2%.
 
 ## Input-pair cells
 
