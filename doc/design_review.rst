@@ -3,7 +3,7 @@ Design review of r2r_opamp
 
 r2r_opamp is a rail-to-rail op-amp on the SKY130 thick-oxide devices, with complementary input pairs under square-root constant-gm control, cascode summing mirrors and a Monticelli class-AB output stage with RC Miller compensation. It runs from 3.3 V and must still meet its rows on a 2.5 V rail.
 
-The table lists the findings R1 to R10 of Design review of the plan, and as S1 and S2 cases 1 and 2 of Cases from a second review of the plan, which the probes of benches/probes showed to hold for the plan. C1 to C5 come from a review of the later changes (the wider step window, the step-time limit and the input-pair cells). T1 and T2 were found while the device tables were built. A part still to come is named by its row key in the pending list.
+The table lists the findings R1 to R10 of Design review of the plan, and as S1 and S2 cases 1 and 2 of Cases from a second review of the plan, which the probes of benches/probes showed to hold for the plan. C1 to C5 come from a review of the later changes (the wider step window, the step-time limit and the input-pair cells). T1 to T3 were found while the device tables were built. A part still to come is named by its row key in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -110,5 +110,10 @@ The table lists the findings R1 to R10 of Design review of the plan, and as S1 a
      - fixed-seed mismatch runs that are not repeatable
      - The seed is set by ``.option seed`` in the deck itself.
      - Two Pelgrom runs giving the same results file byte for byte (exists, ``tests/test_pelgrom.py``). The offset and mc benches (to come, tetra:bench:offset and tetra:bench:mc_40).
+   * - T3
+     - ngspice 45 runs BSIM4 on two OpenMP threads unless the deck sets ``.option num_threads``, and it ignores OMP_NUM_THREADS. Two table runs sharing two cores spun against each other and took 254 s each instead of 6 s, which put ``make tables`` far past its 3-minute budget on 2 cores.
+     - CI over 60 minutes on 2 cores
+     - ``tetra_sizer.spice`` puts ``.option num_threads=1`` after the title line of every deck it runs. The bench decks that signoff runs must carry the same line.
+     - Written deck checked (exists, ``tests/test_spice.py``). The 2-core CI run of this change. Bench decks (to come, tetra:bench:loop).
 
 Tying the PMOS well and the dummies of r2r_pair_p to the tail was found sound in the same review. The tail is an AC ground for the differential signal, so the 216 fF from well to vss enters no pole of the loop, and the dummies carry no current.

@@ -46,6 +46,12 @@ def test_run_reads_results(tmp_path):
     assert (tmp_path / "run" / ".spiceinit").read_text().startswith("set ng_nomodcheck")
 
 
+def test_one_thread_after_the_title(tmp_path):
+    spice.run(deck(), tmp_path / "run", expect=["vmid"])
+    lines = (tmp_path / "run" / "deck.sp").read_text().splitlines()
+    assert lines[:3] == ["divider", ".option num_threads=1", "v1 top 0 1"]
+
+
 def test_missing_measure_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="missing vtop"):
         spice.run(deck(), tmp_path / "run", expect=["vmid", "vtop"])

@@ -17,6 +17,12 @@ ERROR_LINE = re.compile(r"\berror\b|\bfailed!|\bfatal\b|not available or has zer
                         r"unknown subckt|could not find|singular matrix|timestep too small", re.IGNORECASE)
 
 
+# ngspice runs BSIM4 on two OpenMP threads unless the deck says otherwise, and
+# ignores OMP_NUM_THREADS. Two such runs on two cores spin against each other and
+# took 254 s instead of 6 s, so every deck gets this line after its title.
+ONE_THREAD = ".option num_threads=1"
+
+
 class SpiceError(Exception):
     pass
 
@@ -67,9 +73,13 @@ def run(deck, folder, expect=(), init=(), name="deck"):
     if ngspice is None:
         raise SpiceError("ngspice is not on PATH")
 
+    title, newline, rest = deck.partition("\n")
+    if not newline:
+        raise SpiceError("the deck has no line after its title")
+
     folder = _start_folder(folder)
     (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in ("set ng_nomodcheck", *init)))
-    (folder / f"{name}.sp").write_text(deck)
+    (folder / f"{name}.sp").write_text(f"{title}\n{ONE_THREAD}\n{rest}")
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(folder / LOG, "w") as log:
