@@ -62,7 +62,7 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 | `build/tables/summary.md` | VGS at 1 uA/um, the highest gm/ID, and gm/gds and fT at gm/ID = 10, at L = 1 um, VDS = 1.65 V and VSB = 0 |
 | `build/tables/tt_gm_id.png` | gm/ID against ID/W and fT against gm/ID of both devices at tt |
 
-The pfet columns are magnitudes (VSG, VSD, VBS, the drain current and VTH). The operating-point capacitances of BSIM4 leave out the overlap capacitances, which are a quarter of the gate capacitance at L = 1 um, so `cgg`, `cgs` and `cgd` have them added and fT is gm / (2 pi cgg). Model bins are picked by W/nf (`.option wnflag=1`), as in the kit's testbenches. A corner that fails leaves no table of its own, and the build stops with its name.
+The pfet columns are magnitudes (VSG, VSD, VBS, the drain current and VTH). The operating-point capacitances of BSIM4 leave out the overlap capacitances, which are a quarter of the gate capacitance at L = 1 um, so `cgg`, `cgs` and `cgd` have them added and fT is gm / (2 pi cgg). Model bins are picked by W/nf (`.option wnflag=1`), as in the kit's testbenches. A corner that fails leaves no table of its own, and the build stops with its name. Every deck run by `tetra_sizer.spice` gets `.option num_threads=1` after its title, because ngspice otherwise runs BSIM4 on two OpenMP threads whatever OMP_NUM_THREADS says, and two such runs on two cores slow each other about fortyfold.
 
 The mismatch seed is set by `.option seed=7` in the deck. A `set rndseed` in `.spiceinit` does not fix the draws in ngspice 45, which seeds again after reading that file.
 
