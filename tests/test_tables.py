@@ -115,7 +115,7 @@ def direct(tmp_path_factory):
     lines += [".control", "op"]
     for device in DIRECT_POINTS:
         tag = "n" if tables.POLARITY[device] > 0 else "p"
-        for name in ("id", "gm", "gds"):
+        for name in ("id", "gm", "gds", "gmbs", "vth", "vdsat"):
             lines += [f"let {tag}_{name} = @m.x{tag}.m{kit.DEVICES[device]}[{name}]", f"print {tag}_{name} >> results.txt"]
             names.append(f"{tag}_{name}")
     lines += [".endc", ".end"]
@@ -130,12 +130,22 @@ def direct(tmp_path_factory):
     ("pfet_g5v0d10v5", "id"),
     ("pfet_g5v0d10v5", "gm"),
     ("pfet_g5v0d10v5", "gds"),
+    ("nfet_g5v0d10v5", "gmbs"),
+    ("pfet_g5v0d10v5", "gmbs"),
+    ("nfet_g5v0d10v5", "vth"),
+    ("pfet_g5v0d10v5", "vth"),
+    ("nfet_g5v0d10v5", "vdsat"),
+    ("pfet_g5v0d10v5", "vdsat"),
 ])
 def test_table_against_direct_operating_point(direct, device, name):
     table = built("tt", device)
-    expected = row(table, **DIRECT_POINTS[device])[name] * DIRECT_WIDTH / tables.W_UM
+    expected = row(table, **DIRECT_POINTS[device])[name]
     tag = "n" if tables.POLARITY[device] > 0 else "p"
-    assert direct[f"{tag}_{name}"] == pytest.approx(expected, rel=0.02)
+    if name in ("vth", "vdsat"):
+        # Held to 10 mV, a tenth of the headroom margin (the nfet VDSAT is 6 mV higher at 14 um)
+        assert direct[f"{tag}_{name}"] == pytest.approx(expected, abs=0.010)
+    else:
+        assert direct[f"{tag}_{name}"] == pytest.approx(expected * DIRECT_WIDTH / tables.W_UM, rel=0.02)
 
 
 def test_gate_capacitance_against_ac_current(tmp_path):

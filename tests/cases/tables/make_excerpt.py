@@ -23,8 +23,8 @@ def main():
         keep &= data[column].isin(values)
 
     meta = dict(table.meta)
-    meta["generator"] = (f"tests/cases/tables/make_excerpt.py from {Path(arguments.table).as_posix()} "
-                         f"(a tetra_sizer.tables run)")
+    meta["generator"] = (f".venv/bin/python tests/cases/tables/make_excerpt.py {Path(arguments.table).as_posix()} "
+                         f"{Path(arguments.out).as_posix()}, after make tables")
     tables.write_table(arguments.out, data[keep], meta)
 
 
