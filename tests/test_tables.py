@@ -107,11 +107,9 @@ def direct(tmp_path_factory):
     lines = ["direct operating points", found.lib_line("tt"), ".temp 27", ".option wnflag=1"]
     names = []
     for device, point in DIRECT_POINTS.items():
-        sign = tables.POLARITY[device]
-        tag = "n" if sign > 0 else "p"
-        lines += [f"vg{tag} g{tag} 0 {sign * point['vgs']:g}", f"vd{tag} d{tag} 0 {sign * point['vds']:g}",
-                  f"vb{tag} b{tag} 0 {-sign * point['vsb']:g}",
-                  f"x{tag} d{tag} g{tag} 0 b{tag} {kit.DEVICES[device]} w={DIRECT_WIDTH:g} l={point['l']:g} nf=1"]
+        tag = "n" if tables.POLARITY[device] > 0 else "p"
+        lines += tables.bias_lines(device, tag, point["vgs"], point["vds"], point["vsb"])
+        lines.append(f"x{tag} d{tag} g{tag} 0 b{tag} {kit.DEVICES[device]} w={DIRECT_WIDTH:g} l={point['l']:g} nf=1")
     lines += [".control", "op"]
     for device in DIRECT_POINTS:
         tag = "n" if tables.POLARITY[device] > 0 else "p"

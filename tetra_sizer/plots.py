@@ -67,6 +67,18 @@ def title(device, table):
     return f"{table.meta['device']}, {corner}, {bias}"
 
 
+def _panels(titles, columns):
+    """One panel a device, one curve a length, from the data columns given."""
+    lines = []
+    for device, text in titles.items():
+        lines += [
+            f'set title "{text}"',
+            f'plot for [i=1:words(lengths)] "{device}.dat" index i-1 using {columns} with lines linewidth 2 '
+            f'title sprintf("L = %s um", word(lengths, i))',
+        ]
+    return lines
+
+
 def script(png_name, titles, lengths):
     words = " ".join(f"{length:g}" for length in lengths)
     lines = [
@@ -83,12 +95,7 @@ def script(png_name, titles, lengths):
         'set ylabel "gm/ID (1/V)"',
         "set key left bottom",
     ]
-    for device, text in titles.items():
-        lines += [
-            f'set title "{text}"',
-            f'plot for [i=1:words(lengths)] "{device}.dat" index i-1 using 1:2 with lines linewidth 2 '
-            f'title sprintf("L = %s um", word(lengths, i))',
-        ]
+    lines += _panels(titles, "1:2")
 
     lines += [
         "",
@@ -101,12 +108,7 @@ def script(png_name, titles, lengths):
         'set xlabel "gm/ID (1/V)"',
         'set ylabel "fT (GHz)"',
     ]
-    for device, text in titles.items():
-        lines += [
-            f'set title "{text}"',
-            f'plot for [i=1:words(lengths)] "{device}.dat" index i-1 using 2:3 with lines linewidth 2 '
-            f'title sprintf("L = %s um", word(lengths, i))',
-        ]
+    lines += _panels(titles, "2:3")
 
     lines += ["", "unset multiplot", "set output"]
     return "\n".join(lines) + "\n"

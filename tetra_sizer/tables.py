@@ -60,6 +60,12 @@ def _saved_vectors(device, subcircuit):
     return [f"@{_inner(instance, subcircuit)}[{name}]" for instance in _instances(device) for name in SAVED]
 
 
+def bias_lines(device, tag, vgs=0.0, vds=0.0, vsb=0.0):
+    """Gate, drain and bulk sources of nodes g{tag}, d{tag} and b{tag}, the source at 0 V, in magnitudes."""
+    sign = POLARITY[device]
+    return [f"vg{tag} g{tag} 0 {sign * vgs:g}", f"vd{tag} d{tag} 0 {sign * vds:g}", f"vb{tag} b{tag} 0 {-sign * vsb:g}"]
+
+
 def sweep_file(device, vds_index, vsb_index):
     return f"{device}_d{vds_index}_b{vsb_index}.txt"
 
@@ -77,8 +83,7 @@ def deck(kit, corner, subcircuits=None):
 
     for device, subcircuit in subcircuits.items():
         tag = "n" if POLARITY[device] > 0 else "p"
-        lines += ["", f"* {device.upper()}",
-                  f"vg{tag} g{tag} 0 0", f"vd{tag} d{tag} 0 0", f"vb{tag} b{tag} 0 0"]
+        lines += ["", f"* {device.upper()}", *bias_lines(device, tag)]
         for instance, length in zip(_instances(device), L_UM):
             lines.append(f"{instance} d{tag} g{tag} 0 b{tag} {subcircuit} w={W_UM:g} l={length:g} nf={NF}")
 

@@ -16,10 +16,8 @@ def deck(found):
     lines = ["width scaling of the device tables", found.lib_line("tt"), ".temp 27", ".option wnflag=1"]
     names = []
     for device, point in POINTS.items():
-        sign = tables.POLARITY[device]
-        tag = "n" if sign > 0 else "p"
-        lines += [f"vg{tag} g{tag} 0 {sign * point['vgs']:g}", f"vd{tag} d{tag} 0 {sign * point['vds']:g}",
-                  f"vb{tag} b{tag} 0 {-sign * point['vsb']:g}"]
+        tag = "n" if tables.POLARITY[device] > 0 else "p"
+        lines += tables.bias_lines(device, tag, point["vgs"], point["vds"], point["vsb"])
         for index, width in enumerate(WIDTHS):
             lines.append(f"x{tag}{index} d{tag} g{tag} 0 b{tag} {kit.DEVICES[device]} w={width:g} l={point['l']:g} nf=1")
     lines += [".control", "op"]
