@@ -63,7 +63,8 @@ def _saved_vectors(device, subcircuit):
 def bias_lines(device, tag, vgs=0.0, vds=0.0, vsb=0.0):
     """Gate, drain and bulk sources of nodes g{tag}, d{tag} and b{tag}, the source at 0 V, in magnitudes."""
     sign = POLARITY[device]
-    return [f"vg{tag} g{tag} 0 {sign * vgs:g}", f"vd{tag} d{tag} 0 {sign * vds:g}", f"vb{tag} b{tag} 0 {-sign * vsb:g}"]
+    volts = [value + 0.0 for value in (sign * vgs, sign * vds, -sign * vsb)]  # no "-0" in the deck
+    return [f"vg{tag} g{tag} 0 {volts[0]:g}", f"vd{tag} d{tag} 0 {volts[1]:g}", f"vb{tag} b{tag} 0 {volts[2]:g}"]
 
 
 def sweep_file(device, vds_index, vsb_index):
