@@ -4,11 +4,20 @@ SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
 SIZER := $(VENV)/bin/tetra-sizer
+
+# Machine defaults, taken only where they exist
+PDK_ROOT ?= $(if $(wildcard /opt/pdk/sky130A),/opt/pdk)
+PYTHON_EXE ?= $(if $(wildcard /opt/eda/bin/python3),/opt/eda/bin/python3)
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+export PDK_ROOT PYTHON_EXE
 
 SIZING := design/r2r_opamp/sizing.toml
+RANGE := layout/pair_range.toml
 PARAMS := build/r2r_opamp/params.tcl
-CELLS := r2r_pair_n r2r_pair_p
+DESIGN_CELLS := r2r_pair_n r2r_pair_p
+# Corners of the generator's range, each drawn from the entry of the same name in $(RANGE)
+RANGE_CELLS := r2r_pair_n_min r2r_pair_n_max r2r_pair_p_min r2r_pair_p_max
+CELLS := $(DESIGN_CELLS) $(RANGE_CELLS)
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # undo_type memory keeps parallel xschem runs out of each other's undo files
@@ -17,16 +26,35 @@ XSCHEM := xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: cells venv lock tables params annotate netlist layout gds check-layout pytest signoff test clean
+.PHONY: cells venv lock tables params annotate netlist layout gds check-layout pytest signoff test clean \
+	need-pdk need-klayout clean-cells
 
-cells: netlist layout
+cells:
+	@$(MAKE) --no-print-directory clean-cells
+	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory layout
+
+# MACHINE
+need-pdk:
+	@[[ -n "$(PDK_ROOT)" ]] || { echo "make: set PDK_ROOT to the folder that holds sky130A"; exit 1; }
+	@[[ -d "$(PDK_ROOT)/sky130A" ]] || { echo "make: PDK_ROOT=$(PDK_ROOT) holds no sky130A"; exit 1; }
+
+need-klayout:
+	@[[ -n "$(KLAYOUT_PYTHON)" ]] || { echo "make: set PYTHON_EXE to a python3 with the klayout module"; exit 1; }
+	@"$(KLAYOUT_PYTHON)" -c "import klayout.db" 2> /dev/null \
+		|| { echo "make: PYTHON_EXE=$(KLAYOUT_PYTHON) can't import klayout.db"; exit 1; }
 
 # PYTHON ENVIRONMENT
+# setuptools warns on every editable install about same-named folders, which this
+# layout does not have, so that one warning is filtered.
 $(VENV)/.installed: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e .
-	touch $@
+	@echo "venv: installing tetra-sizer and numpy, scipy, optuna, pandas, jinja2 and pytest into $(VENV)"
+	@$(PYTHON) -m venv $(VENV)
+	@$(VENV)/bin/pip install --quiet --upgrade pip
+	@PYTHONWARNINGS="ignore:Editable installation" $(VENV)/bin/pip install -e . \
+		| sed -n -E '/^(Collecting|Successfully)/p' 
+	@$(VENV)/bin/python -c "import tetra_sizer, numpy, scipy, optuna, pandas, jinja2, pytest"
+	@touch $@
 
 venv: $(VENV)/.installed
 
@@ -35,65 +63,78 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # DEVICE TABLES
-tables: venv
-	$(SIZER) tables
+tables: venv need-pdk
+	@$(SIZER) tables
 
 # SIZING TO VIEWS
 params: venv
-	$(SIZER) params --sizing $(SIZING) --out $(PARAMS)
+	@$(SIZER) params --sizing $(SIZING) --range $(RANGE) --out $(PARAMS)
 
 annotate: venv
-	$(SIZER) annotate --sizing $(SIZING) $(CELLS:%=xschem/%.sch)
+	@$(SIZER) annotate --sizing $(SIZING) $(DESIGN_CELLS:%=xschem/%.sch)
 
-# The netlist is made from annotated copies, so the LVS reference always
-# carries the sizing file's values even when a committed schematic is stale.
-netlist: venv
-	rm -rf build/xschem build/netlist
-	mkdir -p build/xschem build/netlist $(HOME)/.xschem
-	cp $(CELLS:%=xschem/%.sch) build/xschem/
-	$(SIZER) annotate --sizing $(SIZING) $(CELLS:%=build/xschem/%.sch)
-	for cell in $(CELLS); do \
+# A rejected sizing must not leave the views of an earlier one behind
+clean-cells:
+	@rm -rf build/xschem build/netlist build/gds build/r2r_opamp build/ext build/log
+
+# The netlists are made from annotated copies, so the LVS reference always carries
+# the sizing file's values even when a committed schematic is stale. A range cell is
+# the design cell's schematic sized from its own entry.
+netlist: venv need-pdk
+	@rm -rf build/xschem build/netlist
+	@mkdir -p build/xschem build/netlist $(HOME)/.xschem
+	@cp $(DESIGN_CELLS:%=xschem/%.sch) build/xschem/
+	@$(SIZER) annotate --sizing $(SIZING) $(DESIGN_CELLS:%=build/xschem/%.sch) > /dev/null
+	@for cell in $(RANGE_CELLS); do \
+		design=$${cell%_*}; entry=$${design#r2r_}; \
+		cp xschem/$$design.sch build/xschem/$$cell.sch; \
+		$(SIZER) annotate --range --sizing $(RANGE) --entry $$entry=$${cell#r2r_} build/xschem/$$cell.sch > /dev/null; \
+	done
+	@for cell in $(CELLS); do \
 		$(XSCHEM) -o build/netlist -N $$cell.spice build/xschem/$$cell.sch > build/xschem/$$cell.log 2>&1 \
 			|| { cat build/xschem/$$cell.log; echo "netlist: xschem failed on $$cell"; exit 1; }; \
 		grep -q "^\.subckt $$cell " build/netlist/$$cell.spice \
 			|| { echo "netlist: build/netlist/$$cell.spice has no .subckt $$cell"; exit 1; }; \
 	done
+	@echo "netlist: $(words $(CELLS)) cells in build/netlist"
 
 # A sizing that can't be drawn leaves no layout at all, not the previous one
 layout:
-	rm -f $(CELLS:%=build/gds/%.gds)
-	$(MAKE) --no-print-directory params
-	$(MAKE) --no-print-directory gds
+	@rm -f $(CELLS:%=build/gds/%.gds)
+	@$(MAKE) --no-print-directory params
+	@$(MAKE) --no-print-directory gds
 
 # Magic only, from the parameter file already in build/
-gds:
-	mkdir -p build/gds build/log
-	for cell in $(CELLS); do \
+gds: need-pdk
+	@mkdir -p build/gds build/log
+	@for cell in $(CELLS); do \
 		$(MAGIC) layout/$$cell.tcl < /dev/null > build/log/$$cell.layout.log 2>&1 \
 			|| { grep '^layout:' build/log/$$cell.layout.log || tail -20 build/log/$$cell.layout.log; \
 				rm -f $(CELLS:%=build/gds/%.gds); exit 1; }; \
 		test -s build/gds/$$cell.gds || { echo "layout: no build/gds/$$cell.gds"; exit 1; }; \
-		echo "build/gds/$$cell.gds written"; \
 	done
+	@echo "layout: $(words $(CELLS)) cells in build/gds"
 
 # CHECKS
-check-layout: venv
-	$(KLAYOUT_PYTHON) scripts/check_layout.py build/gds/r2r_pair_n.gds --cell r2r_pair_n \
-		--pair inp inn --ring p:vss
-	$(KLAYOUT_PYTHON) scripts/check_layout.py build/gds/r2r_pair_p.gds --cell r2r_pair_p \
-		--pair inp inn --ring n:well --ring p:vss
-	rm -rf build/ext
-	for cell in $(CELLS); do \
+check-layout: venv need-pdk need-klayout
+	@rm -rf build/ext
+	@for cell in $(CELLS); do \
+		case $$cell in \
+			r2r_pair_n*) rings="--ring p:vss" ;; \
+			r2r_pair_p*) rings="--ring n:well --ring p:vss" ;; \
+		esac; \
+		echo "check-layout: $$cell"; \
+		"$(KLAYOUT_PYTHON)" scripts/check_layout.py build/gds/$$cell.gds --cell $$cell --pair inp inn $$rings; \
 		CELL=$$cell $(MAGIC) layout/extract_coupling.tcl < /dev/null > build/log/$$cell.coupling.log 2>&1 \
 			|| { grep '^extract:' build/log/$$cell.coupling.log || tail -20 build/log/$$cell.coupling.log; exit 1; }; \
 		$(VENV)/bin/python scripts/pair_coupling.py build/ext/$$cell.cap.spice --pair dinp dinn --swap inp inn; \
 	done
 
 pytest: venv
-	$(VENV)/bin/pytest -q
+	@$(VENV)/bin/pytest -q
 
 signoff:
-	signoff run signoff/r2r_opamp.toml
+	@signoff run signoff/r2r_opamp.toml
 
 test:
 	@for target in cells tables check-layout pytest signoff; do \

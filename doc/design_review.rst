@@ -3,7 +3,18 @@ Design review of r2r_opamp
 
 r2r_opamp is a rail-to-rail op-amp on the SKY130 thick-oxide devices, with complementary input pairs under square-root constant-gm control, cascode summing mirrors and a Monticelli class-AB output stage with RC Miller compensation. It runs from 3.3 V and must still meet its rows on a 2.5 V rail.
 
-The table lists the findings R1 to R10 of Design review of the plan, and as S1 and S2 cases 1 and 2 of Cases from a second review of the plan, which the probes of benches/probes showed to hold for the plan. C1 to C5 come from a review of the later changes (the wider step window, the step-time limit and the input-pair cells). T1 to T3 were found while the device tables were built. A part still to come is named by its row key in the pending list.
+The input pairs are the first cells with a layout. The generators of r2r_pair_n and r2r_pair_p draw each pair as two rows of unit devices inside guard rings, with a dummy at each row end. The drain, gate and tail buses cross each row on metal2 and meet metal3 spines beside the array. The unit size and count come from the sizing file.
+
+Findings
+--------
+
+Every finding gives the case that fails, its severity, the fix now in the design and the test or run that covers it. A test still to come is named by its row key in the pending list of signoff. We collected the findings as follows:
+
+- R1 to R10 are the findings of Design review of the plan, one section each.
+- S1 and S2 are cases 1 and 2 of Cases from a second review of the plan. The probes in Probes of the loop bench showed both to hold for the plan.
+- C1 to C5 came from a review of the later changes (the wider step window, the step-time limit and the input-pair cells).
+- T1 to T3 were found while the device tables were built.
+- K1 to K3 were found on the built input-pair cells and are listed in Design review of the plan, section Later findings.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +64,7 @@ The table lists the findings R1 to R10 of Design review of the plan, and as S1 a
      - At 2.5 V and ss -40 C both input tails could starve over a band of about 210 mV with a single loop-bench step in it.
      - risk to ugf_2v5 and gain_2v5 in the hand-over band
      - The tool models the band with triode tails and the loop bench adds 25 mV steps there. The NMOS pair moves to nfet_05v0_nvt only if no g5v0d10v5 sizing holds UGF and gain.
-     - Hand-over probe at the starting sizes, both pairs above half gm from 1.00 V to 1.21 V (exists, benches/probes/README.md). Loop bench at ss_cold and 2.5 V, ugf_mhz and gain_db at every step (to come, tetra:bench:loop).
+     - Hand-over probe at the starting sizes, both pairs above half gm from 1.00 V to 1.21 V (exists, Probes of the loop bench, section Hand-over band). Loop bench at ss_cold and 2.5 V, ugf_mhz and gain_db at every step (to come, tetra:bench:loop).
    * - R9
      - The upper PMOS stack diode in the vdd well leaves the IB sink 61 mV at 2.5 V and ss -40 C.
      - blocks the 2.5 V rows at ss -40 C
@@ -68,17 +79,17 @@ The table lists the findings R1 to R10 of Design review of the plan, and as S1 a
      - At ff 125 C the NMOS half-gm point falls at 0.78 V, below the fine steps that start at 0.8 V, and the PMOS band runs 0.19 V past their end at VDD - 0.9 V. Gaps of 165 mV (3.3 V) and 125 mV (2.5 V) are left across both bands, where a UGF or PM dip passes unseen.
      - UGF or PM limit broken between steps while every row passes
      - Fine steps of 25 mV from 0.4 V to VDD - 0.6 V at every corner and supply, in both the loop bench and the search.
-     - Hand-over probe at ff 125 C, tt 27 C and ss -40 C on both supplies (exists, benches/probes/README.md). Step list of the loop bench and of the search (to come, tetra:bench:loop and tetra:tool:sizing).
+     - Hand-over probe at ff 125 C, tt 27 C and ss -40 C on both supplies (exists, Probes of the loop bench, section Hand-over band). Step list of the loop bench and of the search (to come, tetra:bench:loop and tetra:tool:sizing).
    * - S2
      - The budget counts about 1,400 loop steps, but the benches make 4,022 with the plan's window and 5,623 with the S1 window, faults included. At 2 s a step the loop steps alone take 67 to 94 minutes on 2 cores.
      - CI over 60 minutes
      - The limit per step on the extracted netlist is 0.75 s (0.53 s with 10 minutes kept for the other runs), met with one model load per run and few AC points.
-     - Step count and single-load timing probe (exists, benches/probes/README.md). Time per step on the extracted netlist held to the limit (to come, tetra:bench:loop).
+     - Step count and single-load timing probe (exists, Probes of the loop bench, sections Loop-bench step count and Cost of one step). Time per step on the extracted netlist held to the limit (to come, tetra:bench:loop).
    * - C1
      - One AC sweep of the extracted pair cells alone took 148 ms at 10 points a decade and 500 to 560 ms at 100, against 1 to 7 ms for the schematic. A Middlebrook step needs two sweeps and the whole block has more units, so 0.53 s a step may not hold.
      - CI over 60 minutes
      - The loop bench uses 10 AC points a decade over a shortened range, set from this measurement.
-     - Single-step probe on the extracted pair netlists (run once, not committed). Time per step on the extracted block (to come, tetra:bench:loop).
+     - Single-step probe on the extracted pair netlists. It was run once from a temporary folder and was not committed, so it can't be repeated from the repository. Time per step on the extracted block (to come, tetra:bench:loop).
    * - C2
      - Every supply setting, mismatch sample and fault of the loop bench is an ngspice run of its own with a model load of about 6.2 s. About 150 runs take 7.8 minutes on 2 cores, most of the 10 minutes kept for other work.
      - CI over 60 minutes
@@ -99,7 +110,6 @@ The table lists the findings R1 to R10 of Design review of the plan, and as S1 a
      - minor
      - gbw_spread is taken over the VDD/20 steps only.
      - Loop bench (to come, tetra:bench:loop and tetra:stretch:gbw_spread).
-
    * - T1
      - The tables hold devices of W = 10 um. The nfet gds per width of the kit is 18.6% lower at 14 um and 19.8% higher at 7.5 um, inside the same model bin, and 45% lower at 5 um. ID and gm stay within 2.7% from 7.5 to 20 um, and the pfet within 2% inside the bin.
      - wrong gm/gds, so wrong DC gain, for any unit width other than 10 um
@@ -115,5 +125,20 @@ The table lists the findings R1 to R10 of Design review of the plan, and as S1 a
      - CI over 60 minutes on 2 cores
      - ``tetra_sizer.spice`` puts ``.option num_threads=1`` after the title line of every deck it runs. The bench decks that signoff runs must carry the same line.
      - Written deck checked (exists, ``tests/test_spice.py``). The 2-core CI run of this change. Bench decks (to come, tetra:bench:loop).
+   * - K1
+     - r2r_pair_n with the 76 licon and 72 mcon of its right ring side removed, and its li and metal1 cut there, passes ``scripts/check_layout.py``, which reads only the tap diffusion. DRC and LVS pass as well, because Magic's LU.2 is met by the contacted sides within 15 um.
+     - ring not checked as drawn
+     - ``scripts/check_layout.py`` checks that the li and metal1 of the ring net close around the gates, and that no stretch of ring tap longer than its stated limit lacks licon.
+     - Synthetic layout with one ring side uncontacted and its li and metal1 cut (added with the fix, ``tests/test_check_layout.py``).
+   * - K2
+     - r2r_pair_n with all four dummy columns removed passes ``scripts/check_layout.py``, DRC and LVS, because LVS drops shorted dummies.
+     - matching rule not checked
+     - ``scripts/check_layout.py`` finds a gate on the rail net one pitch outside the outermost active gates at both ends of both rows.
+     - Synthetic layouts with no dummies, and with the dummies of one row end missing (added with the fix, ``tests/test_check_layout.py``).
+   * - K3
+     - At L = 2 um with 8 and 12 units the generator accepted W from 4 to 100 um, but from W = 12 um both cells fail Magic's LU.2 and LU.3 (diffusion more than 15 um from a tap). At W = 10 um, L = 0.5 um and 4 units the drain couplings to vss differ by 21% (4.79 against 5.82 fF), past the 15% limit of ``scripts/pair_coupling.py``.
+     - a sizing from the search can't be signed off, and the drain coupling is unequal at small sizes
+     - The pair generator draws a tap strip between the two rows, so each row lies between two taps, and derives the largest unit width from the 15 um latch-up distance less 0.5 um (24.39 um for the nfet, 24.15 um for the pfet). L runs from 0.5 to 8 um, the range of the device tables, and the unit count from 4 to 32. The spines are mirrored on both sides of the array, with dinp and dinn outermost at equal distance from the ring, and every bus runs the whole width. The four corners of this range (W = 4 um, L = 0.5 um, 4 units, and the largest W at L = 8 um with 32 units, for each device) are built as cells of their own.
+     - The corner cells in the signoff configuration (DRC, LVS and extraction pass) and in ``make check-layout``, where every drain couples to vss within 0.01 fF of the other (4.79 fF at the nfet's small corner). Both sides of each generator bound, and the two sizes above rebuilt and extracted, in ``tests/test_layout_build.py``.
 
-Tying the PMOS well and the dummies of r2r_pair_p to the tail was found sound in the same review. The tail is an AC ground for the differential signal, so the 216 fF from well to vss enters no pole of the loop, and the dummies carry no current.
+Tying the PMOS well and the dummies of r2r_pair_p to the tail was found sound in the review of the later changes. The tail is an AC ground for the differential signal, so the 216 fF from well to vss enters no pole of the loop, and the dummies carry no current.

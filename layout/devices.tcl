@@ -1,8 +1,18 @@
 namespace eval tetra {}
 
-# All coordinates are in um and snapped to the 5 nm manufacturing grid.
+# RULES
+# Our own clearances and levels in um, on top of the kit's rules
+set tetra::rules [dict create]
+dict set tetra::rules grid 0.005          ;# manufacturing grid
+dict set tetra::rules lu_reach 15.0       ;# Magic LU.2 and LU.3, diffusion to the nearest tap
+dict set tetra::rules lu_margin 0.5       ;# kept inside lu_reach
+dict set tetra::rules tap_width 0.29      ;# licon 0.17 with 0.06 of diffusion on each side, as the kit's ring
+dict set tetra::rules tap_end 0.3         ;# licon row stops this short of a strip's end
+
+# All coordinates are in um and snapped to the manufacturing grid.
 proc tetra::snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+    set grid [dict get $tetra::rules grid]
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
 proc tetra::rect {layer x0 y0 x1 y1} {
@@ -59,6 +69,16 @@ proc tetra::unit_cell {device params} {
     return $cellname
 }
 
+# Box of a placed instance as {x0 y0 x1 y1} in um.
+proc tetra::instance_box {name} {
+    select cell $name
+    set box [box values]
+    select clear
+    # box values are internal units, and cif scale out gives um per unit
+    set scale [cif scale out]
+    return [lmap value $box {tetra::snap [expr {$value * $scale}]}]
+}
+
 # Places a unit with its gate centre at (x, y).
 proc tetra::place {cellname name x y} {
     set x [tetra::snap $x]
@@ -67,6 +87,28 @@ proc tetra::place {cellname name x y} {
     getcell $cellname child 0 0 parent ${x}um ${y}um
     identify $name
     select clear
+}
+
+# TAPS
+
+# A straight tap strip from x0 to x1 on the centre line y, contacted on li and
+# metal1 along its length. The li and metal1 run on to x_li0 and x_li1, where
+# they meet the ring.
+proc tetra::tap_strip {device x0 x1 y x_li0 x_li1} {
+    if {[string match *pfet* $device]} {
+        set diffusion mvnsd
+        set contact mvnsc
+    } else {
+        set diffusion mvpsd
+        set contact mvpsc
+    }
+    set half [expr {[dict get $tetra::rules tap_width] / 2.0}]
+    set end [dict get $tetra::rules tap_end]
+    tetra::rect $diffusion $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+    tetra::rect $contact [expr {$x0 + $end}] [expr {$y - 0.085}] [expr {$x1 - $end}] [expr {$y + 0.085}]
+    tetra::rect li $x_li0 [expr {$y - 0.085}] $x_li1 [expr {$y + 0.085}]
+    tetra::rect mcon [expr {$x0 + $end}] [expr {$y - 0.085}] [expr {$x1 - $end}] [expr {$y + 0.085}]
+    tetra::hwire metal1 $y $x_li0 $x_li1 0.34
 }
 
 # GUARD RINGS

@@ -1,7 +1,40 @@
 namespace eval pair {}
 
+# Levels and clearances of the pair, in um, over tetra::rules
+set pair::rules [dict merge $tetra::rules [dict create]]
+dict set pair::rules w_min 4.0           ;# four buses cross every unit
+dict set pair::rules l_min 0.5           ;# the kit's shortest g5v0d10v5 gate
+dict set pair::rules l_max 8.0           ;# the longest L of the device tables
+dict set pair::rules units_max 32        ;# 34 columns a row, 326 um long at L = 8 um
+dict set pair::rules unit_gap 1.0        ;# between unit boxes, for the via1 columns of source and drain
+dict set pair::rules unit_extra [dict create \
+    sky130_fd_pr__nfet_g5v0d10v5 0.57 \
+    sky130_fd_pr__pfet_g5v0d10v5 0.81]  ;# the kit's unit box is W plus this tall, checked when drawn
+dict set pair::rules tail_level -1.35    ;# S/D and rail buses cross the diffusion, from the row centre
+dict set pair::rules drain_level 0.45    ;# dinp below the centre in the lower row, above it in the upper
+dict set pair::rules rail_level 1.35
+dict set pair::rules gate_levels {0.615 1.415}  ;# gate buses above the unit box, A first in the lower row
+dict set pair::rules tap_above 2.615     ;# tap centre line above the unit box
+dict set pair::rules tap_below 1.715     ;# tap centre line below the unit box
+dict set pair::rules spine_first 1.2     ;# array edge to the first metal3 spine
+dict set pair::rules spine_pitch 1.4
+dict set pair::rules ring_after_spine 1.4
+dict set pair::rules strip_clearance 1.0 ;# middle tap strip to the ring's tap
+dict set pair::rules outer_ring 2.2      ;# pfet pair, n+ ring to the p+ ring around it
+
+# The pitch between tap centre lines holds the unit box and the taps above and below
+# it, and the diffusion point farthest from both taps lies half of that from them.
+proc pair::w_max {device} {
+    set rules $pair::rules
+    set reach [expr {[dict get $rules lu_reach] - [dict get $rules lu_margin]}]
+    set span [expr {2.0 * ($reach + [dict get $rules tap_width] / 2.0)}]
+    set extra [expr {[dict get $rules unit_extra $device] + [dict get $rules tap_above] + [dict get $rules tap_below]}]
+    set grid [dict get $rules grid]
+    return [format %.3f [expr {floor(($span - $extra) / $grid + 1e-6) * $grid}]]
+}
+
 proc pair::defaults {} {
-    return {device sky130_fd_pr__nfet_g5v0d10v5 w 10.0 l 2.0 nf 1 units 8 gap 1.0}
+    return {device sky130_fd_pr__nfet_g5v0d10v5 w 10.0 l 2.0 nf 1 units 8}
 }
 
 # Returns a list of reasons why the parameters can't be drawn, empty when they can.
@@ -30,18 +63,23 @@ proc pair::check {name params} {
     }
     if {[llength $errors]} {return $errors}
 
-    # Four buses cross each unit, and the kit's bins end at 100 um of width.
+    set rules $pair::rules
     set w [dict get $params w]
-    if {$w < 4.0 || $w > 100.0} {
-        lappend errors "$name: w = $w um is outside 4 to 100 um"
+    set w_min [dict get $rules w_min]
+    set w_max [expr {$device in [dict keys [dict get $rules unit_extra]] ? [pair::w_max $device] : 0}]
+    if {$w < $w_min || $w > $w_max} {
+        lappend errors "$name: w = $w um is outside $w_min to $w_max um"
     }
     set l [dict get $params l]
-    if {$l < 0.5 || $l > 20.0} {
-        lappend errors "$name: l = $l um is outside 0.5 to 20 um"
+    set l_min [dict get $rules l_min]
+    set l_max [dict get $rules l_max]
+    if {$l < $l_min || $l > $l_max} {
+        lappend errors "$name: l = $l um is outside $l_min to $l_max um"
     }
+    set grid [dict get $rules grid]
     foreach key {w l} {
         set value [dict get $params $key]
-        if {abs($value / 0.005 - round($value / 0.005)) > 1e-6} {
+        if {abs($value / $grid - round($value / $grid)) > 1e-6} {
             lappend errors "$name: $key = $value um is off the 5 nm grid"
         }
     }
@@ -49,8 +87,11 @@ proc pair::check {name params} {
         lappend errors "$name: nf = [dict get $params nf] can't be drawn, units are single-finger devices"
     }
     set units [dict get $params units]
+    set units_max [dict get $rules units_max]
     if {$units < 4 || $units % 4 != 0} {
         lappend errors "$name: units = $units is not a positive multiple of 4, which ABBA over BAAB needs"
+    } elseif {$units > $units_max} {
+        lappend errors "$name: units = $units is more than $units_max"
     }
     return $errors
 }
@@ -70,11 +111,11 @@ proc pair::pattern {units row} {
 # Draws the pair into the current cell. Ports: inp inn dinp dinn tail, the inner
 # ring's net (vss for NMOS, well for PMOS) and vss.
 proc pair::draw {params} {
+    set rules $pair::rules
     set device [dict get $params device]
     set w [dict get $params w]
     set l [dict get $params l]
     set units [dict get $params units]
-    set gap [dict get $params gap]
     set pmos [string match *pfet* $device]
     set rail [expr {$pmos ? "well" : "vss"}]
 
@@ -83,35 +124,58 @@ proc pair::draw {params} {
     set cellname [tetra::unit_cell $device $unitparams]
 
     # UNIT GRID
-    set pitch_x [expr {$l + 0.58 + $gap}]
-    set pitch_y [expr {$w + 3.0}]
+    # The pitch comes from the box of the drawn unit, so a change of the kit's
+    # generator moves the grid with it.
+    tetra::place $cellname probe 0 0
+    lassign [tetra::instance_box probe] box_x0 box_y0 box_x1 box_y1
+    select cell probe
+    delete
+    select clear
+    set box_half [expr {($box_y1 - $box_y0) / 2.0}]
+    set extra [dict get $rules unit_extra $device]
+    if {abs(2.0 * $box_half - $w - $extra) > 0.001} {
+        error "the kit's unit box is [expr {2.0 * $box_half}] um tall, not w + $extra"
+    }
+    set pitch_x [expr {$box_x1 - $box_x0 + [dict get $rules unit_gap]}]
+    set tap_above [expr {$box_half + [dict get $rules tap_above]}]
+    set tap_below [expr {$box_half + [dict get $rules tap_below]}]
+    set pitch_y [expr {$tap_above + $tap_below}]
     set columns [expr {$units + 2}]
-    set strip [expr {$l / 2.0 + 0.145}]
-    set stub [expr {min(0.3, $l - 0.2)}]
+    set strip [expr {$l / 2.0 + 0.145}]   ;# gate centre to the centre of a source or drain strip
+    set stub [expr {min(0.3, $l - 0.2)}]  ;# metal1 from gate head to gate bus, inside the gate length
     set left [expr {-$pitch_x / 2.0}]
     set right [expr {($columns - 0.5) * $pitch_x}]
 
     # Buses across each row, relative to the row centre. The upper row swaps the
     # two drain buses and the two gate buses, so each side sees the same neighbours
     # and the same coupling to them.
-    set tail_y -1.35
-    set rail_y 1.35
-    set gate_low [expr {$w / 2.0 + 0.9}]
-    set gate_high [expr {$w / 2.0 + 1.7}]
+    set tail_y [dict get $rules tail_level]
+    set drain_y [dict get $rules drain_level]
+    set rail_y [dict get $rules rail_level]
+    lassign [dict get $rules gate_levels] gate_low gate_high
+    set gate_low [expr {$box_half + $gate_low}]
+    set gate_high [expr {$box_half + $gate_high}]
     set row_buses [list \
-        [dict create tail $tail_y dinp -0.45 dinn 0.45 rail $rail_y] \
-        [dict create tail $tail_y dinp 0.45 dinn -0.45 rail $rail_y]]
+        [dict create tail $tail_y dinp [expr {-$drain_y}] dinn $drain_y rail $rail_y] \
+        [dict create tail $tail_y dinp $drain_y dinn [expr {-$drain_y}] rail $rail_y]]
     set row_gates [list [dict create A $gate_low B $gate_high] [dict create A $gate_high B $gate_low]]
     set gate_net [dict create A inp B inn]
     set drain_net [dict create A dinp B dinn]
 
-    # Spines on metal3, right of the array
-    set spine_x [dict create]
-    set index 0
-    foreach net {dinp inp tail inn dinn} {
-        dict set spine_x $net [expr {$right + 1.2 + $index * 1.4}]
-        incr index
+    # Spines on metal3, mirrored on both sides of the array: dinp and inp on the
+    # left, inn and dinn on the right, and the tail on both. Every bus runs the whole
+    # width, so both drains have the same bus length and the same distance to the ring.
+    set first [dict get $rules spine_first]
+    set spine_pitch [dict get $rules spine_pitch]
+    set spines [list]
+    foreach net {tail inp dinp} index {0 1 2} {
+        lappend spines [list $net [expr {$left - $first - $index * $spine_pitch}]]
     }
+    foreach net {tail inn dinn} index {0 1 2} {
+        lappend spines [list $net [expr {$right + $first + $index * $spine_pitch}]]
+    }
+    set bus_left [expr {$left - $first - 2 * $spine_pitch - 0.3}]
+    set bus_right [expr {$right + $first + 2 * $spine_pitch + 0.3}]
 
     for {set row 0} {$row < 2} {incr row} {
         set y [expr {$row * $pitch_y}]
@@ -142,37 +206,48 @@ proc pair::draw {params} {
 
         # S/D buses and gate buses of this row
         foreach net {tail dinp dinn} {
-            set by [expr {$y + [dict get $bus_y $net]}]
-            tetra::hwire metal2 $by [expr {$left + 0.3}] [expr {[dict get $spine_x $net] + 0.3}] 0.4
-            tetra::via2 [dict get $spine_x $net] $by
+            tetra::hwire metal2 [expr {$y + [dict get $bus_y $net]}] $bus_left $bus_right 0.4
         }
         foreach kind {A B} {
-            set net [dict get $gate_net $kind]
-            set by [expr {$y + [dict get $gate_y $kind]}]
-            tetra::hwire metal2 $by [expr {$left + 0.3}] [expr {[dict get $spine_x $net] + 0.3}] 0.5
-            tetra::via2 [dict get $spine_x $net] $by
+            tetra::hwire metal2 [expr {$y + [dict get $gate_y $kind]}] $bus_left $bus_right 0.5
+        }
+        foreach spine $spines {
+            lassign $spine net x
+            if {$net in {inp inn}} {
+                set kind [expr {$net eq "inp" ? "A" : "B"}]
+                tetra::via2 $x [expr {$y + [dict get $gate_y $kind]}]
+            } else {
+                tetra::via2 $x [expr {$y + [dict get $bus_y $net]}]
+            }
         }
     }
 
-    # RINGS
-    set bottom [expr {-$w / 2.0 - 2.0}]
-    set top [expr {$pitch_y + $gate_high + 1.2}]
-    set ring_left [expr {$left - 1.6}]
-    set ring_right [expr {[dict get $spine_x dinn] + 1.4}]
+    # RINGS AND TAP STRIP
+    # The rings run one tap pitch below the lower row and above the upper one, and a
+    # tap strip runs between the rows, so every row sits between two taps.
+    set bottom [expr {-$tap_below}]
+    set top [expr {$pitch_y + $tap_above}]
+    set after [dict get $rules ring_after_spine]
+    set ring_left [expr {$bus_left + 0.3 - $after}]
+    set ring_right [expr {$bus_right - 0.3 + $after}]
     if {$pmos} {
-        set outer 2.2
+        set outer [dict get $rules outer_ring]
         tetra::ring sky130_fd_pr__nfet_g5v0d10v5 [expr {$ring_left - $outer}] [expr {$bottom - $outer}] \
             [expr {$ring_right + $outer}] [expr {$top + $outer}] vss
         tetra::ring sky130_fd_pr__pfet_g5v0d10v5 $ring_left $bottom $ring_right $top well
     } else {
         tetra::ring sky130_fd_pr__nfet_g5v0d10v5 $ring_left $bottom $ring_right $top vss
     }
+    set clearance [dict get $rules strip_clearance]
+    tetra::tap_strip $device [expr {$ring_left + $clearance}] [expr {$ring_right - $clearance}] $tap_above \
+        $ring_left $ring_right
 
-    # rail buses run left onto the inner ring
+    # Rail buses run onto the inner ring at both ends
     for {set row 0} {$row < 2} {incr row} {
         set by [expr {$row * $pitch_y + $rail_y}]
-        tetra::hwire metal2 $by $ring_left [expr {$right - 0.3}] 0.4
+        tetra::hwire metal2 $by $ring_left $ring_right 0.4
         tetra::via1 $ring_left $by
+        tetra::via1 $ring_right $by
     }
 
     # The kit's ring generator leaves a fixed bounding box of its own on the cell.
@@ -181,9 +256,13 @@ proc pair::draw {params} {
     # SPINES AND PORTS
     set spine_bottom [expr {$tail_y - 0.5}]
     set spine_top [expr {$pitch_y + $gate_high + 0.5}]
-    foreach net {tail dinp dinn inp inn} {
-        set x [dict get $spine_x $net]
+    set labelled {}
+    foreach spine $spines {
+        lassign $spine net x
         tetra::vwire metal3 $x $spine_bottom $spine_top 0.8
-        tetra::pin $net metal3 [expr {$x - 0.4}] $spine_bottom [expr {$x + 0.4}] [expr {$spine_bottom + 1.0}]
+        if {$net ni $labelled} {
+            tetra::pin $net metal3 [expr {$x - 0.4}] $spine_bottom [expr {$x + 0.4}] [expr {$spine_bottom + 1.0}]
+            lappend labelled $net
+        }
     }
 }

@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 from collections import defaultdict
@@ -16,11 +17,16 @@ def parse_args(argv):
     parser.add_argument("--pair", nargs=2, required=True, metavar=("NETA", "NETB"))
     parser.add_argument("--swap", nargs=2, action="append", default=[], metavar=("NETA", "NETB"),
                         help="nets that trade places between the two sides, such as the gates")
-    parser.add_argument("--limit", type=float, default=0.15, help="largest difference, a fraction of the larger value")
-    parser.add_argument("--floor", type=float, default=0.5, help="fF below which a difference is ignored")
+    parser.add_argument("--limit", type=float, default=0.15,
+                        help="largest difference, a fraction of the larger value, above 0 and below 1")
+    parser.add_argument("--floor", type=float, default=0.5, help="fF at or below which a difference is ignored")
     args = parser.parse_args(argv)
     if args.pair[0] == args.pair[1]:
         parser.error("the two pair nets must differ")
+    if not (math.isfinite(args.limit) and 0 < args.limit < 1):
+        parser.error(f"--limit must be a fraction above 0 and below 1, not {args.limit}")
+    if not (math.isfinite(args.floor) and args.floor >= 0):
+        parser.error(f"--floor must be a finite number of fF, 0 or more, not {args.floor}")
     return args
 
 
@@ -72,6 +78,8 @@ def check(args):
     for net in (net_a, net_b):
         if not any(net in key for key in table):
             raise Unreadable(f"no capacitor on net {net}")
+    if not neighbours:
+        raise Unreadable(f"no third net couples to {net_a} or {net_b}, so nothing was compared")
 
     results = []
     failures = []

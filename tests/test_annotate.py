@@ -104,3 +104,46 @@ def test_committed_schematics_match_sizing():
     schematics = [str(ROOT / "xschem" / f"{cell}.sch") for cell in ("r2r_pair_n", "r2r_pair_p")]
     sizing_path = str(ROOT / "design" / "r2r_opamp" / "sizing.toml")
     assert cli.main(["annotate", "--check", "--sizing", sizing_path, *schematics]) == 0
+
+
+# RANGE CELLS
+
+RANGE = ROOT / "layout" / "pair_range.toml"
+
+
+def test_range_entry_sizes_a_design_schematic(tmp_path, capsys):
+    schematic = tmp_path / "r2r_pair_n_max.sch"
+    schematic.write_text((ROOT / "xschem" / "r2r_pair_n.sch").read_text())
+    assert cli.main(["annotate", "--range", "--sizing", str(RANGE), "--entry", "pair_n=pair_n_max", str(schematic)]) == 0
+    corner = sizing.load(RANGE, entries=sizing.RANGE_ENTRIES)["pair_n_max"]
+    text = schematic.read_text()
+    assert f"W={annotate.format_number(corner.w)}" in text and f"mult={corner.units}" in text
+    assert cli.main(["annotate", "--check", "--range", "--sizing", str(RANGE), "--entry", "pair_n=pair_n_max",
+                     str(schematic)]) == 0
+
+
+@pytest.mark.parametrize("entry, message", [
+    ("pair_n", "--entry wants SCHEMATIC=FILE"),
+    ("pair_n=", "--entry wants SCHEMATIC=FILE"),
+    ("pair_n=pair_n_huge", "no entry [pair_n_huge]"),
+])
+def test_bad_entry_map(tmp_path, capsys, entry, message):
+    schematic = tmp_path / "cell.sch"
+    schematic.write_text((ROOT / "xschem" / "r2r_pair_n.sch").read_text())
+    assert cli.main(["annotate", "--range", "--sizing", str(RANGE), "--entry", entry, str(schematic)]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_params_hold_range_corners(tmp_path):
+    out = tmp_path / "params.tcl"
+    assert cli.main(["params", "--sizing", str(ROOT / "design" / "r2r_opamp" / "sizing.toml"),
+                     "--range", str(RANGE), "--out", str(out)]) == 0
+    names = [line.split()[1] for line in out.read_text().splitlines() if line.startswith("set ")]
+    assert names == ["pair_n", "pair_p", "pair_n_min", "pair_n_max", "pair_p_min", "pair_p_max"]
+
+
+def test_range_entries_stay_out_of_the_sizing_file(tmp_path, capsys):
+    sizing_file = tmp_path / "sizing.toml"
+    sizing_file.write_text((ROOT / "design" / "r2r_opamp" / "sizing.toml").read_text() + "\n" + RANGE.read_text())
+    assert cli.main(["params", "--sizing", str(sizing_file), "--range", str(RANGE), "--out", str(tmp_path / "p.tcl")]) == 1
+    assert "unknown entry [pair_n_min]" in capsys.readouterr().err

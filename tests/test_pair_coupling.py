@@ -45,6 +45,12 @@ def test_balanced():
     ("C0 dinp tail 10.0f", "C0 dinp tail 8.51f", 0),
     ("C5 dinn inp 0.7f", "C5 dinn inp 0.21f", 0),      # 0.49 fF apart, under the floor
     ("C5 dinn inp 0.7f", "C5 dinn inp 0.19f", 1),      # 0.51 fF apart
+    ("C4 dinp inn 0.7f", "C4 dinp inn 0.21f", 0),
+    ("C4 dinp inn 0.7f", "C4 dinp inn 0.19f", 1),
+    ("C9 tail vss 9.8f", "C9 tail vss 9.8f\nC10 dinp sub 0.49f", 0),  # dinn has none
+    ("C9 tail vss 9.8f", "C9 tail vss 9.8f\nC10 dinp sub 0.51f", 1),
+    ("C9 tail vss 9.8f", "C9 tail vss 9.8f\nC10 dinn sub 0.49f", 0),  # dinp has none
+    ("C9 tail vss 9.8f", "C9 tail vss 9.8f\nC10 dinn sub 0.51f", 1),
     ("C4 dinp inn 0.7f", "C4 dinp inp 0.7f", 1),       # gate coupling on the wrong side
 ])
 def test_limits(tmp_path, old, new, code):
@@ -55,6 +61,37 @@ def test_worst_share_both_orders(tmp_path):
     _, low_b, _ = run(variant(tmp_path, "C1 dinn tail 10.0f", "C1 dinn tail 9.0f"))
     _, low_a, _ = run(variant(tmp_path, "C0 dinp tail 10.0f", "C0 dinp tail 9.0f"))
     assert low_b["worst_share_above_floor"] == low_a["worst_share_above_floor"] == "0.1000"
+
+
+@pytest.mark.parametrize("tail, vss", [
+    ("8.8f", "9.4f"),   # larger share on tail, first in net order
+    ("9.4f", "8.8f"),   # larger share on vss, last
+])
+def test_worst_of_two_nets(tmp_path, tail, vss):
+    path = tmp_path / "case.spice"
+    path.write_text(f"C0 dinp tail 10.0f\nC1 dinn tail {tail}\nC2 dinp vss 10.0f\nC3 dinn vss {vss}\nC4 dinp dinn 6.0f\n")
+    code, values, _ = run(path)
+    assert code == 0
+    assert values["worst_share_above_floor"] == "0.1200"
+
+
+def test_worst_share_skips_nets_under_the_floor(tmp_path):
+    path = tmp_path / "case.spice"
+    path.write_text("C0 dinp tail 10.0f\nC1 dinn tail 9.4f\nC2 dinp vss 1.0f\nC3 dinn vss 0.6f\n")
+    code, values, _ = run(path)
+    assert code == 0
+    assert values["worst_share_above_floor"] == "0.0600"
+
+
+@pytest.mark.parametrize("extra, code", [
+    (("--limit", "0.16"), 0),
+    (("--limit", "0.15"), 1),
+    (("--floor", "1.52"), 0),
+    (("--floor", "1.50"), 1),
+])
+def test_options_are_used(tmp_path, extra, code):
+    path = variant(tmp_path, "C1 dinn tail 10.0f", "C1 dinn tail 8.49f")
+    assert run(path, extra=extra)[0] == code
 
 
 def test_swap_is_needed():
@@ -96,6 +133,18 @@ def test_no_capacitor(tmp_path):
     assert "holds no capacitor" in last
 
 
+@pytest.mark.parametrize("text", [
+    "C0 dinp dinn 6.0f\n",
+    "C0 dinp dinn 6.0f\nC1 tail vss 9.8f\n",
+])
+def test_no_neighbour(tmp_path, text):
+    path = tmp_path / "case.spice"
+    path.write_text(text)
+    code, _, last = run(path)
+    assert code == 2
+    assert "no third net couples to dinp or dinn" in last
+
+
 def test_net_missing(tmp_path):
     path = tmp_path / "case.spice"
     path.write_text("".join(line + "\n" for line in BALANCED.splitlines() if " dinn " not in line))
@@ -108,3 +157,31 @@ def test_missing_file(tmp_path):
     code, _, last = run(tmp_path / "absent.spice")
     assert code == 2
     assert "cannot read" in last
+
+
+# OPTIONS
+
+@pytest.mark.parametrize("option, value", [
+    ("--limit", "nan"),
+    ("--limit", "inf"),
+    ("--limit", "0"),
+    ("--limit", "1"),
+    ("--limit", "-0.15"),
+    ("--limit", "15"),
+    ("--floor", "nan"),
+    ("--floor", "inf"),
+    ("--floor", "-0.5"),
+])
+def test_bad_option(option, value):
+    command = [sys.executable, str(SCRIPT), str(CASES / "before_swap.spice"),
+               "--pair", "dinp", "dinn", "--swap", "inp", "inn", option, value]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert f"{option} must be" in result.stderr
+
+
+@pytest.mark.parametrize("extra", [("--limit", "0.999"), ("--limit", "0.001"), ("--floor", "0")])
+def test_edge_options_accepted(extra):
+    code, _, _ = run(CASES / "balanced.spice", extra=extra)
+    assert code == 0

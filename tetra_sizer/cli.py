@@ -8,13 +8,32 @@ from tetra_sizer import kit as kits
 
 
 def _params(arguments):
-    out = emit.write_params(arguments.sizing, arguments.out)
-    print(f"{out}: written from {arguments.sizing}")
+    out = emit.write_params(arguments.sizing, arguments.out, arguments.range)
+    sources = arguments.sizing + (f" and {arguments.range}" if arguments.range else "")
+    print(f"{out}: written from {sources}")
     return 0
 
 
+def _entry_map(words):
+    """SCHEMATIC=FILE pairs: the schematic's entry takes the sizes of the file's entry."""
+    mapping = {}
+    for word in words:
+        schematic, equals, source = word.partition("=")
+        if not equals or not schematic or not source:
+            raise sizing.SizingError(f"--entry wants SCHEMATIC=FILE, not {word!r}")
+        mapping[schematic] = source
+    return mapping
+
+
 def _annotate(arguments):
-    pairs = sizing.load(arguments.sizing)
+    if arguments.range:
+        pairs = sizing.load(arguments.sizing, entries=sizing.RANGE_ENTRIES)
+    else:
+        pairs = sizing.load(arguments.sizing)
+    for schematic, source in _entry_map(arguments.entry).items():
+        if source not in pairs:
+            raise sizing.SizingError(f"{arguments.sizing}: no entry [{source}] for --entry {schematic}={source}")
+        pairs[schematic] = pairs[source]
     results = [annotate.annotate_file(path, pairs) for path in arguments.schematics]
 
     if arguments.check:
@@ -87,11 +106,15 @@ def build_parser():
     params = commands.add_parser("params", help="write the layout parameter file")
     params.add_argument("--sizing", default=str(sizing.DEFAULT_PATH))
     params.add_argument("--out", default=str(emit.DEFAULT_OUT))
+    params.add_argument("--range", help="range corners of the pair generator, drawn as cells of their own")
     params.set_defaults(run=_params)
 
     sized = commands.add_parser("annotate", help="write the sizing into xschem schematics")
     sized.add_argument("--sizing", default=str(sizing.DEFAULT_PATH))
     sized.add_argument("--check", action="store_true", help="report a difference and fail instead of writing")
+    sized.add_argument("--range", action="store_true", help="the sizing file holds the range corners")
+    sized.add_argument("--entry", action="append", default=[], metavar="SCHEMATIC=FILE",
+                       help="size the schematic's entry SCHEMATIC from the file's entry FILE")
     sized.add_argument("schematics", nargs="+", metavar="SCH")
     sized.set_defaults(run=_annotate)
 

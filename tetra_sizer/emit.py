@@ -51,7 +51,12 @@ def params_tcl(pairs, source):
     return "\n".join(lines) + "\n"
 
 
-def write_params(sizing_path=sizing.DEFAULT_PATH, out=DEFAULT_OUT):
-    pairs = sizing.load(sizing_path)
-    write_atomic(out, params_tcl(pairs, sizing_path))
+def write_params(sizing_path=sizing.DEFAULT_PATH, out=DEFAULT_OUT, range_path=None):
+    """The parameter file of the layout generators, from the sizing and, if given, the range corners."""
+    pairs = dict(sizing.load(sizing_path))
+    sources = [str(sizing_path)]
+    if range_path is not None:
+        pairs.update(sizing.load(range_path, entries=sizing.RANGE_ENTRIES))
+        sources.append(str(range_path))
+    write_atomic(out, params_tcl(pairs, " and ".join(sources)))
     return Path(out)

@@ -11,6 +11,16 @@ PAIR_DEVICES = {
 }
 WELL_NETS = ("tail", "vdd")
 
+# Corners of the sizes that the pair generator draws, built as cells of their own
+RANGE_PATH = Path("layout/pair_range.toml")
+RANGE_ENTRIES = {
+    "pair_n_min": PAIR_DEVICES["pair_n"],
+    "pair_n_max": PAIR_DEVICES["pair_n"],
+    "pair_p_min": PAIR_DEVICES["pair_p"],
+    "pair_p_max": PAIR_DEVICES["pair_p"],
+}
+SOURCE_KEYS = ("spec", "tables")
+
 
 class SizingError(Exception):
     pass
@@ -24,7 +34,7 @@ class Pair:
     l: float  # um
     nf: int
     units: int  # devices on each side of the pair
-    well: str | None = None  # pair_p only
+    well: str | None = None  # pfet entries only
 
 
 # FIELD CHECKS
@@ -47,13 +57,17 @@ def _count(where, entry, key):
     return value
 
 
-def _pair(label, name, entry):
+def _needs_well(device):
+    return "__pfet_" in device
+
+
+def _pair(label, name, entry, expected):
     where = f"{label}: [{name}]"
     if not isinstance(entry, dict):
-        raise SizingError(f"{where} must be a table")
+        raise SizingError(f"{label}: entry '{name}' must be a table, not {entry!r}")
 
     required = ["device", "w", "l", "nf", "units"]
-    if name == "pair_p":
+    if _needs_well(expected):
         required.append("well")
     for key in required:
         if key not in entry:
@@ -63,8 +77,8 @@ def _pair(label, name, entry):
             raise SizingError(f"{where} has unknown key '{key}'")
 
     device = entry["device"]
-    if device != PAIR_DEVICES[name]:
-        raise SizingError(f"{where} 'device' must be {PAIR_DEVICES[name]}, not {device!r}")
+    if device != expected:
+        raise SizingError(f"{where} 'device' must be {expected}, not {device!r}")
 
     well = entry.get("well")
     if well is not None and well not in WELL_NETS:
@@ -81,23 +95,47 @@ def _pair(label, name, entry):
     )
 
 
+def _source(label, entry):
+    where = f"{label}: [source]"
+    if not isinstance(entry, dict):
+        raise SizingError(f"{label}: entry 'source' must be a table, not {entry!r}")
+    for key in SOURCE_KEYS:
+        if key not in entry:
+            raise SizingError(f"{where} lacks '{key}'")
+    for key, value in entry.items():
+        if key not in SOURCE_KEYS:
+            raise SizingError(f"{where} has unknown key '{key}'")
+        if not isinstance(value, str):
+            raise SizingError(f"{where} '{key}' must be a string, not {value!r}")
+
+
 # LOADING
 
-def parse(text, label="sizing.toml"):
+def parse(text, label="sizing.toml", entries=PAIR_DEVICES):
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{label}: not valid TOML ({error})") from None
 
+    for name, value in data.items():
+        if name in entries:
+            continue
+        if name == "source":
+            _source(label, value)
+        elif isinstance(value, dict):
+            raise SizingError(f"{label}: unknown entry [{name}]")
+        else:
+            raise SizingError(f"{label}: unknown top-level key '{name}'")
+
     pairs = {}
-    for name in PAIR_DEVICES:
+    for name, device in entries.items():
         if name not in data:
             raise SizingError(f"{label}: entry [{name}] is missing")
-        pairs[name] = _pair(label, name, data[name])
+        pairs[name] = _pair(label, name, data[name], device)
     return pairs
 
 
-def load(path=DEFAULT_PATH):
+def load(path=DEFAULT_PATH, entries=PAIR_DEVICES):
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -105,4 +143,4 @@ def load(path=DEFAULT_PATH):
         raise SizingError(f"{path}: cannot read ({error.strerror or error})") from None
     except UnicodeDecodeError:
         raise SizingError(f"{path}: not UTF-8 text") from None
-    return parse(text, label=str(path))
+    return parse(text, label=str(path), entries=entries)

@@ -1,4 +1,5 @@
-* coupling of r2r_pair_n before the upper row swapped its drain and gate buses (Magic flat extraction, values copied from its netlist)
+* drain couplings of r2r_pair_n at 8 units of W = 10 um, L = 2 um, drawn before the upper row swapped its drain and gate buses
+* values copied from Magic's flat extraction with coupling (ext2spice cthresh 0), rounded to 10 aF
 C0 dinn dinp 7.88f
 C1 dinn inn 6.30f
 C2 dinn inp 2.37f

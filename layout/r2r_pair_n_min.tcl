@@ -1,0 +1,3 @@
+source [file join [file dirname [file normalize [info script]]] build_cell.tcl]
+tetra::build_cell r2r_pair_n_min pair pair_n_min
+quit -noprompt

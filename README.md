@@ -6,14 +6,16 @@ So far the device tables of both devices and the input-pair cells of `r2r_opamp`
 
 ## Set-up
 
-On a machine with the EDA tools and the sky130A kit in `$PDK_ROOT`:
+On a machine with the EDA tools and the sky130A kit:
 
 ```
 make cells
 make test
 ```
 
-`make cells` installs the Python environment in `.venv` on first use, then builds the netlists (`build/netlist/`) and layouts (`build/gds/`) from the sizing file. `make test` builds them again from source, builds the device tables, runs the layout check and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. pytest reads the tables that `make tables` wrote, and a missing table fails its tests. `.ci/run` does the same on a fresh clone, installing what it needs.
+The Makefile needs two variables. `PDK_ROOT` names the folder that holds `sky130A`, and `PYTHON_EXE` a python3 with the `klayout` module. Each defaults to the machine's own (`/opt/pdk` and `/opt/eda/bin/python3`) where that exists, and a target that needs one stops with a line naming it when it is missing.
+
+`make cells` installs the Python environment in `.venv` on first use, clears the earlier netlists and layouts, and builds them again (`build/netlist/`, `build/gds/`) from the sizing file, so a sizing that is rejected leaves no views behind. `make test` builds the cells and the device tables, runs the layout checks and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. pytest reads the tables that `make tables` wrote, and a missing table fails its tests. `.ci/run` does the same on a fresh clone, installing what it needs.
 
 Every Python package the project imports (numpy, scipy, optuna, pandas, jinja2, pytest) comes from PyPI, so none has a stand-in.
 
@@ -36,11 +38,11 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 |---|---|
 | `venv` | installs the package and its dependencies into `.venv` |
 | `tables` | characterises both devices at every corner into `build/tables/` |
-| `params` | writes the layout parameter file `build/r2r_opamp/params.tcl` from the sizing file |
+| `params` | writes the layout parameter file `build/r2r_opamp/params.tcl` from the sizing file and the range corners |
 | `annotate` | writes the sizing into the committed schematics in `xschem/` |
-| `netlist` | netlists annotated copies of the schematics into `build/netlist/` |
+| `netlist` | netlists annotated copies of the schematics into `build/netlist/`, the range cells included |
 | `layout` | draws every cell into `build/gds/`, or leaves none when the sizing can't be drawn |
-| `check-layout` | runs `scripts/check_layout.py` and, on a flat Magic extraction, `scripts/pair_coupling.py` on the built cells |
+| `check-layout` | runs `scripts/check_layout.py` and, on a flat Magic extraction, `scripts/pair_coupling.py` on every built cell |
 | `test` | `cells`, `tables`, `check-layout`, pytest and `signoff run`, with the time of each |
 | `lock` | copies the locked specification files from `../shared/lock` (developer checkouts only) |
 
@@ -118,4 +120,25 @@ The gds of the nfet does not scale with W, even inside the 7 to 15 um model bin 
 | `r2r_pair_n` | `inp inn dinp dinn tail vss` | two sides of `units` NMOS devices, p+ guard ring on `vss` |
 | `r2r_pair_p` | `inp inn dinp dinn tail well vss` | two sides of `units` PMOS devices in an n-well on `well`, n+ ring on `well` inside a p+ ring on `vss` |
 
-Each side is drawn as single-finger units in two rows, ABBA over BAAB, so both sides share one centroid. Each row ends in a dummy at both sides, tied to the pair's rail. The upper row swaps the drain buses and the gate buses of the lower one, so both drains see the same coupling. `scripts/pair_coupling.py` fails a cell where a drain's coupling to any net differs from the other drain's by more than 15% and 0.5 fF. The unit count must be a multiple of 4, the unit width 4 to 100 um (the kit's bins) and the length 0.5 to 20 um. A sizing the generator can't draw stops the build with a message naming the entry.
+Each side is drawn as single-finger units in two rows, ABBA over BAAB, so both sides share one centroid. Each row ends in a dummy at both sides, tied to the pair's rail. The unit pitch is taken from the box of the unit that the kit's generator draws. A tap strip on the ring's net runs between the two rows, and the rings run the same distance below the lower row and above the upper one, so every row lies between two taps.
+
+The metal3 spines stand on both sides of the array, mirrored: `dinp`, `inp` and `tail` on the left, `tail`, `inn` and `dinn` on the right. Every metal2 bus runs the whole width, and the upper row swaps the drain buses and the gate buses of the lower one, so both drains see the same coupling. `scripts/pair_coupling.py` fails a cell where a drain's coupling to any net differs from the other drain's by more than 15% and 0.5 fF.
+
+### Accepted sizes
+
+| parameter | range | reason |
+|---|---|---|
+| `w` | 4 um to 24.39 um (nfet), 24.15 um (pfet) | four buses cross each unit; every diffusion within 14.5 um of a tap |
+| `l` | 0.5 to 8 um | the kit's shortest gate; the longest L of the device tables |
+| `units` | 4 to 32, a multiple of 4 | ABBA over BAAB |
+| `nf` | 1 | single-finger units |
+
+The largest width comes from the geometry. The tap centre lines lie 1.715 um below and 2.615 um above the unit box, which is W + 0.57 um tall for the nfet and W + 0.81 um for the pfet. The diffusion point farthest from both taps lies half that pitch away, less half the 0.29 um tap, and is kept 0.5 um inside the 15 um of Magic's LU.2 and LU.3. This is the plain distance rule. A one-off build of the nfet pair at W = 32 um, not committed, passed Magic's own LU checks, which therefore let through more than the bound allows. A sizing outside the range stops the build with a message naming the entry.
+
+The four corners of the range are built as cells of their own from `layout/pair_range.toml` and go through `make check-layout` and `signoff run` with the design's cells. Their schematics are the design cells' schematics, annotated from the corner's entry.
+
+| cell | W | L | units |
+|---|---|---|---|
+| `r2r_pair_n_min`, `r2r_pair_p_min` | 4 um | 0.5 um | 4 |
+| `r2r_pair_n_max` | 24.39 um | 8 um | 32 |
+| `r2r_pair_p_max` | 24.15 um | 8 um | 32 |
