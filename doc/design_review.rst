@@ -128,13 +128,13 @@ Every finding gives the case that fails, its severity, the fix now in the design
    * - K1
      - r2r_pair_n with the 76 licon and 72 mcon of its right ring side removed, and its li and metal1 cut there, passes ``scripts/check_layout.py``, which reads only the tap diffusion. DRC and LVS pass as well, because Magic's LU.2 is met by the contacted sides within 15 um.
      - ring not checked as drawn
-     - ``scripts/check_layout.py`` checks that the li and metal1 of the ring net close around the gates, and that no stretch of ring tap longer than its stated limit lacks licon.
-     - Synthetic layout with one ring side uncontacted and its li and metal1 cut (added with the fix, ``tests/test_check_layout.py``).
+     - ``scripts/check_layout.py`` checks that the li and the metal1 of the ring net close around every gate, and that no stretch of ring tap longer than 2.0 um lacks licon. The kit's ring has a licon every 0.34 um, and the built cells' longest stretch is 0.84 to 1.10 um, at a corner.
+     - Synthetic layouts with one ring side uncontacted and its li and metal1 cut, with li or metal1 cut alone, and with licon gaps of 1.995, 2.000 and 2.005 um (``tests/test_check_layout.py``). The same cut made in copies of the built cells fails, in a run not committed.
    * - K2
      - r2r_pair_n with all four dummy columns removed passes ``scripts/check_layout.py``, DRC and LVS, because LVS drops shorted dummies.
      - matching rule not checked
      - ``scripts/check_layout.py`` finds a gate on the rail net one pitch outside the outermost active gates at both ends of both rows.
-     - Synthetic layouts with no dummies, and with the dummies of one row end missing (added with the fix, ``tests/test_check_layout.py``).
+     - Synthetic layouts with no dummies, with the dummies of one row end missing, and with a dummy moved out by L less 5 nm and by L (``tests/test_check_layout.py``). The four dummy columns deleted from copies of the built cells fail, in a run not committed.
    * - K3
      - At L = 2 um with 8 and 12 units the generator accepted W from 4 to 100 um, but from W = 12 um both cells fail Magic's LU.2 and LU.3 (diffusion more than 15 um from a tap). At W = 10 um, L = 0.5 um and 4 units the drain couplings to vss differ by 21% (4.79 against 5.82 fF), past the 15% limit of ``scripts/pair_coupling.py``.
      - a sizing from the search can't be signed off, and the drain coupling is unequal at small sizes

@@ -1,5 +1,6 @@
 import argparse
 import os
+import statistics
 import sys
 
 import klayout.db as db
@@ -7,6 +8,12 @@ import klayout.db as db
 from verdict import Unreadable, finish
 
 GRID_UM = 0.005
+
+# Longest stretch of ring tap, along its centre line, that may go without licon.
+# The kit's ring generator sets licons at 0.34 um pitch along each side and leaves
+# about 1 um open around each corner (0.84 to 1.10 um in the built cells), so 2 um
+# passes the corners and fails six or more missing licons in a row.
+LICON_GAP_UM = 2.0
 
 # sky130 GDS layers (layer, datatype)
 DIFF = (65, 20)
@@ -26,6 +33,9 @@ METALS = [
     ("met4", (71, 20), [(71, 5), (71, 16)], None),
 ]
 
+# ring conductors that must close around the gates
+RING_METALS = ("li1", "met1")
+
 
 def ring_spec(text):
     kind, _, net = text.partition(":")
@@ -35,14 +45,19 @@ def ring_spec(text):
 
 
 def parse_args(argv):
-    parser = argparse.ArgumentParser(description="Tap ring and gate centroid check of an input-pair cell.")
+    parser = argparse.ArgumentParser(description="Tap ring, dummy and gate centroid check of an input-pair cell.")
     parser.add_argument("gds")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--pair", nargs=2, required=True, metavar=("NETA", "NETB"))
     parser.add_argument("--ring", type=ring_spec, action="append", required=True, metavar="TYPE:NET")
+    parser.add_argument("--rail", metavar="NET", help="net of the dummy gates, by default the first ring's net")
     args = parser.parse_args(argv)
     if args.pair[0] == args.pair[1]:
         parser.error("the two pair nets must differ")
+    if args.rail is None:
+        args.rail = args.ring[0][1]
+    if args.rail in args.pair:
+        parser.error("the rail net must differ from the pair nets")
     return args
 
 
@@ -78,9 +93,10 @@ class Extraction:
         self.poly = polygons(POLY, "poly")
         tap = polygons(TAP, "tap")
         nwell = polygons(NWELL, "nwell")
-        licon = polygons(LICON, "licon")
+        self.licon = polygons(LICON, "licon")
         psdm = polygons(PSDM, "psdm")
         nsdm = polygons(NSDM, "nsdm")
+        licon = self.licon
 
         source_drain = self.diff - self.poly
         self.taps = {"p": tap & psdm, "n": tap & nsdm}
@@ -96,9 +112,11 @@ class Extraction:
         l2n.connect(self.taps["n"], nwell)
 
         # metal stack
+        self.metals = {}
         below = licon
         for name, spec, label_specs, cut_spec in METALS:
             metal = polygons(spec, name)
+            self.metals[name] = metal
             l2n.connect(metal)
             l2n.connect(below, metal)
             for label_spec in label_specs:
@@ -115,7 +133,7 @@ class Extraction:
 
     def nets_named(self, name):
         # A net carrying several different labels is named "a,b" by KLayout.
-        found = [net for net in self.nets if name in (net.name or "").split(",")]
+        found = [net for net in self.nets if name in labels_of(net)]
         if not found:
             raise Unreadable(f"no label for net {name}")
         return found
@@ -126,14 +144,30 @@ class Extraction:
             region += self.l2n.shapes_of_net(net, layer, True)
         return region.merged()
 
+    def gates_on(self, name):
+        return (self.region_of(name, self.poly) & self.diff).merged()
+
     def gates(self, name):
-        gates = (self.region_of(name, self.poly) & self.diff).merged()
+        gates = self.gates_on(name)
         if gates.is_empty():
             raise Unreadable(f"no gates on net {name}")
         return gates
 
     def ring(self, kind, name):
         return self.region_of(name, self.taps[kind])
+
+
+def labels_of(net):
+    return (net.name or "").split(",")
+
+
+def shorts(extraction, names):
+    found = []
+    for net in extraction.nets:
+        joined = [name for name in names if name in labels_of(net)]
+        if len(joined) > 1:
+            found.append(" and ".join(joined) + " are one net")
+    return found
 
 
 # GEOMETRY
@@ -155,13 +189,16 @@ def centroid(region):
     return moment_x / (3 * area), moment_y / (3 * area)
 
 
+def holes_of(polygon):
+    return [db.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes())]
+
+
 def enclosures(ring, target):
     """(outer hull, hole) pairs of ring polygons whose hole contains the target box."""
     found = []
     for polygon in ring.each():
         hull = db.Polygon(list(polygon.each_point_hull()))
-        for index in range(polygon.holes()):
-            hole = db.Polygon(list(polygon.each_point_hole(index)))
+        for hole in holes_of(polygon):
             if (db.Region(target) - db.Region(hole)).is_empty():
                 found.append((hull, hole))
     return found
@@ -175,6 +212,79 @@ def nested(inner, outer):
     return False
 
 
+def gates_outside_loops(conductor, anchor, gates):
+    """Number of gates that lie in no hole of the conductor polygons over the anchor."""
+    holes = db.Region()
+    for polygon in conductor.interacting(anchor).each():
+        for hole in holes_of(polygon):
+            holes.insert(hole)
+    return gates.not_inside(holes).count()
+
+
+def centre_line(hull, hole):
+    # Exact for a frame of constant width, and close enough for a ring with jogs.
+    width = 2 * (hull.area() - hole.area()) / (hull.perimeter() + hole.perimeter())
+    return hole.sized(round(width / 2))
+
+
+def longest_gap(path, contacts):
+    """Longest stretch along the closed path, in database units, that no contact spans."""
+    points = list(path.each_point_hull())
+    segments = []
+    perimeter = 0.0
+    for first, second in zip(points, points[1:] + points[:1]):
+        length = first.distance(second)
+        segments.append((first, second, perimeter, length))
+        perimeter += length
+    if contacts.is_empty():
+        return perimeter
+
+    spans = []
+    for box in (polygon.bbox() for polygon in contacts.each()):
+        # Box.center() rounds to the database unit, so take the centre as floats.
+        centre_x = (box.left + box.right) / 2
+        centre_y = (box.bottom + box.top) / 2
+        best = None
+        for first, second, offset, length in segments:
+            along = ((centre_x - first.x) * (second.x - first.x) + (centre_y - first.y) * (second.y - first.y)) / length
+            along = min(max(along, 0.0), length)
+            x = first.x + (second.x - first.x) * along / length
+            y = first.y + (second.y - first.y) * along / length
+            distance = (centre_x - x) ** 2 + (centre_y - y) ** 2
+            if best is None or distance < best[0]:
+                if first.y == second.y:
+                    half = box.width() / 2
+                elif first.x == second.x:
+                    half = box.height() / 2
+                else:
+                    half = max(box.width(), box.height()) / 2
+                best = (distance, offset + along, half)
+        _, position, half = best
+        spans.append((position - half, position + half))
+
+    spans.sort()
+    longest = 0.0
+    reach = spans[0][1]
+    for start, end in spans[1:]:
+        longest = max(longest, start - reach)
+        reach = max(reach, end)
+    return max(longest, spans[0][0] + perimeter - reach)
+
+
+def rows_of(gates):
+    """Gate boxes grouped into rows of overlapping y range, bottom row first."""
+    rows = []
+    top = None
+    for box in sorted((polygon.bbox() for polygon in gates.each()), key=lambda box: box.bottom):
+        if rows and box.bottom < top:
+            rows[-1].append(box)
+            top = max(top, box.top)
+        else:
+            rows.append([box])
+            top = box.top
+    return [sorted(row, key=lambda box: box.center().x) for row in rows]
+
+
 # CHECK
 
 def check(args):
@@ -185,11 +295,14 @@ def check(args):
 
     gates_a = extraction.gates(net_a)
     gates_b = extraction.gates(net_b)
+    gates = (gates_a + gates_b).merged()
     rings = [(kind, net, extraction.ring(kind, net)) for kind, net in args.ring]
+    rail_gates = extraction.gates_on(args.rail)
 
     results = []
-    failures = []
+    failures = shorts(extraction, list(dict.fromkeys([net_a, net_b, args.rail] + [net for _, net in args.ring])))
 
+    # CENTROIDS
     results.append(("gates_a", str(gates_a.count())))
     results.append(("gates_b", str(gates_b.count())))
     xa, ya = centroid(gates_a)
@@ -205,22 +318,58 @@ def check(args):
         if abs(delta) > limit:
             failures.append(f"gate centroids of {net_a} and {net_b} differ by {abs(delta) * dbu:.4f} um in {axis}")
 
-    target = (gates_a + gates_b).bbox()
-    found = []
+    # DUMMIES
+    rows = rows_of(gates)
+    found = 0
+    for number, row in enumerate(rows, 1):
+        if len(row) < 2:
+            failures.append(f"row {number} has a single gate of {net_a} and {net_b}, so it has no pitch")
+            continue
+        pitch = round(statistics.median(right.center().x - left.center().x for left, right in zip(row, row[1:])))
+        for side, spot in (("left", row[0].moved(-pitch, 0)), ("right", row[-1].moved(pitch, 0))):
+            if rail_gates.overlapping(db.Region(spot)).is_empty():
+                failures.append(f"no dummy gate on {args.rail} one pitch {side} of row {number}")
+            else:
+                found += 1
+    results.append(("rows", str(len(rows))))
+    results.append(("dummies", str(found)))
+
+    # RINGS
+    target = gates.bbox()
+    around = []
     for kind, net, region in rings:
         name = f"ring_{kind}_{net}"
         enclosing = enclosures(region, target)
-        found.append(enclosing)
+        around.append(enclosing)
         results.append((f"{name}_closed", "1" if enclosing else "0"))
         if region.is_empty():
             failures.append(f"ring {kind}:{net} has no {kind}+ tap on net {net}")
-        elif not enclosing:
+            continue
+        if not enclosing:
             failures.append(f"ring {kind}:{net} is not closed around the gates of {net_a} and {net_b}")
+
+        for metal in RING_METALS:
+            outside = gates_outside_loops(extraction.region_of(net, extraction.metals[metal]), region, gates)
+            results.append((f"{name}_{metal}_closed", "0" if outside else "1"))
+            if outside:
+                failures.append(f"{metal} of ring {kind}:{net} does not close around"
+                                f" {outside} of {gates.count()} gates")
+
+        # The licon spacing is only measured on a tap ring that closes around the gates.
+        if enclosing:
+            gap = 0.0
+            for hull, hole in enclosing:
+                contacts = extraction.licon & (db.Region(hull) - db.Region(hole))
+                gap = max(gap, longest_gap(centre_line(hull, hole), contacts))
+            results.append((f"{name}_licon_gap_um", f"{gap * dbu:.3f}"))
+            if gap > LICON_GAP_UM / dbu + 1e-6:
+                failures.append(f"ring {kind}:{net} has {gap * dbu:.3f} um of tap without licon,"
+                                f" over the limit of {LICON_GAP_UM} um")
 
     for index in range(len(rings) - 1):
         inner_kind, inner_net, _ = rings[index]
         outer_kind, outer_net, _ = rings[index + 1]
-        inside = nested(found[index], found[index + 1])
+        inside = nested(around[index], around[index + 1])
         results.append((f"ring_{inner_kind}_{inner_net}_inside_{outer_kind}_{outer_net}", "1" if inside else "0"))
         if not inside:
             failures.append(f"ring {inner_kind}:{inner_net} does not lie inside ring {outer_kind}:{outer_net}")

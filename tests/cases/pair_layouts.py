@@ -1,3 +1,4 @@
+import math
 import pathlib
 import random
 import sys
@@ -15,6 +16,10 @@ MCON = (67, 44)
 MET1 = (68, 20)
 MET1_LABEL = (68, 5)
 MET1_PIN = (68, 16)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+MET2_PIN = (69, 16)
 NSDM = (93, 44)
 PSDM = (94, 20)
 
@@ -27,9 +32,15 @@ GATE_L = 0.5
 CONTACT = 0.17
 RING_W = 0.6
 RING_SPACE = 1.5
+RING_PITCH = 0.34  # licon and mcon pitch along the ring, as the kit's ring generator draws it
+CUT = 0.2  # li1 or met1 cut across a ring side
 
 # Row 0 pads sit below the array and row 1 pads above it, so every pad row gets its own bus.
 PAD_Y = {(0, "A"): -1.5, (0, "B"): -3.0, (1, "A"): 11.5, (1, "B"): 13.0}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
 
 
 class Writer:
@@ -82,10 +93,10 @@ def draw_unit(writer, kind, row, slot, shift):
     writer.contact_stack(centre, pad_y, to_met1=True)
 
 
-def draw_dummy_tie(writer, row, slot, left, ring_edge):
+def draw_dummy_tie(writer, row, slot, left, ring_edge, shift):
     # Dummy poly leaves the unit through an arm above its diff and is tied to the inner ring on li1.
-    x0 = slot * PITCH_X
-    arm_y = row * PITCH_Y + DIFF_H + 0.7
+    x0 = slot * PITCH_X + shift[0]
+    arm_y = row * PITCH_Y + shift[1] + DIFF_H + 0.7
     gate_left = x0 + GATE_X
     end = ring_edge + 0.5 if left else ring_edge - 0.5
     writer.box(POLY, gate_left if left else gate_left + GATE_L, arm_y - 0.2, end, arm_y + 0.2)
@@ -104,11 +115,56 @@ def frame(x1, y1, x2, y2, width):
     ]
 
 
+def cut_side(side, index, height):
+    """The right side of a frame split at the given height, other sides unchanged."""
+    if index != 3:
+        return [side]
+    return [(side[0], side[1], side[2], height - CUT / 2), (side[0], height + CUT / 2, side[2], side[3])]
+
+
+def ring_path(x1, y1, x2, y2):
+    """Corners of the ring centre line, counterclockwise from the lower left."""
+    half = RING_W / 2
+    return [(x1 - half, y1 - half), (x2 + half, y1 - half), (x2 + half, y2 + half), (x1 - half, y2 + half)]
+
+
+def contact_positions(corners, gaps, bare_right):
+    """Positions of the ring contacts along the centre line, from its start."""
+    lengths = [abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(corners, corners[1:] + corners[:1])]
+    perimeter = sum(lengths)
+    positions = []
+    start = 0.0
+    for index, length in enumerate(lengths):
+        count = math.ceil(length / RING_PITCH)
+        if not (bare_right and index == 1):
+            positions += [start + length * step / count for step in range(count)]
+        start += length
+
+    # Each gap is a licon-free stretch with a contact edge exactly at both of its ends.
+    half = CONTACT / 2
+    for gap_start, gap_length in gaps:
+        offsets = [(position, (position - gap_start) % perimeter) for position in positions]
+        positions = [position for position, offset in offsets if gap_length + half <= offset <= perimeter - half]
+        positions += [(gap_start - half) % perimeter, (gap_start + gap_length + half) % perimeter]
+    return positions
+
+
+def point_on(corners, position):
+    for first, second in zip(corners, corners[1:] + corners[:1]):
+        length = abs(second[0] - first[0]) + abs(second[1] - first[1])
+        if position <= length:
+            fraction = position / length
+            return first[0] + (second[0] - first[0]) * fraction, first[1] + (second[1] - first[1]) * fraction
+        position -= length
+    return corners[0]
+
+
 def draw_ring(writer, ring, inner):
     x1, y1, x2, y2 = inner
     sides = frame(x1, y1, x2, y2, RING_W)
+    has_tap = ring.get("tap", True)
 
-    if ring.get("tap", True):
+    if has_tap:
         implant = PSDM if ring["type"] == "p" else NSDM
         for side in frame(x1 + 0.125, y1 + 0.125, x2 - 0.125, y2 - 0.125, RING_W + 0.25):
             writer.box(implant, *side)
@@ -120,27 +176,51 @@ def draw_ring(writer, ring, inner):
                 writer.box(TAP, cut + gap, side[1], side[2], side[3])
             else:
                 writer.box(TAP, *side)
+        if "dent" in ring:
+            right, bottom, top = ring["dent"]
+            for wall in ((x1, bottom - RING_W, right + RING_W, bottom), (right, bottom - RING_W, right + RING_W, top),
+                         (x1, top, right + RING_W, top + RING_W)):
+                writer.box(TAP, *wall)
+                writer.box(implant, *wall)
 
-    for side in sides:
-        writer.box(LI, *side)
-        writer.box(MET1, *side)
+    cuts = ring.get("cut", ())
+    height = ring.get("cut_at", (y1 + y2) / 2)
+    for index, side in enumerate(sides):
+        for layer, name in ((LI, "li1"), (MET1, "met1")):
+            for piece in cut_side(side, index, height) if name in cuts else [side]:
+                writer.box(layer, *piece)
+
+    corners = ring_path(*inner)
+    bare = ring.get("bare", False)
+    if has_tap:
+        for position in contact_positions(corners, ring.get("licon_gaps", ()), bare):
+            x, y = point_on(corners, position)
+            writer.square(LICON, snap(x), snap(y), CONTACT)
+    for position in contact_positions(corners, (), bare):
+        x, y = point_on(corners, position)
+        writer.square(MCON, snap(x), snap(y), CONTACT)
 
     middle = RING_W / 2
-    for x in frange(x1, x2, 2.0):
-        for y in (y1 - middle, y2 + middle):
-            if ring.get("tap", True):
-                writer.square(LICON, x, y, CONTACT)
-            writer.square(MCON, x, y, CONTACT)
-    for y in frange(y1, y2, 2.0):
-        for x in (x1 - middle, x2 + middle):
-            if ring.get("tap", True):
-                writer.square(LICON, x, y, CONTACT)
-            writer.square(MCON, x, y, CONTACT)
-
     label_layer = ring.get("label_layer", MET1_LABEL)
     if label_layer == MET1_PIN:
         writer.box(MET1_PIN, x1 - RING_W, y1 + 1.0, x1, y1 + 1.6)
     writer.text(label_layer, ring["net"], x1 - middle, y1 + 1.3)
+
+
+def draw_strip(writer, kind, inner):
+    """Tap strip between the rows, clear of the ring tap and joined to the ring on li1 and met1."""
+    x1, _, x2, _ = inner
+    bottom = (PITCH_Y + DIFF_H) / 2 - RING_W / 2
+    top = bottom + RING_W
+    left = x1 + 0.5
+    right = x2 - 0.5
+    writer.box(TAP, left, bottom, right, top)
+    writer.box(PSDM if kind == "p" else NSDM, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+    for layer in (LI, MET1):
+        writer.box(layer, x1 - RING_W, bottom, x2 + RING_W, top)
+    for x in frange(left + 0.3, right - 0.3, RING_PITCH):
+        writer.square(LICON, x, (bottom + top) / 2, CONTACT)
+        writer.square(MCON, x, (bottom + top) / 2, CONTACT)
 
 
 def frange(start, stop, step):
@@ -152,11 +232,11 @@ def frange(start, stop, step):
 # PAIR CELL
 
 def pair_cell(path, rows, device="n", rings=(("p", "vss"),), shift=None, labels=("inp", "inn"),
-              extra_label=None):
+              extra_label=None, bridge=False, strip=False):
     shift = shift or {}
     rings = [ring if isinstance(ring, dict) else {"type": ring[0], "net": ring[1]} for ring in rings]
     writer = Writer("pair")
-    slots = len(rows[0])
+    slots = max(len(pattern) for pattern in rows)
     right = slots * PITCH_X - (PITCH_X - DIFF_W)
 
     for row, pattern in enumerate(rows):
@@ -170,13 +250,22 @@ def pair_cell(path, rows, device="n", rings=(("p", "vss"),), shift=None, labels=
     for row in (0, 1):
         writer.box(MET1, strap_a - 0.25, PAD_Y[(row, "A")] - 0.25, right + 0.25, PAD_Y[(row, "A")] + 0.25)
         writer.box(MET1, strap_a + 0.75, PAD_Y[(row, "B")] - 0.25, strap_b + 0.25, PAD_Y[(row, "B")] + 0.25)
-    writer.box(MET1, strap_a - 0.25, PAD_Y[(0, "A")] - 0.25, strap_a + 0.25, PAD_Y[(1, "A")] + 0.25)
-    writer.box(MET1, strap_b - 0.25, PAD_Y[(0, "B")] - 0.25, strap_b + 0.25, PAD_Y[(1, "B")] + 0.25)
+
+    # The straps go up to met2 when a tap strip crosses the array on met1.
+    strap_layer, label_layer, pin_layer = (MET2, MET2_LABEL, MET2_PIN) if strip else (MET1, MET1_LABEL, MET1_PIN)
+    writer.box(strap_layer, strap_a - 0.25, PAD_Y[(0, "A")] - 0.25, strap_a + 0.25, PAD_Y[(1, "A")] + 0.25)
+    writer.box(strap_layer, strap_b - 0.25, PAD_Y[(0, "B")] - 0.25, strap_b + 0.25, PAD_Y[(1, "B")] + 0.25)
+    if strip:
+        for x, kind in ((strap_a, "A"), (strap_b, "B")):
+            for row in (0, 1):
+                writer.square(VIA1, x, PAD_Y[(row, kind)], CONTACT)
     if "inp" in labels:
-        writer.text(MET1_LABEL, "inp", strap_a, 5.0)
+        writer.text(label_layer, "inp", strap_a, 5.0)
     if "inn" in labels:
-        writer.box(MET1_PIN, strap_b - 0.25, 4.75, strap_b + 0.25, 5.25)
-        writer.text(MET1_PIN, "inn", strap_b, 5.0)
+        writer.box(pin_layer, strap_b - 0.25, 4.75, strap_b + 0.25, 5.25)
+        writer.text(pin_layer, "inn", strap_b, 5.0)
+    if bridge:
+        writer.box(MET1, strap_a, 4.85, strap_b, 5.15)
 
     # rings, innermost first
     inner = (-4.0, -4.5, right + 3.0, 14.5)
@@ -186,11 +275,17 @@ def pair_cell(path, rows, device="n", rings=(("p", "vss"),), shift=None, labels=
         grow = RING_W + RING_SPACE
         inner = (inner[0] - grow, inner[1] - grow, inner[2] + grow, inner[3] + grow)
 
+    if strip:
+        draw_strip(writer, rings[0]["type"], first_inner)
+
+    # Dummies before the first active unit of a row tie to the left ring side, the others to the right one.
     for row, pattern in enumerate(rows):
-        if pattern[0] == "D":
-            draw_dummy_tie(writer, row, 0, True, first_inner[0])
-        if pattern[-1] == "D":
-            draw_dummy_tie(writer, row, slots - 1, False, first_inner[2])
+        active = [slot for slot, kind in enumerate(pattern) if kind in "AB"]
+        for slot, kind in enumerate(pattern):
+            if kind == "D":
+                left = slot < active[0]
+                edge = first_inner[0] if left else first_inner[2]
+                draw_dummy_tie(writer, row, slot, left, edge, shift.get((row, slot), (0.0, 0.0)))
 
     implant = NSDM if device == "n" else PSDM
     writer.box(implant, -0.5, -0.5, right + 0.5, PITCH_Y + DIFF_H + 0.5)
@@ -209,32 +304,80 @@ def pair_cell(path, rows, device="n", rings=(("p", "vss"),), shift=None, labels=
 
 # CASES
 
-CLEAN = ["DABBA.D", "DBAAB.D"]
+CLEAN = ["DABBAD", "DBAABD"]
 PMOS_RINGS = [{"type": "n", "net": "well", "label_layer": LI_LABEL},
               {"type": "p", "net": "vss", "label_layer": MET1_PIN}]
+
+# The ring centre line starts at its lower left corner and runs counterclockwise: the
+# bottom side is 0 to 30.6 um, the right side 30.6 to 50.2 um and the top side 50.2 to 80.8 um.
+LICON_LIMIT = 2.0  # LICON_GAP_UM of the check
+BOTTOM = 10.0
+TOP = 60.0
+
+
+def vss_ring(**options):
+    return [dict({"type": "p", "net": "vss"}, **options)]
 
 
 def write_cases(folder):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
+    # clean cells and ring faults
     pair_cell(folder / "nmos_clean.gds", CLEAN)
     pair_cell(folder / "pmos_clean.gds", CLEAN, device="p", rings=PMOS_RINGS)
     pmos_no_inner = [dict(PMOS_RINGS[0], tap=False), PMOS_RINGS[1]]
     pair_cell(folder / "pmos_no_inner.gds", CLEAN, device="p", rings=pmos_no_inner)
-
-    pair_cell(folder / "ring_gap.gds", CLEAN, rings=[{"type": "p", "net": "vss", "gap": 0.005}])
+    pair_cell(folder / "nmos_strip.gds", CLEAN, strip=True)
+    pair_cell(folder / "pmos_strip.gds", CLEAN, device="p", rings=PMOS_RINGS, strip=True)
+    pair_cell(folder / "ring_gap.gds", CLEAN, rings=vss_ring(gap=0.005))
     pair_cell(folder / "ring_wrong_type.gds", CLEAN, rings=[("n", "vss")])
     pair_cell(folder / "ring_wrong_net.gds", CLEAN, rings=[("p", "tail")], extra_label="vss")
 
-    pair_cell(folder / "b_moved.gds", ["DABBA.D", "DBAA.BD"])
-    pair_cell(folder / "a_moved.gds", ["DABB.AD", "DBAAB.D"])
+    # Tap walls around the left dummy and the first A unit of row 1 leave that gate outside the closed ring.
+    pair_cell(folder / "ring_misses_gate.gds", CLEAN, rings=vss_ring(dent=(7.2, -0.8, 3.2)))
+
+    # ring contacts and conductors
+    pair_cell(folder / "side_bare.gds", CLEAN, rings=vss_ring(bare=True, cut=("li1", "met1")))
+    pair_cell(folder / "li_cut.gds", CLEAN, rings=vss_ring(cut=("li1",)))
+    pair_cell(folder / "strip_li_cut.gds", CLEAN, rings=vss_ring(cut=("li1",), cut_at=PITCH_Y + 2.0), strip=True)
+    pair_cell(folder / "met1_cut.gds", CLEAN, rings=vss_ring(cut=("met1",)))
+    pmos_inner_cut = [dict(PMOS_RINGS[0], cut=("li1", "met1")), PMOS_RINGS[1]]
+    pair_cell(folder / "pmos_inner_cut.gds", CLEAN, device="p", rings=pmos_inner_cut)
+    pair_cell(folder / "licon_gap_under.gds", CLEAN, rings=vss_ring(licon_gaps=[(BOTTOM, LICON_LIMIT - 0.005)]))
+    pair_cell(folder / "licon_gap_limit.gds", CLEAN, rings=vss_ring(licon_gaps=[(BOTTOM, LICON_LIMIT)]))
+    pair_cell(folder / "licon_gap_over.gds", CLEAN, rings=vss_ring(licon_gaps=[(BOTTOM, LICON_LIMIT + 0.005)]))
+    pair_cell(folder / "licon_gaps_bottom_wider.gds", CLEAN, rings=vss_ring(licon_gaps=[(BOTTOM, 1.9), (TOP, 1.5)]))
+    pair_cell(folder / "licon_gaps_top_wider.gds", CLEAN, rings=vss_ring(licon_gaps=[(BOTTOM, 1.5), (TOP, 1.9)]))
+    pair_cell(folder / "licon_gap_corner.gds", CLEAN, rings=vss_ring(licon_gaps=[(-1.5, 3.0)]))
+    inner_wider = vss_ring(licon_gaps=[(BOTTOM, 1.9)]) + vss_ring(licon_gaps=[(BOTTOM, 1.5)])
+    pair_cell(folder / "double_ring_inner_wider.gds", CLEAN, rings=inner_wider)
+    pair_cell(folder / "double_ring_outer_wider.gds", CLEAN, rings=inner_wider[::-1])
+
+    # dummies
+    pair_cell(folder / "no_dummies.gds", [".ABBA.", ".BAAB."])
+    pair_cell(folder / "one_dummy.gds", ["DABBA.", ".BAAB."])
+    pair_cell(folder / "dummy_missing.gds", ["DABBA.", "DBAABD"])
+    pair_cell(folder / "dummy_out_under.gds", CLEAN, shift={(0, 5): (GATE_L - 0.005, 0.0)})
+    pair_cell(folder / "dummy_out_over.gds", CLEAN, shift={(0, 5): (GATE_L, 0.0)})
+    pair_cell(folder / "single_gate_rows.gds", ["DAD", "DBD"])
+
+    # gate centroids
+    pair_cell(folder / "b_moved.gds", ["DABBAD.", "DBAA.BD"])
+    pair_cell(folder / "a_moved.gds", ["DABB.AD", "DBAABD."])
     pair_cell(folder / "shift_one_step.gds", CLEAN, shift={(0, 1): (0.020, 0.0)})
     pair_cell(folder / "shift_two_steps.gds", CLEAN, shift={(0, 1): (0.040, 0.0)})
     pair_cell(folder / "shift_two_steps_y.gds", CLEAN, shift={(1, 1): (0.0, 0.040)})
+    for name, unit, axis in (("b_shift_x", (0, 2), 0), ("b_shift_y", (0, 3), 1), ("a_shift_y", (1, 3), 1)):
+        for suffix, size in (("under", 0.020), ("over", 0.024)):
+            offset = (size, 0.0) if axis == 0 else (0.0, size)
+            pair_cell(folder / f"{name}_{suffix}.gds", CLEAN, shift={unit: offset})
 
+    # labels and shorts
     pair_cell(folder / "label_missing.gds", CLEAN, labels=("inp",))
+    pair_cell(folder / "bridge.gds", CLEAN, bridge=True)
 
+    # unreadable files
     clean = (folder / "nmos_clean.gds").read_bytes()
     (folder / "truncated.gds").write_bytes(clean[: len(clean) // 2])
     noise = random.Random(1)
