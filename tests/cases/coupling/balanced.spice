@@ -1,4 +1,4 @@
-* written by hand for the tests in the form of a Magic ext2spice netlist, each coupling of one drain equal to its mirror on the other
+* written for the tests as plain text in the form of a Magic ext2spice netlist, not extracted, each coupling of one drain equal to its mirror on the other
 
 .subckt flat vss tail dinp dinn inp inn
 X0 dinp inp tail vss sky130_fd_pr__nfet_g5v0d10v5 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=2

@@ -90,7 +90,7 @@ From `make tables` on this machine (nproc 8), at L = 1 um, VDS = 1.65 V and VSB 
 | ss_cold | nfet | 1.007 V | 24.0 /V | 355 | 1.98 GHz |
 | ss_cold | pfet | 1.345 V | 27.9 /V | 170 | 0.92 GHz |
 
-The Pelgrom run gave a pair AVT of 12.16 mV um (nfet) and 17.44 mV um (pfet). The kit's mismatch parameters give 11.60 and 16.97 mV um by hand, and `tests/test_pelgrom.py` holds the run to them within 15%. Each sigma of 100 samples carries a relative standard error of about 7%.
+The Pelgrom run gave a pair AVT of 12.16 mV um (nfet) and 17.44 mV um (pfet). The kit's mismatch parameters (sw_mm_vth0 of 8.2 and 12.0 mV um a device, times sqrt(2) for a pair) give 11.60 and 16.97 mV um, and `tests/test_pelgrom.py` holds the run to them within 15%. Each sigma of 100 samples carries a relative standard error of about 7%.
 
 ### Width
 

@@ -88,7 +88,7 @@ The model load costs about 6 s, so a loop bench that starts ngspice for every st
 
 ## What was run and what was not
 
-- Run: the three scripts above, with the commands given, and the two variants of the hand-over probe. One-off checks, run by hand and not committed, showed that `m=8` on the kit subcircuit gives 8 times the drain current and gm of one device, and that `mult` alone does not.
+- Run: the three scripts above, with the commands given, and the two variants of the hand-over probe. One-off checks, run once outside these scripts and not committed, showed that `m=8` on the kit subcircuit gives 8 times the drain current and gm of one device, and that `mult` alone does not.
 - Not run: the corners tt_cold, tt_hot, ss_hot and ff_cold. The tails were held fixed, so the constant-gm control and its triode tails are not in these numbers.
 - Not run: any loop bench, because none exists yet. The step times above are for a small circuit of the pairs, not for the extracted netlist of the block, and were taken on 8 cores with one thread per run, not on a 2-core CI machine.
 - These decks leave ngspice at its default of two OpenMP threads for BSIM4, which OMP_NUM_THREADS does not change (row T3 of the design review). Their figures were taken one process at a time and were not taken again with `.option num_threads=1`.
