@@ -67,6 +67,7 @@ def test_deck_holds_the_grid():
     lines = text.splitlines()
     assert lines[1] == ".lib /kit/sky130.lib.spice ss"
     assert ".temp -40" in lines
+    assert ".option wnflag=1" in lines
     assert sweeps == 2 * len(tables.VDS) * len(tables.VSB) == 98
     assert sum(line.startswith("dc vgn 0 3.3 0.025") for line in lines) == 49
     assert sum(line.startswith("dc vgp 0 -3.3 -0.025") for line in lines) == 49
