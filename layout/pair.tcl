@@ -29,8 +29,8 @@ proc pair::w_max {device} {
     set reach [expr {[dict get $rules lu_reach] - [dict get $rules lu_margin]}]
     set span [expr {2.0 * ($reach + [dict get $rules tap_width] / 2.0)}]
     set extra [expr {[dict get $rules unit_extra $device] + [dict get $rules tap_above] + [dict get $rules tap_below]}]
-    set grid [dict get $rules grid]
-    return [format %.3f [expr {floor(($span - $extra) / $grid + 1e-6) * $grid}]]
+    set size_grid [expr {2 * [dict get $rules grid]}]
+    return [format %.3f [expr {floor(($span - $extra) / $size_grid + 1e-6) * $size_grid}]]
 }
 
 proc pair::defaults {} {
@@ -76,11 +76,14 @@ proc pair::check {name params} {
     if {$l < $l_min || $l > $l_max} {
         lappend errors "$name: l = $l um is outside $l_min to $l_max um"
     }
-    set grid [dict get $rules grid]
+    # The kit draws a unit about its centre, so W and L must split into halves on the
+    # 5 nm grid. An odd number of 5 nm steps is rounded by the kit's generator, which
+    # then loses source and drain contacts.
+    set size_grid [expr {2 * [dict get $rules grid]}]
     foreach key {w l} {
         set value [dict get $params $key]
-        if {abs($value / $grid - round($value / $grid)) > 1e-6} {
-            lappend errors "$name: $key = $value um is off the 5 nm grid"
+        if {abs($value / $size_grid - round($value / $size_grid)) > 1e-6} {
+            lappend errors "$name: $key = $value um is off the 10 nm grid"
         }
     }
     if {[dict get $params nf] != 1} {

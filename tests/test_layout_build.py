@@ -67,7 +67,7 @@ def test_good_sizing_draws(project):
      "[pair_n]: w = 120.0 um is outside 4.0 to 24.39 um"),
     ("l = 2.0\nnf = 1\nunits = 12", "l = 0.35\nnf = 1\nunits = 12", "[pair_p]: l = 0.35 um is outside 0.5 to 8.0 um"),
     ("nf = 1\nunits = 8", "nf = 2\nunits = 8", "[pair_n]: nf = 2 can't be drawn"),
-    ("w = 10.0\nl = 2.0\nnf = 1\nunits = 8", "w = 10.002\nl = 2.0\nnf = 1\nunits = 8", "[pair_n]: w = 10.002 um is off the 5 nm grid"),
+    ("w = 10.0\nl = 2.0\nnf = 1\nunits = 8", "w = 10.002\nl = 2.0\nnf = 1\nunits = 8", "[pair_n]: w = 10.002 um is off the 10 nm grid"),
 ])
 def test_undrawable_value(project, old, new, message):
     assert old in SIZING
@@ -118,13 +118,19 @@ W_MAX = pair_check()[0]
 
 @pytest.mark.parametrize("device, key, inside, outside, message", [
     (NFET, "w", 4.0, 3.995, "w = 3.995 um is outside"),
-    (NFET, "w", W_MAX[NFET], round(W_MAX[NFET] + 0.005, 3), "um is outside 4.0 to"),
-    (PFET, "w", 4.0, 3.995, "w = 3.995 um is outside"),
-    (PFET, "w", W_MAX[PFET], round(W_MAX[PFET] + 0.005, 3), "um is outside 4.0 to"),
+    (NFET, "w", 4.0, 3.99, "w = 3.99 um is outside"),
+    (NFET, "w", W_MAX[NFET], round(W_MAX[NFET] + 0.01, 3), "um is outside 4.0 to"),
+    (PFET, "w", 4.0, 3.99, "w = 3.99 um is outside"),
+    (PFET, "w", W_MAX[PFET], round(W_MAX[PFET] + 0.01, 3), "um is outside 4.0 to"),
     (NFET, "l", 0.5, 0.495, "l = 0.495 um is outside 0.5 to 8.0 um"),
-    (NFET, "l", 8.0, 8.005, "l = 8.005 um is outside 0.5 to 8.0 um"),
-    (PFET, "l", 0.5, 0.495, "l = 0.495 um is outside"),
-    (PFET, "l", 8.0, 8.005, "l = 8.005 um is outside"),
+    (NFET, "l", 0.5, 0.49, "l = 0.49 um is outside 0.5 to 8.0 um"),
+    (NFET, "l", 8.0, 8.01, "l = 8.01 um is outside 0.5 to 8.0 um"),
+    (PFET, "l", 0.5, 0.49, "l = 0.49 um is outside"),
+    (PFET, "l", 8.0, 8.01, "l = 8.01 um is outside"),
+    (NFET, "w", 10.01, 10.005, "w = 10.005 um is off the 10 nm grid"),
+    (PFET, "w", 7.34, 7.335, "w = 7.335 um is off the 10 nm grid"),
+    (NFET, "l", 0.51, 0.505, "l = 0.505 um is off the 10 nm grid"),
+    (PFET, "l", 3.34, 3.335, "l = 3.335 um is off the 10 nm grid"),
     (NFET, "units", 4, 0, "units = 0 is not a positive multiple of 4"),
     (NFET, "units", 32, 36, "units = 36 is more than 32"),
     (PFET, "units", 32, 36, "units = 36 is more than 32"),
@@ -133,7 +139,7 @@ def test_both_sides_of_each_bound(device, key, inside, outside, message):
     _, errors = pair_check("device", device, key, inside)
     assert errors == ["ok"]
     _, errors = pair_check("device", device, key, outside)
-    assert len(errors) == 1 and message in errors[0], errors
+    assert any(message in error for error in errors), errors
 
 
 def test_widest_unit_keeps_every_diffusion_within_latch_up_reach():

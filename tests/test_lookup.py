@@ -27,19 +27,19 @@ def excerpt_row(table, **point):
 # GRID POINTS
 
 def test_grid_point_returns_the_table(nfet):
-    point = excerpt_row(nfet.table, l=1.0, vgs=1.0, vds=1.65, vsb=0.0)
-    at = dict(l=1.0, gm_id=point["gm_id"], vds=1.65, vsb=0.0)
+    point = excerpt_row(nfet.table, l=1.01, vgs=1.0, vds=1.65, vsb=0.0)
+    at = dict(l=1.01, gm_id=point["gm_id"], vds=1.65, vsb=0.0)
     assert nfet("VGS", **at) == pytest.approx(1.0, abs=1e-6)
     assert nfet("ID_W", **at) == pytest.approx(point["id_w"], rel=1e-6)
     assert nfet("GM_GDS", **at) == pytest.approx(point["gm_gds"], rel=1e-6)
     assert nfet("FT", **at) == pytest.approx(point["ft"], rel=1e-6)
     assert nfet("CGG_W", **at) == pytest.approx(point["cgg"] / 10, rel=1e-6)
-    assert nfet("VDSAT", id_w=point["id_w"], l=1.0, vds=1.65, vsb=0.0) == pytest.approx(point["vdsat"], rel=1e-6)
+    assert nfet("VDSAT", id_w=point["id_w"], l=1.01, vds=1.65, vsb=0.0) == pytest.approx(point["vdsat"], rel=1e-6)
 
 
 def test_defaults_are_mid_supply_and_no_body_bias(nfet):
     # The excerpt holds VDS of 0.8 and 1.65 V, and 0.8 V is the nearer to half of 1.65 V
-    assert nfet("VGS", 1.0, gm_id=10) == nfet("VGS", 1.0, gm_id=10, vds=0.8, vsb=0.0)
+    assert nfet("VGS", 1.01, gm_id=10) == nfet("VGS", 1.01, gm_id=10, vds=0.8, vsb=0.0)
 
 
 def test_width_for_current(nfet):
@@ -60,16 +60,15 @@ def test_body_bias_of_the_top_steps(nfet):
 
 
 def test_interpolation_between_lengths(nfet):
-    short, long = nfet("ID_W", 1.0, gm_id=10), nfet("ID_W", 2.0, gm_id=10)
-    middle = nfet("ID_W", 1.4142135, gm_id=10)
+    short, long = nfet("ID_W", 1.01, gm_id=10), nfet("ID_W", 2.0, gm_id=10)
+    middle = nfet("ID_W", 1.42, gm_id=10)
     assert long < middle < short
-    assert middle == pytest.approx(np.sqrt(short * long), rel=1e-6)
 
 
 # EDGES
 
 @pytest.mark.parametrize("point", [
-    dict(l=1.0), dict(l=2.0), dict(l=1.5, vds=0.8), dict(l=1.5, vds=1.65),
+    dict(l=1.01), dict(l=2.0), dict(l=1.5, vds=0.8), dict(l=1.5, vds=1.65),
     dict(l=1.5, vsb=0.0), dict(l=1.5, vsb=2.4),
 ])
 def test_just_inside(nfet, point):
@@ -77,7 +76,7 @@ def test_just_inside(nfet, point):
 
 
 @pytest.mark.parametrize("point, message", [
-    (dict(l=0.999), "L = 0.999 um is outside the table \\(1 to 2 um\\)"),
+    (dict(l=1.009), "L = 1.009 um is outside the table \\(1.01 to 2 um\\)"),
     (dict(l=2.001), "L = 2.001 um is outside"),
     (dict(l=1.5, vds=0.799), "VDS = 0.799 V is outside"),
     (dict(l=1.5, vds=1.651), "VDS = 1.651 V is outside"),
@@ -92,20 +91,20 @@ def test_just_outside(nfet, point, message):
 
 
 def test_gm_id_edges(nfet):
-    low, high = nfet.gm_id_range(1.0)
-    assert nfet("VGS", 1.0, gm_id=high - 0.01) < nfet("VGS", 1.0, gm_id=low + 0.01)
+    low, high = nfet.gm_id_range(1.01)
+    assert nfet("VGS", 1.01, gm_id=high - 0.01) < nfet("VGS", 1.01, gm_id=low + 0.01)
     for outside in (high + 0.01, low - 0.01):
         with pytest.raises(OutsideTable, match="gm/ID = .* is outside the table"):
-            nfet("VGS", 1.0, gm_id=outside)
+            nfet("VGS", 1.01, gm_id=outside)
 
 
 def test_density_edges(nfet):
     data = nfet.table.data
-    curve = data[(data["l"] == 1.0) & (data["vds"] == 1.65) & (data["vsb"] == 0.0)]
+    curve = data[(data["l"] == 1.01) & (data["vds"] == 1.65) & (data["vsb"] == 0.0)]
     top = curve["id_w"].max()
-    assert nfet("VGS", 1.0, id_w=top * 0.999, vds=1.65) < 2.0
+    assert nfet("VGS", 1.01, id_w=top * 0.999, vds=1.65) < 2.0
     with pytest.raises(OutsideTable, match="ID/W = .* is outside the table"):
-        nfet("VGS", 1.0, id_w=top * 1.01, vds=1.65)
+        nfet("VGS", 1.01, id_w=top * 1.01, vds=1.65)
 
 
 def test_bad_requests(nfet):
@@ -154,28 +153,68 @@ def synthetic(slope_factors):
     return tables.Table(path=pathlib.Path("synthetic"), meta=meta, data=pd.concat(frames, ignore_index=True))
 
 
+def tops_and_ends(lookup):
+    data = lookup.table.data
+    curves = [data[data["l"] == length]["gm_id"] for length in (1.0, 2.0)]
+    return [curve.max() for curve in curves], [curve.iloc[-1] for curve in curves]
+
+
 @pytest.mark.parametrize("slope_factors", [(1.3, 1.5), (1.5, 1.3)])
-def test_greatest_gm_id_is_the_lower_peak(slope_factors):
+def test_greatest_gm_id_follows_the_peaks(slope_factors):
     lookup = Lookup(synthetic(slope_factors))
     peaks = [1 / (factor * THERMAL) for factor in slope_factors]
-    low, high = lookup.gm_id_range(1.5)
-    assert high < min(peaks)
-    assert high == pytest.approx(min(peaks), rel=0.02)
+    tops, _ = tops_and_ends(lookup)
     assert lookup.gm_id_range(1.0)[1] == pytest.approx(peaks[0], rel=0.02)
     assert lookup.gm_id_range(2.0)[1] == pytest.approx(peaks[1], rel=0.02)
 
-    # Between the two peaks the point is off the table, whichever length has the higher one
+    # Between the lengths the highest gm/ID is the peaks' interpolation in log L
+    share = np.log(1.5) / np.log(2.0)
+    high = lookup.gm_id_range(1.5)[1]
+    assert high == pytest.approx(tops[0] + share * (tops[1] - tops[0]), rel=1e-9)
+    assert lookup("VGS", 1.5, gm_id=high - 0.01) > 0
     with pytest.raises(OutsideTable):
-        lookup("VGS", 1.5, gm_id=(peaks[0] + peaks[1]) / 2)
-    assert lookup("VGS", 1.5, gm_id=high - 0.1) > 0
+        lookup("VGS", 1.5, gm_id=high + 0.01)
 
 
 @pytest.mark.parametrize("slope_factors", [(1.3, 1.5), (1.5, 1.3)])
-def test_least_gm_id_is_the_higher_floor(slope_factors):
+def test_least_gm_id_is_the_greatest_scaled_end(slope_factors):
     lookup = Lookup(synthetic(slope_factors))
-    data = lookup.table.data
-    ends = [data[data["l"] == length]["gm_id"].iloc[-1] for length in (1.0, 2.0)]
+    tops, ends = tops_and_ends(lookup)
+    high = lookup.gm_id_range(1.5)[1]
+    scaled = [end * high / top for end, top in zip(ends, tops)]
     low, _ = lookup.gm_id_range(1.5)
-    assert low == pytest.approx(max(ends))
+    assert low == pytest.approx(max(scaled), rel=1e-9)
+    assert lookup("VGS", 1.5, gm_id=low + 0.01) > 0
     with pytest.raises(OutsideTable):
-        lookup("VGS", 1.5, gm_id=min(ends) + (max(ends) - min(ends)) / 2)
+        lookup("VGS", 1.5, gm_id=min(scaled) + (max(scaled) - min(scaled)) / 2)
+
+
+def test_inversion_level_is_kept_between_lengths():
+    # With slope factors of 1.3 and 1.5 the EKV curves of both lengths reach a gm/ID
+    # at the same share of their peak at the same inversion level, so the density
+    # between them is the interpolation of two curves at one inversion level.
+    lookup = Lookup(synthetic((1.3, 1.5)))
+    tops, _ = tops_and_ends(lookup)
+    high = lookup.gm_id_range(1.5)[1]
+    share = 0.8
+    at_short = lookup("ID_W", 1.0, gm_id=share * tops[0])
+    at_long = lookup("ID_W", 2.0, gm_id=share * tops[1])
+    middle = lookup("ID_W", 1.5, gm_id=share * high)
+    assert min(at_short, at_long) < middle < max(at_short, at_long)
+
+
+def test_model_bins_keep_apart():
+    table = synthetic((1.3, 1.5))
+    table.meta["l_bins"] = "1, 2"
+    lookup = Lookup(table)
+    with pytest.raises(OutsideTable, match="L = 1.5 um lies between two model bins"):
+        lookup("ID_W", 1.5, gm_id=10)
+    assert lookup("ID_W", 2.0, gm_id=10) > 0
+
+
+@pytest.mark.parametrize("text", ["1 3, 2", "1", "2, 1", "1 x, 2"])
+def test_bad_model_bins(text):
+    table = synthetic((1.3, 1.5))
+    table.meta["l_bins"] = text
+    with pytest.raises(OutsideTable, match="l_bins"):
+        Lookup(table)

@@ -68,9 +68,9 @@ def test_deck_holds_the_grid():
     assert lines[1] == ".lib /kit/sky130.lib.spice ss"
     assert ".temp -40" in lines
     assert ".option wnflag=1" in lines
-    assert sweeps == 2 * len(tables.VDS) * len(tables.VSB) == 98
-    assert sum(line.startswith("dc vgn 0 3.3 0.025") for line in lines) == 49
-    assert sum(line.startswith("dc vgp 0 -3.3 -0.025") for line in lines) == 49
+    assert sweeps == 2 * len(tables.VDS) * len(tables.VSB) == 168
+    assert sum(line.startswith("dc vgn 0 3.3 0.025") for line in lines) == 84
+    assert sum(line.startswith("dc vgp 0 -3.3 -0.025") for line in lines) == 84
     for device, prefix in (("nfet", "xn"), ("pfet", "xp")):
         instances = [line.split() for line in lines if line.startswith(prefix) and f"__{device}_g5v0d10v5 " in line]
         assert [words[7] for words in instances] == [f"l={length:g}" for length in tables.L_UM]

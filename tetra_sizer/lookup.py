@@ -1,6 +1,7 @@
 import math
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from tetra_sizer import tables
 
@@ -17,9 +18,9 @@ QUANTITIES = {
     "VGS": (lambda c: c["vgs"], False),  # V
     "VTH": (lambda c: c["vth"], False),  # V
     "VDSAT": (lambda c: c["vdsat"], False),  # V
-    "CGG_W": (lambda c: c["cgg"] / c["w"], False),  # F/um
-    "CGS_W": (lambda c: c["cgs"] / c["w"], False),  # F/um
-    "CGD_W": (lambda c: c["cgd"] / c["w"], False),  # F/um
+    "CGG_W": (lambda c: c["cgg"] / c["w"], True),  # F/um, nearly as L
+    "CGS_W": (lambda c: c["cgs"] / c["w"], True),  # F/um, nearly as L
+    "CGD_W": (lambda c: c["cgd"] / c["w"], True),  # F/um, nearly as L
     "GMBS_GM": (lambda c: c["gmbs"] / c["gm"], False),
 }
 TOLERANCE = 1e-9
@@ -44,6 +45,22 @@ def _bracket(axis, value, name, unit):
     return [(lower, 1.0 - weight), (index, weight)]
 
 
+def _bins(text, lengths, label):
+    """Lists of L indices, one a model bin, from a header like "0.5 0.6, 0.61 0.8"."""
+    if text is None:
+        return [list(range(len(lengths)))]
+    bins = []
+    try:
+        for group in text.split(","):
+            bins.append([int(np.flatnonzero(np.isclose(lengths, float(word), atol=TOLERANCE))[0])
+                         for word in group.split()])
+    except (ValueError, IndexError):
+        raise OutsideTable(f"{label}: l_bins {text!r} does not match the L values of the table") from None
+    if [index for group in bins for index in group] != list(range(len(lengths))):
+        raise OutsideTable(f"{label}: l_bins {text!r} does not hold every L once, in order")
+    return bins
+
+
 class Lookup:
     """gm/ID lookup on one device table of one corner."""
 
@@ -60,6 +77,7 @@ class Lookup:
         self._columns = {name: data[name].to_numpy().reshape(shape) for name in tables.COLUMNS}
         self._columns["w"] = np.full(shape, float(table.meta["w_um"]))
         self._log_l = np.log(self.l)
+        self._bins = _bins(table.meta.get("l_bins"), self.l, table.path)
 
         # Each curve keeps the stretch of VGS on which gm/ID falls strictly and
         # the density is above the floor, searched from the top of the sweep.
@@ -83,10 +101,16 @@ class Lookup:
             vsb = float(self.vsb[0])
         return vds, vsb
 
-    def _bracket_l(self, l):
-        # Interpolated on log L, because ID/W at a given gm/ID goes nearly as 1/L
-        _bracket(self.l, l, "L", "um")
-        return _bracket(self._log_l, math.log(l), "L", "um")
+    def _bin_of(self, l):
+        """The L index at a grid value, else the L indices of the model bin that holds l.
+        A gap between bins is an error."""
+        around = _bracket(self.l, l, "L", "um")
+        if len(around) == 1:
+            return [around[0][0]]
+        for group in self._bins:
+            if self.l[group[0]] - TOLERANCE <= l <= self.l[group[-1]] + TOLERANCE:
+                return group
+        raise OutsideTable(f"L = {l:g} um lies between two model bins of the table")
 
     def _where(self, index):
         l_index, vsb_index, vds_index = index
@@ -121,24 +145,77 @@ class Lookup:
             return math.log(np.interp(vgs, self.vgs, values))
         return float(np.interp(vgs, self.vgs, values))
 
+    def _points(self, l, vds, vsb):
+        """[(index, weight)] of the curves the point is interpolated from: every L of its
+        model bin, the VDS window and the two VSB around it with their weights."""
+        vds, vsb = self._defaults(vds, vsb)
+        return [((l_index, vsb_index, vds_index), vsb_weight)
+                for vsb_index, vsb_weight in _bracket(self.vsb, vsb, "VSB", "V")
+                for l_index in self._bin_of(l)
+                for vds_index in self._vds_window(vds)]
+
+    def _vds_window(self, vds):
+        """The VDS curve at a grid value, else two grid values on each side where there are."""
+        around = _bracket(self.vds, vds, "VDS", "V")
+        if len(around) == 1:
+            return [around[0][0]]
+        lower, upper = around[0][0], around[1][0]
+        return list(range(max(0, lower - 1), min(len(self.vds), upper + 2)))
+
+    def _tops(self, points, l, vds):
+        """Highest gm/ID of each curve, and their interpolation at the point."""
+        tops = [float(self._columns["gm_id"][index][self._start[index]]) for index, _ in points]
+        return tops, self._combine(points, tops, l, vds)
+
+    def _combine(self, points, values, l, vds):
+        """Monotone cubic in VDS over the window, where gds bends near saturation, then
+        in log L inside the model bin, then linear in VSB."""
+        window = self._vds_window(vds)
+        count = len(window)
+        by_vsb = {}
+        for start in range(0, len(points), count):
+            (l_index, vsb_index, _), weight = points[start]
+            along_vds = values[start:start + count]
+            at_vds = float(PchipInterpolator(self.vds[window], along_vds)(vds)) if count > 1 else along_vds[0]
+            by_vsb.setdefault((vsb_index, weight), []).append((self._log_l[l_index], at_vds))
+        total = 0.0
+        for (_, weight), along_l in by_vsb.items():
+            if len(along_l) == 1:
+                total += weight * along_l[0][1]
+                continue
+            log_l, at_l = zip(*along_l)
+            total += weight * float(PchipInterpolator(log_l, at_l)(math.log(l)))
+        return total
+
     def __call__(self, quantity, l, gm_id=None, id_w=None, vds=None, vsb=None):
-        """quantity at (L, VDS, VSB) and either gm/ID or the density ID/W; off the table is an error."""
+        """quantity at (L, VDS, VSB) and either gm/ID or the density ID/W; off the table is an error.
+
+        A gm/ID is asked of each surrounding grid curve as the same share of that
+        curve's highest gm/ID. The highest gm/ID stands for 1/(n UT), so this keeps
+        the inversion level, where a fixed gm/ID near the weak-inversion plateau would
+        land at very different densities on curves whose slope factor n differs.
+        """
         if quantity not in QUANTITIES:
             raise KeyError(f"no quantity {quantity} (have {', '.join(QUANTITIES)})")
         if (gm_id is None) == (id_w is None):
             raise ValueError("give exactly one of gm_id and id_w")
-        vds, vsb = self._defaults(vds, vsb)
-        l_points = self._bracket_l(l)
-        vsb_points = _bracket(self.vsb, vsb, "VSB", "V")
-        vds_points = _bracket(self.vds, vds, "VDS", "V")
+        points = self._points(l, vds, vsb)
 
-        total = 0.0
-        for l_index, l_weight in l_points:
-            for vsb_index, vsb_weight in vsb_points:
-                for vds_index, vds_weight in vds_points:
-                    index = (l_index, vsb_index, vds_index)
-                    vgs = self._curve_vgs(index, gm_id=gm_id, id_w=id_w)
-                    total += l_weight * vsb_weight * vds_weight * self._curve_value(quantity, index, vgs)
+        if gm_id is not None:
+            low, high = self.gm_id_range(l, vds, vsb)
+            if not math.isfinite(gm_id) or not low - TOLERANCE <= gm_id <= high + TOLERANCE:
+                vds, vsb = self._defaults(vds, vsb)
+                raise OutsideTable(f"{self.device} at {self.corner}: gm/ID = {gm_id:g} /V is outside the table "
+                                   f"({low:.3g} to {high:.3g} /V) at L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+            tops, top = self._tops(points, l, self._defaults(vds, vsb)[0])
+            asked = [min(max(gm_id * curve_top / top, self._columns["gm_id"][index][-1]), curve_top)
+                     for (index, _), curve_top in zip(points, tops)]
+        else:
+            asked = [None] * len(points)
+
+        values = [self._curve_value(quantity, index, self._curve_vgs(index, gm_id=curve_gm_id, id_w=id_w))
+                  for (index, _), curve_gm_id in zip(points, asked)]
+        total = self._combine(points, values, l, self._defaults(vds, vsb)[0])
         return math.exp(total) if QUANTITIES[quantity][1] else total
 
     def width(self, current, gm_id, l, vds=None, vsb=None):
@@ -148,14 +225,13 @@ class Lookup:
         return current / self("ID_W", l, gm_id=gm_id, vds=vds, vsb=vsb)
 
     def gm_id_range(self, l, vds=None, vsb=None):
-        """(least, greatest) gm/ID that every grid curve around the point reaches."""
-        vds, vsb = self._defaults(vds, vsb)
-        low, high = -math.inf, math.inf
-        for l_index, _ in self._bracket_l(l):
-            for vsb_index, _ in _bracket(self.vsb, vsb, "VSB", "V"):
-                for vds_index, _ in _bracket(self.vds, vds, "VDS", "V"):
-                    values = self._columns["gm_id"][(l_index, vsb_index, vds_index)]
-                    start = self._start[(l_index, vsb_index, vds_index)]
-                    low = max(low, values[-1])
-                    high = min(high, values[start])
-        return low, high
+        """(least, greatest) gm/ID that the lookup answers at the point.
+
+        The greatest is the interpolated highest gm/ID of the surrounding curves, and
+        the least the largest of their lowest gm/ID scaled to it in the same way.
+        """
+        points = self._points(l, vds, vsb)
+        tops, top = self._tops(points, l, self._defaults(vds, vsb)[0])
+        low = max(float(self._columns["gm_id"][index][-1]) * top / curve_top
+                  for (index, _), curve_top in zip(points, tops))
+        return low, top

@@ -1,7 +1,8 @@
 import math
+import multiprocessing
 import os
 import shutil
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,11 +15,17 @@ from tetra_sizer import spice
 DEFAULT_OUT = Path("build/tables")
 
 # GRID
-L_UM = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 4.0, 8.0)
+# The kit's model bins in L run over (0.5, 0.6], (0.6, 0.8], (0.8, 1], (1, 2], (2, 4] and
+# (4, 8], with a jump in the device at each edge. Both ends of every bin are in the grid,
+# so any L on the 10 nm drawing grid is interpolated between curves of its own bin.
+L_BINS = ((0.5, 0.6), (0.61, 0.8), (0.81, 1.0), (1.01, 1.5, 2.0), (2.01, 3.0, 4.0), (4.01, 6.0, 8.0))
+L_UM = tuple(length for group in L_BINS for length in group)
 VGS_STEP = 0.025
 VGS_MAX = 3.3
 VGS = tuple(round(VGS_STEP * step, 4) for step in range(round(VGS_MAX / VGS_STEP) + 1))
-VDS = (0.1, 0.2, 0.4, 0.8, 1.65, 2.5, 3.3)
+# Dense below 1.2 V, where cascodes and mirrors sit a little above VDSAT and gds
+# changes fastest
+VDS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.65, 2.5, 3.3)
 VSB = (0.0, 0.4, 0.8, 1.2, 1.6, 2.0, 2.4)
 W_UM = 10.0
 NF = 1
@@ -258,11 +265,16 @@ def build_corner(kit, corner, out=DEFAULT_OUT, subcircuits=None):
             meta = {
                 "kit": kit.name, "corner": corner.name, "process": corner.process, "temp": f"{corner.temp:g}",
                 "device": subcircuit, "w_um": f"{W_UM:g}", "nf": NF, "wnflag": 1,
+                "l_bins": ", ".join(" ".join(f"{length:g}" for length in group) for group in L_BINS),
                 "signs": "nfet as simulated; pfet vgs, vds, vsb, id and vth as magnitudes",
                 "generator": "tetra_sizer.tables",
             }
             write_table(staging / f"{device}.csv", frame, meta)
         staging.rename(final)
+
+        # The sweep files hold the table twice over, so only the deck and the log stay
+        for sweep in run_folder.glob("*_d*_b*.txt"):
+            sweep.unlink()
     except (spice.SpiceError, TableError, kits.KitError) as error:
         shutil.rmtree(staging, ignore_errors=True)
         raise TableError(f"corner {corner.name}: {error}") from None
@@ -277,20 +289,29 @@ def workers():
         return os.cpu_count() or 1
 
 
+def _build_one(kit, corner, out, subcircuits):
+    try:
+        build_corner(kit, corner, out, subcircuits)
+        return None
+    except TableError as error:
+        return str(error)
+
+
 def build(kit, corners, out=DEFAULT_OUT, jobs=None, subcircuits=None, progress=print):
-    """Every corner in parallel workers; raises naming every corner that failed."""
+    """Every corner in parallel worker processes; raises naming every corner that failed."""
     jobs = max(1, min(jobs or workers(), len(corners)))
     failures = []
 
-    def one(corner):
-        try:
-            build_corner(kit, corner, out, subcircuits)
-            progress(f"tables: {corner.name} written")
-        except TableError as error:
-            failures.append(str(error))
-            progress(f"tables: {error}")
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        list(pool.map(one, corners))
+    # Worker processes, because reading the sweeps and writing the CSV holds the GIL
+    # about as long as ngspice runs
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+        running = {pool.submit(_build_one, kit, corner, out, subcircuits): corner for corner in corners}
+        for done in as_completed(running):
+            failure = done.result()
+            if failure:
+                failures.append(failure)
+                progress(f"tables: {failure}")
+            else:
+                progress(f"tables: {running[done].name} written")
     if failures:
         raise TableError("; ".join(sorted(failures)))

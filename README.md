@@ -52,9 +52,9 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 
 | axis | grid |
 |---|---|
-| L | 0.5, 0.6, 0.8, 1, 1.5, 2, 4, 8 um |
+| L | 0.5, 0.6, 0.61, 0.8, 0.81, 1, 1.01, 1.5, 2, 2.01, 3, 4, 4.01, 6, 8 um |
 | VGS | 0 to 3.3 V in 25 mV steps |
-| VDS | 0.1, 0.2, 0.4, 0.8, 1.65, 2.5, 3.3 V |
+| VDS | 0.1 to 0.6 V in 0.1 V steps, 0.8, 1, 1.2, 1.65, 2.5, 3.3 V |
 | VSB | 0 to 2.4 V in 0.4 V steps |
 
 | file | contents |
@@ -63,6 +63,8 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 | `build/tables/pelgrom.toml` | sigma of the VGS difference of 100 diode pairs at 5 uA, at W/L = 10/1 and 10/4 um, tt 27 C, and the pair AVT fitted over both sizes |
 | `build/tables/summary.md` | VGS at 1 uA/um, the highest gm/ID, and gm/gds and fT at gm/ID = 10, at L = 1 um, VDS = 1.65 V and VSB = 0 |
 | `build/tables/tt_gm_id.png` | gm/ID against ID/W and fT against gm/ID of both devices at tt |
+
+The kit's models are binned in L over (0.5, 0.6], (0.6, 0.8], (0.8, 1], (1, 2], (2, 4] and (4, 8] um, and the device jumps at each bin edge. The grid holds both ends of every bin (0.61 um is the first L of the second bin on the 10 nm drawing grid), and the table header lists the bins. The VDS grid is dense below 1.2 V, where cascode and mirror devices sit a little above VDSAT and gds changes fastest.
 
 The pfet columns are magnitudes (VSG, VSD, VBS, the drain current and VTH). The operating-point capacitances of BSIM4 leave out the overlap capacitances, which are a quarter of the gate capacitance at L = 1 um, so `cgg`, `cgs` and `cgd` have them added and fT is gm / (2 pi cgg). Model bins are picked by W/nf (`.option wnflag=1`), as in the kit's testbenches. A corner that fails leaves no table of its own, and the build stops with its name. Every deck run by `tetra_sizer.spice` gets `.option num_threads=1` after its title, because ngspice otherwise runs BSIM4 on two OpenMP threads whatever OMP_NUM_THREADS says, and two such runs on two cores slow each other about fortyfold.
 
@@ -77,7 +79,9 @@ nfet("ID_W", l=2.0, gm_id=12, vsb=2.0)   # A/um
 nfet.width(5e-6, 12, 2.0, vsb=2.0)       # um for 5 uA
 ```
 
-The quantities are `ID_W`, `GM_ID`, `GM_GDS`, `FT`, `VGS`, `VTH`, `VDSAT`, `CGG_W`, `CGS_W`, `CGD_W` and `GMBS_GM`, at a gm/ID or at a density ID/W. VDS defaults to the grid value nearest half the highest VDS and VSB to 0. Each VGS curve is used where its gm/ID falls strictly with VGS and the density is at least 1e-10 A/um. Between grid curves the lookup is linear in log L, VDS and VSB. A point off the grid in L, VDS or VSB, or a gm/ID or density that one of the surrounding curves does not reach, is an error.
+The quantities are `ID_W`, `GM_ID`, `GM_GDS`, `FT`, `VGS`, `VTH`, `VDSAT`, `CGG_W`, `CGS_W`, `CGD_W` and `GMBS_GM`, at a gm/ID or at a density ID/W. VDS defaults to the grid value nearest half the highest VDS and VSB to 0. Each VGS curve is used where its gm/ID falls strictly with VGS and the density is at least 1e-10 A/um. A point on a grid line is read from its own curve. Between grid lines each surrounding curve is asked for the same share of its own highest gm/ID, which stands for 1/(n UT), so the curves are compared at one inversion level. A fixed gm/ID near the weak-inversion plateau would land at very different densities on curves whose slope factor differs. The results are then joined by a monotone cubic in VDS over two grid values on each side, by a monotone cubic in log L over the points of the model bin, and linearly in VSB. A point off the grid in L, VDS or VSB, an L between two model bins, or a gm/ID or density that one of the surrounding curves does not reach, is an error.
+
+`tests/test_lookup_accuracy.py` holds the lookup to direct sweeps of the device at 15 points between grid lines at tt (pair, mirror and plateau points, VSB up to 2.2 V). ID/W and gm/gds are within 5% and the gate capacitance within 1%, but for one listed miss below.
 
 ### Figures of the last build
 
@@ -112,6 +116,7 @@ The gds of the nfet does not scale with W, even inside the 7 to 15 um model bin 
 ### Listed misses
 
 - The nfet gds of a 14 um device is 18.6% below the table's, against 2% in `tests/test_tables.py` (`test_table_against_direct_operating_point`, a strict expected failure). The id and gm of both devices and the pfet gds are within 2%.
+- Within about 0.2 /V of the nfet's highest gm/ID, at L = 0.7 um and VDS = 2 V, the lookup's ID/W misses the direct sweep by tens of percent (`tests/test_lookup_accuracy.py`, a strict expected failure). The two bin ends (0.61 and 0.8 um) part there, because the nfet's gm/ID curve has a dip and a second rise just below its plateau.
 
 ## Input-pair cells
 
@@ -128,10 +133,12 @@ The metal3 spines stand on both sides of the array, mirrored: `dinp`, `inp` and 
 
 | parameter | range | reason |
 |---|---|---|
-| `w` | 4 um to 24.39 um (nfet), 24.15 um (pfet) | four buses cross each unit; every diffusion within 14.5 um of a tap |
-| `l` | 0.5 to 8 um | the kit's shortest gate; the longest L of the device tables |
+| `w` | 4 um to 24.39 um (nfet), 24.15 um (pfet), in 10 nm steps | four buses cross each unit; every diffusion within 14.5 um of a tap |
+| `l` | 0.5 to 8 um, in 10 nm steps | the kit's shortest gate; the longest L of the device tables |
 | `units` | 4 to 32, a multiple of 4 | ABBA over BAAB |
 | `nf` | 1 | single-finger units |
+
+The kit's generator draws a unit about its centre, so W and L must halve onto the 5 nm grid. At an odd number of 5 nm steps it rounds the unit, which then stops the draw (W) or loses source and drain contacts and fails LVS (L).
 
 The largest width comes from the geometry. The tap centre lines lie 1.715 um below and 2.615 um above the unit box, which is W + 0.57 um tall for the nfet and W + 0.81 um for the pfet. The diffusion point farthest from both taps lies half that pitch away, less half the 0.29 um tap, and is kept 0.5 um inside the 15 um of Magic's LU.2 and LU.3. This is the plain distance rule. A one-off build of the nfet pair at W = 32 um, not committed, passed Magic's own LU checks, which therefore let through more than the bound allows. A sizing outside the range stops the build with a message naming the entry.
 
