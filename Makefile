@@ -128,6 +128,7 @@ check-layout: venv need-pdk need-klayout
 		CELL=$$cell $(MAGIC) layout/extract_coupling.tcl < /dev/null > build/log/$$cell.coupling.log 2>&1 \
 			|| { grep '^extract:' build/log/$$cell.coupling.log || tail -20 build/log/$$cell.coupling.log; exit 1; }; \
 		$(VENV)/bin/python scripts/pair_coupling.py build/ext/$$cell.cap.spice --pair dinp dinn --swap inp inn; \
+		$(VENV)/bin/python scripts/pair_coupling.py build/ext/$$cell.cap.spice --pair inp inn --swap dinp dinn; \
 	done
 
 pytest: venv

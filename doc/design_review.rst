@@ -15,6 +15,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
 - C1 to C5 came from a review of the later changes (the wider step window, the step-time limit and the input-pair cells).
 - T1 to T3 were found while the device tables were built.
 - K1 to K3 were found on the built input-pair cells and are listed in Design review of the plan, section Later findings.
+- F1 to F6 came from one fresh review of the device tables and of the reworked pair cells, with probes against direct ngspice sweeps and size changes run through DRC and LVS.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +139,37 @@ Every finding gives the case that fails, its severity, the fix now in the design
    * - K3
      - At L = 2 um with 8 and 12 units the generator accepted W from 4 to 100 um, but from W = 12 um both cells fail Magic's LU.2 and LU.3 (diffusion more than 15 um from a tap). At W = 10 um, L = 0.5 um and 4 units the drain couplings to vss differ by 21% (4.79 against 5.82 fF), past the 15% limit of ``scripts/pair_coupling.py``.
      - a sizing from the search can't be signed off, and the drain coupling is unequal at small sizes
-     - The pair generator draws a tap strip between the two rows, so each row lies between two taps, and derives the largest unit width from the 15 um latch-up distance less 0.5 um (24.39 um for the nfet, 24.15 um for the pfet). L runs from 0.5 to 8 um, the range of the device tables, and the unit count from 4 to 32. The spines are mirrored on both sides of the array, with dinp and dinn outermost at equal distance from the ring, and every bus runs the whole width. The four corners of this range (W = 4 um, L = 0.5 um, 4 units, and the largest W at L = 8 um with 32 units, for each device) are built as cells of their own.
+     - The pair generator draws a tap strip between the two rows, so each row lies between two taps, and derives the largest unit width from the 15 um latch-up distance less 0.5 um (24.39 um for the nfet, 24.15 um for the pfet). L runs from 0.5 to 8 um, the range of the device tables, and the unit count from 4 to 32. The spines are mirrored on both sides of the array, with dinp and dinn outermost at equal distance from the ring, every bus runs the whole width, and the upper row is the lower one turned by 180 degrees (F6). The four corners of this range (W = 4 um, L = 0.5 um, 4 units, and the largest W at L = 8 um with 32 units, for each device) are built as cells of their own.
      - The corner cells in the signoff configuration (DRC, LVS and extraction pass) and in ``make check-layout``, where every drain couples to vss within 0.01 fF of the other (4.79 fF at the nfet's small corner). Both sides of each generator bound, and the two sizes above rebuilt and extracted, in ``tests/test_layout_build.py``.
+   * - F1
+     - A unit width of an odd number of 5 nm steps passed the generator's check and then stopped the draw (W = 4.005 um nfet, 7.335 um pfet), because the kit's generator draws the unit about its centre and rounds it.
+     - a sizing inside the accepted range can't be built
+     - W and L are accepted on a 10 nm grid only.
+     - Both sides of the grid rule for W and L of both devices (``tests/test_layout_build.py``).
+   * - F2
+     - An L of an odd number of 5 nm steps drew and passed DRC and the layout check, but the kit drew L = 0.56 um for 0.555 um and 6 of 16 units lost a source or drain contact, so LVS failed.
+     - a sizing inside the accepted range can't be signed off
+     - As F1.
+     - As F1.
+   * - F3
+     - Between the VDS grid points the lookup's gm/gds read 8 to 26% low (nfet L = 4 um, VDS = 0.5 V, gm/ID = 5: -25.7%), where mirrors, cascodes and pairs sit.
+     - predicted gain and summing-node resistance low, unseen by the 25% check
+     - The VDS grid is dense from 0.1 to 1.2 V, and the lookup joins VDS curves by a monotone cubic over two grid values on each side.
+     - Direct sweeps at VDS = 0.7, 0.9 and 1.4 V within 5% (``tests/test_lookup_accuracy.py``).
+   * - F4
+     - Near the weak-inversion plateau and between grid L, ID/W read 16 to 34% low (pfet L = 1.2 um, gm/ID = 21.6: -33.7%). The grid L values were the upper ends of the kit's L bins, so an L between them mixed two bins, and a fixed gm/ID near the plateau meant different inversion levels on the two curves.
+     - pair widths 20 to 50% too wide
+     - The grid holds both ends of every L bin, and the lookup interpolates only inside a bin, at one inversion level (the same share of each curve's highest gm/ID), by a monotone cubic in log L.
+     - Direct sweeps at L = 0.7, 1.2, 2.5 and 3.5 um within 5%, with one listed miss within 0.2 /V of the nfet's plateau at L = 0.7 um and VDS = 2 V (``tests/test_lookup_accuracy.py``).
+   * - F5
+     - The gate capacitances per width were interpolated linearly against log L and read 5.0 to 5.6% high at L = 3 and 6 um.
+     - C1, p2 and fT slightly high
+     - They are interpolated on a log scale, as they go nearly as L.
+     - Direct sweeps at L = 3.5 and 7 um within 1% (``tests/test_lookup_accuracy.py``).
+   * - F6
+     - The gates coupled unequally while the drains matched (committed r2r_pair_p: inp to vss 2.08 fF against inn to vss 0.43 fF), because the space above the two rows differed, and only the drains were checked.
+     - tail and substrate disturbances reach the inputs unequally at high frequency
+     - The upper row is the lower one turned by 180 degrees, gate buses towards the tap strip, so the cell maps onto itself with A and B exchanged. Both couplings are checked.
+     - ``scripts/pair_coupling.py`` on the drains and on the gates of every cell in ``make check-layout``, each pair of couplings equal to 0.1 aF in the built cells.
 
 Tying the PMOS well and the dummies of r2r_pair_p to the tail was found sound in the review of the later changes. The tail is an AC ground for the differential signal, so the 216 fF from well to vss enters no pole of the loop, and the dummies carry no current.

@@ -14,8 +14,8 @@ dict set pair::rules tail_level -1.35    ;# S/D and rail buses cross the diffusi
 dict set pair::rules drain_level 0.45    ;# dinp below the centre in the lower row, above it in the upper
 dict set pair::rules rail_level 1.35
 dict set pair::rules gate_levels {0.615 1.415}  ;# gate buses above the unit box, A first in the lower row
-dict set pair::rules tap_above 2.615     ;# tap centre line above the unit box
-dict set pair::rules tap_below 1.715     ;# tap centre line below the unit box
+dict set pair::rules tap_inner 2.615     ;# strip centre line from the unit box, past the gate buses
+dict set pair::rules tap_outer 1.715     ;# ring centre line from the unit box, on the side without buses
 dict set pair::rules spine_first 1.2     ;# array edge to the first metal3 spine
 dict set pair::rules spine_pitch 1.4
 dict set pair::rules ring_after_spine 1.4
@@ -28,7 +28,7 @@ proc pair::w_max {device} {
     set rules $pair::rules
     set reach [expr {[dict get $rules lu_reach] - [dict get $rules lu_margin]}]
     set span [expr {2.0 * ($reach + [dict get $rules tap_width] / 2.0)}]
-    set extra [expr {[dict get $rules unit_extra $device] + [dict get $rules tap_above] + [dict get $rules tap_below]}]
+    set extra [expr {[dict get $rules unit_extra $device] + [dict get $rules tap_inner] + [dict get $rules tap_outer]}]
     set size_grid [expr {2 * [dict get $rules grid]}]
     return [format %.3f [expr {floor(($span - $extra) / $size_grid + 1e-6) * $size_grid}]]
 }
@@ -99,6 +99,15 @@ proc pair::check {name params} {
     return $errors
 }
 
+# Level of a net's bus in a row. The upper row takes the level of the other side's
+# net, turned over.
+proc pair::level {levels other row net} {
+    if {$row == 0} {
+        return [dict get $levels $net]
+    }
+    return [expr {-[dict get $levels [dict get $other $net]]}]
+}
+
 # Row patterns: ABBA repeated on the lower row, BAAB on the upper one, so both
 # sides share one centroid. D is a dummy at each end.
 proc pair::pattern {units row} {
@@ -122,14 +131,17 @@ proc pair::draw {params} {
     set pmos [string match *pfet* $device]
     set rail [expr {$pmos ? "well" : "vss"}]
 
-    set unitparams [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1 \
-        viasrc 100 viadrn 100 viagate 100]
-    set cellname [tetra::unit_cell $device $unitparams]
+    # The upper row is the lower one turned by 180 degrees, with its gate contacts
+    # below the unit, so the whole pair maps onto itself with A and B exchanged.
+    set unitparams [list w $w l $l nf 1 m 1 guard 0 full_metal 1 viasrc 100 viadrn 100 viagate 100]
+    set cellnames [list \
+        [tetra::unit_cell $device [concat $unitparams {topc 1 botc 0}]] \
+        [tetra::unit_cell $device [concat $unitparams {topc 0 botc 1}]]]
 
     # UNIT GRID
     # The pitch comes from the box of the drawn unit, so a change of the kit's
     # generator moves the grid with it.
-    tetra::place $cellname probe 0 0
+    tetra::place [lindex $cellnames 0] probe 0 0
     lassign [tetra::instance_box probe] box_x0 box_y0 box_x1 box_y1
     select cell probe
     delete
@@ -140,28 +152,27 @@ proc pair::draw {params} {
         error "the kit's unit box is [expr {2.0 * $box_half}] um tall, not w + $extra"
     }
     set pitch_x [expr {$box_x1 - $box_x0 + [dict get $rules unit_gap]}]
-    set tap_above [expr {$box_half + [dict get $rules tap_above]}]
-    set tap_below [expr {$box_half + [dict get $rules tap_below]}]
-    set pitch_y [expr {$tap_above + $tap_below}]
+    set tap_inner [expr {$box_half + [dict get $rules tap_inner]}]
+    set tap_outer [expr {$box_half + [dict get $rules tap_outer]}]
+    set pitch_y [expr {2.0 * $tap_inner}]
     set columns [expr {$units + 2}]
     set strip [expr {$l / 2.0 + 0.145}]   ;# gate centre to the centre of a source or drain strip
     set stub [expr {min(0.3, $l - 0.2)}]  ;# metal1 from gate head to gate bus, inside the gate length
     set left [expr {-$pitch_x / 2.0}]
     set right [expr {($columns - 0.5) * $pitch_x}]
 
-    # Buses across each row, relative to the row centre. The upper row swaps the
-    # two drain buses and the two gate buses, so each side sees the same neighbours
-    # and the same coupling to them.
-    set tail_y [dict get $rules tail_level]
-    set drain_y [dict get $rules drain_level]
-    set rail_y [dict get $rules rail_level]
+    # Buses across each row, relative to the row centre and pointing away from the
+    # lower row's ring. The upper row takes the levels of the other side's nets,
+    # turned over.
     lassign [dict get $rules gate_levels] gate_low gate_high
-    set gate_low [expr {$box_half + $gate_low}]
-    set gate_high [expr {$box_half + $gate_high}]
-    set row_buses [list \
-        [dict create tail $tail_y dinp [expr {-$drain_y}] dinn $drain_y rail $rail_y] \
-        [dict create tail $tail_y dinp $drain_y dinn [expr {-$drain_y}] rail $rail_y]]
-    set row_gates [list [dict create A $gate_low B $gate_high] [dict create A $gate_high B $gate_low]]
+    set levels [dict create \
+        tail [dict get $rules tail_level] \
+        dinp [expr {-[dict get $rules drain_level]}] \
+        dinn [dict get $rules drain_level] \
+        rail [dict get $rules rail_level] \
+        inp [expr {$box_half + $gate_low}] \
+        inn [expr {$box_half + $gate_high}]]
+    set other [dict create tail tail rail rail dinp dinn dinn dinp inp inn inn inp]
     set gate_net [dict create A inp B inn]
     set drain_net [dict create A dinp B dinn]
 
@@ -182,54 +193,48 @@ proc pair::draw {params} {
 
     for {set row 0} {$row < 2} {incr row} {
         set y [expr {$row * $pitch_y}]
+        set turn [expr {$row == 0 ? 1 : -1}]
         set column 0
-        set bus_y [lindex $row_buses $row]
-        set gate_y [lindex $row_gates $row]
         foreach kind [pair::pattern $units $row] {
             set x [expr {$column * $pitch_x}]
-            tetra::place $cellname u${row}_${column} $x $y
-            set source [expr {$x - $strip}]
-            set drain [expr {$x + $strip}]
+            tetra::place [lindex $cellnames $row] u${row}_${column} $x $y
+            set source [expr {$x - $turn * $strip}]
+            set drain [expr {$x + $turn * $strip}]
+            set head [expr {$y + $turn * $w / 2.0}]
 
             if {$kind eq "D"} {
                 # dummy: gate to its source strip, both strips to the rail bus
-                tetra::rect metal1 [expr {$source - 0.115}] [expr {$y + $w / 2.0 - 0.6}] \
-                    [expr {$x - $l / 2.0 + 0.2}] [expr {$y + $w / 2.0 + 0.2}]
-                tetra::via1 $source [expr {$y + [dict get $bus_y rail]}]
-                tetra::via1 $drain [expr {$y + [dict get $bus_y rail]}]
+                tetra::rect metal1 [expr {$source - $turn * 0.115}] [expr {$head - $turn * 0.6}] \
+                    [expr {$x - $turn * ($l / 2.0 - 0.2)}] [expr {$head + $turn * 0.2}]
+                set rail_y [expr {$y + [pair::level $levels $other $row rail]}]
+                tetra::via1 $source $rail_y
+                tetra::via1 $drain $rail_y
             } else {
-                tetra::via1 $source [expr {$y + [dict get $bus_y tail]}]
-                tetra::via1 $drain [expr {$y + [dict get $bus_y [dict get $drain_net $kind]]}]
-                set top [expr {$y + [dict get $gate_y $kind] + 0.25}]
-                tetra::vwire metal1 $x [expr {$y + $w / 2.0 + 0.1}] $top $stub
-                tetra::via1 $x [expr {$y + [dict get $gate_y $kind]}]
+                tetra::via1 $source [expr {$y + [pair::level $levels $other $row tail]}]
+                tetra::via1 $drain [expr {$y + [pair::level $levels $other $row [dict get $drain_net $kind]]}]
+                set gate_y [expr {$y + [pair::level $levels $other $row [dict get $gate_net $kind]]}]
+                tetra::vwire metal1 $x [expr {$head + $turn * 0.1}] [expr {$gate_y + $turn * 0.25}] $stub
+                tetra::via1 $x $gate_y
             }
             incr column
         }
 
         # S/D buses and gate buses of this row
-        foreach net {tail dinp dinn} {
-            tetra::hwire metal2 [expr {$y + [dict get $bus_y $net]}] $bus_left $bus_right 0.4
-        }
-        foreach kind {A B} {
-            tetra::hwire metal2 [expr {$y + [dict get $gate_y $kind]}] $bus_left $bus_right 0.5
+        foreach net {tail dinp dinn inp inn} {
+            set width [expr {$net in {inp inn} ? 0.5 : 0.4}]
+            tetra::hwire metal2 [expr {$y + [pair::level $levels $other $row $net]}] $bus_left $bus_right $width
         }
         foreach spine $spines {
             lassign $spine net x
-            if {$net in {inp inn}} {
-                set kind [expr {$net eq "inp" ? "A" : "B"}]
-                tetra::via2 $x [expr {$y + [dict get $gate_y $kind]}]
-            } else {
-                tetra::via2 $x [expr {$y + [dict get $bus_y $net]}]
-            }
+            tetra::via2 $x [expr {$y + [pair::level $levels $other $row $net]}]
         }
     }
 
     # RINGS AND TAP STRIP
     # The rings run one tap pitch below the lower row and above the upper one, and a
     # tap strip runs between the rows, so every row sits between two taps.
-    set bottom [expr {-$tap_below}]
-    set top [expr {$pitch_y + $tap_above}]
+    set bottom [expr {-$tap_outer}]
+    set top [expr {$pitch_y + $tap_outer}]
     set after [dict get $rules ring_after_spine]
     set ring_left [expr {$bus_left + 0.3 - $after}]
     set ring_right [expr {$bus_right - 0.3 + $after}]
@@ -242,12 +247,12 @@ proc pair::draw {params} {
         tetra::ring sky130_fd_pr__nfet_g5v0d10v5 $ring_left $bottom $ring_right $top vss
     }
     set clearance [dict get $rules strip_clearance]
-    tetra::tap_strip $device [expr {$ring_left + $clearance}] [expr {$ring_right - $clearance}] $tap_above \
+    tetra::tap_strip $device [expr {$ring_left + $clearance}] [expr {$ring_right - $clearance}] $tap_inner \
         $ring_left $ring_right
 
     # Rail buses run onto the inner ring at both ends
     for {set row 0} {$row < 2} {incr row} {
-        set by [expr {$row * $pitch_y + $rail_y}]
+        set by [expr {$row * $pitch_y + [pair::level $levels $other $row rail]}]
         tetra::hwire metal2 $by $ring_left $ring_right 0.4
         tetra::via1 $ring_left $by
         tetra::via1 $ring_right $by
@@ -257,8 +262,8 @@ proc pair::draw {params} {
     property FIXED_BBOX ""
 
     # SPINES AND PORTS
-    set spine_bottom [expr {$tail_y - 0.5}]
-    set spine_top [expr {$pitch_y + $gate_high + 0.5}]
+    set spine_bottom [expr {[dict get $levels tail] - 0.5}]
+    set spine_top [expr {$pitch_y - [dict get $levels tail] + 0.5}]
     set labelled {}
     foreach spine $spines {
         lassign $spine net x

@@ -143,8 +143,8 @@ def test_both_sides_of_each_bound(device, key, inside, outside, message):
 
 
 def test_widest_unit_keeps_every_diffusion_within_latch_up_reach():
-    # Hand figure: tap centre lines sit 1.715 um below and 2.615 um above the unit
-    # box, which is W + 0.57 um tall (nfet) and W + 0.81 um (pfet). The diffusion point
+    # Hand figure: tap centre lines sit 1.715 um from the unit box on the ring side and 2.615 um
+    # on the strip side. The box is W + 0.57 um tall (nfet) and W + 0.81 um (pfet). The diffusion point
     # farthest from both lies half that pitch away, less half the 0.29 um tap, and
     # must stay 0.5 um inside the 15 um of Magic's LU.2 and LU.3.
     for device, extra in ((NFET, 0.57), (PFET, 0.81)):
@@ -163,8 +163,8 @@ def test_range_corners_are_the_edges(entry):
         assert (values["w"], values["l"], values["units"]) == (4.0, 0.5, 4)
 
 
-# DRAIN COUPLING AT SMALL SIZES
-# Sizes at which the earlier generator gave the drains unequal coupling to vss
+# COUPLING AT SMALL SIZES
+# Sizes at which an earlier generator gave the drains unequal coupling to vss
 # (4.79 against 5.82 fF at W = 10 um, L = 0.5 um and 4 units; 4.12 against 5.00 fF
 # at W = 6 um and L = 1 um).
 
@@ -182,9 +182,10 @@ def test_small_sizes_couple_equally(project, w, l, units):
                                  env=dict(os.environ, CELL=cell), stdin=subprocess.DEVNULL,
                                  capture_output=True, text=True)
         assert extract.returncode == 0, extract.stdout[-2000:]
-        check = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), str(ROOT / "scripts" / "pair_coupling.py"),
-                                str(project / "build" / "ext" / f"{cell}.cap.spice"), "--pair", "dinp", "dinn",
-                                "--swap", "inp", "inn"], capture_output=True, text=True)
-        assert check.returncode == 0, check.stdout
-        values = dict(line.split(" = ") for line in check.stdout.splitlines()[:-1])
-        assert float(values["dinp_vss_ff"]) == pytest.approx(float(values["dinn_vss_ff"]), rel=0.02)
+        for pair, swap in ((("dinp", "dinn"), ("inp", "inn")), (("inp", "inn"), ("dinp", "dinn"))):
+            check = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), str(ROOT / "scripts" / "pair_coupling.py"),
+                                    str(project / "build" / "ext" / f"{cell}.cap.spice"), "--pair", *pair,
+                                    "--swap", *swap], capture_output=True, text=True)
+            assert check.returncode == 0, check.stdout
+            values = dict(line.split(" = ") for line in check.stdout.splitlines()[:-1])
+            assert float(values[f"{pair[0]}_vss_ff"]) == pytest.approx(float(values[f"{pair[1]}_vss_ff"]), rel=0.02)

@@ -127,7 +127,7 @@ The gds of the nfet does not scale with W, even inside the 7 to 15 um model bin 
 
 Each side is drawn as single-finger units in two rows, ABBA over BAAB, so both sides share one centroid. Each row ends in a dummy at both sides, tied to the pair's rail. The unit pitch is taken from the box of the unit that the kit's generator draws. A tap strip on the ring's net runs between the two rows, and the rings run the same distance below the lower row and above the upper one, so every row lies between two taps.
 
-The metal3 spines stand on both sides of the array, mirrored: `dinp`, `inp` and `tail` on the left, `tail`, `inn` and `dinn` on the right. Every metal2 bus runs the whole width, and the upper row swaps the drain buses and the gate buses of the lower one, so both drains see the same coupling. `scripts/pair_coupling.py` fails a cell where a drain's coupling to any net differs from the other drain's by more than 15% and 0.5 fF.
+The upper row is the lower one turned by 180 degrees, with its gate contacts below the units, so both rows turn their gate buses towards the tap strip. The metal3 spines stand on both sides of the array: `dinp`, `inp` and `tail` on the left, `tail`, `inn` and `dinn` on the right, and every metal2 bus runs the whole width. The cell therefore maps onto itself under a half turn with the two sides exchanged, and each drain and each gate sees the same coupling as its partner. `make check-layout` runs `scripts/pair_coupling.py` on the drains and on the gates of every cell, and it fails a cell where a coupling differs from its partner's by more than 15% and 0.5 fF. In the built cells each pair of couplings agrees to 0.1 aF.
 
 ### Accepted sizes
 
@@ -140,7 +140,7 @@ The metal3 spines stand on both sides of the array, mirrored: `dinp`, `inp` and 
 
 The kit's generator draws a unit about its centre, so W and L must halve onto the 5 nm grid. At an odd number of 5 nm steps it rounds the unit, which then stops the draw (W) or loses source and drain contacts and fails LVS (L).
 
-The largest width comes from the geometry. The tap centre lines lie 1.715 um below and 2.615 um above the unit box, which is W + 0.57 um tall for the nfet and W + 0.81 um for the pfet. The diffusion point farthest from both taps lies half that pitch away, less half the 0.29 um tap, and is kept 0.5 um inside the 15 um of Magic's LU.2 and LU.3. This is the plain distance rule. A one-off build of the nfet pair at W = 32 um, not committed, passed Magic's own LU checks, which therefore let through more than the bound allows. A sizing outside the range stops the build with a message naming the entry.
+The largest width comes from the geometry. The tap centre lines lie 1.715 um from the unit box on the ring's side and 2.615 um on the strip's side, past the gate buses, which is W + 0.57 um tall for the nfet and W + 0.81 um for the pfet. The diffusion point farthest from both taps lies half that pitch away, less half the 0.29 um tap, and is kept 0.5 um inside the 15 um of Magic's LU.2 and LU.3. This is the plain distance rule. A one-off build of the nfet pair at W = 32 um, not committed, passed Magic's own LU checks, which therefore let through more than the bound allows. A sizing outside the range stops the build with a message naming the entry.
 
 The four corners of the range are built as cells of their own from `layout/pair_range.toml` and go through `make check-layout` and `signoff run` with the design's cells. Their schematics are the design cells' schematics, annotated from the corner's entry.
 
