@@ -129,7 +129,6 @@ proc pair::draw {params} {
     set l [dict get $params l]
     set units [dict get $params units]
     set pmos [string match *pfet* $device]
-    set rail [expr {$pmos ? "well" : "vss"}]
 
     # The upper row is the lower one turned by 180 degrees, with its gate contacts
     # below the unit, so the whole pair maps onto itself with A and B exchanged.
@@ -231,8 +230,8 @@ proc pair::draw {params} {
     }
 
     # RINGS AND TAP STRIP
-    # The rings run one tap pitch below the lower row and above the upper one, and a
-    # tap strip runs between the rows, so every row sits between two taps.
+    # The rings run tap_outer beyond the rows and the tap strip between them, past
+    # both rows' gate buses, so every row sits between two taps.
     set bottom [expr {-$tap_outer}]
     set top [expr {$pitch_y + $tap_outer}]
     set after [dict get $rules ring_after_spine]

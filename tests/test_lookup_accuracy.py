@@ -42,7 +42,7 @@ def direct(tmp_path_factory):
     lines = ["lookup accuracy", found.lib_line("tt"), ".temp 27", ".option wnflag=1"]
     for number, (device, length, vds, vsb, *_) in enumerate(CASES):
         sign = tables.POLARITY[device]
-        tag = "n" if sign > 0 else "p"
+        tag = tables.tag(device)
         lines += [f"vd{number} d{number} 0 {sign * vds:g}", f"vb{number} b{number} 0 {-sign * vsb + 0.0:g}",
                   f"x{number} d{number} g{tag} 0 b{number} {kit.DEVICES[device]} w={tables.W_UM:g} l={length:g} nf=1"]
     lines += ["vgn gn 0 0", "vgp gp 0 0", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]

@@ -108,12 +108,12 @@ def direct(tmp_path_factory):
     lines = ["direct operating points", found.lib_line("tt"), ".temp 27", ".option wnflag=1"]
     names = []
     for device, point in DIRECT_POINTS.items():
-        tag = "n" if tables.POLARITY[device] > 0 else "p"
-        lines += tables.bias_lines(device, tag, point["vgs"], point["vds"], point["vsb"])
+        tag = tables.tag(device)
+        lines += tables.bias_lines(device, point["vgs"], point["vds"], point["vsb"])
         lines.append(f"x{tag} d{tag} g{tag} 0 b{tag} {kit.DEVICES[device]} w={DIRECT_WIDTH:g} l={point['l']:g} nf=1")
     lines += [".control", "op"]
     for device in DIRECT_POINTS:
-        tag = "n" if tables.POLARITY[device] > 0 else "p"
+        tag = tables.tag(device)
         for name in ("id", "gm", "gds", "gmbs", "vth", "vdsat"):
             lines += [f"let {tag}_{name} = @m.x{tag}.m{kit.DEVICES[device]}[{name}]", f"print {tag}_{name} >> results.txt"]
             names.append(f"{tag}_{name}")
@@ -139,7 +139,7 @@ def direct(tmp_path_factory):
 def test_table_against_direct_operating_point(direct, device, name):
     table = built("tt", device)
     expected = row(table, **DIRECT_POINTS[device])[name]
-    tag = "n" if tables.POLARITY[device] > 0 else "p"
+    tag = tables.tag(device)
     if name in ("vth", "vdsat"):
         # Held to 10 mV, a tenth of the headroom margin (the nfet VDSAT is 6 mV higher at 14 um)
         assert direct[f"{tag}_{name}"] == pytest.approx(expected, abs=0.010)

@@ -81,9 +81,9 @@ def _tables(arguments):
     built = [corner for corner in chosen
              if all(tables.table_path(out, corner.name, device).is_file() for device in kits.DEVICES)]
     if built:
-        path, _ = summary.write(out, built, pelgrom=fitted)
-        print(summary.plain(summary.rows(out, built)))
-        print(f"{path}: written")
+        found = summary.rows(out, built)
+        print(summary.plain(found))
+        print(f"{summary.write(out, found, pelgrom=fitted)}: written")
     if any(corner.name == plots.CORNER for corner in built):
         print(f"{plots.plot_tt(out, out / 'tt_gm_id.png')}: written")
 

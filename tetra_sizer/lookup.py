@@ -162,10 +162,13 @@ class Lookup:
         lower, upper = around[0][0], around[1][0]
         return list(range(max(0, lower - 1), min(len(self.vds), upper + 2)))
 
-    def _tops(self, points, l, vds):
-        """Highest gm/ID of each curve, and their interpolation at the point."""
+    def _range(self, points, l, vds):
+        """Highest gm/ID of each curve, then the least and greatest gm/ID at the point."""
         tops = [float(self._columns["gm_id"][index][self._start[index]]) for index, _ in points]
-        return tops, self._combine(points, tops, l, vds)
+        top = self._combine(points, tops, l, self._defaults(vds, None)[0])
+        low = max(float(self._columns["gm_id"][index][-1]) * top / curve_top
+                  for (index, _), curve_top in zip(points, tops))
+        return tops, low, top
 
     def _combine(self, points, values, l, vds):
         """Monotone cubic in VDS over the window, where gds bends near saturation, then
@@ -202,12 +205,11 @@ class Lookup:
         points = self._points(l, vds, vsb)
 
         if gm_id is not None:
-            low, high = self.gm_id_range(l, vds, vsb)
-            if not math.isfinite(gm_id) or not low - TOLERANCE <= gm_id <= high + TOLERANCE:
+            tops, low, top = self._range(points, l, vds)
+            if not math.isfinite(gm_id) or not low - TOLERANCE <= gm_id <= top + TOLERANCE:
                 vds, vsb = self._defaults(vds, vsb)
                 raise OutsideTable(f"{self.device} at {self.corner}: gm/ID = {gm_id:g} /V is outside the table "
-                                   f"({low:.3g} to {high:.3g} /V) at L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
-            tops, top = self._tops(points, l, self._defaults(vds, vsb)[0])
+                                   f"({low:.3g} to {top:.3g} /V) at L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
             asked = [min(max(gm_id * curve_top / top, self._columns["gm_id"][index][-1]), curve_top)
                      for (index, _), curve_top in zip(points, tops)]
         else:
@@ -230,8 +232,5 @@ class Lookup:
         The greatest is the interpolated highest gm/ID of the surrounding curves, and
         the least the largest of their lowest gm/ID scaled to it in the same way.
         """
-        points = self._points(l, vds, vsb)
-        tops, top = self._tops(points, l, self._defaults(vds, vsb)[0])
-        low = max(float(self._columns["gm_id"][index][-1]) * top / curve_top
-                  for (index, _), curve_top in zip(points, tops))
+        _, low, top = self._range(self._points(l, vds, vsb), l, vds)
         return low, top

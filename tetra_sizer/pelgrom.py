@@ -35,8 +35,7 @@ class PelgromError(Exception):
 # DECK
 
 def result_names(device, size):
-    tag = "n" if tables.POLARITY[device] > 0 else "p"
-    return [f"dvgs_{tag}_{size}_{pair:03d}" for pair in range(SAMPLES)]
+    return [f"dvgs_{tables.tag(device)}_{size}_{pair:03d}" for pair in range(SAMPLES)]
 
 
 def deck(kit, subcircuits=None):

@@ -49,12 +49,11 @@ def markdown(found, pelgrom=None):
     return "\n".join(lines) + "\n"
 
 
-def write(root, corners, path=None, pelgrom=None):
-    path = Path(path or Path(root) / "summary.md")
-    found = rows(root, corners)
-    text = markdown(found, pelgrom)
-    write_atomic(path, text)
-    return path, text
+def write(root, found, pelgrom=None):
+    """summary.md in root from the rows of rows()."""
+    path = Path(root) / "summary.md"
+    write_atomic(path, markdown(found, pelgrom))
+    return path
 
 
 def plain(found):

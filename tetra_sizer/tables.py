@@ -41,6 +41,11 @@ COLUMNS = AXES + VALUES + DERIVED
 POLARITY = {"nfet_g5v0d10v5": 1, "pfet_g5v0d10v5": -1}
 
 
+def tag(device):
+    """Node and instance letter of a device in the decks: n or p."""
+    return "n" if POLARITY[device] > 0 else "p"
+
+
 class TableError(Exception):
     pass
 
@@ -59,19 +64,21 @@ def _inner(instance, subcircuit):
 
 
 def _instances(device):
-    prefix = "xn" if POLARITY[device] > 0 else "xp"
-    return [f"{prefix}{index}" for index in range(len(L_UM))]
+    return [f"x{tag(device)}{index}" for index in range(len(L_UM))]
 
 
 def _saved_vectors(device, subcircuit):
     return [f"@{_inner(instance, subcircuit)}[{name}]" for instance in _instances(device) for name in SAVED]
 
 
-def bias_lines(device, tag, vgs=0.0, vds=0.0, vsb=0.0):
-    """Gate, drain and bulk sources of nodes g{tag}, d{tag} and b{tag}, the source at 0 V, in magnitudes."""
+def bias_lines(device, vgs=0.0, vds=0.0, vsb=0.0):
+    """Gate, drain and bulk sources of the device's nodes (gn, dn, bn or gp, dp, bp),
+    the source at 0 V, from magnitudes."""
     sign = POLARITY[device]
+    letter = tag(device)
     volts = [value + 0.0 for value in (sign * vgs, sign * vds, -sign * vsb)]  # no "-0" in the deck
-    return [f"vg{tag} g{tag} 0 {volts[0]:g}", f"vd{tag} d{tag} 0 {volts[1]:g}", f"vb{tag} b{tag} 0 {volts[2]:g}"]
+    return [f"vg{letter} g{letter} 0 {volts[0]:g}", f"vd{letter} d{letter} 0 {volts[1]:g}",
+            f"vb{letter} b{letter} 0 {volts[2]:g}"]
 
 
 def sweep_file(device, vds_index, vsb_index):
@@ -90,10 +97,10 @@ def deck(kit, corner, subcircuits=None):
     ]
 
     for device, subcircuit in subcircuits.items():
-        tag = "n" if POLARITY[device] > 0 else "p"
-        lines += ["", f"* {device.upper()}", *bias_lines(device, tag)]
+        letter = tag(device)
+        lines += ["", f"* {device.upper()}", *bias_lines(device)]
         for instance, length in zip(_instances(device), L_UM):
-            lines.append(f"{instance} d{tag} g{tag} 0 b{tag} {subcircuit} w={W_UM:g} l={length:g} nf={NF}")
+            lines.append(f"{instance} d{letter} g{letter} 0 b{letter} {subcircuit} w={W_UM:g} l={length:g} nf={NF}")
 
     lines += ["", ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     saved = [vector for device, subcircuit in subcircuits.items() for vector in _saved_vectors(device, subcircuit)]
@@ -102,13 +109,13 @@ def deck(kit, corner, subcircuits=None):
     sweeps = 0
     for device, subcircuit in subcircuits.items():
         sign = POLARITY[device]
-        tag = "n" if sign > 0 else "p"
+        letter = tag(device)
         vectors = " ".join(_saved_vectors(device, subcircuit))
         for vsb_index, vsb in enumerate(VSB):
-            lines.append(f"alter vb{tag} dc = {-sign * vsb:g}")
+            lines.append(f"alter vb{letter} dc = {-sign * vsb:g}")
             for vds_index, vds in enumerate(VDS):
-                lines.append(f"alter vd{tag} dc = {sign * vds:g}")
-                lines.append(f"dc vg{tag} 0 {sign * VGS_MAX:g} {sign * VGS_STEP:g}")
+                lines.append(f"alter vd{letter} dc = {sign * vds:g}")
+                lines.append(f"dc vg{letter} 0 {sign * VGS_MAX:g} {sign * VGS_STEP:g}")
                 lines.append(f"wrdata {sweep_file(device, vds_index, vsb_index)} {vectors}")
                 lines.append("destroy all")
                 sweeps += 1

@@ -16,13 +16,13 @@ def deck(found):
     lines = ["width scaling of the device tables", found.lib_line("tt"), ".temp 27", ".option wnflag=1"]
     names = []
     for device, point in POINTS.items():
-        tag = "n" if tables.POLARITY[device] > 0 else "p"
-        lines += tables.bias_lines(device, tag, point["vgs"], point["vds"], point["vsb"])
+        tag = tables.tag(device)
+        lines += tables.bias_lines(device, point["vgs"], point["vds"], point["vsb"])
         for index, width in enumerate(WIDTHS):
             lines.append(f"x{tag}{index} d{tag} g{tag} 0 b{tag} {kit.DEVICES[device]} w={width:g} l={point['l']:g} nf=1")
     lines += [".control", "op"]
     for device in POINTS:
-        tag = "n" if tables.POLARITY[device] > 0 else "p"
+        tag = tables.tag(device)
         for index in range(len(WIDTHS)):
             for name in NAMES:
                 vector = f"{tag}{index}_{name}"
@@ -42,7 +42,7 @@ def main():
     reference = WIDTHS.index(tables.W_UM)
     print("device W_um " + " ".join(f"{name}_per_w_vs_10um_pct" for name in NAMES))
     for device in POINTS:
-        tag = "n" if tables.POLARITY[device] > 0 else "p"
+        tag = tables.tag(device)
         for index, width in enumerate(WIDTHS):
             ratios = []
             for name in NAMES:
