@@ -26,8 +26,14 @@ XSCHEM := xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: cells venv lock tables params annotate netlist layout gds check-layout pytest signoff test clean \
-	need-pdk need-klayout clean-cells
+.PHONY: size replay cells venv lock tables params annotate netlist layout gds check-layout pytest signoff test clean \
+	need-pdk need-klayout need-tables clean-cells
+
+# The search, then the views of the new sizing
+size: venv need-tables
+	@$(SIZER) size
+	@$(MAKE) --no-print-directory annotate
+	@$(MAKE) --no-print-directory cells
 
 cells:
 	@$(MAKE) --no-print-directory clean-cells
@@ -66,12 +72,19 @@ lock:
 tables: venv need-pdk
 	@$(SIZER) tables
 
+# Tables are built once; make tables builds them again
+need-tables: need-pdk
+	@[[ -f build/tables/pelgrom.toml ]] || $(MAKE) --no-print-directory tables
+
 # SIZING TO VIEWS
 params: venv
 	@$(SIZER) params --sizing $(SIZING) --range $(RANGE) --out $(PARAMS)
 
 annotate: venv
 	@$(SIZER) annotate --sizing $(SIZING) $(DESIGN_CELLS:%=xschem/%.sch)
+
+replay: venv need-tables
+	@$(SIZER) size --replay
 
 # A rejected sizing must not leave the views of an earlier one behind
 clean-cells:
@@ -84,7 +97,7 @@ netlist: venv need-pdk
 	@rm -rf build/xschem build/netlist
 	@mkdir -p build/xschem build/netlist $(HOME)/.xschem
 	@cp $(DESIGN_CELLS:%=xschem/%.sch) build/xschem/
-	@$(SIZER) annotate --sizing $(SIZING) $(DESIGN_CELLS:%=build/xschem/%.sch) > /dev/null
+	@$(SIZER) annotate --pairs --sizing $(SIZING) $(DESIGN_CELLS:%=build/xschem/%.sch) > /dev/null
 	@for cell in $(RANGE_CELLS); do \
 		design=$${cell%_*}; entry=$${design#r2r_}; \
 		cp xschem/$$design.sch build/xschem/$$cell.sch; \

@@ -16,6 +16,8 @@ Every finding gives the case that fails, its severity, the fix now in the design
 - T1 to T3 were found while the device tables were built.
 - K1 to K3 were found on the built input-pair cells and are listed in Design review of the plan, section Later findings.
 - F1 to F6 came from one fresh review of the device tables and of the reworked pair cells, with probes against direct ngspice sweeps and size changes run through DRC and LVS.
+- M1 to M4 came from one fresh review of the circuit that the sizing equations assume, with ngspice operating points of the square-root loop and of the class-AB stage, and a nodal model of the output stage. M6 to M10 came from a second fresh review of the summing circuit and control loop as changed for M1 and M3, with ngspice operating points of the loop and of side 1.
+- M5 was found by the search and by two smaller searches over the class-AB loops alone.
 
 .. list-table::
    :header-rows: 1
@@ -30,27 +32,27 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - Class-AB loop stacks at L = 0.5 um against output devices at 1 um idle the output pair near 5 uA instead of 80 uA.
      - blocks pm and ugf rows
      - Every device of one loop is 2, 1 or n copies of one unit at one L.
-     - Output pair current against n x IB from ngspice operating points, every corner and supply, within 25% (to come, tetra:invariant:output_n_ib).
+     - The sizing draws every loop as 2, 1 or 2n units of one device at one L, held by the monticelli_2x invariant (``tests/test_invariants.py``). The search predicts the current of the output pair from the loops on the tables at every step, corner and supply, and weighs a miss past 25% of n x IB in its cost (M5, ``design/r2r_opamp/report.md``). ngspice operating points of Mn and Mp (to come, tetra:invariant:output_n_ib).
    * - R2
      - The output pole is predicted without the gate-node capacitance C1, about twice too high, and the confirmation bench with open Miller branches measures another pole.
      - breaks the 25% prediction, then pm rows
      - p2 with C1 from the tables, the Rz C1 pole in the PM equation, and p2 measured by .pz on the compensated amplifier.
-     - Predicted GBW and p2 against ngspice within 25% at tt and 3.3 V, mid-supply and one rail step, with a hand figure in the tests (to come, tetra:invariant:prediction_25pct and tetra:tool:confirm).
+     - p2 with C1 against a hand calculation from the lookup at tt, 3.3 V and mid-supply, within 10% and 15% or more under gm,out / (2 pi C2) (``tests/test_r2r.py``). Predicted GBW and p2 against ngspice within 25% (to come, tetra:invariant:prediction_25pct and tetra:tool:confirm).
    * - R3
      - At 2.5 uA a device the pairs sit in weak inversion, so Gm nearly doubles when one tail takes 20 uA and PM falls to about 37 degrees at the rail steps.
      - blocks pm rows at the rail steps, degrades gbw_spread
      - Every figure is evaluated at every loop-bench step in each input-stage mode, UGF at the lowest Gm and PM at the highest, and the search trades inversion level against the 2.5 V overlap.
-     - Loop bench at tt and ss_cold on both supplies, pm_deg at the 0 V and VDD steps, gbw_spread printed (to come, tetra:bench:loop and tetra:tool:sizing).
+     - The search judges gain, UGF and PM at every step of the loop bench's list in each mode, the least value over the steps at every corner and supply (``tests/test_r2r.py`` holds the step list, ``design/r2r_opamp/report.md`` the figures per step at tt). Loop bench at tt and ss_cold on both supplies (to come, tetra:bench:loop).
    * - R4
      - A summing mirror at L = 1 um and gm/ID of 10 adds about 7 mV of input-referred offset.
      - blocks offset_sigma_2v5
      - Mirror terms are weighted by gm,mirror / Gm, and the mirrors run at gm/ID of 5 or less and L of 4 to 8 um with their pole in the PM equation.
-     - Predicted sigma against ``make mc500`` (to come, tetra:tool:sizing and tetra:bench:mc_500).
+     - The predicted sigma against a hand Pelgrom sum with the mirror terms weighted by gm,mirror / Gm (``tests/test_r2r.py``). Predicted sigma against ``make mc500`` (to come, tetra:bench:mc_500).
    * - R5
      - A design at 1.9 mV sigma reads above 2 mV in about 30% of 40-sample sets.
      - blocks offset_sigma_2v5
      - The design target is a predicted sigma of 1.69 mV or less. The 2 mV limit is unchanged.
-     - ``make mc500`` at 1.69 mV or less, and the 40-sample offset row in CI (to come, tetra:bench:mc_500 and tetra:bench:offset).
+     - The search holds the predicted sigma to the spec file's ``offset_target_mv`` of 1.69 mV, and the report states both limits. ``make mc500`` at 1.69 mV or less, and the 40-sample offset row in CI (to come, tetra:bench:mc_500 and tetra:bench:offset).
    * - R6
      - In the two-instance offset bench each instance draws its own mismatch, and the open-loop copy rails in about 89% of samples.
      - blocks offset_sigma_2v5
@@ -60,22 +62,27 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - A cascode bias at a quarter of the mirror W/L leaves the mirror devices 9 to 71 mV into triode.
      - breaks the headroom invariant
      - The bias device is sized from the tables for VDS = VDSAT + 150 mV with body effect, about a tenth of the mirror W/L.
-     - Headroom invariant on every summing-mirror device at both supplies and every common-mode step (to come, tetra:invariant:headroom).
+     - The bias diode is sized from the tables in the tool, and the headroom invariant of the tool covers every summing device at every step, corner and supply in each trial (``tests/test_invariants.py``). The same invariant on the schematic's operating point (to come, tetra:invariant:headroom).
    * - R8
      - At 2.5 V and ss -40 C both input tails could starve over a band of about 210 mV with a single loop-bench step in it.
      - risk to ugf_2v5 and gain_2v5 in the hand-over band
      - The tool models the band with triode tails and the loop bench adds 25 mV steps there. The NMOS pair moves to nfet_05v0_nvt only if no g5v0d10v5 sizing holds UGF and gain.
-     - Hand-over probe at the starting sizes, both pairs above half gm from 1.00 V to 1.21 V (exists, Probes of the loop bench, section Hand-over band). Loop bench at ss_cold and 2.5 V, ugf_mhz and gain_db at every step (to come, tetra:bench:loop).
+     - Hand-over probe at the starting sizes, both pairs above half gm from 1.00 V to 1.21 V (exists, Probes of the loop bench, section Hand-over band). The tool solves both tails with their drain voltage at every step, so a tail in triode delivers less, and it names the band's steps in the report. Loop bench at ss_cold and 2.5 V, ugf_mhz and gain_db at every step (to come, tetra:bench:loop).
    * - R9
      - The upper PMOS stack diode in the vdd well leaves the IB sink 61 mV at 2.5 V and ss -40 C.
      - blocks the 2.5 V rows at ss -40 C
      - That diode and the floating PMOS sit in n-wells tied to their own sources, which leaves 310 mV.
-     - Headroom invariant on the IB sink at ss_cold and 2.5 V (to come, tetra:invariant:headroom).
+     - The tool's headroom invariant on the IB sink at every corner and supply, with both PMOS stack diodes at VSB = 0 (``tetra_sizer/topologies/r2r.py``, the invariant's tests in ``tests/test_invariants.py``). On the schematic (to come, tetra:invariant:headroom).
    * - R10
      - The 2-core CI budget rests on an assumed time per loop step that no run has measured.
      - CI over 60 minutes
      - The first loop-bench run on the extracted netlist measures the time of one step. Bench cost is cut first, never a row or a corner.
      - Wall time of each CI step and nproc printed by ``.ci/run`` (exists). Time per step on the extracted netlist (to come, tetra:bench:loop).
+   * - R11
+     - At tt and 10 uA a side the NMOS pair of 8 units of 10/2 um gives 195 uS at VSB = 2.1 V, and the PMOS pair of 12 units 149 uS, and 32 PMOS units still only 175 uS.
+     - blocks gbw_spread, tightens pm at the top steps
+     - The tool solves each pair at its own body bias at every step and weighs, in the search's cost, any miss of the NMOS pair alone at the VDD step against the PMOS pair alone at the 0 V step past the spec file's ``pair_balance`` (10%) at tt on both supplies, with the NMOS length, width and units as levers as well as the PMOS ones. It is weighed, not required, because the NMOS pair's body bias at the VDD step is 0.8 V higher on 3.3 V than on 2.5 V, and the best trial of a search that required it still missed by 17% on one supply.
+     - Both sides of the balance limit, and a table whose NMOS curves are moved one VSB step up raising the NMOS pair's gm at the VDD step (``tests/test_r2r.py``).
    * - S1
      - At ff 125 C the NMOS half-gm point falls at 0.78 V, below the fine steps that start at 0.8 V, and the PMOS band runs 0.19 V past their end at VDD - 0.9 V. Gaps of 165 mV (3.3 V) and 125 mV (2.5 V) are left across both bands, where a UGF or PM dip passes unseen.
      - UGF or PM limit broken between steps while every row passes
@@ -171,5 +178,57 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - tail and substrate disturbances reach the inputs unequally at high frequency
      - The upper row is the lower one turned by 180 degrees, gate buses towards the tap strip, so the cell maps onto itself with A and B exchanged. Both couplings are checked.
      - ``scripts/pair_coupling.py`` on the drains and on the gates of every cell in ``make check-layout``, each pair of couplings equal to 0.1 aF in the built cells.
+   * - M1
+     - In the square-root loop the NMOS tail runs away once the switch current reaches the 4 Iref sink. An ngspice operating point of the loop at tt and 3.3 V gave an NMOS tail of 21 uA at a switch current of 20.0 uA, 214 uA at 20.2 uA and 587 uA at 20.4 uA, while the model, which held the loop device at a floor current, gave a finite tail. At the starting sizes the switch reached 0.97 to 0.98 of the sink, inside about 3 sigma of the mismatch between the PMOS tail and the sink.
+     - mc_yield_2v5, and the ib_over_tail invariant
+     - The PMOS tail is sized at ``tail_ratio`` (0.6 to 0.95) of 4 Iref, and every trial must keep the switch current under 0.90 of the sink at every step, corner and supply (``switch_share_max``).
+     - Both sides of the switch-share limit (``tests/test_r2r.py``). A Monte Carlo run of the loop at the VDD step (to come, tetra:bench:mc_40).
+   * - M2
+     - At the VDD step the NMOS tail reaches only (2 sqrt(Iref) - sqrt(4 Iref - Isw))^2, about half of 4 Iref at the starting sizes (9.8 uA, ngspice 10.0 uA), so the NMOS pair alone gives 95 to 101 uS against 154 uS for the PMOS pair alone, and gbw_spread reads 31 to 33%.
+     - gbw_spread, and PM at the top steps
+     - The pair balance is taken with the tail current that the loop delivers at the VDD step, so the search sizes the NMOS pair for it.
+     - As R11.
+   * - M3
+     - With both summing mirrors taking their input on side 1 through a floating current source, the source had -196 mV to work with at ss -40 C and 2.5 V (mirrors at gm/ID of 5), and a copy of the floating pair on the class-AB stacks carried 0.02 uA instead of 30 uA.
+     - every 2.5 V row
+     - The NMOS side below is a pair of cascoded current sources at IB, not a mirror. Side 1 carries a copy of the floating pair as a level shifter under the PMOS mirror's input. A half copy of the loop's switch-current device sinks at each source, which gives back what the PMOS pair takes, so the floating pair keeps IB less half the PMOS tail's error at every step. The cascode headroom on side 1 is part of the invariant.
+     - The floating pair's current within 5% of IB over the steps at tt and 3.3 V (``tests/test_r2r.py``). The schematic's operating point at every corner and supply (to come, tetra:invariant:headroom and tetra:invariant:output_n_ib). A second fresh review of this change gave M6 to M10.
+   * - M4
+     - The nulling pole was taken as 1/(2 pi Rz C1), while the two branches in parallel act as Rz/2 in series with Cc, and Cgd of Mn and Mp was counted in both C1 and Cc. Against a nodal model the predicted PM was 7 to 15 degrees low.
+     - search spends Cc and current, PM predicted about 10 degrees low
+     - The pole is 1/(2 pi (Rz/2) C1), and C1 takes Cgg less Cgd of the output devices.
+     - p2 against the hand calculation with C1 from Cgg less Cgd (``tests/test_r2r.py``). PM against ngspice (to come, tetra:tool:confirm).
+   * - M5
+     - The output pair's current stays within 25% of n x IB at every corner and supply only with long loops (L = 1 um: -18% to +21%), while the IB sink under the PMOS stack keeps 100 mV of headroom at ss -40 C and 2.5 V only with short or very wide ones. The plan's own probe of loops at L = 0.5 um gave 79 to 137 uA for 80 uA. Over the class-AB loops alone, the least miss found with the headroom met was 27.4% (NMOS loop at 1 um, PMOS loop at 0.8 um). With one L for both loops it was 22% with 93 mV of headroom.
+     - the output_n_ib invariant, and with it R1
+     - None in the circuit yet. The search weighs the miss in its cost, keeps every other invariant and row as a constraint, and the report states the predicted current at every corner and supply. tetra:invariant:output_n_ib stays pending with the predicted figure until the schematic's operating point decides it.
+     - The search of ``make size`` and its report (``design/r2r_opamp/report.md``). The operating-point bench of the schematic (to come, tetra:invariant:output_n_ib).
+   * - M6
+     - The Iref source that feeds the square-root loop's stack of two NMOS diodes had 89 mV at ss -40 C and 2.5 V (stack top 2.41 V in ngspice), and the 4 Iref sink fell to 16.6 to 17.2 uA, so the switch reached 0.92 to 0.95 of it.
+     - switch_share, mc_yield_2v5
+     - The Iref source is a group of its own, and its headroom is part of the invariant at every corner and supply.
+     - The headroom invariant's tests (``tests/test_invariants.py``). An ngspice operating point of the loop (to come, tetra:invariant:headroom).
+   * - M7
+     - The diode of the switch-current copy had the width of each half-copy sink, so each sink took the whole copy, and the floating pair would carry 40 uA at the 0 V step and 31.5 uA at VDD for IB = 30 uA.
+     - output_n_ib
+     - The diode is a group of its own (``copy_diode_n``) of twice a sink's units.
+     - The floating pair's current within 5% of IB over the steps (``tests/test_r2r.py``), with the sizes read back from the written sizing (``tests/test_sizing_file.py``).
+   * - M8
+     - The PMOS half of the side-1 level shifter carried 1.5 to 13 nA in ngspice, because its VSG is twice the stack's less the mirror's. The NMOS half carried the whole floating current at twice its density, and the side-1 bottom cascode went into triode at ss 125 C, 2.5 V.
+     - the headroom invariant on the 2.5 V rows
+     - Side 1 carries an NMOS shifter of two floating units and no PMOS.
+     - The side-1 cascode in the headroom invariant at every step, corner and supply (``tetra_sizer/topologies/r2r.py``).
+   * - M9
+     - The DC gain left out the gds of the half-copy sink at the bottom folding node, 1.67 uS against 4.78 uS of the source at tt and 3.3 V, so the gain read up to 1.9 dB high.
+     - gain_3v3, gain_2v5 predicted high
+     - The sink's gds is added at the bottom folding node.
+     - The gain rows in the search, and the loop bench (to come, tetra:bench:loop).
+   * - M10
+     - The loop's third device now has the copy's PMOS diode on its drain, with 28 mV above VDSAT at ss -40 C and 2.5 V, while the solve took its VDS as VDD - V(X).
+     - minor
+     - The solve takes the diode's VSG off the drain, and the device is part of the headroom invariant.
+     - As M6.
+
+The same review compared the class-AB quiescent current of the tables' model with ngspice operating points of the stage alone, with ideal IB sources, at tt, ss -40 C and ff 125 C on both supplies. The model was within 4% in every case, and about 3.5% under ngspice. At L = 0.5 um and 3.3 V the output pair idled 54% above n x IB in both, so the loops run at longer L. It also found no pole of the folding nodes or of the floating pair below 1 GHz that the PM equation misses.
 
 Tying the PMOS well and the dummies of r2r_pair_p to the tail was found sound in the review of the later changes. The tail is an AC ground for the differential signal, so the 216 fF from well to vss enters no pole of the loop, and the dummies carry no current.

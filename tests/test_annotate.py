@@ -1,5 +1,6 @@
 import dataclasses
 import pathlib
+import re
 
 import pytest
 
@@ -14,7 +15,7 @@ def pairs():
     loaded = sizing.load(ROOT / "design" / "r2r_opamp" / "sizing.toml")
     return {
         "pair_n": dataclasses.replace(loaded["pair_n"], w=12.5, l=1.0, units=4),
-        "pair_p": dataclasses.replace(loaded["pair_p"], w=20.0, units=16),
+        "pair_p": dataclasses.replace(loaded["pair_p"], w=20.0, l=2.0, units=16),
     }
 
 
@@ -87,12 +88,17 @@ def test_check_and_write(tmp_path, capsys):
     schematic = tmp_path / "case.sch"
     schematic.write_text(CASE.read_text())
     source = tmp_path / "sizing.toml"
-    source.write_text((ROOT / "design" / "r2r_opamp" / "sizing.toml").read_text().replace("units = 8", "units = 4"))
+    text = (ROOT / "design" / "r2r_opamp" / "sizing.toml").read_text()
+    head, entry = text.split("[pair_n]\n", 1)
+    entry, tail = entry.split("\n\n", 1)
+    entry = re.sub(r"^units = \d+$", "units = 4", entry, flags=re.M)
+    source.write_text(head + "[pair_n]\n" + entry + "\n\n" + tail)
 
-    assert cli.main(["annotate", "--check", "--sizing", str(source), str(schematic)]) == 1
+    # The case schematic draws M1 with mult=8
+    assert cli.main(["annotate", "--check", "--pairs", "--sizing", str(source), str(schematic)]) == 1
     assert "M1 mult 8 -> 4" in capsys.readouterr().err
-    assert cli.main(["annotate", "--sizing", str(source), str(schematic)]) == 0
-    assert cli.main(["annotate", "--check", "--sizing", str(source), str(schematic)]) == 0
+    assert cli.main(["annotate", "--pairs", "--sizing", str(source), str(schematic)]) == 0
+    assert cli.main(["annotate", "--check", "--pairs", "--sizing", str(source), str(schematic)]) == 0
 
 
 def test_missing_schematic(tmp_path, capsys):

@@ -7,7 +7,7 @@ import tomllib
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SIZING = (ROOT / "design" / "r2r_opamp" / "sizing.toml").read_text()
+SIZING = (ROOT / "tests" / "cases" / "sizing_pairs.toml").read_text()
 RANGE = tomllib.loads((ROOT / "layout" / "pair_range.toml").read_text())
 DESIGN_CELLS = ("r2r_pair_n", "r2r_pair_p")
 CELLS = DESIGN_CELLS + ("r2r_pair_n_min", "r2r_pair_n_max", "r2r_pair_p_min", "r2r_pair_p_max")

@@ -5,6 +5,11 @@ from pathlib import Path
 
 from tetra_sizer import annotate, corners, emit, lookup, pelgrom, plots, sizing, spice, summary, tables
 from tetra_sizer import kit as kits
+from tetra_sizer import report, search
+from tetra_sizer import spec as specs
+from tetra_sizer.topologies import r2r
+
+GENERATOR = "tetra-sizer size"
 
 
 def _params(arguments):
@@ -28,8 +33,10 @@ def _entry_map(words):
 def _annotate(arguments):
     if arguments.range:
         pairs = sizing.load(arguments.sizing, entries=sizing.RANGE_ENTRIES)
-    else:
+    elif arguments.pairs:
         pairs = sizing.load(arguments.sizing)
+    else:
+        pairs = sizing.load_groups(arguments.sizing)
     for schematic, source in _entry_map(arguments.entry).items():
         if source not in pairs:
             raise sizing.SizingError(f"{arguments.sizing}: no entry [{source}] for --entry {schematic}={source}")
@@ -92,6 +99,79 @@ def _tables(arguments):
     return 0
 
 
+def _check_tables(spec):
+    for corner in spec.corners:
+        for device in kits.DEVICES:
+            path = tables.table_path(spec.tables, corner.name, device)
+            if not path.is_file():
+                raise tables.TableError(f"{path}: no table of {device} at {corner.name} (run make tables)")
+    path = spec.tables / "pelgrom.toml"
+    if not path.is_file():
+        raise pelgrom.PelgromError(f"{path}: no mismatch figures (run make tables)")
+
+
+def _write_outputs(found, spec, out, source, provenance):
+    out = Path(out)
+    generator = f"{GENERATOR} from {spec.path}"
+    # Both texts first, so a failure leaves the previous pair of files
+    sizing_text = emit.sizing_text(found.sizing, source, generator)
+    report_text = report.render(found, spec, GENERATOR, provenance)
+    emit.write_atomic(out / "sizing.toml", sizing_text)
+    emit.write_atomic(out / "report.md", report_text)
+    print(f"{out / 'sizing.toml'}: written")
+    print(f"{out / 'report.md'}: written")
+
+
+def _provenance(trial, trials, seed):
+    return f"trial {trial} of {trials}, optuna TPE with seed {seed}"
+
+
+def _size(arguments):
+    spec = specs.load(arguments.spec)
+    _check_tables(spec)
+    out = Path(arguments.out)
+    study_path = out / "study.csv"
+    source = {"spec": str(spec.path), "limits": str(spec.limits), "tables": str(spec.tables),
+              "study": str(study_path)}
+
+    if arguments.replay:
+        trial, choice, seed, trials = search.best_choice(study_path)
+        with search.Evaluation(spec, jobs=arguments.jobs or search.workers()) as evaluate:
+            found = evaluate(choice)
+        if not found.feasible:
+            print(f"tetra-sizer: trial {trial} of {study_path} no longer meets the spec:", file=sys.stderr)
+            for line in report.failing(found):
+                print(f"  {line}", file=sys.stderr)
+            return 1
+        source.update({"trial": trial, "seed": seed, "trials": trials})
+        _write_outputs(found, spec, out, source, _provenance(trial, trials, seed))
+        return 0
+
+    trials = arguments.trials or spec.trials
+    seed = spec.seed if arguments.seed is None else arguments.seed
+    jobs = arguments.jobs or search.workers()
+    print(f"search: optuna TPE, seed {seed}, {trials} trials, {min(jobs, len(spec.corners))} workers")
+    study, best, closest, seconds = search.run(spec, trials=trials, seed=seed, jobs=jobs)
+    print(f"search: {trials} trials in {seconds:.1f} s, {trials / seconds:.2f} trials per second")
+
+    if best is None:
+        print(f"tetra-sizer: no sizing meets {spec.path}; the previous sizing is left as it was", file=sys.stderr)
+        if closest is None:
+            print("  no trial could be sized", file=sys.stderr)
+        else:
+            print(f"  closest trial (violation {closest.violation:.3f}) misses:", file=sys.stderr)
+            for line in report.failing(closest):
+                print(f"  {line}", file=sys.stderr)
+        return 1
+
+    trial = next(item.number for item in study.trials if item.user_attrs.get("violation") == 0
+                 and item.value == best.cost)
+    print(f"{search.write_study(study, study_path, spec, trials, seed)}: written")
+    source.update({"trial": trial, "seed": seed, "trials": trials})
+    _write_outputs(best, spec, out, source, _provenance(trial, trials, seed))
+    return 0
+
+
 class _Parser(argparse.ArgumentParser):
     # One line and status 1 for a usage error, like every other user error
     def error(self, message):
@@ -113,6 +193,7 @@ def build_parser():
     sized.add_argument("--sizing", default=str(sizing.DEFAULT_PATH))
     sized.add_argument("--check", action="store_true", help="report a difference and fail instead of writing")
     sized.add_argument("--range", action="store_true", help="the sizing file holds the range corners")
+    sized.add_argument("--pairs", action="store_true", help="the sizing file holds the input pairs only")
     sized.add_argument("--entry", action="append", default=[], metavar="SCHEMATIC=FILE",
                        help="size the schematic's entry SCHEMATIC from the file's entry FILE")
     sized.add_argument("schematics", nargs="+", metavar="SCH")
@@ -125,6 +206,15 @@ def build_parser():
     characterise.add_argument("--only", nargs="+", metavar="CORNER", help="build these corners alone")
     characterise.set_defaults(run=_tables)
 
+    sizer = commands.add_parser("size", help="search a sizing that meets the spec file and write it")
+    sizer.add_argument("--spec", default=str(specs.DEFAULT_PATH))
+    sizer.add_argument("--out", default="design/r2r_opamp")
+    sizer.add_argument("--trials", type=int, default=0, help="trials of the search (default: the spec file's)")
+    sizer.add_argument("--seed", type=int, help="seed of the search (default: the spec file's)")
+    sizer.add_argument("--jobs", type=int, default=0, help="corners evaluated in parallel (default: nproc)")
+    sizer.add_argument("--replay", action="store_true", help="evaluate the best trial of the saved study again")
+    sizer.set_defaults(run=_size)
+
     return parser
 
 
@@ -133,7 +223,8 @@ def main(argv=None):
     try:
         return arguments.run(arguments)
     except (sizing.SizingError, annotate.AnnotateError, kits.KitError, corners.CornerError, spice.SpiceError,
-            tables.TableError, lookup.OutsideTable, pelgrom.PelgromError, plots.PlotError) as error:
+            tables.TableError, lookup.OutsideTable, pelgrom.PelgromError, plots.PlotError, specs.SpecError,
+            search.SearchError, r2r.DesignError) as error:
         print(f"tetra-sizer: {error}", file=sys.stderr)
         return 1
     except OSError as error:

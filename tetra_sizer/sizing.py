@@ -20,6 +20,11 @@ RANGE_ENTRIES = {
     "pair_p_max": PAIR_DEVICES["pair_p"],
 }
 SOURCE_KEYS = ("spec", "tables")
+SOURCE_EXTRA = ("limits", "study", "trial", "seed", "trials", "tables_digest")
+# Sections of a generated sizing that the pair cells do not read
+DESIGN_SECTION = "design"
+DEVICE_SECTION = "devices"
+GROUP_KEYS = ("count", "role")
 
 
 class SizingError(Exception):
@@ -61,24 +66,25 @@ def _needs_well(device):
     return "__pfet_" in device
 
 
-def _pair(label, name, entry, expected):
+def _pair(label, name, entry, expected, group=False):
     where = f"{label}: [{name}]"
     if not isinstance(entry, dict):
         raise SizingError(f"{label}: entry '{name}' must be a table, not {entry!r}")
 
     required = ["device", "w", "l", "nf", "units"]
-    if _needs_well(expected):
+    if _needs_well(expected) and not group:
         required.append("well")
     for key in required:
         if key not in entry:
             raise SizingError(f"{where} lacks '{key}'")
     for key in entry:
-        if key not in required:
+        if key not in required and not (group and key in GROUP_KEYS):
             raise SizingError(f"{where} has unknown key '{key}'")
 
     device = entry["device"]
-    if device != expected:
-        raise SizingError(f"{where} 'device' must be {expected}, not {device!r}")
+    allowed = expected if isinstance(expected, tuple) else (expected,)
+    if device not in allowed:
+        raise SizingError(f"{where} 'device' must be {' or '.join(allowed)}, not {device!r}")
 
     well = entry.get("well")
     if well is not None and well not in WELL_NETS:
@@ -103,9 +109,12 @@ def _source(label, entry):
         if key not in entry:
             raise SizingError(f"{where} lacks '{key}'")
     for key, value in entry.items():
-        if key not in SOURCE_KEYS:
+        if key not in SOURCE_KEYS + SOURCE_EXTRA:
             raise SizingError(f"{where} has unknown key '{key}'")
-        if not isinstance(value, str):
+        if key in ("trial", "seed", "trials"):
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise SizingError(f"{where} '{key}' must be an integer, not {value!r}")
+        elif not isinstance(value, str):
             raise SizingError(f"{where} '{key}' must be a string, not {value!r}")
 
 
@@ -122,6 +131,9 @@ def parse(text, label="sizing.toml", entries=PAIR_DEVICES):
             continue
         if name == "source":
             _source(label, value)
+        elif name in (DESIGN_SECTION, DEVICE_SECTION) and entries is PAIR_DEVICES:
+            if not isinstance(value, dict):
+                raise SizingError(f"{label}: entry '{name}' must be a table, not {value!r}")
         elif isinstance(value, dict):
             raise SizingError(f"{label}: unknown entry [{name}]")
         else:
@@ -144,3 +156,28 @@ def load(path=DEFAULT_PATH, entries=PAIR_DEVICES):
     except UnicodeDecodeError:
         raise SizingError(f"{path}: not UTF-8 text") from None
     return parse(text, label=str(path), entries=entries)
+
+
+def parse_groups(text, label="sizing.toml"):
+    """Every device group of a generated sizing: the pairs and the [devices] entries."""
+    groups = dict(parse(text, label))
+    data = tomllib.loads(text)
+    devices = data.get(DEVICE_SECTION)
+    if devices is None:
+        raise SizingError(f"{label}: no [{DEVICE_SECTION}] entries")
+    for name, entry in devices.items():
+        if name in groups:
+            raise SizingError(f"{label}: [{DEVICE_SECTION}.{name}] repeats a pair entry")
+        groups[name] = _pair(label, f"{DEVICE_SECTION}.{name}", entry, tuple(PAIR_DEVICES.values()), group=True)
+    return groups
+
+
+def load_groups(path=DEFAULT_PATH):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read ({error.strerror or error})") from None
+    except UnicodeDecodeError:
+        raise SizingError(f"{path}: not UTF-8 text") from None
+    return parse_groups(text, label=str(path))

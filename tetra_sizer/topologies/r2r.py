@@ -1,0 +1,960 @@
+"""Equations of r2r_opamp on the device tables.
+
+The circuit behind the equations:
+
+- Input pairs. The PMOS pair sits in a well on its tail. A PMOS current switch,
+  twice one side of the pair, shares that tail and takes its current once the
+  common mode rises past Vsw = VDD - VSG(ref) - v_extra, where the reference
+  diode is a quarter of the switch at Iref. The PMOS tail gives tail_ratio of 4 Iref.
+- Square-root control. Two stacked NMOS diodes at Iref set Vtop. A third device
+  with its gate at Vtop carries 4 Iref less the switch current (a 4 Iref sink at
+  its source takes the switch current too), and the fourth device, with its gate
+  on that source, is the NMOS tail. So sqrt(In) + sqrt(Ip) = 2 sqrt(Iref) in
+  strong inversion, and In Ip = Iref^2 in weak inversion. All four are one unit.
+- Summing. A PMOS low-voltage cascode mirror on top takes the NMOS pair's drains,
+  with its input on side 1. Below, cascoded NMOS current sources take the PMOS
+  pair's drains. A PMOS diode copies the loop's third device, and half of that
+  copy sinks at each source, which gives back what the PMOS pair takes, so the
+  class-AB floating pair on side 2 keeps IB over the common mode. Side 1 carries
+  an NMOS level shifter with its gate on the NMOS stack in place of the floating pair.
+- Class AB. Stacked diodes of two units at IB, floating M5 and M6 of one unit at
+  IB/2 each, Mn and Mp of 2n units, so the output pair idles at n IB. The PMOS
+  stack diodes and M6 sit in wells on their own sources.
+- Compensation. Two branches of Cc/2 in series with Rz, out to each output gate.
+"""
+
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from tetra_sizer import device as devices
+from tetra_sizer.lookup import OutsideTable
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+TABLE = {NFET: "nfet_g5v0d10v5", PFET: "pfet_g5v0d10v5"}
+
+HEADROOM = 0.1  # V, VDS - VDSAT of every device meant to be saturated
+CASCODE_MARGIN = 0.15  # V above VDSAT for the mirror devices, the plan's bias target
+FLOAT_MIN_VDS = 0.1  # V kept across a floating device at the class-AB limit
+SWING_LOAD = 10e3  # ohm to mid-supply, the swing rows' load
+SWING_MARGIN = 0.15  # V, the rows' rail gap
+BOTTOM_PLATE = 0.015  # share of Cc from the MIM bottom plate (metal3) to substrate
+
+# The cascode bias diode runs at a small W/L, so it takes the first of these
+# lengths that gives it a width of at least BIAS_W_MIN. The tables hold 10 um
+# devices and see no narrow-width shift of VT, which the operating-point bench
+# of the schematic must confirm.
+BIAS_LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
+BIAS_W_MIN = 0.5
+
+# Unit widths: near the 10 um of the tables, one model bin
+UNIT_TARGET = 10.0
+UNIT_MAX = 15.0
+GRID = 0.01
+
+FREQUENCIES = np.logspace(3, 10, 281)
+
+
+class DesignError(Exception):
+    pass
+
+
+# SIZES
+
+@dataclass(frozen=True)
+class Group:
+    name: str
+    device: str
+    w: float  # um, one unit
+    l: float  # um
+    units: int  # units in each device of the group
+    nf: int = 1
+    count: int = 1  # devices of the group in the block
+    role: str = ""
+
+    @property
+    def width(self):
+        """um of one device."""
+        return self.w * self.units
+
+
+@dataclass(frozen=True)
+class Sizing:
+    groups: dict
+    iref: float  # A
+    ib: float  # A
+    n: int
+    cc: float  # F, both branches
+    rz: float  # ohm, each branch
+    v_extra: float  # V
+    i_cascode: float  # A in each cascode bias diode
+    i_source: float  # A in each summing current source
+    ibias: float  # A
+    tail_ratio: float = 1.0  # PMOS tail over 4 Iref
+    fold: dict = field(default_factory=dict)  # side -> design VDS of the summing devices, V
+    choice: dict = field(default_factory=dict)
+
+    def __getitem__(self, name):
+        return self.groups[name]
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 2)
+
+
+def split(width):
+    """(unit width, units) near 10 um a unit, at most 15 um."""
+    if width <= UNIT_MAX:
+        return snap(max(width, 0.42)), 1
+    units = max(1, round(width / UNIT_TARGET))
+    while width / units > UNIT_MAX:
+        units += 1
+    return snap(width / units), units
+
+
+def _group(name, device, width, l, count, role):
+    w, units = split(width)
+    return Group(name, device, w, float(l), units, count=count, role=role)
+
+
+# Search variables: name -> (kind, arguments)
+SPACE = {
+    "iref_ua": ("float", 2.0, 10.0, 0.25),
+    "ib_ratio": ("float", 1.1, 3.0, 0.05),  # IB over the largest tail, 4 Iref
+    "n": ("int", 2, 8, 1),
+    "cc_pf": ("float", 0.5, 8.0, 0.05),
+    "rz_kohm": ("float", 1.0, 60.0, 0.25),
+    "wn_um": ("float", 2.0, 120.0, 0.5),  # unit of the NMOS class-AB loop
+    "l_out_n": ("choice", (0.5, 0.6, 0.8, 1.0, 1.5)),  # one L for every device of the NMOS loop
+    "l_out_p": ("choice", (0.5, 0.6, 0.8, 1.0, 1.5)),  # and one for the PMOS loop
+    "pair_n_units": ("choice", (4, 8, 12, 16, 20, 24, 28, 32)),
+    "pair_n_w": ("float", 7.0, 14.5, 0.5),
+    "pair_n_l": ("choice", (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)),
+    "pair_p_units": ("choice", (4, 8, 12, 16, 20, 24, 28, 32)),
+    "pair_p_w": ("float", 7.0, 14.5, 0.5),
+    "pair_p_l": ("choice", (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)),
+    "mirror_p_gm_id": ("float", 2.5, 8.0, 0.25),
+    "mirror_p_l": ("choice", (2.0, 3.0, 4.0, 6.0, 8.0)),
+    "mirror_n_gm_id": ("float", 2.5, 8.0, 0.25),
+    "mirror_n_l": ("choice", (2.0, 3.0, 4.0, 6.0, 8.0)),
+    "cascode_p_gm_id": ("float", 6.0, 16.0, 0.5),
+    "cascode_p_l": ("choice", (0.5, 1.0, 2.0)),
+    "cascode_n_gm_id": ("float", 6.0, 16.0, 0.5),
+    "cascode_n_l": ("choice", (0.5, 1.0, 2.0)),
+    "control_gm_id": ("float", 6.0, 16.0, 0.5),
+    "control_l": ("choice", (0.5, 1.0, 2.0, 4.0)),
+    "tail_p_gm_id": ("float", 6.0, 14.0, 0.5),
+    "tail_p_l": ("choice", (0.5, 1.0, 2.0, 4.0)),
+    "v_extra": ("float", 0.15, 0.6, 0.01),
+    "tail_ratio": ("float", 0.6, 0.95, 0.01),  # PMOS tail over the 4 Iref sink, so the switch stays under it
+    "source_gm_id": ("float", 8.0, 18.0, 0.5),  # IB source and sink of the class-AB stacks
+    "source_l": ("choice", (0.5, 1.0, 2.0, 4.0)),
+}
+
+# The plan's starting point, the first trial of every search
+START = {
+    "iref_ua": 5.0, "ib_ratio": 1.5, "n": 4, "cc_pf": 2.0, "rz_kohm": 4.0, "wn_um": 10.0, "l_out_n": 0.5,
+    "l_out_p": 0.5,
+    "pair_n_units": 8, "pair_n_w": 10.0, "pair_n_l": 2.0,
+    "pair_p_units": 12, "pair_p_w": 10.0, "pair_p_l": 2.0,
+    "mirror_p_gm_id": 5.0, "mirror_p_l": 4.0, "mirror_n_gm_id": 5.0, "mirror_n_l": 4.0,
+    "cascode_p_gm_id": 10.0, "cascode_p_l": 1.0, "cascode_n_gm_id": 10.0, "cascode_n_l": 1.0,
+    "control_gm_id": 10.0, "control_l": 2.0, "tail_p_gm_id": 10.0, "tail_p_l": 2.0, "v_extra": 0.3,
+    "source_gm_id": 10.0, "source_l": 2.0, "tail_ratio": 0.85,
+}
+
+
+def check_choice(choice):
+    missing = [name for name in SPACE if name not in choice]
+    unknown = [name for name in choice if name not in SPACE]
+    if missing or unknown:
+        raise DesignError(f"design variables: missing {missing or 'none'}, unknown {unknown or 'none'}")
+    for name, (kind, *arguments) in SPACE.items():
+        value = choice[name]
+        if kind == "choice":
+            if value not in arguments[0]:
+                raise DesignError(f"design variable {name} = {value!r} is not one of {arguments[0]}")
+        elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DesignError(f"design variable {name} = {value!r} is not a number")
+        elif not arguments[0] - 1e-9 <= value <= arguments[1] + 1e-9:
+            raise DesignError(f"design variable {name} = {value!r} is outside {arguments[0]} to {arguments[1]}")
+
+
+def size(choice, root, ibias, corner="tt", vdd=3.3):
+    """Device sizes from the design variables, on the tables of the design corner."""
+    check_choice(choice)
+    iref = choice["iref_ua"] * 1e-6
+    ib = choice["ib_ratio"] * 4 * iref
+    n = int(choice["n"])
+    # Each summing current source, besides its half copy of the switch-current device. With the
+    # PMOS tail at tail_ratio of 4 Iref the copy runs (1 - tail_ratio) 2 Iref above the PMOS
+    # pair's half, which the source gives up so the floating pair keeps IB.
+    i_source = ib - (1 - float(choice["tail_ratio"])) * 2 * iref
+    i_cascode = iref
+
+    def table(device):
+        return devices.lookup(root, corner, TABLE[device])
+
+    def curve(device, l):
+        return devices.curves(str(root), corner, TABLE[device], float(l))
+
+    def by_gm_id(name, device, current, key, vds, vsb=0.0, count=1, role=""):
+        l = choice[f"{key}_l"]
+        width = table(device).width(current, choice[f"{key}_gm_id"], l, vds=vds, vsb=vsb)
+        return _group(name, device, width, l, count, role)
+
+    groups = {}
+    for name, device in (("pair_n", NFET), ("pair_p", PFET)):
+        groups[name] = Group(name, device, float(choice[f"{name}_w"]), float(choice[f"{name}_l"]),
+                             int(choice[f"{name}_units"]), count=2, role="input pair, each side")
+    pair_p = groups["pair_p"]
+    groups["switch_p"] = Group("switch_p", PFET, pair_p.w, pair_p.l, 2 * pair_p.units, role="current switch")
+    groups["switch_ref_p"] = Group("switch_ref_p", PFET, pair_p.w, pair_p.l, max(1, pair_p.units // 2),
+                                   role="switch reference diode at Iref")
+    tail_ratio = float(choice["tail_ratio"])
+    groups["tail_p"] = by_gm_id("tail_p", PFET, tail_ratio * 4 * iref, "tail_p", vds=0.5,
+                                role="PMOS tail, under the 4 Iref sink")
+    control = by_gm_id("control_n", NFET, iref, "control", vds=0.8, count=4,
+                       role="square-root loop: two diodes, the switch-current device and the NMOS tail")
+    groups["control_n"] = control
+    groups["sink_n"] = replace(control, name="sink_n", units=4 * control.units, count=1, role="4 Iref sink")
+    groups["copy_p"] = by_gm_id("copy_p", PFET, 4 * iref, "tail_p", vds=0.5, count=2,
+                                role="diode on the switch-current device and its copy")
+    copy = by_gm_id("copy_n", NFET, 2 * iref, "mirror_n", vds=0.4, count=2,
+                    role="half-copy sink at each summing source")
+    groups["copy_n"] = copy
+    groups["copy_diode_n"] = replace(copy, name="copy_diode_n", units=2 * copy.units, count=1,
+                                     role="diode of the copy, twice a half-copy sink")
+    groups["source_iref_p"] = by_gm_id("source_iref_p", PFET, iref, "source", vds=0.3,
+                                       role="Iref source of the square-root loop's diode stack")
+
+    targets = {}
+    for side, device, i_mirror, role in (("p", PFET, ib, "summing mirror, input on side 1"),
+                                         ("n", NFET, i_source, "summing current source")):
+        mirror = by_gm_id(f"mirror_{side}", device, i_mirror, f"mirror_{side}", vds=0.4, count=2, role=role)
+        cascode = by_gm_id(f"cascode_{side}", device, ib, f"cascode_{side}", vds=0.8, vsb=0.3, count=2,
+                           role="summing cascode")
+        groups[mirror.name] = mirror
+        groups[cascode.name] = cascode
+
+        # Cascode bias diode: VGS of the cascode plus VDSAT + 150 mV of the mirror
+        mirror_curve = curve(device, mirror.l)
+        vgs_mirror = mirror_curve.vgs_at(i_mirror / mirror.width, 0.4, 0.0)
+        target = float(mirror_curve.at(["vdsat"], vgs_mirror, 0.4, 0.0)["vdsat"]) + CASCODE_MARGIN
+        targets[side] = target
+        cascode_curve = curve(device, cascode.l)
+        vgs_cascode = float(cascode_curve.vgs_at(ib / cascode.width, 0.8, target))
+        bias_vgs = target + vgs_cascode
+        for l in BIAS_LENGTHS:
+            if l < cascode.l:
+                continue
+            density = float(curve(device, l).at(["id"], bias_vgs, bias_vgs, 0.0)["id"])
+            if i_cascode / density >= BIAS_W_MIN:
+                break
+        else:
+            raise DesignError(f"bias_{side}: the cascode bias diode needs {i_cascode / density:.3g} um at "
+                              f"L = {l:g} um, under {BIAS_W_MIN:g} um")
+        groups[f"bias_{side}"] = _group(f"bias_{side}", device, i_cascode / density, l, 1, "cascode bias diode")
+
+    # Class-AB loops: one unit each, Wp from gm matching at the quiescent current
+    wn = float(choice["wn_um"])
+    l_out = float(choice["l_out_n"])
+    l_out_p = float(choice["l_out_p"])
+    # A wide unit is drawn as fingers, each on the drawing grid and inside the tables' model bin
+    fingers_n = math.ceil(wn / UNIT_MAX)
+    wn = snap(round(wn / fingers_n / GRID) * GRID * fingers_n)
+    for name, units, count, role in (("stack_n", 2, 2, "stacked diode"), ("float_n", 1, 2, "floating device"),
+                                     ("out_n", 2 * n, 1, "output device")):
+        groups[name] = Group(name, NFET, wn, l_out, units, nf=fingers_n, count=count, role=role)
+    out_curve = curve(NFET, l_out)
+    density = ib / 2 / wn
+    vgs = out_curve.vgs_at(density, vdd / 2, 0.0)
+    gm_n = float(out_curve.at(["gm"], vgs, vdd / 2, 0.0)["gm"]) * 2 * n * wn
+    gm_id = gm_n / (n * ib)
+    wp = snap(table(PFET).width(ib / 2, gm_id, l_out_p, vds=vdd / 2, vsb=0.0))
+    fingers = math.ceil(wp / UNIT_MAX)
+    if not 0.42 <= wp <= UNIT_MAX * 24:
+        raise DesignError(f"PMOS loop unit of {wp:g} um for gm matching is outside 0.42 to {UNIT_MAX * 24:g} um")
+    wp = snap(round(wp / fingers / GRID) * GRID * fingers)
+    for name, units, count, role in (("stack_p", 2, 2, "stacked diode"), ("float_p", 1, 2, "floating device"),
+                                     ("out_p", 2 * n, 1, "output device")):
+        groups[name] = Group(name, PFET, wp, l_out_p, units, nf=fingers, count=count, role=role)
+
+    # Side 1 of the summing circuit carries a level shifter of two NMOS floating units, with
+    # its gate on the NMOS stack. A PMOS half would not conduct there (its VSG is twice
+    # the stack's less the mirror's), so side 1 has none.
+    groups["shift_n"] = replace(groups["float_n"], name="shift_n", units=2, count=1,
+                                role="side-1 level shifter, two floating units")
+
+    for name, device, count, role in (("source_p", PFET, 1, "IB source of the NMOS stack"),
+                                      ("sink_ib_n", NFET, 1, "IB sink of the PMOS stack")):
+        groups[name] = by_gm_id(name, device, ib, "source", vds=0.3, count=count, role=role)
+
+    return Sizing(groups=groups, iref=iref, ib=ib, n=n, cc=choice["cc_pf"] * 1e-12,
+                  rz=choice["rz_kohm"] * 1e3, v_extra=float(choice["v_extra"]), i_cascode=i_cascode,
+                  i_source=i_source, ibias=ibias, tail_ratio=tail_ratio, fold=targets, choice=dict(choice))
+
+
+# COMMON-MODE STEPS
+
+def steps(vdd):
+    """(common-mode voltages, coarse flags): VDD/20 steps, then 25 mV steps from 0.4 V to VDD - 0.6 V."""
+    coarse = [round(vdd * k / 20, 4) for k in range(21)]
+    fine = [round(0.4 + 0.025 * k, 4) for k in range(int(round((vdd - 1.0) / 0.025)) + 1)]
+    values = sorted(set(coarse) | set(fine))
+    return np.array(values), np.array([value in coarse for value in values])
+
+
+# OPERATING POINT AND FIGURES
+
+@dataclass
+class Condition:
+    corner: str
+    vdd: float
+    cload: float
+
+
+class Evaluator:
+    """Figures of one sizing at one corner and supply, every common-mode step at once."""
+
+    def __init__(self, sizing, root, avt):
+        self.sizing = sizing
+        self.root = str(root)
+        self.avt = avt  # table name -> mV um
+
+    def run(self, condition):
+        s = self.sizing
+        g = s.groups
+        corner, vdd = condition.corner, condition.vdd
+        self.c = {name: devices.curves(self.root, corner, TABLE[group.device], group.l)
+                  for name, group in g.items()}
+        vcm, coarse = steps(vdd)
+        out = {"vcm": vcm, "coarse": coarse}
+        headroom = {}  # device -> VDS - VDSAT, an array over the steps or one number
+        at, current, vgs_of, diode = self.at, self.current, self.vgs_of, self.diode
+
+        # Square-root loop reference, switch reference and PMOS tail bias
+        vgs_a = diode("control_n", s.iref)
+        v_top = vgs_a + diode("control_n", s.iref, vsb=vgs_a)
+        switch_density = 4 * s.iref / g["switch_p"].width
+        vsg_ref = 1.2
+        for _ in range(4):
+            vsg_ref = float(self.c["switch_p"].vgs_at(switch_density, vsg_ref, 0.0))
+        v_sw = vdd - vsg_ref - s.v_extra
+        vsg_tail = diode("tail_p", s.tail_ratio * 4 * s.iref)
+
+        # The pairs see the summing devices at their design VDS; the headroom uses the solved ones
+        fold_top = vdd - s.fold["p"]
+        fold_bottom = s.fold["n"]
+
+        # PMOS side: tail, pair and switch share the well and source node
+        def p_residual(v_sp):
+            tail = current("tail_p", vsg_tail, vdd - v_sp)
+            pair = 2 * current("pair_p", v_sp - vcm, v_sp - fold_bottom)
+            switch = current("switch_p", v_sp - v_sw, v_sp - v_top / 2)
+            return tail - pair - switch
+
+        v_sp = devices.bisect(p_residual, np.minimum(vcm, v_sw), np.full_like(vcm, vdd))
+        i_tail_p = current("tail_p", vsg_tail, vdd - v_sp)
+        ip = 2 * current("pair_p", v_sp - vcm, v_sp - fold_bottom)
+        isw = np.maximum(i_tail_p - ip, 0.0)
+
+        # Square-root loop: the third device carries the 4 Iref sink less the switch current.
+        # A switch current at the sink's leaves it nothing, and the NMOS tail runs away;
+        # the floor only keeps the solve finite, the switch_share check rejects the case.
+        seen = np.maximum(4 * s.iref - isw, 0.01 * s.iref)
+
+        # Its drain sits under the PMOS diode that copies its current
+        v_copy = vdd - self.diode("copy_p", seen)
+
+        def loop_residual(v_x):
+            return current("control_n", v_top - v_x, v_copy - v_x, v_x) - seen
+
+        v_x = devices.bisect(loop_residual, np.zeros_like(vcm), np.full_like(vcm, v_top))
+        third = at("control_n", ["vdsat"], v_top - v_x, v_copy - v_x, v_x)["vdsat"]
+        headroom["control_n"] = (v_copy - v_x) - third
+        source_vgs = self.vgs_of("source_iref_p", s.iref, 0.3)
+        headroom["source_iref_p"] = (vdd - v_top) - at("source_iref_p", ["vdsat"], source_vgs, vdd - v_top)["vdsat"]
+
+        # NMOS side: the tail is the loop's fourth device
+        def n_residual(vgs_n):
+            v_sn = np.maximum(vcm - vgs_n, 0.0)
+            return current("control_n", v_x, v_sn) - 2 * current("pair_n", vgs_n, fold_top - v_sn, v_sn)
+
+        vgs_n = devices.bisect(n_residual, np.zeros_like(vcm), np.maximum(vcm, 1e-3))
+        v_sn = np.maximum(vcm - vgs_n, 0.0)
+        if np.any(v_sn > 2.4 + 1e-6):
+            raise OutsideTable(f"NMOS pair source at {v_sn.max():.3f} V is above the tables' VSB of 2.4 V "
+                               f"at {corner}, {vdd:g} V")
+        i_n = current("control_n", v_x, v_sn)
+
+        # Class-AB floating pair: the summing current source and half the copy of the switch-current
+        # device, less half the PMOS pair's current, which leaves IB less half the tail's error
+        i_float = s.i_source + seen / 2 - ip / 2
+        if np.any(i_float <= 0):
+            raise DesignError(f"the PMOS pair takes the whole summing current at {corner}, {vdd:g} V")
+        ab = self._class_ab(condition, i_float)
+        headroom.update(ab.pop("headroom"))
+
+        # Summing circuit at each step
+        summing = self._summing(condition, i_float + i_n / 2, i_float, ab)
+        headroom.update(summing.pop("headroom"))
+
+        # Modes, and the saturation each mode means: pairs while they conduct, tails outside the band
+        pn = at("pair_n", ["gm", "gds", "vdsat"], vgs_n, summing["fold_top"] - v_sn, v_sn)
+        pp = at("pair_p", ["gm", "gds", "vdsat"], v_sp - vcm, v_sp - summing["fold_bottom"])
+        gm_n = pn["gm"] * g["pair_n"].width
+        gm_p = pp["gm"] * g["pair_p"].width
+        gm = gm_n + gm_p
+        tn = at("control_n", ["vdsat"], v_x, v_sn)
+        tp = at("tail_p", ["vdsat"], vsg_tail, vdd - v_sp)
+        on_n = i_n > 0.02 * 4 * s.iref
+        on_p = ip > 0.02 * 4 * s.iref
+        tail_n_sat = v_sn - tn["vdsat"] >= HEADROOM
+        tail_p_sat = (vdd - v_sp) - tp["vdsat"] >= HEADROOM
+        mode = np.where(on_n & on_p & tail_n_sat & tail_p_sat, "both",
+                        np.where(on_n & ~on_p & tail_n_sat, "nmos",
+                                 np.where(on_p & ~on_n & tail_p_sat, "pmos", "hand-over")))
+        band = mode == "hand-over"
+        headroom["pair_n"] = np.where(on_n, (summing["fold_top"] - v_sn) - pn["vdsat"], np.inf)
+        headroom["pair_p"] = np.where(on_p, (v_sp - summing["fold_bottom"]) - pp["vdsat"], np.inf)
+        headroom["tail_n"] = np.where(band | ~on_n, np.inf, v_sn - tn["vdsat"])
+        headroom["tail_p"] = np.where(band, np.inf, (vdd - v_sp) - tp["vdsat"])
+        headroom["sink_n"] = v_x - at("sink_n", ["vdsat"], vgs_a, v_x)["vdsat"]
+
+        # Small signal: the Miller pair with two nulling branches and the input mirror's doublet
+        r_top = self._cascode_r(summing["top"], pn["gds"] * g["pair_n"].width)
+        copy_vgs = self.vgs_of("copy_n", seen / 2, summing["fold_bottom"])
+        copy = at("copy_n", ["gm", "gds"], copy_vgs, summing["fold_bottom"])
+        summing["gm_copy_n"] = copy["gm"] * g["copy_n"].width
+        r_bottom = self._cascode_r(summing["bottom"], pp["gds"] * g["pair_p"].width + copy["gds"] * g["copy_n"].width)
+        r_sum = r_top * r_bottom / (r_top + r_bottom)
+        gm_out, gds_out = ab["gm_out"], ab["gds_out"]
+        gain = gm * r_sum * gm_out / gds_out
+        cc = s.cc + ab["cgd_out"]
+        c1 = ab["c_gates"] + summing["c_drains"] + BOTTOM_PLATE * s.cc
+        c2 = condition.cload
+        gbw = gm / (2 * math.pi * cc)
+        p1 = gbw / gain
+        p2 = gm_out * cc / (2 * math.pi * (c1 * c2 + cc * (c1 + c2)))
+        zero_r = s.rz / 2 - 1 / gm_out  # both branches in parallel: Rz/2 in series with Cc
+        p3 = 1 / (2 * math.pi * (s.rz / 2) * c1)
+        p_top = summing["pole_top"]
+
+        jf = 1j * FREQUENCIES[None, :]
+        column = lambda value: (value * np.ones_like(gm))[:, None]
+        # Half of each pair's signal crosses the input mirror (the PMOS pair's through the level shifter)
+        h = (1 + jf / (2 * column(p_top))) / (1 + jf / column(p_top))
+        zero = 1 + jf * 2 * math.pi * column(cc * zero_r)
+        factors = [1 + jf / column(pole) for pole in (p1, p2, p3)]
+        loop = column(gain) * h * zero / (factors[0] * factors[1] * factors[2])
+        phase = np.degrees(np.angle(h) + np.angle(zero) - sum(np.angle(factor) for factor in factors))
+        ugf, pm = self._crossing(np.abs(loop), phase)
+
+        out.update({
+            "mode": mode, "gm_n": gm_n, "gm_p": gm_p, "gm": gm, "i_n": i_n, "i_p": ip, "i_switch": isw,
+            "i_float": i_float, "i_seen": seen, "v_sn": v_sn, "v_sp": v_sp, "v_x": v_x, "v_sw": v_sw,
+            "gain_db": 20 * np.log10(gain), "gbw_mhz": gbw / 1e6, "ugf_mhz": ugf / 1e6, "pm_deg": pm,
+            "p2_mhz": p2 / 1e6, "p3_mhz": p3 / 1e6 * np.ones_like(gm),
+            "zero_mhz": np.where(zero_r > 0, 1, -1) / (2 * math.pi * cc * np.maximum(abs(zero_r), 1e-3)) / 1e6,
+            "pole_top_mhz": p_top / 1e6, "c1": c1, "c2": c2, "cc": cc, "r_sum": r_sum,
+            "i_mn_ua": ab["i_mn"] * 1e6, "i_mp_ua": ab["i_mp"] * 1e6, "i_q_ua": ab["i_q"] * 1e6,
+            "gm_out_n": ab["gm_out_n"], "gm_out_p": ab["gm_out_p"], "gm_out": gm_out,
+        })
+
+        terms = self._offset_terms(summing, gm_n, gm_p)
+        out["offset_terms"] = {name: np.sqrt(value) / gm * 1e3 for name, value in terms.items()}
+        out["offset_mv"] = np.sqrt(sum(terms.values())) / gm * 1e3
+
+        # Slew over the square wave of VDD/2 +/- 1 V; supply current and PSRR at mid-supply
+        window = np.abs(vcm - vdd / 2) <= 1.0 + 1e-9
+        out["slew_vus"] = float(np.min(((i_n + ip) / cc)[window]) / 1e6)
+        mid = int(np.argmin(np.abs(vcm - vdd / 2)))
+        out["mid"] = mid
+        out["branches_ua"] = self._supply(ab, i_n, i_float, i_tail_p, seen, mid)
+        out["iq_ua"] = sum(out["branches_ua"].values())
+        spread = gbw[coarse]
+        out["gbw_spread_pct"] = float(np.max(np.abs(spread - spread.mean())) / spread.mean() * 100)
+        out["headroom"] = headroom
+        out["swing"] = self._swing(condition, summing, mid)
+        out["psrr_dc_db"] = float(20 * np.log10(gain[mid] * gds_out[mid] / ab["gds_p"][mid]))
+        return out
+
+    # TABLE ACCESS
+
+    def at(self, name, names, vgs, vds, vsb=0.0):
+        """Per-um values at the points, with the voltages held to the table's range."""
+        return self.c[name].at(names, np.clip(vgs, 0, 3.3), np.clip(vds, 0, 3.3), np.clip(vsb, 0, 2.4))
+
+    def current(self, name, vgs, vds, vsb=0.0):
+        return self.at(name, ["id"], vgs, vds, vsb)["id"] * self.sizing.groups[name].width
+
+    def vgs_of(self, name, i, vds, vsb=0.0):
+        return self.c[name].vgs_at(i / self.sizing.groups[name].width, np.clip(vds, 0, 3.3), np.clip(vsb, 0, 2.4))
+
+    def diode(self, name, i, vsb=0.0):
+        value = np.ones_like(np.asarray(i, dtype=float))
+        for _ in range(4):
+            value = self.vgs_of(name, i, value, vsb)
+        return value if np.ndim(value) else float(value)
+
+    # CLASS AB
+
+    def _class_ab(self, condition, i_float):
+        """Both loops with the floating devices at half the floating current each, at every step."""
+        s = self.sizing
+        g = s.groups
+        vdd = condition.vdd
+        at, current, diode = self.at, self.current, self.diode
+
+        vgs_1 = diode("stack_n", s.ib)
+        v_stack_n = vgs_1 + diode("stack_n", s.ib, vsb=vgs_1)
+        v_stack_p = vdd - 2 * diode("stack_p", s.ib)  # R9: each PMOS diode in a well on its own source
+        half = i_float / 2
+
+        v_gn = np.full_like(i_float, 0.3 * vdd)
+        v_gp = np.full_like(i_float, 0.7 * vdd)
+        for _ in range(3):
+            vds_float = np.maximum(v_gp - v_gn, 0.0)
+            v_gn = devices.bisect(
+                lambda v: current("float_n", v_stack_n - v, vds_float, v) - half, 0.0, v_stack_n)
+            vsg_p = devices.bisect(
+                lambda v: current("float_p", (vdd - v) - v_stack_p, vds_float) - half, 0.0, vdd - v_stack_p)
+            v_gp = vdd - vsg_p
+
+        i_mn = current("out_n", v_gn, vdd / 2)
+        i_mp = current("out_p", vdd - v_gp, vdd / 2)
+        i_q = np.sqrt(i_mn * i_mp)
+
+        # Small signal at the common quiescent current that the output node settles to
+        names = ["gm", "gds", "cgg", "cgd", "vdsat"]
+        on = {key: value * (1 if key == "vdsat" else g["out_n"].width) for key, value in
+              at("out_n", names, self.vgs_of("out_n", i_q, vdd / 2), vdd / 2).items()}
+        op = {key: value * (1 if key == "vdsat" else g["out_p"].width) for key, value in
+              at("out_p", names, self.vgs_of("out_p", i_q, vdd / 2), vdd / 2).items()}
+        fn = at("float_n", ["cgs", "cgd", "vdsat"], v_stack_n - v_gn, v_gp - v_gn, v_gn)
+        fp = at("float_p", ["cgs", "cgd", "vdsat"], v_gp - v_stack_p, v_gp - v_gn)
+        sink = at("sink_ib_n", ["vdsat"], self.vgs_of("sink_ib_n", s.ib, 0.5), v_stack_p)["vdsat"]
+        source = at("source_p", ["vdsat"], self.vgs_of("source_p", s.ib, 0.5), vdd - v_stack_n)["vdsat"]
+
+        return {
+            "i_mn": i_mn, "i_mp": i_mp, "i_q": i_q, "v_gn": v_gn, "v_gp": v_gp,
+            "v_stack_n": v_stack_n, "v_stack_p": v_stack_p,
+            "gm_out": on["gm"] + op["gm"], "gm_out_n": on["gm"], "gm_out_p": op["gm"],
+            "gds_out": on["gds"] + op["gds"], "gds_p": op["gds"], "cgd_out": on["cgd"] + op["cgd"],
+            # Cgd of Mn and Mp is part of Cc, so C1 takes the rest of their gate capacitance
+            "c_gates": (on["cgg"] - on["cgd"]) + (op["cgg"] - op["cgd"])
+                       + (fn["cgs"] + fn["cgd"]) * g["float_n"].width + (fp["cgs"] + fp["cgd"]) * g["float_p"].width,
+            "headroom": {
+                "float_n": (v_gp - v_gn) - fn["vdsat"],
+                "float_p": (v_gp - v_gn) - fp["vdsat"],
+                "sink_ib_n": v_stack_p - sink,
+                "source_p": (vdd - v_stack_n) - source,
+                "out_n": vdd / 2 - on["vdsat"],
+                "out_p": vdd / 2 - op["vdsat"],
+            },
+        }
+
+    # SUMMING CIRCUIT
+
+    def _summing(self, condition, i_top, i_float, ab):
+        """The PMOS mirror on top at i_top a device, the NMOS current sources below with i_float
+        in their cascodes, and the side-1 level shifter between them."""
+        s = self.sizing
+        g = s.groups
+        vdd = condition.vdd
+        at = self.at
+        result = {"headroom": {}, "c_drains": 0.0}
+        for side, cascode_current, gate in (("p", i_top, vdd - ab["v_gp"]), ("n", i_float, ab["v_gn"])):
+            mirror, cascode, bias = g[f"mirror_{side}"], g[f"cascode_{side}"], g[f"bias_{side}"]
+            v_bias = self.diode(f"bias_{side}", s.i_cascode)
+
+            # Summing device VDS from the cascode's VGS, with the cascode's source as its body bias
+            def residual(vds_mirror):
+                return self.current(cascode.name, v_bias - vds_mirror, gate - vds_mirror, vds_mirror) - cascode_current
+
+            vds_m = devices.bisect(residual, np.zeros_like(cascode_current), np.full_like(cascode_current, v_bias))
+            device_current = i_top if side == "p" else np.full_like(i_top, s.i_source)
+            vgs_m = self.vgs_of(mirror.name, device_current, vds_m)
+            m = at(mirror.name, ["gm", "gds", "vdsat", "cgg"], vgs_m, vds_m)
+            k = at(cascode.name, ["gm", "gds", "gmbs", "vdsat", "cgd"], v_bias - vds_m, gate - vds_m, vds_m)
+            key = "top" if side == "p" else "bottom"
+            result[key] = {"gm_c": (k["gm"] + k["gmbs"]) * cascode.width, "gds_c": k["gds"] * cascode.width,
+                           "gds_m": m["gds"] * mirror.width, "vdsat_c": k["vdsat"], "vds_m": vds_m,
+                           "vgs_m": vgs_m}
+            result[f"gm_{mirror.name}"] = m["gm"] * mirror.width
+            result["c_drains"] = result["c_drains"] + k["cgd"] * cascode.width
+            result["headroom"][mirror.name] = vds_m - m["vdsat"]
+            result["headroom"][cascode.name] = (gate - vds_m) - k["vdsat"]
+            if side == "p":
+                result["fold_top"] = vdd - vds_m
+                # Mirror input: both gates and the input cascode's drain
+                result["pole_top"] = result[f"gm_{mirror.name}"] / (
+                    2 * math.pi * (2 * m["cgg"] * mirror.width + k["cgd"] * cascode.width))
+                v_input = vdd - vgs_m
+                top = result["top"]
+            else:
+                result["fold_bottom"] = vds_m
+                bottom = result["bottom"]
+
+        # Side 1: the input cascode ends on the mirror's gate, and the level shifter hangs below it
+        k1 = at("cascode_p", ["vdsat"], self.diode("bias_p", s.i_cascode) - top["vds_m"],
+                top["vgs_m"] - top["vds_m"], top["vds_m"])
+        result["headroom"]["cascode_p"] = np.minimum(result["headroom"]["cascode_p"],
+                                                     (top["vgs_m"] - top["vds_m"]) - k1["vdsat"])
+
+        def shift_residual(v_low):
+            return self.current("shift_n", ab["v_stack_n"] - v_low, v_input - v_low, v_low) - i_float
+
+        v_low = devices.bisect(shift_residual, np.zeros_like(i_float), v_input)
+        v_bias_n = self.diode("bias_n", s.i_cascode)
+        k1 = at("cascode_n", ["vdsat"], v_bias_n - bottom["vds_m"], v_low - bottom["vds_m"], bottom["vds_m"])
+        result["headroom"]["cascode_n"] = np.minimum(result["headroom"]["cascode_n"],
+                                                     (v_low - bottom["vds_m"]) - k1["vdsat"])
+        result["v_shift"] = v_input - v_low
+        return result
+
+    @staticmethod
+    def _cascode_r(branch, gds_pair):
+        r_source = 1 / (branch["gds_m"] + gds_pair)
+        return r_source + 1 / branch["gds_c"] + branch["gm_c"] / branch["gds_c"] * r_source
+
+    @staticmethod
+    def _crossing(magnitude, phase):
+        log_f = np.log10(FREQUENCIES)
+        ugf = np.full(magnitude.shape[0], np.nan)
+        pm = np.full(magnitude.shape[0], np.nan)
+        below = magnitude < 1
+        for row in range(magnitude.shape[0]):
+            hits = np.flatnonzero(below[row])
+            if not len(hits) or hits[0] == 0:
+                continue
+            k = hits[0]
+            a, b = math.log10(magnitude[row, k - 1]), math.log10(magnitude[row, k])
+            t = a / (a - b)
+            ugf[row] = 10 ** (log_f[k - 1] + t * (log_f[k] - log_f[k - 1]))
+            pm[row] = 180 + phase[row, k - 1] + t * (phase[row, k] - phase[row, k - 1])
+        return ugf, pm
+
+    # OFFSET, SUPPLY, SWING
+
+    def _offset_terms(self, summing, gm_n, gm_p):
+        """Squared current errors at the summing node, A^2, by device pair.
+
+        A mismatch of the floating devices or of the level shifter moves the class-AB
+        current, which both sides carry alike, so it gives no offset. The cascodes are
+        left out, since their source degeneration divides their error by their gain."""
+        g = self.sizing.groups
+
+        def sigma(name):
+            group = g[name]
+            return self.avt[TABLE[group.device]] * 1e-3 / math.sqrt(group.width * group.l)
+
+        return {
+            "pair_n": (gm_n * sigma("pair_n")) ** 2,
+            "pair_p": (gm_p * sigma("pair_p")) ** 2,
+            "mirror_p": (summing["gm_mirror_p"] * sigma("mirror_p")) ** 2,
+            "mirror_n": (summing["gm_mirror_n"] * sigma("mirror_n")) ** 2,
+            "copy_n": (summing["gm_copy_n"] * sigma("copy_n")) ** 2,
+        }
+
+    def _supply(self, ab, i_n, i_float, i_tail_p, seen, mid):
+        s = self.sizing
+        branches = {
+            "ibias": s.ibias,  # into the bias pin
+            "PMOS reference": s.ibias,
+            "control stack": s.iref,
+            "switch reference": s.iref,
+            "switch-current device": seen[mid],
+            "switch-current copy": seen[mid],
+            "PMOS tail": i_tail_p[mid],
+            # The top mirror feeds the NMOS pair and both summing sides; the PMOS pair's
+            # current reaches the sources below from the PMOS tail
+            "summing mirror": 2 * i_float[mid] + i_n[mid],
+            "summing source reference": s.iref,
+            "class-AB stacks": 2 * s.ib,
+            "cascode bias": 2 * s.i_cascode,
+            "output pair": ab["i_q"][mid],
+        }
+        return {name: float(value) * 1e6 for name, value in branches.items()}
+
+    def _swing(self, condition, summing, mid):
+        """Rail gaps in mV: the output device's VDS at the load current with its gate at the class-AB limit."""
+        g = self.sizing.groups
+        vdd = condition.vdd
+        load = (vdd / 2 - SWING_MARGIN) / SWING_LOAD
+        gaps = {}
+        for name, key, gap in (("out_n", "top", "low"), ("out_p", "bottom", "high")):
+            branch = summing[key]
+            vgs = vdd - branch["vds_m"][mid] - branch["vdsat_c"][mid] - FLOAT_MIN_VDS
+
+            def residual(vds):
+                return load - self.current(name, vgs, vds)
+
+            gaps[gap] = float(devices.bisect(residual, 0.0, vdd / 2)) * 1e3
+        return gaps
+
+
+# FIGURES OF THE SPECIFICATION'S ROWS
+
+def _least(values):
+    values = np.asarray(values, dtype=float)
+    return float(np.min(values)) if np.all(np.isfinite(values)) else math.nan
+
+
+# Row figure -> (value at one corner and supply, equation in the report)
+FIGURES = {
+    "loop.gain_db": (lambda o: _least(o["gain_db"]),
+                     "least over the steps of Gm Rsum (gm,n + gm,p) (ro,n || ro,p)"),
+    "loop.ugf_mhz": (lambda o: _least(o["ugf_mhz"]),
+                     "least over the steps of the unity crossing of the loop gain with p1, p2, the nulling zero "
+                     "and pole and the mirror doublets"),
+    "loop.pm_deg": (lambda o: _least(o["pm_deg"]), "least over the steps of 180 deg plus the phase at the crossing"),
+    "loop.gbw_spread_pct": (lambda o: o["gbw_spread_pct"],
+                            "largest deviation of Gm / (2 pi Cc) from its mean over the VDD/20 steps"),
+    "swing.rail_gap_low_mv": (lambda o: o["swing"]["low"],
+                              "VDS of Mn carrying (VDD/2 - 150 mV)/10 kOhm with its gate at the class-AB limit"),
+    "swing.rail_gap_high_mv": (lambda o: o["swing"]["high"],
+                               "VSD of Mp carrying (VDD/2 - 150 mV)/10 kOhm with its gate at the class-AB limit"),
+    "supply.iq_ua": (lambda o: o["iq_ua"], "sum of the branch currents at mid-supply, ibias included"),
+    "offset.vos_mv": (lambda o: float(o["offset_mv"][o["mid"]]),
+                      "Pelgrom terms of both pairs and of both mirrors weighted by gm,mirror / Gm, at mid-supply"),
+    "slew.sr_vus": (lambda o: o["slew_vus"], "least tail current over VDD/2 +/- 1 V, divided by Cc"),
+    "psrr.psrr_dc_db": (lambda o: o["psrr_dc_db"],
+                        "DC gain times (gds,n + gds,p) / gds,p, the output conductance of Mp alone (an estimate)"),
+}
+AREA_FIGURE = "r2r_opamp.area_um2"
+AREA_EQUATION = "1.5 (4 x gate area + 1.2 Cc / 2 fF/um2 + the Rz strips), an estimate before layout"
+NOT_PREDICTED = {"mc.yield_pass": "a share of mismatch samples, which the equations do not model"}
+MIM_DENSITY = 2e-15  # F/um2 of cap_mim_m3_1
+XHIGH_SHEET = 2000.0  # ohm/sq of res_xhigh_po
+RZ_WIDTH = 0.69  # um
+
+
+def area(sizing):
+    gates = sum(group.w * group.l * group.units * group.count for group in sizing.groups.values())
+    capacitor = 1.2 * sizing.cc / MIM_DENSITY
+    resistor = 2 * (sizing.rz / XHIGH_SHEET * RZ_WIDTH) * RZ_WIDTH * 3
+    return 1.5 * (4 * gates + capacitor + resistor)
+
+
+def evaluate_corner(sizing, root, avt, corner, supplies, cload):
+    """Figures at one corner on every supply; kept at module level for worker processes."""
+    evaluator = Evaluator(sizing, root, avt)
+    results = {}
+    for vdd in supplies:
+        try:
+            results[vdd] = evaluator.run(Condition(corner, vdd, cload))
+        except OutsideTable as error:
+            results[vdd] = {"error": str(error)}
+    return corner, results
+
+
+@dataclass
+class Check:
+    """One constraint of the search: a row at a condition, an invariant or a design target."""
+    name: str
+    where: str
+    value: float
+    limit: str
+    shortfall: float  # 0 when met
+    binding: bool = True
+
+
+@dataclass
+class Assessment:
+    sizing: Sizing
+    outputs: dict  # (corner, vdd) -> figures
+    checks: list
+    rows: list  # (row, [(corner, vdd, value)], worst value, passes)
+    cost: float
+    violation: float
+    invariants: dict  # name -> failure lines
+
+    @property
+    def feasible(self):
+        return self.violation == 0
+
+
+def _design_target(spec, row):
+    """The offset row is searched at the design target, under the specification's limit."""
+    if row.figure == "offset.vos_mv" and row.maximum is not None:
+        return min(row.maximum, spec.design["offset_target_mv"])
+    return None
+
+
+def assess(sizing, spec, outputs):
+    from tetra_sizer import invariants
+
+    checks = []
+    rows = []
+    errors = {key: value["error"] for key, value in outputs.items() if "error" in value}
+    for (corner, vdd), message in sorted(errors.items()):
+        checks.append(Check("tables", f"{corner}, {vdd:g} V", math.nan, "inside the tables", 1.0))
+
+    for row in spec.rows:
+        if row.figure in NOT_PREDICTED:
+            rows.append((row, [], None, None))
+            continue
+        values = []
+        for corner, vdd in spec.conditions(row):
+            if row.figure == AREA_FIGURE:
+                value = area(sizing)
+            elif row.figure in FIGURES:
+                found = outputs.get((corner.name, vdd))
+                if found is None:
+                    raise DesignError(f"no figures at {corner.name}, {vdd:g} V for row {row.name}")
+                value = math.nan if "error" in found else float(FIGURES[row.figure][0](found))
+            else:
+                raise DesignError(f"row {row.name}: the equations have no figure {row.figure}")
+            values.append((corner.name, vdd, value))
+            if row.figure == AREA_FIGURE:
+                break
+        worst = _worst(row, [value for _, _, value in values])
+        rows.append((row, values, worst, row.passes(worst)))
+
+        target = _design_target(spec, row)
+        for corner_name, vdd, value in values:
+            if target is not None:
+                shortfall = (value - target) / target if math.isfinite(value) and value > target else 0.0
+                shortfall = shortfall if math.isfinite(value) else 1.0
+                limit = f"<= {target:g} {row.unit} (design target)"
+            else:
+                shortfall = row.shortfall(value)
+                limit = row.limit_text
+            checks.append(Check(row.name, f"{corner_name}, {vdd:g} V", value, limit, shortfall,
+                                binding=not row.stretch))
+
+    good = {key: value for key, value in outputs.items() if "error" not in value}
+    failures = {}
+    if good:
+        failures = _invariants(sizing, spec, good, invariants)
+    grades = _grades(sizing, spec, good) if good else {}
+    for name, lines in failures.items():
+        # One check an invariant, graded by how far its worst case misses, to lead the search
+        checks.append(Check(name, lines[0], grades.get(name, 1.0), "invariant", max(grades.get(name, 1.0), 1e-3),
+                            binding=name not in SOFT_INVARIANTS))
+    _design_checks(sizing, spec, good, checks)
+
+    violation = 0.0
+    worst_by_name = {}
+    for check in checks:
+        if check.binding and check.shortfall > 0:
+            worst_by_name[check.name] = max(worst_by_name.get(check.name, 0.0), min(check.shortfall, GRADE_MAX))
+    violation = float(sum(worst_by_name.values()))
+    return Assessment(sizing=sizing, outputs=outputs, checks=checks, rows=rows, cost=_cost(sizing, spec, checks, good),
+                      violation=violation, invariants=failures)
+
+
+def _worst(row, values):
+    if not values or any(not math.isfinite(value) for value in values):
+        return math.nan
+    return min(values) if row.minimum is not None else max(values)
+
+
+def _invariants(sizing, spec, outputs, invariants):
+    g = sizing.groups
+    points, tails, currents, gms = [], [], [], []
+    for (corner, vdd), found in sorted(outputs.items()):
+        for device, margin in found["headroom"].items():
+            values = np.atleast_1d(margin)
+            if values.size == 1:
+                points.append((device, (corner, vdd, None), float(values[0])))
+            else:
+                finite = np.isfinite(values)
+                if finite.any():
+                    index = int(np.argmin(np.where(finite, values, np.inf)))
+                    points.append((device, (corner, vdd, float(found["vcm"][index])), float(values[index])))
+        tails.append(("tail_n", (corner, vdd), float(np.max(found["i_n"]))))
+        tails.append(("tail_p", (corner, vdd), float(np.max(found["i_p"] + found["i_switch"]))))
+        # With no load both output devices carry the current that the output node settles to
+        target = sizing.n * sizing.ib
+        values = found["i_q_ua"] * 1e-6
+        index = int(np.argmax(np.abs(values / target - 1)))
+        currents.append(("out_n and out_p", (corner, vdd, float(found["vcm"][index])), float(values[index])))
+        for device, key in (("out_n", "gm_out_n"), ("out_p", "gm_out_p")):
+            index = int(np.argmin(found[key]))
+            gms.append((device, (corner, vdd, float(found["vcm"][index])), float(found[key][index])))
+
+    design = outputs.get(("tt", max(spec.supplies)))
+    failures = {
+        "headroom": invariants.headroom(points),
+        "ib_over_tail": invariants.ib_over_tail(sizing.ib, tails),
+        "monticelli_2x": invariants.monticelli_2x(g),
+        "output_n_ib": invariants.output_n_ib(sizing.ib, sizing.n, currents,
+                                              margin=spec.design["output_current_margin"]),
+        "rz_over_2_gm": invariants.rz_over_2_gm(sizing.rz, gms),
+    }
+    if design is not None:
+        mid = design["mid"]
+        failures["wp_wn_from_gm"] = invariants.wp_wn_from_gm(float(design["gm_out_n"][mid]),
+                                                             float(design["gm_out_p"][mid]),
+                                                             ("tt", max(spec.supplies), float(design["vcm"][mid])))
+    return {name: lines for name, lines in failures.items() if lines}
+
+
+# Invariants that the search weighs in its cost instead of rejecting a trial, with the
+# weight in uA per limit missed. The output pair's current against n IB at every corner
+# and supply can't be held within 25% together with the IB sink's headroom at 2.5 V and
+# ss -40 C (design review, row M5), so the search keeps it as small as it can and the
+# report and pending list carry the figure. The NMOS pair alone at the VDD step sits at a
+# body bias about 0.8 V higher on 3.3 V than on 2.5 V, so one pair size can't match the
+# PMOS pair within 10% on both supplies, and the pair balance is weighed in the same way.
+SOFT_INVARIANTS = {"output_n_ib": 1000.0, "pair_balance": 300.0}
+STRETCH_WEIGHT = 100.0  # uA per limit missed by a stretch row
+
+# Misses are graded past their limit too, up to this many limits, so the search sees
+# which of two failing trials comes nearer
+GRADE_MAX = 10.0
+
+
+def _grades(sizing, spec, outputs):
+    """Worst miss of each invariant as a share of its limit, 0 where met."""
+    headroom, tails, output, rz, match = 0.0, 0.0, 0.0, 0.0, 0.0
+    margin = spec.design["output_current_margin"]
+    for (corner, vdd), found in outputs.items():
+        for value in found["headroom"].values():
+            least = float(np.min(np.where(np.isfinite(value), value, np.inf)))
+            headroom = max(headroom, (HEADROOM - least) / HEADROOM)
+        tail = max(float(np.max(found["i_n"])), float(np.max(found["i_p"] + found["i_switch"])))
+        tails = max(tails, (tail - sizing.ib) / sizing.ib)
+        error = float(np.max(np.abs(found["i_q_ua"] * 1e-6 / (sizing.n * sizing.ib) - 1)))
+        output = max(output, (error - margin) / margin)
+        for key in ("gm_out_n", "gm_out_p"):
+            needed = 2 / float(np.min(found[key]))
+            rz = max(rz, (needed - sizing.rz) / needed)
+    design = outputs.get(("tt", max(spec.supplies)))
+    if design is not None:
+        mid = design["mid"]
+        match = abs(design["gm_out_p"][mid] / design["gm_out_n"][mid] - 1) / 0.02 - 1
+    grades = {"headroom": headroom, "ib_over_tail": tails, "output_n_ib": output, "rz_over_2_gm": rz,
+              "wp_wn_from_gm": match, "monticelli_2x": 1.0}
+    return {name: float(min(max(value, 0.0), GRADE_MAX)) for name, value in grades.items()}
+
+
+def _design_checks(sizing, spec, outputs, checks):
+    balance = spec.design["pair_balance"]
+    for (corner, vdd), found in sorted(outputs.items()):
+        share = float(np.max(found["i_switch"])) / (4 * sizing.iref)
+        limit = spec.design["switch_share_max"]
+        checks.append(Check("switch_share", f"{corner}, {vdd:g} V", share, f"<= {limit:g}",
+                            max(0.0, share - limit) / limit))
+        if corner != "tt":
+            continue
+        # Each pair alone: the NMOS pair at the VDD step, the PMOS pair at the 0 V step
+        ratio = float(found["gm_n"][-1] / found["gm_p"][0])
+        checks.append(Check("pair_balance", f"{corner}, {vdd:g} V", ratio, f"1 +/- {balance:g}",
+                            max(0.0, abs(ratio - 1) - balance) / balance, binding=False))
+
+
+def _cost(sizing, spec, checks, outputs):
+    design = outputs.get(("tt", max(spec.supplies)))
+    iq = design["iq_ua"] if design else 1e3
+    worst = {}
+    for check in checks:
+        if not check.binding and check.shortfall > 0:
+            worst[check.name] = max(worst.get(check.name, 0.0), min(check.shortfall, GRADE_MAX))
+    penalty = sum(SOFT_INVARIANTS.get(name, STRETCH_WEIGHT) * value for name, value in worst.items())
+    return float(iq + area(sizing) / 200 + penalty)

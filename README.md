@@ -2,20 +2,20 @@
 
 tetra-sizer sizes amplifiers built from the SKY130 thick-oxide devices (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`) and carries the sizing into xschem schematics, Magic layouts and ngspice benches. Its first block is `r2r_opamp`, a rail-to-rail op-amp for 3.3 V front ends that must also meet its rows on a 2.5 V rail. A two-stage Miller op-amp follows.
 
-So far the device tables of both devices and the input-pair cells of `r2r_opamp` are built. The pair sizes stand in `design/r2r_opamp/sizing.toml`, which is hand-written from the plan's starting point until the sizing tool writes it.
+So far the device tables of both devices, the sizing tool and the input-pair cells of `r2r_opamp` are built. `make size` writes `design/r2r_opamp/sizing.toml`, from which the pair cells are drawn.
 
 ## Set-up
 
 On a machine with the EDA tools and the sky130A kit:
 
 ```
-make cells
+make size
 make test
 ```
 
 The Makefile needs two variables. `PDK_ROOT` names the folder that holds `sky130A`, and `PYTHON_EXE` a python3 with the `klayout` module. Each defaults to the machine's own (`/opt/pdk` and `/opt/eda/bin/python3`) where that exists, and a target that needs one stops with a line naming it when it is missing.
 
-`make cells` installs the Python environment in `.venv` on first use, clears the earlier netlists and layouts, and builds them again (`build/netlist/`, `build/gds/`) from the sizing file, so a sizing that is rejected leaves no views behind. `make test` builds the cells and the device tables, runs the layout checks and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. pytest reads the tables that `make tables` wrote, and a missing table fails its tests. `.ci/run` does the same on a fresh clone, installing what it needs.
+`make size` installs the Python environment in `.venv` on first use, builds the device tables if there are none, searches a sizing that meets the spec file and writes it, and then annotates the schematics and builds the cells from it. `make cells` clears the earlier netlists and layouts, and builds them again (`build/netlist/`, `build/gds/`) from the sizing file, so a sizing that is rejected leaves no views behind. `make test` builds the cells and the device tables, runs the layout checks and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. pytest reads the tables that `make tables` wrote, and a missing table fails its tests. `.ci/run` does the same on a fresh clone, installing what it needs.
 
 Every Python package the project imports (numpy, scipy, optuna, pandas, jinja2, pytest) comes from PyPI, so none has a stand-in.
 
@@ -36,6 +36,8 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 
 | target | does |
 |---|---|
+| `size` | searches the sizing of `spec/r2r_opamp.toml` and writes `design/r2r_opamp/`, then `annotate` and `cells` |
+| `replay` | evaluates the best trial of the saved study again and writes the sizing and the report from it |
 | `venv` | installs the package and its dependencies into `.venv` |
 | `tables` | characterises both devices at every corner into `build/tables/` |
 | `params` | writes the layout parameter file `build/r2r_opamp/params.tcl` from the sizing file and the range corners |
@@ -117,6 +119,69 @@ The gds of the nfet does not scale with W, even inside the 7 to 15 um model bin 
 
 - The nfet gds of a 14 um device is 18.6% below the table's, against 2% in `tests/test_tables.py` (`test_table_against_direct_operating_point`, a strict expected failure). The id and gm of both devices and the pfet gds are within 2%.
 - Within about 0.2 /V of the nfet's highest gm/ID, at L = 0.7 um and VDS = 2 V, the lookup's ID/W misses the direct sweep by tens of percent (`tests/test_lookup_accuracy.py`, a strict expected failure). The two bin ends (0.61 and 0.8 um) part there, because the nfet's gm/ID curve has a dip and a second rise just below its plateau.
+
+## Sizing
+
+`make size` (`tetra-sizer size`) sizes `r2r_opamp` from `spec/r2r_opamp.toml`. The spec file holds the design inputs (ibias, the offset design target of 1.69 mV, the search's trial count and seed) and names the locked limits file, from which every row, corner and the load are read. The equations of `tetra_sizer/topologies/r2r.py` are evaluated on the device tables at all seven corners, on both supplies and at every step of the loop bench's common-mode list (VDD/20 steps and 25 mV steps from 0.4 V to VDD - 0.6 V).
+
+### The circuit of the equations
+
+| group | devices |
+|---|---|
+| `pair_n`, `pair_p` | the input pairs, drawn by the pair generator; the PMOS pair's well on its tail |
+| `switch_p`, `switch_ref_p` | a PMOS current switch of twice a pair side on the PMOS tail, and its reference diode |
+| `tail_p` | the PMOS tail at `tail_ratio` of 4 Iref |
+| `control_n`, `sink_n`, `source_iref_p` | the square-root loop of four units (two Iref diodes, the device that carries 4 Iref less the switch current, and the NMOS tail), its 4 Iref sink and its Iref source |
+| `mirror_p`, `cascode_p`, `bias_p` | the PMOS low-voltage cascode mirror on top, with its input on side 1, and its cascode bias diode |
+| `mirror_n`, `cascode_n`, `bias_n` | the cascoded NMOS current sources below, and their cascode bias diode |
+| `copy_p`, `copy_diode_n`, `copy_n` | a copy of the loop's switch-current device, half of which sinks at each NMOS source |
+| `shift_n` | the side-1 level shifter, two floating units with the gate on the NMOS stack |
+| `stack_n`, `float_n`, `out_n` | the NMOS class-AB loop: diodes of 2 units, floating M5 of 1 unit, Mn of 2n units, one unit at one L |
+| `stack_p`, `float_p`, `out_p` | the same for the PMOS loop, each diode and M6 in a well on its own source |
+| `source_p`, `sink_ib_n` | the IB source of the NMOS stack and the IB sink of the PMOS stack |
+
+The copy at the sources gives back what the PMOS pair takes from them, so the floating pair carries IB over the whole common mode, and the output pair idles at n IB. The PMOS tail stays under 0.90 of the loop's 4 Iref sink, because the NMOS tail runs away once the switch current reaches the sink.
+
+### Search
+
+optuna's TPE sampler, with the spec file's seed and trial count and never a time-out, chooses Iref, IB, n, Cc, Rz, the unit width of the NMOS loop, one L for each class-AB loop, the units, width and L of each pair, and the gm/ID and L of the mirrors, cascodes, control loop, tails and bias sources. The PMOS loop's unit follows from gm matching in the tables. Pair sizes are chosen only inside the pair generator's range. The plan's starting point is the first trial.
+
+A trial is feasible when every binding row of the limits file is met at every corner and supply at which signoff judges it (the offset row at the 1.69 mV design target), every invariant of `tetra_sizer/invariants.py` holds but one, and the switch current stays under 0.90 of the sink. The output pair's current against n IB is the exception. It can't be held within 25% at every corner and supply together with the IB sink's headroom at 2.5 V and ss -40 C (design review, M5), so the search weighs its miss in the cost instead of rejecting the trial, and the report gives it. The balance of the pairs is weighed in the same way: the NMOS pair alone at the VDD step should be within 10% of the PMOS pair alone at the 0 V step at tt, but its body bias differs by 0.8 V between the supplies (design review, R11). The search minimises the supply current at tt and 3.3 V plus the area estimate over 200 um2 a uA, with 100 uA for each limit by which a stretch row misses, 300 uA for each 10% of pair imbalance past the balance limit and 1000 uA for each 25% by which the output pair's current misses. A trial that misses weighs its misses, each as a share of its limit, so the search can tell which of two failing trials comes nearer.
+
+It writes into `design/r2r_opamp/`:
+
+| file | contents |
+|---|---|
+| `sizing.toml` | every group's W, L, nf, units and count, the currents, Cc and Rz, and the spec, limits, tables and trial it came from |
+| `report.md` | every predicted figure per corner and supply, each marked computed with its equation |
+| `study.csv` | every trial's design variables, cost and violation, for `make replay` |
+
+### Figures of the last search
+
+From `make size` on this machine (trial 2955 of 3000, seed 20261225), as written in `design/r2r_opamp/report.md`. All are computed on the tables. The search took 1,084 s with 7 worker processes (2.77 trials per second) and `make size` 18 min 34 s in all. On one core a search of 100 trials ran at 0.90 trials per second.
+
+| figure | worst over the corners and supplies | limit |
+|---|---|---|
+| DC gain | 96.2 dB (3.3 V), 94.0 dB (2.5 V), ff_hot | 75 dB, 70 dB |
+| UGF | 5.30 MHz (3.3 V), 5.02 MHz (2.5 V), ff_hot | 5 MHz |
+| PM | 80.3 deg (3.3 V), 78.3 deg (2.5 V), ff_hot | 55 deg, 50 deg |
+| rail gap into 10 kOhm | 5.7 mV (3.3 V), 7.0 mV (2.5 V), ss_hot | 150 mV |
+| supply current | 496.5 uA, ff_hot | 500 uA |
+| offset sigma at tt, 2.5 V | 1.60 mV | 1.69 mV design target, 2 mV row |
+| GBW spread | 26.6%, tt_hot, 3.3 V | 15% (stretch, missed) |
+| slew | 3.67 V/us, ss_cold, 3.3 V | 3 V/us (stretch) |
+| area estimate | 79,600 um2 | 60,000 um2 (stretch, missed) |
+| output pair against n IB | +36%, ff_hot, 3.3 V | 25% (invariant, missed, design review M5) |
+
+### What the equations leave out
+
+- The tables hold devices of 10 um. Units between 7 and 15 um keep ID and gm within 2.7%, but the nfet's gds moves by up to 20% (design review, T1), and the two cascode bias diodes of the last sizing are 2.53 and 1.25 um wide, where narrow-width shifts of VT are not in the tables at all.
+- Junction capacitances are not in the tables, so C1 and C2 hold gate and overlap capacitances and the load only.
+- The floating pair's current is split equally between M5 and M6, and the output pair's current is taken as the geometric mean of what the two loops set on their own.
+- PSRR is estimated from the output conductance of Mp alone, and the mismatch yield is not predicted.
+- The folding nodes and the side-1 bottom node are taken to have no pole below the crossover.
+
+`make size` then annotates the schematics and builds the cells from the new sizing. A spec that no trial meets makes it print the rows and invariants that the closest trial misses, at which corners and supplies and by how much, and exit with status 1. The sizing, report and study of the previous run are left as they were.
 
 ## Input-pair cells
 
