@@ -147,15 +147,18 @@ def parse(text, label="sizing.toml", entries=PAIR_DEVICES):
     return pairs
 
 
-def load(path=DEFAULT_PATH, entries=PAIR_DEVICES):
-    path = Path(path)
+def _read(path):
     try:
-        text = path.read_text(encoding="utf-8")
+        return path.read_text(encoding="utf-8")
     except OSError as error:
         raise SizingError(f"{path}: cannot read ({error.strerror or error})") from None
     except UnicodeDecodeError:
         raise SizingError(f"{path}: not UTF-8 text") from None
-    return parse(text, label=str(path), entries=entries)
+
+
+def load(path=DEFAULT_PATH, entries=PAIR_DEVICES):
+    path = Path(path)
+    return parse(_read(path), label=str(path), entries=entries)
 
 
 def parse_groups(text, label="sizing.toml"):
@@ -174,10 +177,4 @@ def parse_groups(text, label="sizing.toml"):
 
 def load_groups(path=DEFAULT_PATH):
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as error:
-        raise SizingError(f"{path}: cannot read ({error.strerror or error})") from None
-    except UnicodeDecodeError:
-        raise SizingError(f"{path}: not UTF-8 text") from None
-    return parse_groups(text, label=str(path))
+    return parse_groups(_read(path), label=str(path))

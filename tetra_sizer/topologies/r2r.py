@@ -29,13 +29,14 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from tetra_sizer import device as devices
+from tetra_sizer import invariants
+from tetra_sizer.invariants import HEADROOM
 from tetra_sizer.lookup import OutsideTable
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 TABLE = {NFET: "nfet_g5v0d10v5", PFET: "pfet_g5v0d10v5"}
 
-HEADROOM = 0.1  # V, VDS - VDSAT of every device meant to be saturated
 CASCODE_MARGIN = 0.15  # V above VDSAT for the mirror devices, the plan's bias target
 FLOAT_MIN_VDS = 0.1  # V kept across a floating device at the class-AB limit
 SWING_LOAD = 10e3  # ohm to mid-supply, the swing rows' load
@@ -786,8 +787,6 @@ def _design_target(spec, row):
 
 
 def assess(sizing, spec, outputs):
-    from tetra_sizer import invariants
-
     checks = []
     rows = []
     errors = {key: value["error"] for key, value in outputs.items() if "error" in value}
@@ -830,7 +829,7 @@ def assess(sizing, spec, outputs):
     good = {key: value for key, value in outputs.items() if "error" not in value}
     failures = {}
     if good:
-        failures = _invariants(sizing, spec, good, invariants)
+        failures = _invariants(sizing, spec, good)
     grades = _grades(sizing, spec, good) if good else {}
     for name, lines in failures.items():
         # One check an invariant, graded by how far its worst case misses, to lead the search
@@ -854,7 +853,7 @@ def _worst(row, values):
     return min(values) if row.minimum is not None else max(values)
 
 
-def _invariants(sizing, spec, outputs, invariants):
+def _invariants(sizing, spec, outputs):
     g = sizing.groups
     points, tails, currents, gms = [], [], [], []
     for (corner, vdd), found in sorted(outputs.items()):
