@@ -80,8 +80,11 @@ need-tables: need-pdk
 params: venv
 	@$(SIZER) params --sizing $(SIZING) --range $(RANGE) --out $(PARAMS)
 
+# Drawn cells without a layout yet, typed out by xschem/cells.py
+SCHEMATIC_CELLS := r2r_class_ab
+
 annotate: venv
-	@$(SIZER) annotate --sizing $(SIZING) $(DESIGN_CELLS:%=xschem/%.sch)
+	@$(SIZER) annotate --sizing $(SIZING) $(DESIGN_CELLS:%=xschem/%.sch) $(SCHEMATIC_CELLS:%=xschem/%.sch)
 
 replay: venv need-tables
 	@$(SIZER) size --replay

@@ -17,7 +17,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
 - K1 to K3 were found on the built input-pair cells and are listed in Design review of the plan, section Later findings.
 - F1 to F6 came from one fresh review of the device tables and of the reworked pair cells, with probes against direct ngspice sweeps and size changes run through DRC and LVS.
 - M1 to M4 came from one fresh review of the circuit that the sizing equations assume, with ngspice operating points of the square-root loop and of the class-AB stage, and a nodal model of the output stage. M6 to M10 came from a second fresh review of the summing circuit and control loop as changed for M1 and M3, with ngspice operating points of the loop and of side 1.
-- M5 was found by the search and by two smaller searches over the class-AB loops alone.
+- M5 was found by the search and by two smaller searches over the class-AB loops alone. M11 was found by the first ngspice operating point of the drawn class-AB cell.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +199,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - The pole is 1/(2 pi (Rz/2) C1), and C1 takes Cgg less Cgd of the output devices.
      - p2 against the hand calculation with C1 from Cgg less Cgd (``tests/test_r2r.py``). PM against ngspice (to come, tetra:tool:confirm).
    * - M5
-     - The output pair's current stays within 25% of n x IB at every corner and supply only with long loops (L = 1 um: -18% to +21%), while the IB sink under the PMOS stack keeps 100 mV of headroom at ss -40 C and 2.5 V only with short or very wide ones. The plan's own probe of loops at L = 0.5 um gave 79 to 137 uA for 80 uA. Over the class-AB loops alone, the least miss found with the headroom met was 27.4% (NMOS loop at 1 um, PMOS loop at 0.8 um). With one L for both loops it was 22% with 93 mV of headroom.
+     - The output pair's current stays within 25% of n x IB at every corner and supply only with long loops, while the IB sink under the PMOS stack keeps 100 mV of headroom at ss -40 C and 2.5 V only with short or very wide ones. The plan's own probe of loops at L = 0.5 um gave 79 to 137 uA for 80 uA. With the equations as they stood before M11, the least miss found over the class-AB loops alone with the headroom met was 27.4% (NMOS loop at 1 um, PMOS loop at 0.8 um), and 22% with one L for both loops and 93 mV of headroom. With the mended equations the sizing of ``make size`` misses by 48% at ff_hot and 3.3 V, and ngspice puts the drawn cell alone at -21% to +42%.
      - the output_n_ib invariant, and with it R1
      - None in the circuit yet. The search weighs the miss in its cost, keeps every other invariant and row as a constraint, and the report states the predicted current at every corner and supply. tetra:invariant:output_n_ib stays pending with the predicted figure until the schematic's operating point decides it.
      - The search of ``make size`` and its report (``design/r2r_opamp/report.md``). The operating-point bench of the schematic (to come, tetra:invariant:output_n_ib).
@@ -228,6 +228,11 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - minor
      - The solve takes the diode's VSG off the drain, and the device is part of the headroom invariant.
      - As M6.
+   * - M11
+     - The equations took the class-AB stacks at exactly IB and M5 and M6 at half the floating current each, with the output pair at the geometric mean of what each loop set. The drawn cell at the sizing of that time (trial 2955) settled in ngspice at 36 to 232 uA against a prediction of 67 to 130 uA: its IB source and sink at L = 0.5 um gave 11 and 20% more than IB at their own VDS, and the floating current split unequally so that Mn and Mp carried the same current.
+     - output_n_ib, iq_3v3, and p2 and PM through gm,out
+     - The stacks carry what the IB source and sink give at their own VDS, mirrored from diodes of their own size at IB, and the equations find the split of the floating current at which Mn and Mp carry the same current. The summing current sources are taken at their design VDS in the same way. The search was run again on the mended equations.
+     - The output pair's current of the drawn cell in ngspice against the equations within 12% at tt, ss_cold and ff_hot on both supplies (``tests/test_class_ab.py``), and at all seven corners by ``benches/probes/class_ab_current.py``.
 
 The same review compared the class-AB quiescent current of the tables' model with ngspice operating points of the stage alone, with ideal IB sources, at tt, ss -40 C and ff 125 C on both supplies. The model was within 4% in every case, and about 3.5% under ngspice. At L = 0.5 um and 3.3 V the output pair idled 54% above n x IB in both, so the loops run at longer L. It also found no pole of the folding nodes or of the floating pair below 1 GHz that the PM equation misses.
 

@@ -57,6 +57,9 @@ GRID = 0.01
 
 FREQUENCIES = np.logspace(3, 10, 281)
 
+# Shares of the floating current in M5, over which the output pair's balance is sought
+SPLIT_GRID = np.linspace(0.02, 0.98, 13)
+
 
 class DesignError(Exception):
     pass
@@ -392,8 +395,11 @@ class Evaluator:
         i_n = current("control_n", v_x, v_sn)
 
         # Class-AB floating pair: the summing current source and half the copy of the switch-current
-        # device, less half the PMOS pair's current, which leaves IB less half the tail's error
-        i_float = s.i_source + seen / 2 - ip / 2
+        # device, less half the PMOS pair's current, which leaves IB less half the tail's error. The
+        # source mirrors a diode of its own size, so it runs at its design VDS, not at the diode's.
+        source_vgs = self.diode("mirror_n", s.i_source)
+        i_source = float(current("mirror_n", source_vgs, s.fold["n"]))
+        i_float = i_source + seen / 2 - ip / 2
         if np.any(i_float <= 0):
             raise DesignError(f"the PMOS pair takes the whole summing current at {corner}, {vdd:g} V")
         ab = self._class_ab(condition, i_float)
@@ -504,30 +510,59 @@ class Evaluator:
     # CLASS AB
 
     def _class_ab(self, condition, i_float):
-        """Both loops with the floating devices at half the floating current each, at every step."""
+        """Both loops at every step, with the floating current split between M5 and M6 so that
+        Mn and Mp carry the same current, as they do with no load and the output held."""
         s = self.sizing
         g = s.groups
         vdd = condition.vdd
         at, current, diode = self.at, self.current, self.diode
 
-        vgs_1 = diode("stack_n", s.ib)
-        v_stack_n = vgs_1 + diode("stack_n", s.ib, vsb=vgs_1)
-        v_stack_p = vdd - 2 * diode("stack_p", s.ib)  # R9: each PMOS diode in a well on its own source
-        half = i_float / 2
+        # The IB source and sink mirror a diode of their own size at IB, so at their own VDS
+        # they give IB plus their channel-length modulation, and the stacks carry that
+        vsg_source = diode("source_p", s.ib)
+        vgs_sink = diode("sink_ib_n", s.ib)
+        i_stack_n, i_stack_p = s.ib, s.ib
+        for _ in range(4):
+            vgs_1 = diode("stack_n", i_stack_n)
+            v_stack_n = vgs_1 + diode("stack_n", i_stack_n, vsb=vgs_1)
+            v_stack_p = vdd - 2 * diode("stack_p", i_stack_p)  # R9: each PMOS diode in a well on its own source
+            i_stack_n = float(current("source_p", vsg_source, vdd - v_stack_n))
+            i_stack_p = float(current("sink_ib_n", vgs_sink, v_stack_p))
 
-        v_gn = np.full_like(i_float, 0.3 * vdd)
-        v_gp = np.full_like(i_float, 0.7 * vdd)
-        for _ in range(3):
+        # Gate voltages for a grid of M5 shares, every step at once
+        share = SPLIT_GRID[None, :]
+        floating = i_float[:, None] * np.ones_like(share)
+        v_gn = np.full_like(floating, 0.3 * vdd)
+        v_gp = np.full_like(floating, 0.7 * vdd)
+        for _ in range(2):
             vds_float = np.maximum(v_gp - v_gn, 0.0)
             v_gn = devices.bisect(
-                lambda v: current("float_n", v_stack_n - v, vds_float, v) - half, 0.0, v_stack_n)
+                lambda v: current("float_n", v_stack_n - v, vds_float, v) - floating * share, 0.0, v_stack_n)
             vsg_p = devices.bisect(
-                lambda v: current("float_p", (vdd - v) - v_stack_p, vds_float) - half, 0.0, vdd - v_stack_p)
+                lambda v: current("float_p", (vdd - v) - v_stack_p, vds_float) - floating * (1 - share),
+                0.0, vdd - v_stack_p)
             v_gp = vdd - vsg_p
-
         i_mn = current("out_n", v_gn, vdd / 2)
         i_mp = current("out_p", vdd - v_gp, vdd / 2)
-        i_q = np.sqrt(i_mn * i_mp)
+
+        # Mn falls and Mp rises as M5 takes more, so they cross once along the grid
+        difference = np.log(i_mn) - np.log(i_mp)
+        index = np.clip(np.argmax(difference < 0, axis=1), 1, len(SPLIT_GRID) - 1)
+        rows = np.arange(len(i_float))
+        low, high = difference[rows, index - 1], difference[rows, index]
+        weight = np.clip(low / np.where(low - high == 0, 1, low - high), 0, 1)
+
+        def pick(values):
+            return values[rows, index - 1] + weight * (values[rows, index] - values[rows, index - 1])
+
+        crossed = (difference[:, 0] > 0) & (difference[:, -1] < 0)
+        i_q = np.where(crossed, np.exp(pick(np.log(i_mn))), np.nan)
+        v_gn, v_gp = pick(v_gn), pick(v_gp)
+        # Each loop on its own, with M5 and M6 at half the floating current, for the report
+        middle = len(SPLIT_GRID) // 2
+        i_mn, i_mp = i_mn[:, middle], i_mp[:, middle]
+        if np.any(~crossed):
+            raise DesignError(f"Mn and Mp can't carry the same current at {condition.corner}, {vdd:g} V")
 
         # Small signal at the common quiescent current that the output node settles to
         names = ["gm", "gds", "cgg", "cgd", "vdsat"]
@@ -537,11 +572,11 @@ class Evaluator:
               at("out_p", names, self.vgs_of("out_p", i_q, vdd / 2), vdd / 2).items()}
         fn = at("float_n", ["cgs", "cgd", "vdsat"], v_stack_n - v_gn, v_gp - v_gn, v_gn)
         fp = at("float_p", ["cgs", "cgd", "vdsat"], v_gp - v_stack_p, v_gp - v_gn)
-        sink = at("sink_ib_n", ["vdsat"], self.vgs_of("sink_ib_n", s.ib, 0.5), v_stack_p)["vdsat"]
-        source = at("source_p", ["vdsat"], self.vgs_of("source_p", s.ib, 0.5), vdd - v_stack_n)["vdsat"]
+        sink = at("sink_ib_n", ["vdsat"], vgs_sink, v_stack_p)["vdsat"]
+        source = at("source_p", ["vdsat"], vsg_source, vdd - v_stack_n)["vdsat"]
 
         return {
-            "i_mn": i_mn, "i_mp": i_mp, "i_q": i_q, "v_gn": v_gn, "v_gp": v_gp,
+            "i_mn": i_mn, "i_mp": i_mp, "i_q": i_q, "v_gn": v_gn, "v_gp": v_gp, "i_stacks": i_stack_n + i_stack_p,
             "v_stack_n": v_stack_n, "v_stack_p": v_stack_p,
             "gm_out": on["gm"] + op["gm"], "gm_out_n": on["gm"], "gm_out_p": op["gm"],
             "gds_out": on["gds"] + op["gds"], "gds_p": op["gds"], "cgd_out": on["cgd"] + op["cgd"],
@@ -675,7 +710,7 @@ class Evaluator:
             # current reaches the sources below from the PMOS tail
             "summing mirror": 2 * i_float[mid] + i_n[mid],
             "summing source reference": s.iref,
-            "class-AB stacks": 2 * s.ib,
+            "class-AB stacks": ab["i_stacks"],
             "cascode bias": 2 * s.i_cascode,
             "output pair": ab["i_q"][mid],
         }

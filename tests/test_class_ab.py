@@ -1,0 +1,56 @@
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from tetra_sizer import corners, kit, search, stage_op, tables
+from tetra_sizer.topologies import r2r
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BUILT = ROOT / "build" / "tables"
+SCHEMATIC = ROOT / "xschem" / "r2r_class_ab.sch"
+
+
+def test_the_committed_cells_are_what_the_generator_types_out():
+    result = subprocess.run([sys.executable, str(ROOT / "xschem" / "cells.py"), "--check"], capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk or shutil.which("xschem") is None or shutil.which("ngspice") is None:
+        pytest.fail("the class-AB bench needs xschem, ngspice and PDK_ROOT")
+    folder = tmp_path_factory.mktemp("class_ab")
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True)
+    command = ["xschem", "--rcfile", f"{pdk}/sky130A/libs.tech/xschem/xschemrc",
+               "--tcl", "set undo_type memory; set top_is_subckt 1", "-n", "-s", "-q", "-x",
+               "-o", str(folder), "-N", "r2r_class_ab.spice", str(SCHEMATIC)]
+    result = subprocess.run(command, capture_output=True, text=True, env=dict(os.environ, HOME=str(home)))
+    path = folder / "r2r_class_ab.spice"
+    assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
+    assert ".subckt r2r_class_ab " in path.read_text()
+    return path
+
+
+# Second simulation of the output pair's quiescent current: the equations against an
+# ngspice operating point of the drawn cell, at the corners where the two loops part most
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_output_current_against_ngspice(netlist, corner, tmp_path):
+    for device in kit.DEVICES:
+        if not tables.table_path(BUILT, corner, device).is_file():
+            pytest.fail(f"{tables.table_path(BUILT, corner, device)} is missing; make tables builds it")
+    _, choice, _, _ = search.best_choice(ROOT / "design" / "r2r_opamp" / "study.csv")
+    sizing = r2r.size(choice, str(BUILT), 5e-6)
+    chosen = corners.select(corners.load(ROOT / "spec" / "corners.toml"), [corner])[0]
+    simulated = stage_op.simulate(kit.find(), chosen, sizing, netlist, tmp_path / "run")
+    for vdd, (i_mn, i_mp) in simulated.items():
+        assert i_mn == pytest.approx(i_mp, rel=1e-3)
+        predicted = stage_op.predicted(sizing, str(BUILT), corner, vdd)
+        # Within 12%; a factor of 2 or the old equal-split model (up to 56% off) fails
+        assert predicted == pytest.approx(i_mn, rel=0.12), f"{corner}, {vdd} V"

@@ -158,20 +158,24 @@ It writes into `design/r2r_opamp/`:
 
 ### Figures of the last search
 
-From `make size` on this machine (trial 2955 of 3000, seed 20261225), as written in `design/r2r_opamp/report.md`. All are computed on the tables. The search took 1,084 s with 7 worker processes (2.77 trials per second) and `make size` 18 min 34 s in all. On one core a search of 100 trials ran at 0.90 trials per second.
+From `make size` on this machine (trial 2852 of 3000, seed 20261225), as written in `design/r2r_opamp/report.md`. All are computed on the tables. The search took 1,139 s with 7 worker processes (2.63 trials per second) and `make size` 19 min 23 s in all. On one core (`taskset -c 7`, `--jobs 1`) a search of 100 trials ran at 0.67 trials per second.
 
 | figure | worst over the corners and supplies | limit |
 |---|---|---|
-| DC gain | 96.2 dB (3.3 V), 94.0 dB (2.5 V), ff_hot | 75 dB, 70 dB |
-| UGF | 5.30 MHz (3.3 V), 5.02 MHz (2.5 V), ff_hot | 5 MHz |
-| PM | 80.3 deg (3.3 V), 78.3 deg (2.5 V), ff_hot | 55 deg, 50 deg |
-| rail gap into 10 kOhm | 5.7 mV (3.3 V), 7.0 mV (2.5 V), ss_hot | 150 mV |
-| supply current | 496.5 uA, ff_hot | 500 uA |
-| offset sigma at tt, 2.5 V | 1.60 mV | 1.69 mV design target, 2 mV row |
-| GBW spread | 26.6%, tt_hot, 3.3 V | 15% (stretch, missed) |
-| slew | 3.67 V/us, ss_cold, 3.3 V | 3 V/us (stretch) |
-| area estimate | 79,600 um2 | 60,000 um2 (stretch, missed) |
-| output pair against n IB | +36%, ff_hot, 3.3 V | 25% (invariant, missed, design review M5) |
+| DC gain | 96.9 dB (3.3 V), 94.7 dB (2.5 V), ff_hot | 75 dB, 70 dB |
+| UGF | 8.60 MHz (3.3 V), 8.14 MHz (2.5 V), ff_hot | 5 MHz |
+| PM | 74.0 deg (3.3 V), 70.5 deg (2.5 V), ss_cold | 55 deg, 50 deg |
+| rail gap into 10 kOhm | 8.2 mV (3.3 V), 9.7 mV (2.5 V), ss_hot | 150 mV |
+| supply current | 407.0 uA, ff_hot | 500 uA |
+| offset sigma at tt, 2.5 V | 1.62 mV | 1.69 mV design target, 2 mV row |
+| GBW spread over the VDD/20 steps | 17.9%, ff_hot, 3.3 V (14.3% at tt) | 15% (stretch, missed) |
+| slew | 1.97 V/us, ss_cold, 3.3 V | 3 V/us (stretch, missed) |
+| area estimate | 115,000 um2 | 60,000 um2 (stretch, missed) |
+| output pair against n IB | +48%, ff_hot, 3.3 V | 25% (invariant, missed, design review M5) |
+
+### Class-AB cell
+
+`xschem/r2r_class_ab.sch` is the class-AB output stage as a schematic of its own, typed out with its symbol by `xschem/cells.py` and annotated from the sizing. `benches/probes/class_ab_current.py` netlists it and holds it in ngspice with IB into `gp` and out of `gn` (as the summing circuit feeds it) and the output at mid-supply, with its IB source and sink mirrored from diodes of their own size. On the committed sizing the equations were within 9.1% of ngspice at all seven corners on both supplies (run of this commit, worst ss_cold at 2.5 V, 70.8 against 77.9 uA). ngspice put the output pair at -21% to +42% of n IB, so the cell alone misses the 25% invariant at tt_hot, ss_hot and ff_hot on 3.3 V. `tests/test_class_ab.py` repeats the comparison at tt, ss_cold and ff_hot within 12%.
 
 ### What the equations leave out
 
