@@ -229,7 +229,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - The solve takes the diode's VSG off the drain, and the device is part of the headroom invariant.
      - As M6.
    * - M11
-     - The equations took the class-AB stacks at exactly IB and M5 and M6 at half the floating current each, with the output pair at the geometric mean of what each loop set. The drawn cell at the sizing of that time (trial 2955) settled in ngspice at 36 to 232 uA against a prediction of 67 to 130 uA: its IB source and sink at L = 0.5 um gave 11 and 20% more than IB at their own VDS, and the floating current split unequally so that Mn and Mp carried the same current.
+     - The equations took the class-AB stacks at exactly IB and M5 and M6 at half the floating current each, with the output pair at the geometric mean of what each loop set. The drawn cell at the sizing of that time (trial 2955) settled in ngspice at 36 to 232 uA against a prediction of 76 to 130 uA (a factor of 2.1 high at ss -40 C and 2.5 V): its IB source and sink at L = 0.5 um gave 11 and 20% more than IB at their own VDS, and the floating current split unequally so that Mn and Mp carried the same current.
      - output_n_ib, iq_3v3, and p2 and PM through gm,out
      - The stacks carry what the IB source and sink give at their own VDS, mirrored from diodes of their own size at IB, and the equations find the split of the floating current at which Mn and Mp carry the same current. The summing current sources are taken at their design VDS in the same way. The search was run again on the mended equations.
      - The output pair's current of the drawn cell in ngspice against the equations within 12% at tt, ss_cold and ff_hot on both supplies (``tests/test_class_ab.py``), and at all seven corners by ``benches/probes/class_ab_current.py``.

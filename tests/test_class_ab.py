@@ -52,5 +52,5 @@ def test_output_current_against_ngspice(netlist, corner, tmp_path):
     for vdd, (i_mn, i_mp) in simulated.items():
         assert i_mn == pytest.approx(i_mp, rel=1e-3)
         predicted = stage_op.predicted(sizing, str(BUILT), corner, vdd)
-        # Within 12%; a factor of 2 or the old equal-split model (up to 56% off) fails
+        # Within 12%; a factor of 2 fails, and so did the equal-split model, 2.1 times too high at ss_cold, 2.5 V
         assert predicted == pytest.approx(i_mn, rel=0.12), f"{corner}, {vdd} V"
