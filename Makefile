@@ -81,7 +81,7 @@ params: venv
 	@$(SIZER) params --sizing $(SIZING) --range $(RANGE) --out $(PARAMS)
 
 # Drawn cells without a layout yet, typed out by xschem/cells.py
-SCHEMATIC_CELLS := r2r_class_ab
+SCHEMATIC_CELLS := r2r_class_ab r2r_compensation
 
 annotate: venv
 	@$(SIZER) annotate --sizing $(SIZING) $(DESIGN_CELLS:%=xschem/%.sch) $(SCHEMATIC_CELLS:%=xschem/%.sch)

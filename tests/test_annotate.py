@@ -107,7 +107,8 @@ def test_missing_schematic(tmp_path, capsys):
 
 
 def test_committed_schematics_match_sizing():
-    schematics = [str(ROOT / "xschem" / f"{cell}.sch") for cell in ("r2r_pair_n", "r2r_pair_p")]
+    cells = ("r2r_pair_n", "r2r_pair_p", "r2r_class_ab", "r2r_compensation")
+    schematics = [str(ROOT / "xschem" / f"{cell}.sch") for cell in cells]
     sizing_path = str(ROOT / "design" / "r2r_opamp" / "sizing.toml")
     assert cli.main(["annotate", "--check", "--sizing", sizing_path, *schematics]) == 0
 
@@ -153,3 +154,16 @@ def test_range_entries_stay_out_of_the_sizing_file(tmp_path, capsys):
     sizing_file.write_text((ROOT / "design" / "r2r_opamp" / "sizing.toml").read_text() + "\n" + RANGE.read_text())
     assert cli.main(["params", "--sizing", str(sizing_file), "--range", str(RANGE), "--out", str(tmp_path / "p.tcl")]) == 1
     assert "unknown entry [pair_n_min]" in capsys.readouterr().err
+
+
+def test_a_stale_compensation_fails_the_check(tmp_path, capsys):
+    schematic = tmp_path / "r2r_compensation.sch"
+    schematic.write_text((ROOT / "xschem" / "r2r_compensation.sch").read_text())
+    source = tmp_path / "sizing.toml"
+    text = (ROOT / "design" / "r2r_opamp" / "sizing.toml").read_text()
+    old = re.search(r"^res_l = (\S+)$", text, re.M).group(1)
+    source.write_text(text.replace(f"res_l = {old}", "res_l = 12.5"))
+    assert cli.main(["annotate", "--check", "--sizing", str(source), str(schematic)]) == 1
+    error = capsys.readouterr().err
+    assert f"R1 L {annotate.format_number(float(old))} -> 12.5" in error and "R2 L" in error
+    assert "C1" not in error

@@ -1,6 +1,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from tetra_sizer import passives
 from tetra_sizer.emit import write_atomic
 
 SIZED_KEYS = ("W", "L", "nf", "mult")
@@ -35,12 +36,16 @@ def format_number(value):
     return text[:-2] if text.endswith(".0") else text
 
 
-def sized_values(pair):
+def sized_values(entry):
+    if isinstance(entry, passives.Capacitor):
+        return {"W": format_number(entry.w), "L": format_number(entry.l), "MF": "1"}
+    if isinstance(entry, passives.Resistor):
+        return {"L": format_number(entry.l), "mult": "1"}
     return {
-        "W": format_number(pair.w),
-        "L": format_number(pair.l),
-        "nf": str(pair.nf),
-        "mult": str(pair.units),
+        "W": format_number(entry.w),
+        "L": format_number(entry.l),
+        "nf": str(entry.nf),
+        "mult": str(entry.units),
     }
 
 

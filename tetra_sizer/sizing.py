@@ -3,6 +3,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from tetra_sizer import passives
+
 DEFAULT_PATH = Path("design/r2r_opamp/sizing.toml")
 
 PAIR_DEVICES = {
@@ -24,6 +26,8 @@ SOURCE_EXTRA = ("limits", "study", "trial", "seed", "trials", "tables_digest")
 # Sections of a generated sizing that the pair cells do not read
 DESIGN_SECTION = "design"
 DEVICE_SECTION = "devices"
+COMPENSATION_SECTION = "compensation"
+COMPENSATION_KEYS = ("cap_device", "cap_w", "cap_l", "res_device", "res_l")
 GROUP_KEYS = ("count", "role")
 
 
@@ -131,7 +135,7 @@ def parse(text, label="sizing.toml", entries=PAIR_DEVICES):
             continue
         if name == "source":
             _source(label, value)
-        elif name in (DESIGN_SECTION, DEVICE_SECTION) and entries is PAIR_DEVICES:
+        elif name in (DESIGN_SECTION, DEVICE_SECTION, COMPENSATION_SECTION) and entries is PAIR_DEVICES:
             if not isinstance(value, dict):
                 raise SizingError(f"{label}: entry '{name}' must be a table, not {value!r}")
         elif isinstance(value, dict):
@@ -172,7 +176,28 @@ def parse_groups(text, label="sizing.toml"):
         if name in groups:
             raise SizingError(f"{label}: [{DEVICE_SECTION}.{name}] repeats a pair entry")
         groups[name] = _pair(label, f"{DEVICE_SECTION}.{name}", entry, tuple(PAIR_DEVICES.values()), group=True)
+    groups.update(_compensation(label, data.get(COMPENSATION_SECTION)))
     return groups
+
+
+def _compensation(label, entry):
+    where = f"{label}: [{COMPENSATION_SECTION}]"
+    if not isinstance(entry, dict):
+        raise SizingError(f"{where} is missing")
+    for key in COMPENSATION_KEYS:
+        if key not in entry:
+            raise SizingError(f"{where} lacks '{key}'")
+    for key in entry:
+        if key not in COMPENSATION_KEYS:
+            raise SizingError(f"{where} has unknown key '{key}'")
+    for key, expected in (("cap_device", passives.CAP_DEVICE), ("res_device", passives.RES_DEVICE)):
+        if entry[key] != expected:
+            raise SizingError(f"{where} '{key}' must be {expected}, not {entry[key]!r}")
+    return {
+        "cap_c": passives.Capacitor("cap_c", entry["cap_device"], _number(where, entry, "cap_w"),
+                                    _number(where, entry, "cap_l")),
+        "res_z": passives.Resistor("res_z", entry["res_device"], _number(where, entry, "res_l")),
+    }
 
 
 def load_groups(path=DEFAULT_PATH):

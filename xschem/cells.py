@@ -6,13 +6,16 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
-# Pin offsets of the kit's g5v0d10v5 symbols, from their B records
+# Pin offsets of the kit's symbols, from their B records, in the order the cells list their nets
 PINS = {
-    "nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
-    "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
+    "nmos": ((20, -30), (-20, 0), (20, 30), (20, 0)),  # d g s b
+    "pmos": ((20, 30), (-20, 0), (20, -30), (20, 0)),  # d g s b
+    "cap": ((0, -30), (0, 30)),  # c0 c1
+    "res": ((0, -30), (0, 30), (-20, 0)),  # P M B
 }
-SYMBOLS = {"nmos": "sky130_fd_pr/nfet_g5v0d10v5.sym", "pmos": "sky130_fd_pr/pfet_g5v0d10v5.sym"}
-MODELS = {"nmos": "nfet_g5v0d10v5", "pmos": "pfet_g5v0d10v5"}
+SYMBOLS = {"nmos": "sky130_fd_pr/nfet_g5v0d10v5.sym", "pmos": "sky130_fd_pr/pfet_g5v0d10v5.sym",
+           "cap": "sky130_fd_pr/cap_mim_m3_1.sym", "res": "sky130_fd_pr/res_xhigh_po_0p69.sym"}
+MOS_MODELS = {"nmos": "nfet_g5v0d10v5", "pmos": "pfet_g5v0d10v5"}
 PORT_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 
 # CELLS
@@ -36,25 +39,44 @@ CELLS = {
             ("M8", "nmos", "sink_ib_n", "ps2", "nbias_ib", "vss", "vss"),
         ],
     },
+    "r2r_compensation": {
+        "about": "Miller compensation, out to the gate of Mn and out to the gate of Mp, each Rz from the "
+                 "output in series with Cc/2 to the gate. W, L and MF are written by tetra-sizer annotate.",
+        "ports": [("out", "inout"), ("gn", "inout"), ("gp", "inout"), ("vss", "inout")],
+        "devices": [
+            ("R1", "res", "res_z", "out", "rn", "vss"),
+            ("C1", "cap", "cap_c", "rn", "gn"),
+            ("R2", "res", "res_z", "out", "rp", "vss"),
+            ("C2", "cap", "cap_c", "rp", "gp"),
+        ],
+    },
 }
 
 
+def _attributes(name, kind, group):
+    if kind == "cap":
+        return [f"name={name}", "model=cap_mim_m3_1", "W=1 L=1 MF=1", "spiceprefix=X", f"sizing={group}"]
+    if kind == "res":
+        return [f"name={name}", "L=1", "model=res_xhigh_po_0p69", "spiceprefix=X", "mult=1", f"sizing={group}"]
+    return [f"name={name}", "W=1", "L=1", "nf=1", "mult=1",
+            "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"",
+            "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"",
+            "as=\"'int((nf+2)/2) * W/nf * 0.29'\"",
+            "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"",
+            "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"",
+            "sa=0 sb=0 sd=0",
+            f"model={MOS_MODELS[kind]}",
+            "spiceprefix=X",
+            f"sizing={group}"]
+
+
 def _device(name, kind, group, nets, x, y, labels):
-    lines = [f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{name={name}",
-             "W=1", "L=1", "nf=1", "mult=1",
-             "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"",
-             "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"",
-             "as=\"'int((nf+2)/2) * W/nf * 0.29'\"",
-             "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"",
-             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"",
-             "sa=0 sb=0 sd=0",
-             f"model={MODELS[kind]}",
-             "spiceprefix=X",
-             f"sizing={group}",
-             "}"]
-    for pin, net in zip("dgsb", nets):
-        dx, dy = PINS[kind][pin]
-        flip = 1 if pin == "g" else 0
+    if len(nets) != len(PINS[kind]):
+        raise ValueError(f"{name}: {len(nets)} nets for the {len(PINS[kind])} pins of a {kind}")
+    attributes = _attributes(name, kind, group)
+    lines = [f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{{attributes[0]}", *attributes[1:], "}"]
+    for (dx, dy), net in zip(PINS[kind], nets):
+        flip = 1 if dx < 0 else 0
         lines.append(f"C {{devices/lab_pin.sym}} {x + dx} {y + dy} 0 {flip} "
                      f"{{name=l{next(labels)} sig_type=std_logic lab={net}}}")
     return lines
