@@ -66,6 +66,15 @@ def _count(where, entry, key):
     return value
 
 
+def _keys(where, entry, required, optional=()):
+    for key in required:
+        if key not in entry:
+            raise SizingError(f"{where} lacks '{key}'")
+    for key in entry:
+        if key not in required and key not in optional:
+            raise SizingError(f"{where} has unknown key '{key}'")
+
+
 def _needs_well(device):
     return "__pfet_" in device
 
@@ -78,12 +87,7 @@ def _pair(label, name, entry, expected, group=False):
     required = ["device", "w", "l", "nf", "units"]
     if _needs_well(expected) and not group:
         required.append("well")
-    for key in required:
-        if key not in entry:
-            raise SizingError(f"{where} lacks '{key}'")
-    for key in entry:
-        if key not in required and not (group and key in GROUP_KEYS):
-            raise SizingError(f"{where} has unknown key '{key}'")
+    _keys(where, entry, required, GROUP_KEYS if group else ())
 
     device = entry["device"]
     allowed = expected if isinstance(expected, tuple) else (expected,)
@@ -109,12 +113,8 @@ def _source(label, entry):
     where = f"{label}: [source]"
     if not isinstance(entry, dict):
         raise SizingError(f"{label}: entry 'source' must be a table, not {entry!r}")
-    for key in SOURCE_KEYS:
-        if key not in entry:
-            raise SizingError(f"{where} lacks '{key}'")
+    _keys(where, entry, SOURCE_KEYS, SOURCE_EXTRA)
     for key, value in entry.items():
-        if key not in SOURCE_KEYS + SOURCE_EXTRA:
-            raise SizingError(f"{where} has unknown key '{key}'")
         if key in ("trial", "seed", "trials"):
             if isinstance(value, bool) or not isinstance(value, int):
                 raise SizingError(f"{where} '{key}' must be an integer, not {value!r}")
@@ -184,12 +184,7 @@ def _compensation(label, entry):
     where = f"{label}: [{COMPENSATION_SECTION}]"
     if not isinstance(entry, dict):
         raise SizingError(f"{where} is missing")
-    for key in COMPENSATION_KEYS:
-        if key not in entry:
-            raise SizingError(f"{where} lacks '{key}'")
-    for key in entry:
-        if key not in COMPENSATION_KEYS:
-            raise SizingError(f"{where} has unknown key '{key}'")
+    _keys(where, entry, COMPENSATION_KEYS)
     for key, expected in (("cap_device", passives.CAP_DEVICE), ("res_device", passives.RES_DEVICE)):
         if entry[key] != expected:
             raise SizingError(f"{where} '{key}' must be {expected}, not {entry[key]!r}")

@@ -175,7 +175,7 @@ From `make size` on this machine (trial 2852 of 3000, seed 20261225), as written
 
 ### Class-AB cell
 
-`xschem/r2r_class_ab.sch` is the class-AB output stage as a schematic of its own, typed out with its symbol by `xschem/cells.py` and annotated from the sizing. Its IB source and sink take their gates from ports, `pbias_ib` and `nbias_ib`, until the bias cell exists. `benches/probes/class_ab_current.py` netlists it and holds it in ngspice with IB into `gp` and out of `gn` (as the summing circuit feeds it) and the output at mid-supply, with its IB source and sink mirrored from diodes of their own size. On the committed sizing the equations were within 9.1% of ngspice at all seven corners on both supplies (run of this commit, worst ss_cold at 2.5 V, 70.8 against 77.9 uA). ngspice put the output pair at -21% to +42% of n IB, so the cell alone misses the 25% invariant at tt_hot, ss_hot and ff_hot on 3.3 V. `tests/test_class_ab.py` repeats the comparison at tt, ss_cold and ff_hot within 12%.
+`xschem/r2r_class_ab.sch` is the class-AB output stage as a schematic of its own, typed out with its symbol by `xschem/cells.py` and annotated from the sizing. Its IB source and sink take their gates from ports, `pbias_ib` and `nbias_ib`, until the bias cell exists. `benches/probes/class_ab_current.py` netlists it and holds it in ngspice with IB into `gp` and out of `gn` (as the summing circuit feeds it) and the output at mid-supply, with its IB source and sink mirrored from diodes of their own size. On the committed sizing (trial 2852) one run of that probe put the equations within 9.1% of ngspice at all seven corners on both supplies, the worst at ss_cold and 2.5 V (70.8 against 77.9 uA). ngspice put the output pair at -21% to +42% of n IB, so the cell alone misses the 25% invariant at tt_hot, ss_hot and ff_hot on 3.3 V. `tests/test_class_ab.py` repeats the comparison at tt, ss_cold and ff_hot within 12%.
 
 ### Compensation cell
 
