@@ -1,4 +1,3 @@
-import os
 import pathlib
 import shutil
 import subprocess
@@ -6,12 +5,11 @@ import sys
 
 import pytest
 
-from tetra_sizer import corners, kit, search, stage_op, tables
+from tetra_sizer import corners, kit, search, spice, stage_op, tables
 from tetra_sizer.topologies import r2r
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "tables"
-SCHEMATIC = ROOT / "xschem" / "r2r_class_ab.sch"
 
 
 def test_the_committed_cells_are_what_the_generator_types_out():
@@ -22,20 +20,14 @@ def test_the_committed_cells_are_what_the_generator_types_out():
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk or shutil.which("xschem") is None or shutil.which("ngspice") is None:
-        pytest.fail("the class-AB bench needs xschem, ngspice and PDK_ROOT")
-    folder = tmp_path_factory.mktemp("class_ab")
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
-    command = ["xschem", "--rcfile", f"{pdk}/sky130A/libs.tech/xschem/xschemrc",
-               "--tcl", "set undo_type memory; set top_is_subckt 1", "-n", "-s", "-q", "-x",
-               "-o", str(folder), "-N", "r2r_class_ab.spice", str(SCHEMATIC)]
-    result = subprocess.run(command, capture_output=True, text=True, env=dict(os.environ, HOME=str(home)))
-    path = folder / "r2r_class_ab.spice"
-    assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
-    assert ".subckt r2r_class_ab " in path.read_text()
-    return path
+    if shutil.which("ngspice") is None:
+        pytest.fail("the class-AB bench needs ngspice")
+    return stage_op.netlist(tmp_path_factory.mktemp("class_ab"))
+
+
+def test_netlisting_a_missing_schematic_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no netlist"):
+        stage_op.netlist(tmp_path, schematic=tmp_path / "absent.sch")
 
 
 # Second simulation of the output pair's quiescent current: the equations against an

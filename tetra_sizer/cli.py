@@ -136,7 +136,7 @@ def _size(arguments):
 
     if arguments.replay:
         trial, choice, seed, trials = search.best_choice(study_path)
-        with search.Evaluation(spec, jobs=arguments.jobs or search.workers()) as evaluate:
+        with search.Evaluation(spec, jobs=arguments.jobs or tables.workers()) as evaluate:
             found = evaluate(choice)
         if not found.feasible:
             print(f"tetra-sizer: trial {trial} of {study_path} no longer meets the spec:", file=sys.stderr)
@@ -149,7 +149,7 @@ def _size(arguments):
 
     trials = arguments.trials or spec.trials
     seed = spec.seed if arguments.seed is None else arguments.seed
-    jobs = arguments.jobs or search.workers()
+    jobs = arguments.jobs or tables.workers()
     print(f"search: optuna TPE, seed {seed}, {trials} trials, {min(jobs, len(spec.corners))} workers")
     study, best, closest, seconds = search.run(spec, trials=trials, seed=seed, jobs=jobs)
     print(f"search: {trials} trials in {seconds:.1f} s, {trials / seconds:.2f} trials per second")

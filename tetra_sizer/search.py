@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -180,10 +179,3 @@ def best_choice(path):
             value = float(value)
         choice[name] = value
     return int(row["trial"]), choice, int(header.group(1)), int(header.group(2))
-
-
-def workers():
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1

@@ -1,7 +1,5 @@
 """Quiescent current of the drawn class-AB cell in ngspice against the equations, every corner and supply."""
 
-import os
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -15,19 +13,14 @@ TABLES = ROOT / "build" / "tables"
 
 def main():
     folder = Path(tempfile.mkdtemp(prefix="class_ab_"))
-    (folder / "home" / ".xschem").mkdir(parents=True)
-    pdk = os.environ["PDK_ROOT"]
-    subprocess.run(["xschem", "--rcfile", f"{pdk}/sky130A/libs.tech/xschem/xschemrc",
-                    "--tcl", "set undo_type memory; set top_is_subckt 1", "-n", "-s", "-q", "-x",
-                    "-o", str(folder), "-N", "r2r_class_ab.spice", str(ROOT / "xschem" / "r2r_class_ab.sch")],
-                   check=True, capture_output=True, env=dict(os.environ, HOME=str(folder / "home")))
+    netlist = stage_op.netlist(folder)
     trial, choice, _, _ = search.best_choice(ROOT / "design" / "r2r_opamp" / "study.csv")
     sizing = r2r.size(choice, str(TABLES), 5e-6)
     print(f"trial {trial}, n IB = {sizing.n * sizing.ib * 1e6:.1f} uA, run folders under {folder}")
     print("| corner | VDD (V) | ngspice (uA) | equations (uA) | equations / ngspice | ngspice against n IB |")
     print("|---|---|---|---|---|---|")
     for corner in corners.load(ROOT / "spec" / "corners.toml"):
-        simulated = stage_op.simulate(kit.find(), corner, sizing, folder / "r2r_class_ab.spice", folder / corner.name)
+        simulated = stage_op.simulate(kit.find(), corner, sizing, netlist, folder / corner.name)
         for vdd, (current, _) in simulated.items():
             predicted = stage_op.predicted(sizing, str(TABLES), corner.name, vdd)
             print(f"| {corner.name} | {vdd:g} | {current * 1e6:.1f} | {predicted * 1e6:.1f} | "

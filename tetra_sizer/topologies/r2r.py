@@ -328,12 +328,16 @@ class Evaluator:
         self.root = str(root)
         self.avt = avt  # table name -> mV um
 
+    def bind(self, corner):
+        """Table curves of every group at the corner, for the solves below."""
+        self.c = {name: devices.curves(self.root, corner, TABLE[group.device], group.l)
+                  for name, group in self.sizing.groups.items()}
+
     def run(self, condition):
         s = self.sizing
         g = s.groups
         corner, vdd = condition.corner, condition.vdd
-        self.c = {name: devices.curves(self.root, corner, TABLE[group.device], group.l)
-                  for name, group in g.items()}
+        self.bind(corner)
         vcm, coarse = steps(vdd)
         out = {"vcm": vcm, "coarse": coarse}
         headroom = {}  # device -> VDS - VDSAT, an array over the steps or one number
