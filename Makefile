@@ -24,9 +24,14 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 XSCHEM := xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1' -n -s -q -x
 
+XSCHEM_BENCH := xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+	--tcl 'set undo_type memory' -n -s -q -x
+
 export OMP_NUM_THREADS := 1
 
-.PHONY: size replay cells venv lock tables params annotate netlist layout gds check-layout pytest signoff test clean \
+.PHONY: size replay cells venv lock tables params annotate netlist benches layout gds check-layout check-op startup \
+	pytest \
+	signoff test clean \
 	need-pdk need-klayout need-tables clean-cells
 
 # The search, then the views of the new sizing
@@ -80,14 +85,31 @@ need-tables: need-pdk
 params: venv
 	@$(SIZER) params --sizing $(SIZING) --range $(RANGE) --out $(PARAMS)
 
-# Drawn cells without a layout yet, typed out by xschem/cells.py
-SCHEMATIC_CELLS := r2r_class_ab r2r_compensation
+# Drawn cells without a layout yet, typed out by xschem/cells.py, and the block made of all cells
+SCHEMATIC_CELLS := r2r_bias r2r_constant_gm r2r_summing r2r_class_ab r2r_compensation
+BLOCK := r2r_opamp
 
 annotate: venv
 	@$(SIZER) annotate --sizing $(SIZING) $(DESIGN_CELLS:%=xschem/%.sch) $(SCHEMATIC_CELLS:%=xschem/%.sch)
 
 replay: venv need-tables
 	@$(SIZER) size --replay
+
+# Testbenches, netlisted beside the block's schematics so that xschem finds its symbols
+TESTBENCHES := r2r_op supply
+
+benches: venv need-pdk
+	@[[ -f build/netlist/r2r_opamp.spice ]] || $(MAKE) --no-print-directory netlist
+	@rm -rf build/benches
+	@mkdir -p build/benches
+	@for bench in $(TESTBENCHES); do \
+		cp benches/$$bench.sch build/xschem/; \
+		(cd build/xschem && $(XSCHEM_BENCH) -o ../benches -N $$bench.spice $$bench.sch > $$bench.log 2>&1) \
+			|| { cat build/xschem/$$bench.log; echo "benches: xschem failed on $$bench"; exit 1; }; \
+		! grep -m1 "IS MISSING" build/benches/$$bench.spice \
+			|| { echo "benches: build/benches/$$bench.spice lacks a subcircuit"; exit 1; }; \
+	done
+	@echo "benches: $(words $(TESTBENCHES)) testbenches in build/benches"
 
 # A rejected sizing must not leave the views of an earlier one behind
 clean-cells:
@@ -99,20 +121,23 @@ clean-cells:
 netlist: venv need-pdk
 	@rm -rf build/xschem build/netlist
 	@mkdir -p build/xschem build/netlist $(HOME)/.xschem
-	@cp $(DESIGN_CELLS:%=xschem/%.sch) build/xschem/
+	@cp xschem/*.sch xschem/*.sym build/xschem/
 	@$(SIZER) annotate --pairs --sizing $(SIZING) $(DESIGN_CELLS:%=build/xschem/%.sch) > /dev/null
+	@$(SIZER) annotate --sizing $(SIZING) $(SCHEMATIC_CELLS:%=build/xschem/%.sch) > /dev/null
 	@for cell in $(RANGE_CELLS); do \
 		design=$${cell%_*}; entry=$${design#r2r_}; \
 		cp xschem/$$design.sch build/xschem/$$cell.sch; \
 		$(SIZER) annotate --range --sizing $(RANGE) --entry $$entry=$${cell#r2r_} build/xschem/$$cell.sch > /dev/null; \
 	done
-	@for cell in $(CELLS); do \
-		$(XSCHEM) -o build/netlist -N $$cell.spice build/xschem/$$cell.sch > build/xschem/$$cell.log 2>&1 \
+	@for cell in $(CELLS) $(BLOCK); do \
+		(cd build/xschem && $(XSCHEM) -o ../netlist -N $$cell.spice $$cell.sch > $$cell.log 2>&1) \
 			|| { cat build/xschem/$$cell.log; echo "netlist: xschem failed on $$cell"; exit 1; }; \
 		grep -q "^\.subckt $$cell " build/netlist/$$cell.spice \
 			|| { echo "netlist: build/netlist/$$cell.spice has no .subckt $$cell"; exit 1; }; \
+		! grep -m1 "IS MISSING" build/netlist/$$cell.spice \
+			|| { echo "netlist: build/netlist/$$cell.spice lacks a subcircuit"; exit 1; }; \
 	done
-	@echo "netlist: $(words $(CELLS)) cells in build/netlist"
+	@echo "netlist: $(words $(CELLS) $(BLOCK)) cells in build/netlist"
 
 # A sizing that can't be drawn leaves no layout at all, not the previous one
 layout:
@@ -147,6 +172,15 @@ check-layout: venv need-pdk need-klayout
 		$(VENV)/bin/python scripts/pair_coupling.py build/ext/$$cell.cap.spice --pair inp inn --swap dinp dinn; \
 	done
 
+# The block's operating point at every step, corner and supply, against the invariants
+check-op: venv benches
+	@$(VENV)/bin/python -m tetra_sizer.opbench --netlist build/benches/r2r_op.spice --out build/op
+
+# Start-up: ibias stepped from zero at every corner and both supplies, on the block's netlist
+startup: venv need-pdk
+	@[[ -f build/netlist/r2r_opamp.spice ]] || $(MAKE) --no-print-directory netlist
+	@$(VENV)/bin/python -m tetra_sizer.startup --netlist build/netlist/r2r_opamp.spice --out build/startup
+
 pytest: venv
 	@$(VENV)/bin/pytest -q
 
@@ -154,7 +188,7 @@ signoff:
 	@signoff run signoff/r2r_opamp.toml
 
 test:
-	@for target in cells tables check-layout pytest signoff; do \
+	@for target in cells benches tables check-layout check-op startup pytest signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$target; \
 		echo "make test: $$target took $$(( $$(date +%s) - start )) s"; \

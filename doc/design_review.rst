@@ -18,6 +18,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
 - F1 to F6 came from one fresh review of the device tables and of the reworked pair cells, with probes against direct ngspice sweeps and size changes run through DRC and LVS.
 - M1 to M4 came from one fresh review of the circuit that the sizing equations assume, with ngspice operating points of the square-root loop and of the class-AB stage, and a nodal model of the output stage. M6 to M10 came from a second fresh review of the summing circuit and control loop as changed for M1 and M3, with ngspice operating points of the loop and of side 1.
 - M5 was found by the search and by two smaller searches over the class-AB loops alone. M11 was found by the first ngspice operating point of the drawn class-AB cell.
+- B1 to B9 came from one fresh review of the whole block as first drawn (the bias cell, the v_extra resistor, the top and the headroom rule), with ngspice DC sweeps at every corner and supply, AC loop gains, transients and operating points from several starting guesses, and from the first runs of the operating-point and start-up benches. B10 came from the ngspice AC loop gain of the gate nodes that followed B1. B11 to B17 came from a second fresh review of the block as changed for B1 to B10, with ngspice loop gains, step transients and DC sweeps of the new sizing at tt, ss -40 C and ff 125 C on both supplies.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +33,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - Class-AB loop stacks at L = 0.5 um against output devices at 1 um idle the output pair near 5 uA instead of 80 uA.
      - blocks pm and ugf rows
      - Every device of one loop is 2, 1 or n copies of one unit at one L.
-     - The sizing draws every loop as 2, 1 or 2n units of one device at one L, held by the monticelli_2x invariant (``tests/test_invariants.py``). The search predicts the current of the output pair from the loops on the tables at every step, corner and supply, and weighs a miss past 25% of n x IB in its cost (M5, ``design/r2r_opamp/report.md``). ngspice operating points of Mn and Mp (to come, tetra:invariant:output_n_ib).
+     - The sizing draws every loop as 2, 1 or 2n units of one device at one L, held by the monticelli_2x invariant (``tests/test_invariants.py``). The search predicts the current of the output pair from the loops on the tables at every step, corner and supply, and weighs a miss past 25% of n x IB in its cost (M5, ``design/r2r_opamp/report.md``). ngspice operating points of Mn and Mp at every step, corner and supply (``make check-op``).
    * - R2
      - The output pole is predicted without the gate-node capacitance C1, about twice too high, and the confirmation bench with open Miller branches measures another pole.
      - breaks the 25% prediction, then pm rows
@@ -62,7 +63,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - A cascode bias at a quarter of the mirror W/L leaves the mirror devices 9 to 71 mV into triode.
      - breaks the headroom invariant
      - The bias device is sized from the tables for VDS = VDSAT + 150 mV with body effect, about a tenth of the mirror W/L.
-     - The bias diode is sized from the tables in the tool, and the headroom invariant of the tool covers every summing device at every step, corner and supply in each trial (``tests/test_invariants.py``). The same invariant on the schematic's operating point (to come, tetra:invariant:headroom).
+     - The bias diode is sized from the tables in the tool, and the headroom invariant of the tool covers every summing device at every step, corner and supply in each trial (``tests/test_invariants.py``). The same invariant on the schematic's operating point at every step, corner and supply (``make check-op``).
    * - R8
      - At 2.5 V and ss -40 C both input tails could starve over a band of about 210 mV with a single loop-bench step in it.
      - risk to ugf_2v5 and gain_2v5 in the hand-over band
@@ -72,7 +73,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - The upper PMOS stack diode in the vdd well leaves the IB sink 61 mV at 2.5 V and ss -40 C.
      - blocks the 2.5 V rows at ss -40 C
      - That diode and the floating PMOS sit in n-wells tied to their own sources, which leaves 310 mV.
-     - The tool's headroom invariant on the IB sink at every corner and supply, with both PMOS stack diodes at VSB = 0 (``tetra_sizer/topologies/r2r.py``, the invariant's tests in ``tests/test_invariants.py``). On the schematic (to come, tetra:invariant:headroom).
+     - The tool's headroom invariant on the IB sink at every corner and supply, with both PMOS stack diodes at VSB = 0 (``tetra_sizer/topologies/r2r.py``, the invariant's tests in ``tests/test_invariants.py``). On the schematic at every step, corner and supply (``make check-op``).
    * - R10
      - The 2-core CI budget rests on an assumed time per loop step that no run has measured.
      - CI over 60 minutes
@@ -192,7 +193,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - With both summing mirrors taking their input on side 1 through a floating current source, the source had -196 mV to work with at ss -40 C and 2.5 V (mirrors at gm/ID of 5), and a copy of the floating pair on the class-AB stacks carried 0.02 uA instead of 30 uA.
      - every 2.5 V row
      - The NMOS side below is a pair of cascoded current sources at IB, not a mirror. Side 1 carries a copy of the floating pair as a level shifter under the PMOS mirror's input. A half copy of the loop's switch-current device sinks at each source, which gives back what the PMOS pair takes, so the floating pair keeps IB less half the PMOS tail's error at every step. The cascode headroom on side 1 is part of the invariant.
-     - The floating pair's current within 5% of IB over the steps at tt and 3.3 V (``tests/test_r2r.py``). The schematic's operating point at every corner and supply (to come, tetra:invariant:headroom and tetra:invariant:output_n_ib). A second fresh review of this change gave M6 to M10.
+     - The floating pair's current within 5% of IB over the steps at tt and 3.3 V (``tests/test_r2r.py``). The schematic's operating point at every step, corner and supply (``make check-op``). A second fresh review of this change gave M6 to M10.
    * - M4
      - The nulling pole was taken as 1/(2 pi Rz C1), while the two branches in parallel act as Rz/2 in series with Cc, and Cgd of Mn and Mp was counted in both C1 and Cc. Against a nodal model the predicted PM was 7 to 15 degrees low.
      - search spends Cc and current, PM predicted about 10 degrees low
@@ -202,12 +203,12 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - The output pair's current stays within 25% of n x IB at every corner and supply only with long loops, while the IB sink under the PMOS stack keeps 100 mV of headroom at ss -40 C and 2.5 V only with short or very wide ones. The plan's own probe of loops at L = 0.5 um gave 79 to 137 uA for 80 uA. With the equations as they stood before M11, the least miss found over the class-AB loops alone with the headroom met was 27.4% (NMOS loop at 1 um, PMOS loop at 0.8 um), and 22% with one L for both loops and 93 mV of headroom. With the mended equations the sizing of ``make size`` misses by 48% at ff_hot and 3.3 V, and ngspice puts the drawn cell alone at -21% to +42%.
      - the output_n_ib invariant, and with it R1
      - None in the circuit yet. The search weighs the miss in its cost, keeps every other invariant and row as a constraint, and the report states the predicted current at every corner and supply. tetra:invariant:output_n_ib stays pending with the predicted figure until the schematic's operating point decides it.
-     - The search of ``make size`` and its report (``design/r2r_opamp/report.md``). The operating-point bench of the schematic (to come, tetra:invariant:output_n_ib).
+     - The search of ``make size`` and its report (``design/r2r_opamp/report.md``). The operating-point bench of the schematic (``make check-op``).
    * - M6
      - The Iref source that feeds the square-root loop's stack of two NMOS diodes had 89 mV at ss -40 C and 2.5 V (stack top 2.41 V in ngspice), and the 4 Iref sink fell to 16.6 to 17.2 uA, so the switch reached 0.92 to 0.95 of it.
      - switch_share, mc_yield_2v5
      - The Iref source is a group of its own, and its headroom is part of the invariant at every corner and supply.
-     - The headroom invariant's tests (``tests/test_invariants.py``). An ngspice operating point of the loop (to come, tetra:invariant:headroom).
+     - The headroom invariant's tests (``tests/test_invariants.py``). The operating-point bench of the schematic (``make check-op``).
    * - M7
      - The diode of the switch-current copy had the width of each half-copy sink, so each sink took the whole copy, and the floating pair would carry 40 uA at the 0 V step and 31.5 uA at VDD for IB = 30 uA.
      - output_n_ib
@@ -233,6 +234,91 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - output_n_ib, iq_3v3, and p2 and PM through gm,out
      - The stacks carry what the IB source and sink give at their own VDS, mirrored from diodes of their own size at IB, and the equations find the split of the floating current at which Mn and Mp carry the same current. The summing current sources are taken at their design VDS in the same way. The search was run again on the mended equations.
      - The output pair's current of the drawn cell in ngspice against the equations within 12% at tt, ss_cold and ff_hot on both supplies (``tests/test_class_ab.py``), and at all seven corners by ``benches/probes/class_ab_current.py``.
+   * - B1
+     - The buffer oscillated. The equations took the loop gain as a product of first-order factors, which holds only while the nulling zero sits near p2. At trial 2852 (Rz = 59 kOhm) the zero fell at 1.1 MHz, a decade under the crossover, so the loop gain stayed near Gm Rz/2 up to 10 MHz: ngspice gave a unity gain at 25.1 MHz with -42 degrees at tt, 3.3 V (the equations 12.3 MHz and 81 degrees), and the start-up transient swung the output from 1.1 to 2.5 V at all 14 conditions.
+     - serious
+     - The loop gain is solved from the nodal equations of the two output gates and the output, with each Miller branch, the floating pair between the gates, the folding-node poles, the mirror pole and the drain-gate transcapacitance of the pairs and the mirror (B10). The phase margin rows are searched 3 degrees above their limits. The search was run again.
+     - The start-up bench at every corner and supply (``make startup``). The loop gain against ngspice (to come, tetra:bench:loop and tetra:tool:confirm).
+   * - B2
+     - ngspice drops the temperature coefficients of res_xhigh_po (the kit writes its body as a behavioural resistor with tc1 = -1.47e-3 and tc2 = 2.7e-6): the shift resistor read 46.7 kOhm at -40, 27 and 125 C. In silicon v_extra and Rz fall by 12% at 125 C and rise by 11% at -40 C, A sweep at ff 125 C and 3.3 V with the shift resistor scaled to 0.784 of its value left the PMOS tail 77 mV above VDSAT at the top steps, and 35 to 38 mV at 0.667 (the low end of a 15% spread besides).
+     - serious
+     - The equations scale v_extra and Rz by the kit's coefficients at each corner's temperature. The process spread of the resistor is not in the specification's corners and is not covered.
+     - The search's headroom invariant at every corner with the scaled resistors (``design/r2r_opamp/report.md``). No ngspice run can show it while ngspice drops the coefficients.
+   * - B3
+     - The Iref source of the square-root stack sat at 0.22 V VSD at ss -40 C and 2.5 V and gave 7.20 uA (-4%), so the switch reached 0.907 of the real 4 Iref sink, over the 0.90 limit, while the equations gave 0.872. The copies into the bias cell missed by up to 5.5%.
+     - serious
+     - The equations take the stack's Iref source and the summing sources' reference at their own VSD, mirrored from diodes of their density, as M11 does for IB.
+     - The search's switch_share check at every corner and supply. ``make check-op`` prints the schematic's share: on trial 6413 it reaches 0.935 at ss -40 C and 2.5 V against 0.90 in the equations, so the 4 Iref sink's and the PMOS tail's own output conductance still part them. Not covered yet: the Monte Carlo run of the loop at the VDD step (tetra:bench:mc_40).
+   * - B4
+     - The PMOS cascode bias diode of 1 x 1 um sat 49 mV under the tables' VSG in ngspice at tt, so the summing mirror held 59 to 91 mV above VDSAT against 150 mV designed.
+     - serious
+     - The bias diodes take the shortest L that makes them 3 um wide or more (a 4 x 4 um diode came within 6 mV), and the mirror's margin above VDSAT is a search variable.
+     - The headroom invariant on the schematic (``make check-op``).
+   * - B5
+     - The IB sink under the PMOS stack held 98 mV at ss -40 C and 2.5 V against 101 mV predicted.
+     - minor
+     - The search holds every headroom at 105 mV, above the invariant's 100 mV.
+     - As B4.
+   * - B6
+     - The side-1 level shifter held 5 mV above VDSAT at ss -40 C and 2.5 V. In strong inversion its VDS - VDSAT is about V(mirror) - V(stack) + VT whatever its size, so a grid of its gm/ID and L found at most 50 mV.
+     - minor (its cascode kept 565 mV and the offset moved by 0.05 mV)
+     - The shifter is gone: the side-1 NMOS cascode ends on the mirror's gate, as the PMOS one does. The cascodes' output resistance keeps the drain difference between the sides out of the offset.
+     - As B4, for the side-1 cascode. The offset bench (to come, tetra:bench:offset).
+   * - B7
+     - The headroom rule that exempted a tail wherever both pairs conducted more than 2% of 4 Iref failed the NMOS tail at ss -40 C, 2.5 V and 1.0 to 1.1 V, where it carried 81 to 94% of its rail current in the intended band. The equations' own rule took the tails' intent from their saturation, so the NMOS tail could never fail.
+     - minor
+     - One rule in ``invariants.intended_saturated`` for the equations and the bench: a tail is out of the band where its pair carries 95% of its rail current or more, the PMOS tail also where the switch carries 95% of its current at VDD.
+     - ``tests/test_opbench.py`` (the band share at 94.9 and 95.1%, the PMOS tail under the switch).
+   * - B8
+     - From a poor starting guess ngspice returned an operating point with 4.49 mA from vdd and 0.22 mA into vss at ss -40 C and 2.5 V, and a plain ``op`` at ss -40 C and 3.3 V settled with the nulling strip at a negative resistance.
+     - minor
+     - The operating-point bench sweeps the common mode in one DC sweep from the solution at 0 V and fails any step whose vdd and vss currents differ by more than 0.5%. The start-up bench uses source stepping and fails an operating point with unequal currents in Mn and Mp.
+     - ``tests/test_opbench.py`` (currents that do not add up) and ``tests/test_startup.py``.
+   * - B9
+     - Checked and found sound: inp is the non-inverting input, the wells on the PMOS tail, no second stable state from seven starting guesses at four conditions, 1.1 to 44 nA from vdd with ibias at zero, and the output pair at +19.5% of n IB at tt, 3.3 V as predicted.
+     - none
+     - None.
+     - ``make startup`` (the current with ibias at zero).
+   * - B10
+     - With the nodal equations of B1 the loop gain's magnitude matched ngspice within 1% up to 10 MHz, but its phase at 5 MHz read 17 degrees early (Rz = 15 kOhm on trial 2852). The mirror node lagged 48 degrees at 5 MHz with only 10% less magnitude, which no pole explains: the PMOS pair and the mirror at L = 8 um carry a drain-gate transcapacitance (4/15 W L Cox in saturation) that puts a zero in the right half-plane near their transit frequency.
+     - serious (the search would have taken a design with 10 to 15 degrees less margin than it saw)
+     - The pairs' and the mirror's transconductance carry a transcapacitance of 0.4 Cgs from the tables. The equations then gave 97.6, 73.3 and -49.5 degrees at Rz = 15, 5 and 59 kOhm against ngspice's 95.6, 73 and -42.
+     - As B1.
+   * - B11
+     - The sizing of ``make size`` (trial 6413) fails both phase-margin rows in ngspice. The loop gain at tt, ss -40 C and ff 125 C on both supplies, at the 0 V, mid-supply and VDD steps, gave 27.6 to 48.1 degrees against 55.9 to 66.5 in the equations (worst at ss -40 C, 2.5 V and the VDD step), while the UGF agreed (14.58 against 14.73 MHz at tt, 3.3 V, mid-supply). A 50 mV step overshot by 17.5% at tt, 3.3 V and by 26% at ss -40 C, 2.5 V near VDD. The buffer does not oscillate: every start-up run settles.
+     - serious
+     - None yet. The equations are to be mended at the causes of B12 and B13 and the search run again, with the loop bench of the next issue judging the rows. The pm rows stay pending with these figures.
+     - ``make startup`` (it settles at all 14 conditions). The loop bench (to come, tetra:bench:loop) and the prediction check (to come, tetra:tool:confirm).
+   * - B12
+     - A common-mode path is missing from the equations: the input moves the PMOS pair's source node sp, which reaches the switch, node x, the NMOS tail and the copy sinks, and the mirror's lag turns that current into a differential error. Holding x at AC ground in ngspice raised the margin at the VDD step from 41.0 to 56.5 degrees (tt, 3.3 V) and from 27.6 to 49.5 degrees (ss -40 C, 2.5 V).
+     - serious
+     - None yet: sp and x are to join the nodal solve of the loop gain.
+     - As B11.
+   * - B13
+     - The tables hold no junction capacitance. With the drain and source areas and perimeters set to zero, ngspice's margin rose from 47.4 to 53.8 degrees at tt, 3.3 V and mid-supply. With B12 and B13 both removed, 6 to 10 degrees of the gap are still not explained.
+     - serious (part of B11)
+     - None yet: junctions of the kit per um of drain and source on the folding, mirror, gate and sp nodes.
+     - As B11.
+   * - B14
+     - The NMOS cascode bias diode can't reach 3 um at any length of the tables and falls back to 1.5 um at L = 8 um. Its VGS sat 32 to 47 mV above the tables, so the side-2 NMOS cascode held 123.5 mV against 156 mV predicted (ff 125 C, 3.3 V, VDD step).
+     - minor (above 100 mV)
+     - None yet: a longer diode of units in series, or more current in it.
+     - ``make check-op``.
+   * - B15
+     - The tail rule of B7 judges a tail only where its own pair carries 95% of its rail current, so a tail in triode all through the middle of the common mode at 3.3 V would go unjudged. Neither sizing has one: the NMOS tail leaves saturation only at turn-on, at 12% of its rail current or less.
+     - minor
+     - None yet: the band could be set from the common mode (VGS,n + VDSAT,tail + 100 mV for the NMOS tail, the mirror image for the PMOS tail).
+     - None yet.
+   * - B16
+     - The bias cell's copies run at other VDS than their diodes. MB2 and MB3 read 1.5% high and push the summing sources' reference to +5.1% and the stack's Iref to +3.0% at ff 125 C, 3.3 V, and the stack's Iref to -4.4% at ss -40 C, 2.5 V.
+     - minor
+     - None yet: MB2 and MB3 at their own VDS in the current solve.
+     - ``make check-op`` prints the switch share (0.935 at most, B3).
+   * - B17
+     - Checked and found sound: the transcapacitance of B10 is within 0.38 to 0.43 of Cgs in ngspice on both pairs and the mirror; removing the shifter moved the systematic offset by 0.055 mV or less and left MS5 and MS3 over 520 mV; nothing meant to be saturated was in triode at ss -40 C, 2.5 V or ff 125 C, 3.3 V (least 103.6 mV on the IB sink).
+     - none
+     - None.
+     - ``make check-op``.
 
 The same review compared the class-AB quiescent current of the tables' model with ngspice operating points of the stage alone, with ideal IB sources, at tt, ss -40 C and ff 125 C on both supplies. The model was within 4% in every case, and about 3.5% under ngspice. At L = 0.5 um and 3.3 V the output pair idled 54% above n x IB in both, so the loops run at longer L. It also found no pole of the folding nodes or of the floating pair below 1 GHz that the PM equation misses.
 

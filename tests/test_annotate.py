@@ -106,11 +106,42 @@ def test_missing_schematic(tmp_path, capsys):
     assert "cannot read" in capsys.readouterr().err
 
 
+SIZED_CELLS = ("r2r_pair_n", "r2r_pair_p", "r2r_bias", "r2r_constant_gm", "r2r_summing", "r2r_class_ab",
+               "r2r_compensation")
+
+
 def test_committed_schematics_match_sizing():
-    cells = ("r2r_pair_n", "r2r_pair_p", "r2r_class_ab", "r2r_compensation")
-    schematics = [str(ROOT / "xschem" / f"{cell}.sch") for cell in cells]
+    # Every cell with devices; the block r2r_opamp holds instances of these only
+    drawn = {path.stem for path in (ROOT / "xschem").glob("*.sch")} - {"r2r_opamp"}
+    assert drawn == set(SIZED_CELLS)
+    schematics = [str(ROOT / "xschem" / f"{cell}.sch") for cell in SIZED_CELLS]
     sizing_path = str(ROOT / "design" / "r2r_opamp" / "sizing.toml")
     assert cli.main(["annotate", "--check", "--sizing", sizing_path, *schematics]) == 0
+
+
+def test_a_changed_group_rewrites_exactly_its_devices(tmp_path, capsys):
+    source = tmp_path / "sizing.toml"
+    text = (ROOT / "design" / "r2r_opamp" / "sizing.toml").read_text()
+    entry = re.search(r"\[devices\.bias_copy_n\]\n(?:.*\n)*?w = (\S+)\n", text)
+    changed = text[:entry.start(1)] + "7.77" + text[entry.end(1):]
+    source.write_text(changed)
+    schematics = []
+    for cell in SIZED_CELLS:
+        schematics.append(tmp_path / f"{cell}.sch")
+        schematics[-1].write_text((ROOT / "xschem" / f"{cell}.sch").read_text())
+    assert cli.main(["annotate", "--sizing", str(source), *map(str, schematics)]) == 0
+    for path in schematics:
+        before = (ROOT / "xschem" / path.name).read_text().splitlines()
+        after = path.read_text().splitlines()
+        differ = [(old, new) for old, new in zip(before, after) if old != new]
+        if path.stem == "r2r_bias":
+            # MB2 and MB3 are the group's two devices, one W line each
+            assert len(differ) == 2 and all(new == "W=7.77" for _, new in differ)
+        else:
+            assert differ == []
+    # The committed bias cell is now stale against that sizing
+    assert cli.main(["annotate", "--check", "--sizing", str(source), str(ROOT / "xschem" / "r2r_bias.sch")]) == 1
+    assert capsys.readouterr().err.count("-> 7.77") == 2
 
 
 # RANGE CELLS

@@ -88,11 +88,15 @@ def test_missing_entry(project):
 # A REJECTED SIZING LEAVES NOTHING
 
 def test_rejected_sizing_clears_earlier_views(project):
-    good = build(project, SIZING, target="cells")
+    # The cells target netlists every cell of the block, so it takes the whole committed sizing
+    full = (ROOT / "design" / "r2r_opamp" / "sizing.toml").read_text()
+    good = build(project, full, target="cells")
     assert good.returncode == 0, good.stdout + good.stderr
     assert (project / "build" / "r2r_opamp" / "params.tcl").is_file()
 
-    broken = build(project, SIZING.replace("units = 8\n", "", 1), target="cells")
+    head, pair_n = full.split("[pair_n]\n", 1)
+    units = next(line for line in pair_n.splitlines() if line.startswith("units = "))
+    broken = build(project, head + "[pair_n]\n" + pair_n.replace(units + "\n", "", 1), target="cells")
     assert broken.returncode != 0
     assert "[pair_n] lacks 'units'" in broken.stdout + broken.stderr
     for folder in ("gds", "netlist", "r2r_opamp"):

@@ -71,7 +71,7 @@ def test_a_missing_table_is_named(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("change, message", [
-    (("trials = 3000", "trials = 0"), "'trials' = 0 is outside"),
+    (("trials = 8000", "trials = 0"), "'trials' = 0 is outside"),
     (("seed = 20261225", 'seed = "x"'), "'seed' must be an integer"),
     (("topology = \"r2r\"", "topology = \"miller\""), "topology 'miller'"),
     (("[search]", "[search]\ntime_limit = 60"), "unknown keys time_limit"),

@@ -28,7 +28,7 @@ def test_the_sizing_file_says_it_is_generated(sized):
 def test_every_group_reads_back(sized):
     found, text = sized
     groups = sizing.parse_groups(text)
-    assert set(groups) == set(found.groups) | {"cap_c", "res_z"}
+    assert set(groups) == set(found.groups) | {"cap_c", "res_z", "res_shift"}
     for name, group in found.groups.items():
         read = groups[name]
         assert (read.device, read.w, read.l, read.nf, read.units) == (group.device, group.w, group.l, group.nf,

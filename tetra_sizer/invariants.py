@@ -4,10 +4,20 @@ can't judge."""
 
 import math
 
+import numpy as np
+
 HEADROOM = 0.1  # V
 OUTPUT_MARGIN = 0.25  # output pair current against n IB
 GM_MATCH = 0.02  # gm of Mp against gm of Mn at the design corner
 RZ_FACTOR = 2.0  # Rz above 2/gm of the output device
+
+
+PAIR_ON = 0.02  # share of 4 Iref above which a pair or the current switch conducts
+BAND_SHARE = 0.95  # share of a pair's rail current past which its tail is out of the hand-over band
+
+# Devices whose intended region depends on the common mode; every other device is meant
+# to be saturated at every step
+STEERED = ("pair_n", "pair_p", "switch_p", "tail_n", "tail_p")
 
 
 class InvariantError(Exception):
@@ -34,6 +44,33 @@ def _where(condition):
 
 def _sorted(failures):
     return [text for _, text in sorted(failures, key=lambda item: item[0])]
+
+
+def intended_saturated(role, i_n, i_p, i_switch, floor):
+    """Whether the mode at each common-mode step means a device to be saturated.
+
+    i_n, i_p and i_switch are the currents of the NMOS pair, the PMOS pair and the
+    switch over the steps from 0 V to VDD, so the rail values are their last, first and
+    last entries. A pair and the switch are meant to be saturated while they carry more
+    than floor. The tails may leave saturation in the hand-over band, and a tail is out of
+    it where its pair carries at least BAND_SHARE of its current at its own rail, the PMOS
+    tail also where the switch carries BAND_SHARE of its current at VDD."""
+    i_n, i_p, i_switch = (np.atleast_1d(np.asarray(value, dtype=float)) for value in (i_n, i_p, i_switch))
+    if not (i_n.shape == i_p.shape == i_switch.shape) or i_n.size < 2:
+        raise InvariantError("intended_saturated: the pair and switch currents need the same two or more steps")
+    if not np.all(np.isfinite(np.concatenate([i_n, i_p, i_switch]))):
+        raise InvariantError("intended_saturated: a current is not a number")
+    if role == "pair_n":
+        return i_n > floor
+    if role == "pair_p":
+        return i_p > floor
+    if role == "switch_p":
+        return i_switch > floor
+    if role == "tail_n":
+        return i_n >= BAND_SHARE * i_n[-1]
+    if role == "tail_p":
+        return (i_p >= BAND_SHARE * i_p[0]) | (i_switch >= BAND_SHARE * i_switch[-1])
+    return np.ones(i_n.shape, dtype=bool)
 
 
 def headroom(points, limit=HEADROOM):

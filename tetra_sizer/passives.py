@@ -55,6 +55,11 @@ def length_for(resistance_ohm):
     return round(round((resistance_ohm - XHIGH_OFFSET) / XHIGH_PER_UM / GRID) * GRID, 2)
 
 
+def shift(v_extra, iref):
+    """The resistor of the switch reference: v_extra across it at Iref."""
+    return Resistor("res_shift", RES_DEVICE, length_for(v_extra / iref))
+
+
 def compensation(cc, rz):
     """Each branch's capacitor of Cc/2 and resistor of Rz."""
     side = square_for(cc / 2)

@@ -54,7 +54,7 @@ class Evaluation:
         """Assessment of one choice; a choice that can't be sized raises DesignError or OutsideTable."""
         sizing = r2r.size(choice, self.root, self.spec.design["ibias_ua"] * 1e-6)
         supplies = self.spec.supplies
-        arguments = [(sizing, self.root, self.avt, corner.name, supplies, corner.cload)
+        arguments = [(sizing, self.root, self.avt, corner.name, supplies, corner.cload, corner.temp)
                      for corner in self.spec.corners]
         if self.pool is None:
             found = [r2r.evaluate_corner(*item) for item in arguments]

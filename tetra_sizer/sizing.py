@@ -28,6 +28,8 @@ DESIGN_SECTION = "design"
 DEVICE_SECTION = "devices"
 COMPENSATION_SECTION = "compensation"
 COMPENSATION_KEYS = ("cap_device", "cap_w", "cap_l", "res_device", "res_l")
+SHIFT_SECTION = "shift"
+SHIFT_KEYS = ("res_device", "res_l")
 GROUP_KEYS = ("count", "role")
 
 
@@ -135,7 +137,7 @@ def parse(text, label="sizing.toml", entries=PAIR_DEVICES):
             continue
         if name == "source":
             _source(label, value)
-        elif name in (DESIGN_SECTION, DEVICE_SECTION, COMPENSATION_SECTION) and entries is PAIR_DEVICES:
+        elif name in (DESIGN_SECTION, DEVICE_SECTION, COMPENSATION_SECTION, SHIFT_SECTION) and entries is PAIR_DEVICES:
             if not isinstance(value, dict):
                 raise SizingError(f"{label}: entry '{name}' must be a table, not {value!r}")
         elif isinstance(value, dict):
@@ -177,7 +179,18 @@ def parse_groups(text, label="sizing.toml"):
             raise SizingError(f"{label}: [{DEVICE_SECTION}.{name}] repeats a pair entry")
         groups[name] = _pair(label, f"{DEVICE_SECTION}.{name}", entry, tuple(PAIR_DEVICES.values()), group=True)
     groups.update(_compensation(label, data.get(COMPENSATION_SECTION)))
+    groups["res_shift"] = _shift(label, data.get(SHIFT_SECTION))
     return groups
+
+
+def _shift(label, entry):
+    where = f"{label}: [{SHIFT_SECTION}]"
+    if not isinstance(entry, dict):
+        raise SizingError(f"{where} is missing")
+    _keys(where, entry, SHIFT_KEYS)
+    if entry["res_device"] != passives.RES_DEVICE:
+        raise SizingError(f"{where} 'res_device' must be {passives.RES_DEVICE}, not {entry['res_device']!r}")
+    return passives.Resistor("res_shift", entry["res_device"], _number(where, entry, "res_l"))
 
 
 def _compensation(label, entry):
@@ -198,3 +211,21 @@ def _compensation(label, entry):
 def load_groups(path=DEFAULT_PATH):
     path = Path(path)
     return parse_groups(_read(path), label=str(path))
+
+
+DESIGN_KEYS = ("ibias_ua", "iref_ua", "ib_ua", "n", "cc_pf", "rz_kohm", "v_extra_v", "i_cascode_ua")
+
+
+def design(path=DEFAULT_PATH):
+    """The [design] figures of a generated sizing: currents in uA, n, Cc, Rz and v_extra."""
+    path = Path(path)
+    text = _read(path)
+    parse(text, label=str(path))
+    entry = tomllib.loads(text).get(DESIGN_SECTION)
+    where = f"{path}: [{DESIGN_SECTION}]"
+    if not isinstance(entry, dict):
+        raise SizingError(f"{where} is missing")
+    _keys(where, entry, DESIGN_KEYS)
+    values = {key: _number(where, entry, key) for key in DESIGN_KEYS if key != "n"}
+    values["n"] = _count(where, entry, "n")
+    return values

@@ -14,6 +14,8 @@ DESIGN_KEYS = {
     "output_current_margin": (0.0, 0.25),  # the plan's invariant allows 25%
     "pair_balance": (0.0, 1.0),
     "switch_share_max": (0.5, 1.0),
+    "headroom_target_mv": (100.0, 500.0),  # the search's target, at or above the invariant's 100 mV
+    "pm_margin_deg": (0.0, 45.0),  # searched above the phase margin rows
 }
 SEARCH_KEYS = {"trials": (1, 100000), "seed": (0, 2**32 - 1)}
 

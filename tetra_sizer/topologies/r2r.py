@@ -5,7 +5,8 @@ The circuit behind the equations:
 - Input pairs. The PMOS pair sits in a well on its tail. A PMOS current switch,
   twice one side of the pair, shares that tail and takes its current once the
   common mode rises past Vsw = VDD - VSG(ref) - v_extra, where the reference
-  diode is a quarter of the switch at Iref. The PMOS tail gives tail_ratio of 4 Iref.
+  diode is a quarter of the switch at Iref and v_extra is the drop of Iref across a
+  res_xhigh_po strip below it. The PMOS tail gives tail_ratio of 4 Iref.
 - Square-root control. Two stacked NMOS diodes at Iref set Vtop. A third device
   with its gate at Vtop carries 4 Iref less the switch current (a 4 Iref sink at
   its source takes the switch current too), and the fourth device, with its gate
@@ -15,12 +16,14 @@ The circuit behind the equations:
   with its input on side 1. Below, cascoded NMOS current sources take the PMOS
   pair's drains. A PMOS diode copies the loop's third device, and half of that
   copy sinks at each source, which gives back what the PMOS pair takes, so the
-  class-AB floating pair on side 2 keeps IB over the common mode. Side 1 carries
-  an NMOS level shifter with its gate on the NMOS stack in place of the floating pair.
+  class-AB floating pair on side 2 keeps IB over the common mode. On side 1 the
+  NMOS cascode's drain joins the mirror's input.
 - Class AB. Stacked diodes of two units at IB, floating M5 and M6 of one unit at
   IB/2 each, Mn and Mp of 2n units, so the output pair idles at n IB. The PMOS
   stack diodes and M6 sit in wells on their own sources.
 - Compensation. Two branches of Cc/2 in series with Rz, out to each output gate.
+- Bias. ibias sinks into an NMOS diode to vss; every other current is mirrored from it
+  through reference diodes at the current density of the devices they bias.
 """
 
 import math
@@ -37,7 +40,6 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 TABLE = {NFET: "nfet_g5v0d10v5", PFET: "pfet_g5v0d10v5"}
 
-CASCODE_MARGIN = 0.15  # V above VDSAT for the mirror devices, the plan's bias target
 FLOAT_MIN_VDS = 0.1  # V kept across a floating device at the class-AB limit
 SWING_LOAD = 10e3  # ohm to mid-supply, the swing rows' load
 SWING_MARGIN = 0.15  # V, the rows' rail gap
@@ -45,10 +47,18 @@ BOTTOM_PLATE = 0.015  # share of Cc from the MIM bottom plate (metal3) to substr
 
 # The cascode bias diode runs at a small W/L, so it takes the first of these
 # lengths that gives it a width of at least BIAS_W_MIN. The tables hold 10 um
-# devices and see no narrow-width shift of VT, which the operating-point bench
-# of the schematic must confirm.
+# devices. A PMOS diode of 1/1 um sat 49 mV under the tables' VSG in ngspice at tt
+# and left the summing mirror 60 mV short, while one of 4/4 um came within 6 mV.
 BIAS_LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
-BIAS_W_MIN = 0.5
+BIAS_W_MIN = 3.0
+BIAS_W_FLOOR = 0.5  # the longest L is taken down to this width, with the headroom bench to judge it
+
+# res_xhigh_po body coefficients of the kit, about its 25 C. ngspice drops them for the
+# kit's behavioural body resistor, so the equations apply them to Rz and to the switch shift.
+XHIGH_TC1 = -1.47e-3
+XHIGH_TC2 = 2.7e-6
+XHIGH_TNOM = 25.0
+PASSIVES_TEMP = 27.0  # C at which benches/probes/passives.py measured the strips
 
 # Unit widths: near the 10 um of the tables, one model bin
 UNIT_TARGET = 10.0
@@ -56,6 +66,7 @@ UNIT_MAX = 15.0
 GRID = 0.01
 
 FREQUENCIES = np.logspace(3, 10, 281)
+TRANSCAP = 0.4  # drain-gate transcapacitance over Cgs of a saturated device, (4/15) / (2/3)
 
 # Shares of the floating current in M5, over which the output pair's balance is sought
 SPLIT_GRID = np.linspace(0.02, 0.98, 13)
@@ -155,6 +166,7 @@ SPACE = {
     "tail_ratio": ("float", 0.6, 0.95, 0.01),  # PMOS tail over the 4 Iref sink, so the switch stays under it
     "source_gm_id": ("float", 8.0, 18.0, 0.5),  # IB source and sink of the class-AB stacks
     "source_l": ("choice", (0.5, 1.0, 2.0, 4.0)),
+    "cascode_margin": ("float", 0.15, 0.4, 0.01),  # V above VDSAT at which the cascode bias holds the mirrors
 }
 
 # The plan's starting point, the first trial of every search
@@ -166,7 +178,7 @@ START = {
     "mirror_p_gm_id": 5.0, "mirror_p_l": 4.0, "mirror_n_gm_id": 5.0, "mirror_n_l": 4.0,
     "cascode_p_gm_id": 10.0, "cascode_p_l": 1.0, "cascode_n_gm_id": 10.0, "cascode_n_l": 1.0,
     "control_gm_id": 10.0, "control_l": 2.0, "tail_p_gm_id": 10.0, "tail_p_l": 2.0, "v_extra": 0.3,
-    "source_gm_id": 10.0, "source_l": 2.0, "tail_ratio": 0.85,
+    "source_gm_id": 10.0, "source_l": 2.0, "tail_ratio": 0.85, "cascode_margin": 0.15,
 }
 
 
@@ -196,7 +208,7 @@ def size(choice, root, ibias, corner="tt", vdd=3.3):
     # PMOS tail at tail_ratio of 4 Iref the copy runs (1 - tail_ratio) 2 Iref above the PMOS
     # pair's half, which the source gives up so the floating pair keeps IB.
     i_source = ib - (1 - float(choice["tail_ratio"])) * 2 * iref
-    i_cascode = iref
+    i_cascode = iref / 2
 
     def table(device):
         return devices.lookup(root, corner, TABLE[device])
@@ -231,8 +243,9 @@ def size(choice, root, ibias, corner="tt", vdd=3.3):
     groups["copy_n"] = copy
     groups["copy_diode_n"] = replace(copy, name="copy_diode_n", units=2 * copy.units, count=1,
                                      role="diode of the copy, twice a half-copy sink")
-    groups["source_iref_p"] = by_gm_id("source_iref_p", PFET, iref, "source", vds=0.3,
-                                       role="Iref source of the square-root loop's diode stack")
+    groups["source_iref_p"] = by_gm_id("source_iref_p", PFET, iref, "source", vds=0.3, count=2,
+                                       role="Iref source of the square-root loop's diode stack and of the "
+                                            "summing sources' reference diode")
 
     targets = {}
     for side, device, i_mirror, role in (("p", PFET, ib, "summing mirror, input on side 1"),
@@ -246,7 +259,7 @@ def size(choice, root, ibias, corner="tt", vdd=3.3):
         # Cascode bias diode: VGS of the cascode plus VDSAT + 150 mV of the mirror
         mirror_curve = curve(device, mirror.l)
         vgs_mirror = mirror_curve.vgs_at(i_mirror / mirror.width, 0.4, 0.0)
-        target = float(mirror_curve.at(["vdsat"], vgs_mirror, 0.4, 0.0)["vdsat"]) + CASCODE_MARGIN
+        target = float(mirror_curve.at(["vdsat"], vgs_mirror, 0.4, 0.0)["vdsat"]) + float(choice["cascode_margin"])
         targets[side] = target
         cascode_curve = curve(device, cascode.l)
         vgs_cascode = float(cascode_curve.vgs_at(ib / cascode.width, 0.8, target))
@@ -257,9 +270,9 @@ def size(choice, root, ibias, corner="tt", vdd=3.3):
             density = float(curve(device, l).at(["id"], bias_vgs, bias_vgs, 0.0)["id"])
             if i_cascode / density >= BIAS_W_MIN:
                 break
-        else:
+        if i_cascode / density < BIAS_W_FLOOR:
             raise DesignError(f"bias_{side}: the cascode bias diode needs {i_cascode / density:.3g} um at "
-                              f"L = {l:g} um, under {BIAS_W_MIN:g} um")
+                              f"L = {l:g} um, under {BIAS_W_FLOOR:g} um")
         groups[f"bias_{side}"] = _group(f"bias_{side}", device, i_cascode / density, l, 1, "cascode bias diode")
 
     # Class-AB loops: one unit each, Wp from gm matching at the quiescent current
@@ -286,15 +299,37 @@ def size(choice, root, ibias, corner="tt", vdd=3.3):
                                      ("out_p", 2 * n, 1, "output device")):
         groups[name] = Group(name, PFET, wp, l_out_p, units, nf=fingers, count=count, role=role)
 
-    # Side 1 of the summing circuit carries a level shifter of two NMOS floating units, with
-    # its gate on the NMOS stack. A PMOS half would not conduct there (its VSG is twice
-    # the stack's less the mirror's), so side 1 has none.
-    groups["shift_n"] = replace(groups["float_n"], name="shift_n", units=2, count=1,
-                                role="side-1 level shifter, two floating units")
 
     for name, device, count, role in (("source_p", PFET, 1, "IB source of the NMOS stack"),
                                       ("sink_ib_n", NFET, 1, "IB sink of the PMOS stack")):
         groups[name] = by_gm_id(name, device, ib, "source", vds=0.3, count=count, role=role)
+
+    # Bias input. ibias sinks into an NMOS diode at the IB sink's current density, so the IB sink
+    # takes its gate straight from the pin. Half copies of that diode feed PMOS diodes at the
+    # density of the PMOS sources and of the PMOS tail, and sinks of the same density feed the
+    # switch reference at Iref and the PMOS cascode bias diode at Iref/2. Each PMOS source and
+    # each mirror runs at the density of its own reference diode, so a ratio of widths sets its
+    # current. The references run at half of ibias and the cascode bias at half of Iref to keep
+    # the supply current under its row.
+    sink = groups["sink_ib_n"]
+    groups["bias_in_n"] = _group("bias_in_n", NFET, sink.width * ibias / ib, sink.l, 1, "ibias diode")
+    groups["bias_copy_n"] = _group("bias_copy_n", NFET, sink.width * ibias / 2 / ib, sink.l, 2,
+                                   "copies at ibias/2 into the PMOS reference diodes")
+    groups["bias_iref_n"] = _group("bias_iref_n", NFET, sink.width * iref / ib, sink.l, 1,
+                                   "Iref sink of the switch reference")
+    groups["bias_cascode_n"] = _group("bias_cascode_n", NFET, sink.width * i_cascode / ib, sink.l, 1,
+                                      "sink of the PMOS cascode bias diode")
+    source = groups["source_iref_p"]
+    groups["source_cascode_p"] = _group("source_cascode_p", PFET, source.width * i_cascode / iref, source.l, 1,
+                                        "source of the NMOS cascode bias diode")
+    groups["ref_source_p"] = _group("ref_source_p", PFET, source.width * ibias / 2 / iref, source.l, 1,
+                                    "reference diode of the PMOS sources, at ibias/2")
+    tail = groups["tail_p"]
+    groups["ref_tail_p"] = _group("ref_tail_p", PFET, tail.width * ibias / 2 / (tail_ratio * 4 * iref), tail.l, 1,
+                                  "reference diode of the PMOS tail, at ibias/2")
+    mirror = groups["mirror_n"]
+    groups["mirror_ref_n"] = _group("mirror_ref_n", NFET, mirror.width * iref / i_source, mirror.l, 1,
+                                    "reference diode of the summing current sources, at Iref")
 
     return Sizing(groups=groups, iref=iref, ib=ib, n=n, cc=choice["cc_pf"] * 1e-12,
                   rz=choice["rz_kohm"] * 1e3, v_extra=float(choice["v_extra"]), i_cascode=i_cascode,
@@ -318,6 +353,15 @@ class Condition:
     corner: str
     vdd: float
     cload: float
+    temp: float = PASSIVES_TEMP  # C, for the resistors' temperature coefficients
+
+
+def resistor_scale(temp):
+    """res_xhigh_po at temp against its value where the strips were measured."""
+    def body(value):
+        delta = value - XHIGH_TNOM
+        return 1 + XHIGH_TC1 * delta + XHIGH_TC2 * delta ** 2
+    return body(temp) / body(PASSIVES_TEMP)
 
 
 class Evaluator:
@@ -343,14 +387,21 @@ class Evaluator:
         headroom = {}  # device -> VDS - VDSAT, an array over the steps or one number
         at, current, vgs_of, diode = self.at, self.current, self.vgs_of, self.diode
 
-        # Square-root loop reference, switch reference and PMOS tail bias
-        vgs_a = diode("control_n", s.iref)
-        v_top = vgs_a + diode("control_n", s.iref, vsb=vgs_a)
+        # Square-root loop reference, switch reference and PMOS tail bias. The stack takes what
+        # its Iref source gives at its own VSD, mirrored from a diode of its density at Iref,
+        # and the 4 Iref sink copies the stack.
+        r_scale = resistor_scale(condition.temp)
+        vsg_source = diode("source_iref_p", s.iref)
+        i_stack = s.iref
+        for _ in range(4):
+            vgs_a = diode("control_n", i_stack)
+            v_top = vgs_a + diode("control_n", i_stack, vsb=vgs_a)
+            i_stack = float(current("source_iref_p", vsg_source, vdd - v_top))
         switch_density = 4 * s.iref / g["switch_p"].width
         vsg_ref = 1.2
         for _ in range(4):
             vsg_ref = float(self.c["switch_p"].vgs_at(switch_density, vsg_ref, 0.0))
-        v_sw = vdd - vsg_ref - s.v_extra
+        v_sw = vdd - vsg_ref - s.v_extra * r_scale
         vsg_tail = diode("tail_p", s.tail_ratio * 4 * s.iref)
 
         # The pairs see the summing devices at their design VDS; the headroom uses the solved ones
@@ -372,7 +423,7 @@ class Evaluator:
         # Square-root loop: the third device carries the 4 Iref sink less the switch current.
         # A switch current at the sink's leaves it nothing, and the NMOS tail runs away;
         # the floor only keeps the solve finite, the switch_share check rejects the case.
-        seen = np.maximum(4 * s.iref - isw, 0.01 * s.iref)
+        seen = np.maximum(4 * i_stack - isw, 0.01 * s.iref)
 
         # Its drain sits under the PMOS diode that copies its current
         v_copy = vdd - self.diode("copy_p", seen)
@@ -383,8 +434,7 @@ class Evaluator:
         v_x = devices.bisect(loop_residual, np.zeros_like(vcm), np.full_like(vcm, v_top))
         third = at("control_n", ["vdsat"], v_top - v_x, v_copy - v_x, v_x)["vdsat"]
         headroom["control_n"] = (v_copy - v_x) - third
-        source_vgs = self.vgs_of("source_iref_p", s.iref, 0.3)
-        headroom["source_iref_p"] = (vdd - v_top) - at("source_iref_p", ["vdsat"], source_vgs, vdd - v_top)["vdsat"]
+        headroom["source_iref_p"] = (vdd - v_top) - at("source_iref_p", ["vdsat"], vsg_source, vdd - v_top)["vdsat"]
 
         # NMOS side: the tail is the loop's fourth device
         def n_residual(vgs_n):
@@ -400,9 +450,13 @@ class Evaluator:
 
         # Class-AB floating pair: the summing current source and half the copy of the switch-current
         # device, less half the PMOS pair's current, which leaves IB less half the tail's error. The
-        # source mirrors a diode of its own size, so it runs at its design VDS, not at the diode's.
-        source_vgs = self.diode("mirror_n", s.i_source)
-        i_source = float(current("mirror_n", source_vgs, s.fold["n"]))
+        # source mirrors its reference diode, which an Iref source feeds at its own VSD, and runs
+        # at its design VDS, not at the diode's.
+        i_reference = s.iref
+        for _ in range(3):
+            v_reference = diode("mirror_ref_n", i_reference)
+            i_reference = float(current("source_iref_p", vsg_source, vdd - v_reference))
+        i_source = float(current("mirror_n", diode("mirror_ref_n", i_reference), s.fold["n"]))
         i_float = i_source + seen / 2 - ip / 2
         if np.any(i_float <= 0):
             raise DesignError(f"the PMOS pair takes the whole summing current at {corner}, {vdd:g} V")
@@ -413,32 +467,36 @@ class Evaluator:
         summing = self._summing(condition, i_float + i_n / 2, i_float, ab)
         headroom.update(summing.pop("headroom"))
 
-        # Modes, and the saturation each mode means: pairs while they conduct, tails outside the band
-        pn = at("pair_n", ["gm", "gds", "vdsat"], vgs_n, summing["fold_top"] - v_sn, v_sn)
-        pp = at("pair_p", ["gm", "gds", "vdsat"], v_sp - vcm, v_sp - summing["fold_bottom"])
+        # Modes for the report; the headroom takes its intent from the pair and switch currents
+        pn = at("pair_n", ["gm", "gds", "vdsat", "cgd", "cgs"], vgs_n, summing["fold_top"] - v_sn, v_sn)
+        pp = at("pair_p", ["gm", "gds", "vdsat", "cgd", "cgs"], v_sp - vcm, v_sp - summing["fold_bottom"])
         gm_n = pn["gm"] * g["pair_n"].width
         gm_p = pp["gm"] * g["pair_p"].width
         gm = gm_n + gm_p
         tn = at("control_n", ["vdsat"], v_x, v_sn)
         tp = at("tail_p", ["vdsat"], vsg_tail, vdd - v_sp)
-        on_n = i_n > 0.02 * 4 * s.iref
-        on_p = ip > 0.02 * 4 * s.iref
+        floor = invariants.PAIR_ON * 4 * s.iref
+        on_n = i_n > floor
+        on_p = ip > floor
         tail_n_sat = v_sn - tn["vdsat"] >= HEADROOM
         tail_p_sat = (vdd - v_sp) - tp["vdsat"] >= HEADROOM
         mode = np.where(on_n & on_p & tail_n_sat & tail_p_sat, "both",
                         np.where(on_n & ~on_p & tail_n_sat, "nmos",
                                  np.where(on_p & ~on_n & tail_p_sat, "pmos", "hand-over")))
-        band = mode == "hand-over"
-        headroom["pair_n"] = np.where(on_n, (summing["fold_top"] - v_sn) - pn["vdsat"], np.inf)
-        headroom["pair_p"] = np.where(on_p, (v_sp - summing["fold_bottom"]) - pp["vdsat"], np.inf)
-        headroom["tail_n"] = np.where(band | ~on_n, np.inf, v_sn - tn["vdsat"])
-        headroom["tail_p"] = np.where(band, np.inf, (vdd - v_sp) - tp["vdsat"])
+
+        def intended(role, margin):
+            return np.where(invariants.intended_saturated(role, i_n, ip, isw, floor), margin, np.inf)
+
+        headroom["pair_n"] = intended("pair_n", (summing["fold_top"] - v_sn) - pn["vdsat"])
+        headroom["pair_p"] = intended("pair_p", (v_sp - summing["fold_bottom"]) - pp["vdsat"])
+        headroom["tail_n"] = intended("tail_n", v_sn - tn["vdsat"])
+        headroom["tail_p"] = intended("tail_p", (vdd - v_sp) - tp["vdsat"])
         headroom["sink_n"] = v_x - at("sink_n", ["vdsat"], vgs_a, v_x)["vdsat"]
 
         # Small signal: the Miller pair with two nulling branches and the input mirror's doublet
         r_top = self._cascode_r(summing["top"], pn["gds"] * g["pair_n"].width)
         copy_vgs = self.vgs_of("copy_n", seen / 2, summing["fold_bottom"])
-        copy = at("copy_n", ["gm", "gds"], copy_vgs, summing["fold_bottom"])
+        copy = at("copy_n", ["gm", "gds", "cgd"], copy_vgs, summing["fold_bottom"])
         summing["gm_copy_n"] = copy["gm"] * g["copy_n"].width
         r_bottom = self._cascode_r(summing["bottom"], pp["gds"] * g["pair_p"].width + copy["gds"] * g["copy_n"].width)
         r_sum = r_top * r_bottom / (r_top + r_bottom)
@@ -450,18 +508,61 @@ class Evaluator:
         gbw = gm / (2 * math.pi * cc)
         p1 = gbw / gain
         p2 = gm_out * cc / (2 * math.pi * (c1 * c2 + cc * (c1 + c2)))
-        zero_r = s.rz / 2 - 1 / gm_out  # both branches in parallel: Rz/2 in series with Cc
-        p3 = 1 / (2 * math.pi * (s.rz / 2) * c1)
+        rz = s.rz * r_scale
+        zero_r = rz / 2 - 1 / gm_out  # both branches in parallel: Rz/2 in series with Cc
+        p3 = 1 / (2 * math.pi * (rz / 2) * c1)
         p_top = summing["pole_top"]
 
-        jf = 1j * FREQUENCIES[None, :]
+        # Folding nodes: each pair's signal reaches the gates through a cascode, whose source
+        # carries the cascode's Cgs and the Cgd of the pair and summing devices. Junctions are
+        # left out, since the tables hold none.
+        c_fold_top = summing["top"]["c_fold"] + pn["cgd"] * g["pair_n"].width
+        c_fold_bottom = (summing["bottom"]["c_fold"] + pp["cgd"] * g["pair_p"].width
+                         + copy["cgd"] * g["copy_n"].width)
+        p_fold_top = summing["top"]["gm_c"] / (2 * math.pi * c_fold_top)
+        p_fold_bottom = summing["bottom"]["gm_c"] / (2 * math.pi * c_fold_bottom)
+
+        # Loop gain of the buffer from the nodal equations of the two gate nodes and the output.
+        # The NMOS pair's signal and the mirrored half of the PMOS pair's reach gp, the direct
+        # half of the PMOS pair's reaches gn, and the floating pair couples the two gates. With
+        # one lumped gate node and products of first-order factors the equations put the unity
+        # gain at 12 MHz and 81 degrees where ngspice gave 25 MHz and -42 degrees (design review, B1).
         column = lambda value: (value * np.ones_like(gm))[:, None]
-        # Half of each pair's signal crosses the input mirror (the PMOS pair's through the level shifter)
-        h = (1 + jf / (2 * column(p_top))) / (1 + jf / column(p_top))
-        zero = 1 + jf * 2 * math.pi * column(cc * zero_r)
-        factors = [1 + jf / column(pole) for pole in (p1, p2, p3)]
-        loop = column(gain) * h * zero / (factors[0] * factors[1] * factors[2])
-        phase = np.degrees(np.angle(h) + np.angle(zero) - sum(np.angle(factor) for factor in factors))
+        jw = 2j * math.pi * FREQUENCIES[None, :]
+        jf = jw / (2 * math.pi)
+        # A long device's drain follows its gate through the channel charge as well as through gm
+        # (a transcapacitance of 4/15 W L Cox in saturation, TRANSCAP of Cgs), a zero in the right
+        # half-plane near its transit frequency. The PMOS pair and the mirror at L = 8 um put it
+        # near the crossover, which cost 10 to 15 degrees against ngspice without it.
+        pair_n = column(gm_n) - jw * column(TRANSCAP * pn["cgs"] * g["pair_n"].width)
+        pair_p = column(gm_p) - jw * column(TRANSCAP * pp["cgs"] * g["pair_p"].width)
+        mirror = (1 - jw * column(summing["top"]["cdg_m"] / summing["gm_mirror_p"])) / (1 + jf / column(p_top))
+        top = 1 / (1 + jf / column(p_fold_top))
+        bottom = 1 / (1 + jf / column(p_fold_bottom))
+        into_gp = -(pair_n * (1 + mirror) / 2 * top + pair_p * mirror / 2 * bottom)
+        into_gn = -pair_p / 2 * bottom
+        branch = jw * (s.cc / 2) / (1 + jw * (s.cc / 2) * rz)
+        plate = BOTTOM_PLATE * s.cc / 2
+        y_p = branch + jw * column(ab["cgd_p"])
+        y_n = branch + jw * column(ab["cgd_n"])
+        g5, g6, d5, d6 = (column(ab[key]) for key in ("gm_5", "gm_6", "gds_5", "gds_6"))
+        admittance = np.empty((len(gm), len(FREQUENCIES), 3, 3), dtype=complex)
+        admittance[..., 0, 0] = (1 / column(r_top) + jw * column(ab["c_gp"] + summing["top"]["c_drain"] + plate)
+                                 + y_p + g6 + d5 + d6)
+        admittance[..., 0, 1] = -g5 - d5 - d6
+        admittance[..., 0, 2] = -y_p
+        admittance[..., 1, 0] = -g6 - d5 - d6
+        admittance[..., 1, 1] = (1 / column(r_bottom) + jw * column(ab["c_gn"] + summing["bottom"]["c_drain"] + plate)
+                                 + y_n + g5 + d5 + d6)
+        admittance[..., 1, 2] = -y_n
+        admittance[..., 2, 0] = column(ab["gm_out_p"]) - y_p
+        admittance[..., 2, 1] = column(ab["gm_out_n"]) - y_n
+        admittance[..., 2, 2] = column(gds_out) + jw * c2 + y_p + y_n
+        current = np.zeros((len(gm), len(FREQUENCIES), 3), dtype=complex)
+        current[..., 0] = into_gp
+        current[..., 1] = into_gn
+        loop = np.linalg.solve(admittance, current[..., None])[..., 2, 0]
+        phase = np.degrees(np.unwrap(np.angle(loop), axis=1))
         ugf, pm = self._crossing(np.abs(loop), phase)
 
         out.update({
@@ -470,7 +571,7 @@ class Evaluator:
             "gain_db": 20 * np.log10(gain), "gbw_mhz": gbw / 1e6, "ugf_mhz": ugf / 1e6, "pm_deg": pm,
             "p2_mhz": p2 / 1e6, "p3_mhz": p3 / 1e6 * np.ones_like(gm),
             "zero_mhz": np.where(zero_r > 0, 1, -1) / (2 * math.pi * cc * np.maximum(abs(zero_r), 1e-3)) / 1e6,
-            "pole_top_mhz": p_top / 1e6, "c1": c1, "c2": c2, "cc": cc, "r_sum": r_sum,
+            "pole_top_mhz": p_top / 1e6, "fold_top_mhz": p_fold_top / 1e6, "fold_bottom_mhz": p_fold_bottom / 1e6, "c1": c1, "c2": c2, "cc": cc, "r_sum": r_sum,
             "i_mn_ua": ab["i_mn"] * 1e6, "i_mp_ua": ab["i_mp"] * 1e6, "i_q_ua": ab["i_q"] * 1e6,
             "gm_out_n": ab["gm_out_n"], "gm_out_p": ab["gm_out_p"], "gm_out": gm_out,
         })
@@ -574,8 +675,9 @@ class Evaluator:
               at("out_n", names, self.vgs_of("out_n", i_q, vdd / 2), vdd / 2).items()}
         op = {key: value * (1 if key == "vdsat" else g["out_p"].width) for key, value in
               at("out_p", names, self.vgs_of("out_p", i_q, vdd / 2), vdd / 2).items()}
-        fn = at("float_n", ["cgs", "cgd", "vdsat"], v_stack_n - v_gn, v_gp - v_gn, v_gn)
-        fp = at("float_p", ["cgs", "cgd", "vdsat"], v_gp - v_stack_p, v_gp - v_gn)
+        fn = at("float_n", ["cgs", "cgd", "vdsat", "gm", "gmbs", "gds"], v_stack_n - v_gn, v_gp - v_gn, v_gn)
+        fp = at("float_p", ["cgs", "cgd", "vdsat", "gm", "gds"], v_gp - v_stack_p, v_gp - v_gn)
+        w5, w6 = g["float_n"].width, g["float_p"].width
         sink = at("sink_ib_n", ["vdsat"], vgs_sink, v_stack_p)["vdsat"]
         source = at("source_p", ["vdsat"], vsg_source, vdd - v_stack_n)["vdsat"]
 
@@ -585,6 +687,13 @@ class Evaluator:
             "gm_out": on["gm"] + op["gm"], "gm_out_n": on["gm"], "gm_out_p": op["gm"],
             "gds_out": on["gds"] + op["gds"], "gds_p": op["gds"], "cgd_out": on["cgd"] + op["cgd"],
             # Cgd of Mn and Mp is part of Cc, so C1 takes the rest of their gate capacitance
+            # Each gate node on its own: Cgg of its output device less the Cgd in the Miller
+            # network, and the floating devices' capacitances to their gates, which sit on the stacks
+            "c_gn": (on["cgg"] - on["cgd"]) + fn["cgs"] * w5 + fp["cgd"] * w6,
+            "c_gp": (op["cgg"] - op["cgd"]) + fn["cgd"] * w5 + fp["cgs"] * w6,
+            "cgd_n": on["cgd"], "cgd_p": op["cgd"],
+            "gm_5": (fn["gm"] + fn["gmbs"]) * w5, "gds_5": fn["gds"] * w5, "gm_6": fp["gm"] * w6,
+            "gds_6": fp["gds"] * w6,
             "c_gates": (on["cgg"] - on["cgd"]) + (op["cgg"] - op["cgd"])
                        + (fn["cgs"] + fn["cgd"]) * g["float_n"].width + (fp["cgs"] + fp["cgd"]) * g["float_p"].width,
             "headroom": {
@@ -601,7 +710,7 @@ class Evaluator:
 
     def _summing(self, condition, i_top, i_float, ab):
         """The PMOS mirror on top at i_top a device, the NMOS current sources below with i_float
-        in their cascodes, and the side-1 level shifter between them."""
+        in their cascodes, side 1 of each ending on the mirror's gate."""
         s = self.sizing
         g = s.groups
         vdd = condition.vdd
@@ -618,14 +727,16 @@ class Evaluator:
             vds_m = devices.bisect(residual, np.zeros_like(cascode_current), np.full_like(cascode_current, v_bias))
             device_current = i_top if side == "p" else np.full_like(i_top, s.i_source)
             vgs_m = self.vgs_of(mirror.name, device_current, vds_m)
-            m = at(mirror.name, ["gm", "gds", "vdsat", "cgg"], vgs_m, vds_m)
-            k = at(cascode.name, ["gm", "gds", "gmbs", "vdsat", "cgd"], v_bias - vds_m, gate - vds_m, vds_m)
+            m = at(mirror.name, ["gm", "gds", "vdsat", "cgg", "cgd", "cgs"], vgs_m, vds_m)
+            k = at(cascode.name, ["gm", "gds", "gmbs", "vdsat", "cgd", "cgs"], v_bias - vds_m, gate - vds_m, vds_m)
             key = "top" if side == "p" else "bottom"
             result[key] = {"gm_c": (k["gm"] + k["gmbs"]) * cascode.width, "gds_c": k["gds"] * cascode.width,
                            "gds_m": m["gds"] * mirror.width, "vdsat_c": k["vdsat"], "vds_m": vds_m,
-                           "vgs_m": vgs_m}
+                           "vgs_m": vgs_m, "c_fold": k["cgs"] * cascode.width + m["cgd"] * mirror.width,
+                           "cdg_m": TRANSCAP * m["cgs"] * mirror.width}
             result[f"gm_{mirror.name}"] = m["gm"] * mirror.width
             result["c_drains"] = result["c_drains"] + k["cgd"] * cascode.width
+            result[key]["c_drain"] = k["cgd"] * cascode.width
             result["headroom"][mirror.name] = vds_m - m["vdsat"]
             result["headroom"][cascode.name] = (gate - vds_m) - k["vdsat"]
             if side == "p":
@@ -639,21 +750,16 @@ class Evaluator:
                 result["fold_bottom"] = vds_m
                 bottom = result["bottom"]
 
-        # Side 1: the input cascode ends on the mirror's gate, and the level shifter hangs below it
+        # Side 1: both cascodes end on the mirror's gate
         k1 = at("cascode_p", ["vdsat"], self.diode("bias_p", s.i_cascode) - top["vds_m"],
                 top["vgs_m"] - top["vds_m"], top["vds_m"])
         result["headroom"]["cascode_p"] = np.minimum(result["headroom"]["cascode_p"],
                                                      (top["vgs_m"] - top["vds_m"]) - k1["vdsat"])
 
-        def shift_residual(v_low):
-            return self.current("shift_n", ab["v_stack_n"] - v_low, v_input - v_low, v_low) - i_float
-
-        v_low = devices.bisect(shift_residual, np.zeros_like(i_float), v_input)
         v_bias_n = self.diode("bias_n", s.i_cascode)
-        k1 = at("cascode_n", ["vdsat"], v_bias_n - bottom["vds_m"], v_low - bottom["vds_m"], bottom["vds_m"])
+        k1 = at("cascode_n", ["vdsat"], v_bias_n - bottom["vds_m"], v_input - bottom["vds_m"], bottom["vds_m"])
         result["headroom"]["cascode_n"] = np.minimum(result["headroom"]["cascode_n"],
-                                                     (v_low - bottom["vds_m"]) - k1["vdsat"])
-        result["v_shift"] = v_input - v_low
+                                                     (v_input - bottom["vds_m"]) - k1["vdsat"])
         return result
 
     @staticmethod
@@ -683,8 +789,8 @@ class Evaluator:
     def _offset_terms(self, summing, gm_n, gm_p):
         """Squared current errors at the summing node, A^2, by device pair.
 
-        A mismatch of the floating devices or of the level shifter moves the class-AB
-        current, which both sides carry alike, so it gives no offset. The cascodes are
+        A mismatch of the floating devices moves the class-AB current, which both sides
+        carry alike, so it gives no offset. The cascodes are
         left out, since their source degeneration divides their error by their gain."""
         g = self.sizing.groups
 
@@ -704,7 +810,7 @@ class Evaluator:
         s = self.sizing
         branches = {
             "ibias": s.ibias,  # into the bias pin
-            "PMOS reference": s.ibias,
+            "PMOS reference diodes": s.ibias,  # two at ibias/2
             "control stack": s.iref,
             "switch reference": s.iref,
             "switch-current device": seen[mid],
@@ -749,8 +855,8 @@ FIGURES = {
     "loop.gain_db": (lambda o: _least(o["gain_db"]),
                      "least over the steps of Gm Rsum (gm,n + gm,p) (ro,n || ro,p)"),
     "loop.ugf_mhz": (lambda o: _least(o["ugf_mhz"]),
-                     "least over the steps of the unity crossing of the loop gain with p1, p2, the nulling zero "
-                     "and pole and the mirror doublets"),
+                     "least over the steps of the unity crossing of the loop gain, solved on the nodes of both "
+                     "output gates and the output"),
     "loop.pm_deg": (lambda o: _least(o["pm_deg"]), "least over the steps of 180 deg plus the phase at the crossing"),
     "loop.gbw_spread_pct": (lambda o: o["gbw_spread_pct"],
                             "largest deviation of Gm / (2 pi Cc) from its mean over the VDD/20 steps"),
@@ -780,13 +886,13 @@ def area(sizing):
     return 1.5 * (4 * gates + capacitor + resistor)
 
 
-def evaluate_corner(sizing, root, avt, corner, supplies, cload):
+def evaluate_corner(sizing, root, avt, corner, supplies, cload, temp=PASSIVES_TEMP):
     """Figures at one corner on every supply; kept at module level for worker processes."""
     evaluator = Evaluator(sizing, root, avt)
     results = {}
     for vdd in supplies:
         try:
-            results[vdd] = evaluator.run(Condition(corner, vdd, cload))
+            results[vdd] = evaluator.run(Condition(corner, vdd, cload, temp))
         except OutsideTable as error:
             results[vdd] = {"error": str(error)}
     return corner, results
@@ -819,9 +925,12 @@ class Assessment:
 
 
 def _design_target(spec, row):
-    """The offset row is searched at the design target, under the specification's limit."""
+    """Rows searched at a design target inside the specification's limit: the offset, and the
+    phase margin, which the equations read 10 to 15 degrees above ngspice's loop gain."""
     if row.figure == "offset.vos_mv" and row.maximum is not None:
         return min(row.maximum, spec.design["offset_target_mv"])
+    if row.figure == "loop.pm_deg" and row.minimum is not None:
+        return row.minimum + spec.design["pm_margin_deg"]
     return None
 
 
@@ -855,7 +964,11 @@ def assess(sizing, spec, outputs):
 
         target = _design_target(spec, row)
         for corner_name, vdd, value in values:
-            if target is not None:
+            if target is not None and row.minimum is not None:
+                shortfall = (target - value) / target if math.isfinite(value) and value < target else 0.0
+                shortfall = shortfall if math.isfinite(value) else 1.0
+                limit = f">= {target:g} {row.unit} (design target)"
+            elif target is not None:
                 shortfall = (value - target) / target if math.isfinite(value) and value > target else 0.0
                 shortfall = shortfall if math.isfinite(value) else 1.0
                 limit = f"<= {target:g} {row.unit} (design target)"
@@ -918,7 +1031,7 @@ def _invariants(sizing, spec, outputs):
 
     design = outputs.get(("tt", max(spec.supplies)))
     failures = {
-        "headroom": invariants.headroom(points),
+        "headroom": invariants.headroom(points, limit=spec.design["headroom_target_mv"] * 1e-3),
         "ib_over_tail": invariants.ib_over_tail(sizing.ib, tails),
         "monticelli_2x": invariants.monticelli_2x(g),
         "output_n_ib": invariants.output_n_ib(sizing.ib, sizing.n, currents,
@@ -952,10 +1065,11 @@ def _grades(sizing, spec, outputs):
     """Worst miss of each invariant as a share of its limit, 0 where met."""
     headroom, tails, output, rz, match = 0.0, 0.0, 0.0, 0.0, 0.0
     margin = spec.design["output_current_margin"]
+    target = spec.design["headroom_target_mv"] * 1e-3
     for (corner, vdd), found in outputs.items():
         for value in found["headroom"].values():
             least = float(np.min(np.where(np.isfinite(value), value, np.inf)))
-            headroom = max(headroom, (HEADROOM - least) / HEADROOM)
+            headroom = max(headroom, (target - least) / target)
         tail = max(float(np.max(found["i_n"])), float(np.max(found["i_p"] + found["i_switch"])))
         tails = max(tails, (tail - sizing.ib) / sizing.ib)
         error = float(np.max(np.abs(found["i_q_ua"] * 1e-6 / (sizing.n * sizing.ib) - 1)))

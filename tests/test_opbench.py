@@ -1,0 +1,277 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tetra_sizer import invariants, kit, opbench, sizing, spec as specs, tables
+from tetra_sizer.device import curves
+from tetra_sizer.topologies import r2r
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+DESIGN = {"ibias_ua": 5.0, "iref_ua": 7.5, "ib_ua": 33.0, "n": 3}
+FLOOR = invariants.PAIR_ON * 4 * 7.5e-6
+
+
+@pytest.fixture(scope="module")
+def found():
+    return opbench.devices((CASES / "opbench_block.spice").read_text())
+
+
+# NETLIST
+
+def test_every_mos_device_is_found_with_its_path(found):
+    paths = [device.path for device in found]
+    assert paths == ["x1.xpn.xm1", "x1.xpn.xm2", "x1.xpp.xm3", "x1.xpp.xm4", "x1.xgm.xmc5", "x1.xgm.xmc6",
+                     "x1.xgm.xmc10", "x1.xgm.xmc11", "x1.xab.xmn", "x1.xab.xmp"]
+    assert {device.path: device.kind for device in found}["x1.xab.xmp"] == "p"
+    assert found[0].probe("id") == "@m.x1.xpn.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]"
+    assert found[0].cell == "r2r_pair_n"
+
+
+def test_a_missing_subcircuit_fails():
+    text = (CASES / "opbench_block.spice").read_text().replace(".subckt r2r_class_ab", ".subckt r2r_other")
+    with pytest.raises(opbench.OpBenchError, match="no subcircuit r2r_class_ab"):
+        opbench.devices(text)
+
+
+def test_a_missing_output_device_fails():
+    text = (CASES / "opbench_block.spice").read_text().replace("XMP out", "XMQ out")
+    with pytest.raises(opbench.OpBenchError, match="x1.xab.xmp"):
+        opbench.devices(text)
+
+
+# TABLE
+
+def table(found, rows):
+    """An op table as ngspice writes it: rows of (vcm, {path: (id, margin)}) with every other value fixed."""
+    header = ["v-sweep", "out_v", "iq", "iss"] + [f"node_{node}" for node in opbench.NODES]
+    header += [f"{device.vector}_{key}" for device in found for key in ("id", "margin")]
+    lines = [" ".join(header)]
+    for vcm, values in rows:
+        words = [vcm, 1.65, 300e-6, 300e-6] + [1.0] * len(opbench.NODES)
+        for device in found:
+            idle = 99e-6 if device.path in opbench.OUTPUT.values() else 10e-6
+            current, margin = values.get(device.path, (idle, 0.5))
+            words += [current, margin]
+        lines.append(" ".join(f"{word:.8e}" for word in words))
+    return "\n".join(lines) + "\n"
+
+
+def rails(found, middle=None, low=None, high=None):
+    """Three steps (0 V, mid, VDD) of a block whose pairs hand over as the circuit does."""
+    low = low or {}
+    middle = middle or {}
+    high = high or {}
+    zero = {"x1.xpn.xm1": (1e-12, -1.0), "x1.xpn.xm2": (1e-12, -1.0), "x1.xpp.xm3": (14e-6, 0.6),
+            "x1.xpp.xm4": (14e-6, 0.6), "x1.xgm.xmc11": (0.0, 0.5), "x1.xgm.xmc5": (0.1e-6, -0.2)}
+    mid = {"x1.xpn.xm1": (1.5e-6, 1.0), "x1.xpn.xm2": (1.5e-6, 1.0), "x1.xpp.xm3": (8e-6, 0.6),
+           "x1.xpp.xm4": (8e-6, 0.6), "x1.xgm.xmc11": (10e-6, 0.5), "x1.xgm.xmc5": (3e-6, 0.05),
+           "x1.xgm.xmc10": (26e-6, 0.05)}
+    top = {"x1.xpn.xm1": (5.5e-6, 1.0), "x1.xpn.xm2": (5.5e-6, 1.0), "x1.xpp.xm3": (1e-12, -1.0),
+           "x1.xpp.xm4": (1e-12, -1.0), "x1.xgm.xmc11": (26e-6, 0.5), "x1.xgm.xmc5": (11e-6, 0.5)}
+    return [(0.0, {**zero, **low}), (1.65, {**mid, **middle}), (3.3, {**top, **high})]
+
+
+def test_the_table_reads_back(found):
+    steps = opbench.read(table(found, rails(found)), found, [0.0, 1.65, 3.3])
+    assert [step.vcm for step in steps] == [0.0, 1.65, 3.3]
+    assert steps[1].current["x1.xgm.xmc5"] == pytest.approx(3e-6)
+    assert steps[2].margin["x1.xab.xmn"] == pytest.approx(0.5)
+    assert steps[0].node["gp"] == pytest.approx(1.0)
+
+
+def test_a_missing_column_fails(found):
+    text = table(found, rails(found)).replace("x1_xab_xmp_margin", "x1_xab_xmp_other")
+    with pytest.raises(opbench.OpBenchError, match="no column x1_xab_xmp_margin"):
+        opbench.read(text, found, [0.0])
+
+
+def test_a_garbled_value_fails(found):
+    lines = table(found, rails(found)).splitlines()
+    lines[2] = lines[2].replace("1.65000000e+00", "1.65e+0x", 1)
+    with pytest.raises(opbench.OpBenchError, match="unparsed line"):
+        opbench.read("\n".join(lines), found, [0.0, 1.65, 3.3])
+
+
+def test_a_short_row_fails(found):
+    lines = table(found, rails(found)).splitlines()
+    lines[2] = lines[2].rsplit(" ", 1)[0]
+    with pytest.raises(opbench.OpBenchError, match="values for"):
+        opbench.read("\n".join(lines), found, [0.0, 1.65, 3.3])
+
+
+def test_a_step_with_no_row_fails(found):
+    with pytest.raises(opbench.OpBenchError, match="0 rows at the common mode 2 V"):
+        opbench.read(table(found, rails(found)), found, [0.0, 2.0])
+
+
+def test_an_empty_table_fails(found):
+    with pytest.raises(opbench.OpBenchError, match="empty"):
+        opbench.read("", found, [0.0])
+
+
+def test_currents_that_do_not_add_up_fail(found):
+    text = table(found, rails(found)).replace("3.00000000e-04 3.00000000e-04", "3.00000000e-04 2.98000000e-04", 1)
+    with pytest.raises(opbench.OpBenchError, match="false operating point"):
+        opbench.read(text, found, [0.0, 1.65, 3.3])
+
+
+# INTENT AND INVARIANTS ON BENCH OUTPUT
+
+def failures(found, rows):
+    steps = opbench.read(table(found, rows), found, [row[0] for row in rows])
+    points, currents = opbench.judge(steps, found, {}, DESIGN, "tt", 3.3)
+    return invariants.headroom(points), invariants.output_n_ib(33e-6, 3, currents)
+
+
+def test_devices_out_of_their_mode_are_not_judged(found):
+    # Off pairs, both tails in the band and the switch when off all sit under 100 mV here
+    headroom, _ = failures(found, rails(found))
+    assert headroom == []
+
+
+def test_the_nmos_tail_is_judged_past_the_band(found):
+    # At 96% of its rail current the NMOS tail is out of the band and must be saturated
+    rows = rails(found, middle={"x1.xpn.xm1": (5.28e-6, 1.0), "x1.xpn.xm2": (5.28e-6, 1.0)})
+    headroom, _ = failures(found, rows)
+    assert headroom == ["xgm.xmc5 at tt, 3.3 V, common mode 1.650 V: VDS - VDSAT = 50 mV, under 100 mV"]
+    # At 94% it is in the band
+    rows = rails(found, middle={"x1.xpn.xm1": (5.17e-6, 1.0), "x1.xpn.xm2": (5.17e-6, 1.0)})
+    assert failures(found, rows)[0] == []
+
+
+def test_headroom_just_past_its_limit(found):
+    assert failures(found, rails(found, high={"x1.xab.xmn": (99e-6, 0.1001)}))[0] == []
+    headroom, _ = failures(found, rails(found, high={"x1.xab.xmn": (99e-6, 0.0999)}))
+    assert headroom == ["xab.xmn at tt, 3.3 V, common mode 3.300 V: VDS - VDSAT = 100 mV, under 100 mV"]
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.08), (0.08, 0.02)])
+def test_the_worst_headroom_leads_in_either_order(found, first, second):
+    rows = rails(found, low={"x1.xab.xmn": (99e-6, first)}, high={"x1.xab.xmp": (99e-6, second)})
+    headroom, _ = failures(found, rows)
+    assert len(headroom) == 2
+    assert "= 20 mV" in headroom[0]
+
+
+def test_output_current_just_past_25_percent(found):
+    inside = {"x1.xab.xmn": (99e-6 * 1.2499, 0.5), "x1.xab.xmp": (99e-6 * 0.7501, 0.5)}
+    assert failures(found, rails(found, middle=inside))[1] == []
+    outside = {"x1.xab.xmn": (99e-6 * 1.2501, 0.5)}
+    _, current = failures(found, rails(found, middle=outside))
+    assert current == ["out_n at tt, 3.3 V, common mode 1.650 V: 123.8 uA is +25% from n IB = 99.0 uA"]
+    under = {"x1.xab.xmp": (99e-6 * 0.7499, 0.5)}
+    assert failures(found, rails(found, middle=under))[1][0].startswith("out_p at tt, 3.3 V, common mode 1.650 V")
+
+
+@pytest.mark.parametrize("high, low", [(140e-6, 60e-6), (60e-6, 140e-6)])
+def test_the_worst_output_current_leads_in_either_order(found, high, low):
+    rows = rails(found, low={"x1.xab.xmn": (high, 0.5)}, high={"x1.xab.xmn": (low, 0.5)})
+    _, current = failures(found, rows)
+    assert "140.0 uA is +41%" in current[0]
+
+
+def test_the_summary_gives_the_largest_switch_share(found):
+    rows = rails(found, middle={"x1.xgm.xmc6": (30e-6, 0.5)}, high={"x1.xgm.xmc6": (28e-6, 0.5)})
+    steps = opbench.read(table(found, rows), found, [0.0, 1.65, 3.3])
+    # 26 uA of the switch into a 28 uA sink at VDD, against 10 into 30 at mid-supply
+    assert opbench.summary({("tt", 3.3): steps})[0].endswith("switch up to 0.929 of the 4 Iref sink")
+
+
+def test_one_step_is_not_enough(found):
+    steps = opbench.read(table(found, rails(found)[:1]), found, [0.0])
+    with pytest.raises(opbench.OpBenchError, match="two or more"):
+        opbench.judge(steps, found, {}, DESIGN, "tt", 3.3)
+
+
+@pytest.mark.parametrize("share, judged", [(0.949, False), (0.951, True)])
+def test_tail_intent_at_the_band_share(share, judged):
+    i_n = np.array([0.0, share * 10e-6, 10e-6])
+    i_p = np.array([20e-6, 5e-6, 0.0])
+    i_switch = np.array([0.0, 10e-6, 20e-6])
+    assert bool(invariants.intended_saturated("tail_n", i_n, i_p, i_switch, FLOOR)[1]) is judged
+
+
+def test_the_pmos_tail_is_judged_while_it_feeds_the_switch():
+    i_n = np.array([0.0, 5e-6, 10e-6])
+    i_p = np.array([20e-6, 10e-6, 0.0])
+    i_switch = np.array([0.0, 10e-6, 20e-6])
+    assert list(invariants.intended_saturated("tail_p", i_n, i_p, i_switch, FLOOR)) == [True, False, True]
+
+
+@pytest.mark.parametrize("current, judged", [(FLOOR * 0.99, False), (FLOOR * 1.01, True)])
+def test_a_pair_is_judged_once_it_conducts(current, judged):
+    i_n = np.array([current, 5e-6, 10e-6])
+    i_p = np.array([20e-6, 10e-6, 0.0])
+    assert bool(invariants.intended_saturated("pair_n", i_n, i_p, i_p, FLOOR)[0]) is judged
+
+
+def test_garbled_currents_fail_the_intent():
+    with pytest.raises(invariants.InvariantError, match="not a number"):
+        invariants.intended_saturated("tail_n", [0.0, math.nan], [1.0, 0.0], [0.0, 1.0], FLOOR)
+    with pytest.raises(invariants.InvariantError, match="same two or more steps"):
+        invariants.intended_saturated("tail_n", [0.0, 1.0], [1.0], [0.0, 1.0], FLOOR)
+
+
+def test_pending_rows_of_invariants_are_read(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# x\ntetra:invariant:headroom     a reason of words\nr2r_opamp:spec:gain_3v3*   more words\n")
+    assert opbench.pending_invariants(path) == {"headroom"}
+
+
+# THE DRAWN BLOCK IN NGSPICE
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    """The operating-point bench of the committed block at tt and 3.3 V, mid-supply and the rails."""
+    for tool in ("xschem", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"the operating-point bench needs {tool}")
+    folder = tmp_path_factory.mktemp("op")
+    built = ROOT / "build" / "benches" / "r2r_op.spice"
+    if not built.is_file():
+        result = subprocess.run(["make", "--no-print-directory", "benches"], cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            pytest.fail(f"make benches failed: {(result.stdout + result.stderr)[-300:]}")
+    body = built.read_text()
+    devices = opbench.devices(body)
+    spec = specs.load(ROOT / "spec" / "r2r_opamp.toml")
+    corner = next(corner for corner in spec.corners if corner.name == "tt")
+    design = sizing.design(ROOT / "design" / "r2r_opamp" / "sizing.toml")
+    vcms = [0.0, 1.65, 3.3]
+    _, _, steps = opbench._run((body, kit.find(), corner, 3.3, design, devices, vcms, folder / "tt"))
+    return devices, steps, design
+
+
+def test_the_output_pair_runs_near_n_ib(block):
+    _, steps, design = block
+    # n IB from the sizing: 2 x (1.75 x 4 x 6.5 uA) = 91 uA
+    target = 2 * 1.75 * 4 * 6.5e-6
+    assert design["n"] * design["ib_ua"] * 1e-6 == pytest.approx(target)
+    mid = steps[1]
+    current = mid.current[opbench.OUTPUT["out_n"]]
+    # Within a factor well under 2, and apart from the floating device at IB/2 and the stack at IB
+    assert 0.7 * target < current < 1.45 * target
+    assert mid.current[opbench.OUTPUT["out_p"]] == pytest.approx(current, rel=0.01)
+    assert mid.current["x1.xab.xm5"] < 0.5 * target
+
+
+def test_one_headroom_against_the_node_voltages(block):
+    # The summing source MS7 has its drain on bottom1 and its source on vss; VDSAT comes
+    # from the tables at its printed current and VDS
+    devices, steps, _ = block
+    mid = steps[1]
+    groups = sizing.load_groups(ROOT / "design" / "r2r_opamp" / "sizing.toml")
+    source = groups["mirror_n"]
+    curve = curves(str(ROOT / "build" / "tables"), "tt", "nfet_g5v0d10v5", source.l)
+    vds = mid.node["bottom1"]
+    density = mid.current["x1.xsum.xms7"] / (source.w * source.units)
+    vgs = float(curve.vgs_at(density, vds, 0.0))
+    vdsat = float(curve.at(["vdsat"], vgs, vds, 0.0)["vdsat"])
+    assert mid.margin["x1.xsum.xms7"] == pytest.approx(vds - vdsat, abs=0.025)
+    # The cascode above it sees a VDS of its own, well apart
+    assert abs(mid.margin["x1.xsum.xms5"] - mid.margin["x1.xsum.xms7"]) > 0.1

@@ -1,0 +1,344 @@
+"""Operating point of r2r_opamp at every common-mode step, corner and supply, held to the invariants."""
+
+import argparse
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from tetra_sizer import annotate, invariants, sizing as sizings, spec as specs, spice, tables
+from tetra_sizer import kit as kits
+from tetra_sizer.topologies import r2r
+
+MOS = {"sky130_fd_pr__nfet_g5v0d10v5": "n", "sky130_fd_pr__pfet_g5v0d10v5": "p"}
+PASSIVES = ("sky130_fd_pr__res_xhigh_po_0p69", "sky130_fd_pr__cap_mim_m3_1")
+DUT = "x1"
+
+# Devices whose intent follows the common mode, by their place in the block
+ROLES = {
+    "x1.xpn.xm1": "pair_n", "x1.xpn.xm2": "pair_n",
+    "x1.xpp.xm3": "pair_p", "x1.xpp.xm4": "pair_p",
+    "x1.xgm.xmc11": "switch_p", "x1.xgm.xmc5": "tail_n", "x1.xgm.xmc10": "tail_p",
+}
+OUTPUT = {"out_n": "x1.xab.xmn", "out_p": "x1.xab.xmp"}
+NODES = ("gp", "gn", "top1", "bottom1", "sn", "sp")  # block nets written beside the devices
+SWITCH, SINK = "x1.xgm.xmc11", "x1.xgm.xmc6"
+TABLE = "op.txt"
+KCL_SHARE = 0.005  # vdd and vss currents agree within this share and KCL_FLOOR
+KCL_FLOOR = 1e-9  # A
+SWEEP_STEP = 0.005  # V; every common-mode step of r2r.steps lies on this grid
+
+
+class OpBenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    path: str  # instance path from the testbench, lower case
+    kind: str  # n or p
+    cell: str  # subcircuit that holds it
+    name: str  # instance name in that subcircuit
+
+    @property
+    def vector(self):
+        return self.path.replace(".", "_")
+
+    def probe(self, key):
+        subcircuit = next(name for name, kind in MOS.items() if kind == self.kind)
+        return f"@m.{self.path}.m{subcircuit}[{key}]"
+
+
+# NETLIST
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def _target(words):
+    """Subcircuit of an instance line: the word before its first parameter, else the last word."""
+    for index, word in enumerate(words):
+        if "=" in word:
+            return words[index - 1].lower()
+    return words[-1].lower()
+
+
+def devices(text):
+    """Every MOS device below the testbench's instances, with its path for probes."""
+    subcircuits, top, current = {}, [], None
+    for line in _logical_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = subcircuits.setdefault(words[1].lower(), [])
+        elif head == ".ends":
+            current = None
+        elif head.startswith("x"):
+            (top if current is None else current).append((head, _target(words)))
+
+    found = []
+
+    def expand(prefix, cell, instances):
+        for name, target in instances:
+            path = f"{prefix}.{name}" if prefix else name
+            if target in MOS:
+                found.append(Device(path, MOS[target], cell, name))
+            elif target in subcircuits:
+                expand(path, target, subcircuits[target])
+            elif target not in PASSIVES:
+                raise OpBenchError(f"{path}: the netlist has no subcircuit {target}")
+
+    expand("", "", top)
+    if not any(device.path.startswith(f"{DUT}.") for device in found):
+        raise OpBenchError(f"the netlist has no MOS device under {DUT}")
+    missing = [path for path in [*ROLES, *OUTPUT.values(), SINK] if path not in {device.path for device in found}]
+    if missing:
+        raise OpBenchError(f"the netlist lacks {', '.join(missing)}")
+    return found
+
+
+def groups_of(schematics):
+    """(cell, instance) -> sizing group, from the sizing attributes of the cells' schematics."""
+    groups = {}
+    for path in schematics:
+        text = annotate.read_schematic(path)
+        for start, end in annotate._instances(text, str(path)):
+            found = {key: annotate._bare(value) for key, value, *_ in annotate._attributes(text, start, end)}
+            if "sizing" in found and "name" in found:
+                groups[(Path(path).stem, f"x{found['name'].lower()}")] = found["sizing"]
+    return groups
+
+
+# DECK
+
+def deck(body, kit, corner, vdd, design, found):
+    """One ngspice run: a DC sweep of the common mode from 0 V to VDD, with the current and
+    VDS - VDSAT of every device written as one table. Each sweep point starts from the last
+    one, which converges where a fresh operating point at each step did not (the nulling
+    resistors' inner nodes)."""
+    points = round(vdd / SWEEP_STEP)
+    lines = [
+        f"r2r_opamp operating point, {corner.name}, {vdd:g} V",
+        kit.lib_line(corner.process),
+        f".temp {corner.temp:g}",
+        ".option wnflag=1",
+        # Source stepping: gmin stepping from the unbiased state can leave the nulling strips
+        # at a negative resistance (design review, B8)
+        ".option gminsteps=0",
+        f".param vdd={vdd:g} vcm={vdd / 2:g} ibias={design['ibias_ua'] * 1e-6:.6g} cload={corner.cload:.6g}",
+    ]
+    lines += [line for line in body.splitlines() if line.strip().lower() != ".end"]
+    lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+              "save all " + " ".join(device.probe(key) for device in found for key in ("id", "vds", "vdsat")),
+              f"dc vcm 0 {points * SWEEP_STEP:.6g} {SWEEP_STEP:g}",
+              "let out_v = v(out)", "let iq = -i(vvdd)", "let iss = i(vvss)"]
+    lines += [f"let node_{node} = v({DUT}.{node})" for node in NODES]
+    columns = ["out_v", "iq", "iss"] + [f"node_{node}" for node in NODES]
+    for device in found:
+        lines.append(f"let {device.vector}_id = abs({device.probe('id')})")
+        lines.append(f"let {device.vector}_margin = abs({device.probe('vds')}) - abs({device.probe('vdsat')})")
+        columns += [f"{device.vector}_id", f"{device.vector}_margin"]
+    lines += [f"wrdata {TABLE} {' '.join(columns)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# READING
+
+@dataclass
+class Step:
+    vcm: float
+    out: float
+    iq: float  # A from vdd, ibias included
+    current: dict  # device path -> A
+    margin: dict  # device path -> VDS - VDSAT in V
+    node: dict  # net of the block -> V
+
+
+def read(text, found, vcms, label="op table"):
+    """The steps of one run from its table; a missing column, row or number fails."""
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if not rows:
+        raise OpBenchError(f"{label}: empty")
+    header = rows[0]
+    columns = {name: index for index, name in enumerate(header)}
+    wanted = ["out_v", "iq", "iss"] + [f"node_{node}" for node in NODES]
+    wanted += [f"{device.vector}_{key}" for device in found for key in ("id", "margin")]
+    missing = [name for name in wanted if name not in columns]
+    if missing:
+        raise OpBenchError(f"{label}: no column {', '.join(missing[:3])}")
+    table = []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(header):
+            raise OpBenchError(f"{label}:{number}: {len(row)} values for {len(header)} columns")
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise OpBenchError(f"{label}:{number}: unparsed line {' '.join(row)[:60]!r}") from None
+        if not all(np.isfinite(values)):
+            raise OpBenchError(f"{label}:{number}: a value is not a number")
+        table.append(values)
+    table = np.array(table)
+
+    steps = []
+    for vcm in vcms:
+        hits = np.flatnonzero(np.abs(table[:, 0] - vcm) < SWEEP_STEP / 10)
+        if len(hits) != 1:
+            raise OpBenchError(f"{label}: {len(hits)} rows at the common mode {vcm:g} V")
+        row = table[hits[0]]
+        iq, iss = row[columns["iq"]], row[columns["iss"]]
+        if abs(iq - iss) > KCL_SHARE * abs(iq) + KCL_FLOOR:
+            raise OpBenchError(f"{label}: at {vcm:g} V the block takes {iq * 1e6:.3f} uA from vdd and ibias "
+                               f"but gives {iss * 1e6:.3f} uA to vss, a false operating point")
+        steps.append(Step(vcm=float(vcm), out=row[columns["out_v"]], iq=row[columns["iq"]],
+                          current={device.path: row[columns[f"{device.vector}_id"]] for device in found},
+                          margin={device.path: row[columns[f"{device.vector}_margin"]] for device in found},
+                          node={node: row[columns[f"node_{node}"]] for node in NODES}))
+    return steps
+
+
+def label(device, groups):
+    group = groups.get((device.cell, device.name))
+    inner = device.path.removeprefix(f"{DUT}.")
+    return f"{inner} ({group})" if group else inner
+
+
+def judge(steps, found, groups, design, corner, vdd):
+    """Headroom points and output currents of one corner and supply, for the invariants."""
+    if len(steps) < 2:
+        raise OpBenchError(f"{corner}, {vdd:g} V: {len(steps)} steps, the rails need two or more")
+    steps = sorted(steps, key=lambda step: step.vcm)
+    floor = invariants.PAIR_ON * 4 * design["iref_ua"] * 1e-6
+
+    def total(role):
+        return np.array([sum(step.current[path] for path, kind in ROLES.items() if kind == role) for step in steps])
+
+    i_n, i_p, i_switch = total("pair_n"), total("pair_p"), total("switch_p")
+    intent = {role: invariants.intended_saturated(role, i_n, i_p, i_switch, floor) for role in invariants.STEERED}
+    points, currents = [], []
+    for index, step in enumerate(steps):
+        where = (corner, vdd, step.vcm)
+        for device in found:
+            role = ROLES.get(device.path)
+            if role is None or intent[role][index]:
+                points.append((label(device, groups), where, step.margin[device.path]))
+        for name, path in OUTPUT.items():
+            currents.append((name, where, step.current[path]))
+    return points, currents
+
+
+# RUNS
+
+def _run(job):
+    body, kit, corner, vdd, design, found, vcms, folder = job
+    spice.run(deck(body, kit, corner, vdd, design, found), folder, name="op")
+    path = Path(folder) / TABLE
+    if not path.is_file():
+        raise OpBenchError(f"{path}: ngspice wrote no table")
+    return corner.name, vdd, read(path.read_text(), found, vcms, label=str(path))
+
+
+def run(netlist, spec, design, out, jobs=None):
+    """{(corner, vdd): steps} over every corner and supply of the spec, one folder a run."""
+    kit = kits.find()
+    body = Path(netlist).read_text()
+    found = devices(body)
+    conditions = [(corner, vdd) for corner in spec.corners for vdd in spec.supplies]
+    batch = [(body, kit, corner, vdd, design, found, r2r.steps(vdd)[0], Path(out) / f"{corner.name}_{vdd:g}")
+             for corner, vdd in conditions]
+    with ProcessPoolExecutor(max_workers=jobs or tables.workers()) as pool:
+        results = list(pool.map(_run, batch))
+    return found, {(name, vdd): steps for name, vdd, steps in results}
+
+
+def check(found, results, groups, design):
+    """Failure lines of both invariants over every run."""
+    points, currents = [], []
+    for (corner, vdd), steps in sorted(results.items()):
+        more_points, more_currents = judge(steps, found, groups, design, corner, vdd)
+        points += more_points
+        currents += more_currents
+    return {
+        "headroom": invariants.headroom(points),
+        "output_n_ib": invariants.output_n_ib(design["ib_ua"] * 1e-6, design["n"], currents,
+                                              margin=invariants.OUTPUT_MARGIN),
+    }
+
+
+def pending_invariants(path):
+    """Invariants that signoff/pending lists as unmet (rows tetra:invariant:NAME)."""
+    names = set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("tetra:invariant:"):
+            names.add(words[0].split(":", 2)[2])
+    return names
+
+
+def summary(results):
+    """Lines of the output currents and supply current at mid-supply, one a run."""
+    lines = []
+    for (corner, vdd), steps in sorted(results.items()):
+        mid = min(steps, key=lambda step: abs(step.vcm - vdd / 2))
+        low = min(step.current[OUTPUT["out_n"]] for step in steps)
+        high = max(step.current[OUTPUT["out_n"]] for step in steps)
+        share = max(step.current[SWITCH] / step.current[SINK] for step in steps)
+        lines.append(f"op: {corner} {vdd:g} V: I(Mn) {low * 1e6:.1f} to {high * 1e6:.1f} uA over {len(steps)} "
+                     f"steps, {mid.current[OUTPUT['out_n']] * 1e6:.1f} uA and iq {mid.iq * 1e6:.1f} uA at "
+                     f"mid-supply, out {mid.out:.3f} V, switch up to {share:.3f} of the 4 Iref sink")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", default="build/benches/r2r_op.spice")
+    parser.add_argument("--spec", default=str(specs.DEFAULT_PATH))
+    parser.add_argument("--sizing", default=str(sizings.DEFAULT_PATH))
+    parser.add_argument("--schematics", default="xschem")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--out", default="build/op")
+    parser.add_argument("--jobs", type=int, default=None)
+    arguments = parser.parse_args(argv)
+
+    try:
+        spec = specs.load(arguments.spec)
+        design = sizings.design(arguments.sizing)
+        groups = groups_of(sorted(Path(arguments.schematics).glob("r2r_*.sch")))
+        found, results = run(arguments.netlist, spec, design, arguments.out, arguments.jobs)
+        failures = check(found, results, groups, design)
+        listed = pending_invariants(arguments.pending)
+    except (OpBenchError, spice.SpiceError, invariants.InvariantError, specs.SpecError, sizings.SizingError,
+            kits.KitError, annotate.AnnotateError, OSError) as error:
+        print(f"op: {error}", file=sys.stderr)
+        return 1
+
+    for line in summary(results):
+        print(line)
+    status = 0
+    for name, lines in failures.items():
+        if not lines:
+            print(f"op: {name} met at every step, corner and supply")
+            if name in listed:
+                print(f"op: {name} is met, so its row tetra:invariant:{name} must leave signoff/pending")
+                status = 1
+            continue
+        verdict = "listed in signoff/pending" if name in listed else "not listed in signoff/pending"
+        print(f"op: {name} fails {len(lines)} times ({verdict}), worst: {lines[0]}")
+        for line in lines[1:10]:
+            print(f"op:     {line}")
+        if name not in listed:
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 
 tetra-sizer sizes amplifiers built from the SKY130 thick-oxide devices (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`) and carries the sizing into xschem schematics, Magic layouts and ngspice benches. Its first block is `r2r_opamp`, a rail-to-rail op-amp for 3.3 V front ends that must also meet its rows on a 2.5 V rail. A two-stage Miller op-amp follows.
 
-So far the device tables of both devices, the sizing tool and the input-pair cells of `r2r_opamp` are built. `make size` writes `design/r2r_opamp/sizing.toml`, from which the pair cells are drawn.
+So far the device tables of both devices, the sizing tool, the input-pair cells of `r2r_opamp` and the whole block as a schematic are built. `make size` writes `design/r2r_opamp/sizing.toml`, from which the pair cells are drawn and every schematic is annotated.
 
 ## Set-up
 
@@ -42,10 +42,13 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 | `tables` | characterises both devices at every corner into `build/tables/` |
 | `params` | writes the layout parameter file `build/r2r_opamp/params.tcl` from the sizing file and the range corners |
 | `annotate` | writes the sizing into the committed schematics in `xschem/` |
-| `netlist` | netlists annotated copies of the schematics into `build/netlist/`, the range cells included |
+| `netlist` | netlists annotated copies of the schematics into `build/netlist/`, the range cells and the block included |
+| `benches` | netlists the testbenches of `benches/` into plain ngspice decks in `build/benches/` |
+| `check-op` | the block's operating point at every common-mode step, corner and supply, against the invariants |
+| `startup` | the block's start-up from ibias = 0 at every corner and supply |
 | `layout` | draws every cell into `build/gds/`, or leaves none when the sizing can't be drawn |
 | `check-layout` | runs `scripts/check_layout.py` and, on a flat Magic extraction, `scripts/pair_coupling.py` on every built cell |
-| `test` | `cells`, `tables`, `check-layout`, pytest and `signoff run`, with the time of each |
+| `test` | `cells`, `benches`, `tables`, `check-layout`, `check-op`, `startup`, pytest and `signoff run`, with the time of each |
 | `lock` | copies the locked specification files from `../shared/lock` (developer checkouts only) |
 
 ## Device tables
@@ -131,22 +134,26 @@ The gds of the nfet does not scale with W, even inside the 7 to 15 um model bin 
 | `pair_n`, `pair_p` | the input pairs, drawn by the pair generator; the PMOS pair's well on its tail |
 | `switch_p`, `switch_ref_p` | a PMOS current switch of twice a pair side on the PMOS tail, and its reference diode |
 | `tail_p` | the PMOS tail at `tail_ratio` of 4 Iref |
-| `control_n`, `sink_n`, `source_iref_p` | the square-root loop of four units (two Iref diodes, the device that carries 4 Iref less the switch current, and the NMOS tail), its 4 Iref sink and its Iref source |
+| `control_n`, `sink_n`, `source_iref_p` | the square-root loop of four units (two Iref diodes, the device that carries 4 Iref less the switch current, and the NMOS tail), its 4 Iref sink and its Iref source; `source_iref_p` also feeds the two Iref diodes of the bias cell |
 | `mirror_p`, `cascode_p`, `bias_p` | the PMOS low-voltage cascode mirror on top, with its input on side 1, and its cascode bias diode |
 | `mirror_n`, `cascode_n`, `bias_n` | the cascoded NMOS current sources below, and their cascode bias diode |
 | `copy_p`, `copy_diode_n`, `copy_n` | a copy of the loop's switch-current device, half of which sinks at each NMOS source |
-| `shift_n` | the side-1 level shifter, two floating units with the gate on the NMOS stack |
 | `stack_n`, `float_n`, `out_n` | the NMOS class-AB loop: diodes of 2 units, floating M5 of 1 unit, Mn of 2n units, one unit at one L |
 | `stack_p`, `float_p`, `out_p` | the same for the PMOS loop, each diode and M6 in a well on its own source |
 | `source_p`, `sink_ib_n` | the IB source of the NMOS stack and the IB sink of the PMOS stack |
+| `bias_in_n`, `bias_iref_n` | the ibias diode at the IB sink's current density and its copies at ibias and at Iref |
+| `ref_source_p`, `ref_tail_p`, `mirror_ref_n` | reference diodes of the PMOS sources, of the PMOS tail and of the summing sources |
+| `[shift]` | the res_xhigh_po strip below the switch reference diode, v_extra across it at Iref |
 
-The copy at the sources gives back what the PMOS pair takes from them, so the floating pair carries IB over the whole common mode, and the output pair idles at n IB. The PMOS tail stays under 0.90 of the loop's 4 Iref sink, because the NMOS tail runs away once the switch current reaches the sink.
+The copy at the sources gives back what the PMOS pair takes from them, so the floating pair carries IB over the whole common mode, and the output pair idles at n IB. The PMOS tail stays under 0.90 of the loop's 4 Iref sink, because the NMOS tail runs away once the switch current reaches the sink. On side 1 both summing cascodes end on the mirror's gate.
+
+The loop gain is solved from the nodal equations of the two output gates and the output, with the Miller branch to each gate, the floating pair between the gates, the folding-node poles, the input mirror's pole and the drain-gate transcapacitance of the pairs and of the mirror (design review, B1). Every current source and reference diode is taken at its own VDS. Rz and the switch's shift resistor follow the kit's temperature coefficients of res_xhigh_po, which ngspice drops (design review, B2).
 
 ### Search
 
-optuna's TPE sampler, with the spec file's seed and trial count and never a time-out, chooses Iref, IB, n, Cc, Rz, the unit width of the NMOS loop, one L for each class-AB loop, the units, width and L of each pair, and the gm/ID and L of the mirrors, cascodes, control loop, tails and bias sources. The PMOS loop's unit follows from gm matching in the tables. Pair sizes are chosen only inside the pair generator's range. The plan's starting point is the first trial.
+optuna's TPE sampler, with the spec file's seed and trial count and never a time-out, chooses Iref, IB, n, Cc, Rz, the unit width of the NMOS loop, one L for each class-AB loop, the units, width and L of each pair, the gm/ID and L of the mirrors, cascodes, control loop, tails and bias sources, and the margin above VDSAT at which the cascode bias holds the mirrors. The PMOS loop's unit follows from gm matching in the tables. Pair sizes are chosen only inside the pair generator's range. The plan's starting point is the first trial.
 
-A trial is feasible when every binding row of the limits file is met at every corner and supply at which signoff judges it (the offset row at the 1.69 mV design target), every invariant of `tetra_sizer/invariants.py` holds but one, and the switch current stays under 0.90 of the sink. The output pair's current against n IB is the exception. It can't be held within 25% at every corner and supply together with the IB sink's headroom at 2.5 V and ss -40 C (design review, M5), so the search weighs its miss in the cost instead of rejecting the trial, and the report gives it. The balance of the pairs is weighed in the same way: the NMOS pair alone at the VDD step should be within 10% of the PMOS pair alone at the 0 V step at tt, but its body bias differs by 0.8 V between the supplies (design review, R11). The search minimises the supply current at tt and 3.3 V plus the area estimate over 200 um2 a uA, with 100 uA for each limit by which a stretch row misses, 300 uA for each 10% of pair imbalance past the balance limit and 1000 uA for each 25% by which the output pair's current misses. A trial that misses weighs its misses, each as a share of its limit, so the search can tell which of two failing trials comes nearer.
+A trial is feasible when every binding row of the limits file is met at every corner and supply at which signoff judges it (the offset row at the 1.69 mV design target and the phase margin rows 3 degrees above their limits), every invariant of `tetra_sizer/invariants.py` holds but one (the headroom at 105 mV, above the invariant's 100 mV, for the tables' error against ngspice), and the switch current stays under 0.90 of the sink. The output pair's current against n IB is the exception. It can't be held within 25% at every corner and supply together with the IB sink's headroom at 2.5 V and ss -40 C (design review, M5), so the search weighs its miss in the cost instead of rejecting the trial, and the report gives it. The balance of the pairs is weighed in the same way: the NMOS pair alone at the VDD step should be within 10% of the PMOS pair alone at the 0 V step at tt, but its body bias differs by 0.8 V between the supplies (design review, R11). The search minimises the supply current at tt and 3.3 V plus the area estimate over 200 um2 a uA, with 100 uA for each limit by which a stretch row misses, 300 uA for each 10% of pair imbalance past the balance limit and 1000 uA for each 25% by which the output pair's current misses. A trial that misses weighs its misses, each as a share of its limit, so the search can tell which of two failing trials comes nearer.
 
 It writes into `design/r2r_opamp/`:
 
@@ -158,24 +165,26 @@ It writes into `design/r2r_opamp/`:
 
 ### Figures of the last search
 
-From `make size` on this machine (trial 2852 of 3000, seed 20261225), as written in `design/r2r_opamp/report.md`. All are computed on the tables. The search took 1,139 s with 7 worker processes (2.63 trials per second) and `make size` 19 min 23 s in all. On one core (`taskset -c 7`, `--jobs 1`) a search of 100 trials ran at 0.67 trials per second.
+From `make size` on this machine (trial 6413 of 8000, seed 20261225), as written in `design/r2r_opamp/report.md`. All are computed on the tables. The search took 3,870 s with 7 worker processes (2.07 trials per second, with a review's ngspice runs sharing the cores) and `make size` 64 min 52 s in all. Its first feasible trial came between trials 3,000 and 3,350, and 100 or so of the 8,000 trials were feasible; the three searches before it on the same equations, with 3,000 and 5,000 trials and design targets of 5 to 15 degrees and 110 to 120 mV, found none.
 
 | figure | worst over the corners and supplies | limit |
 |---|---|---|
-| DC gain | 96.9 dB (3.3 V), 94.7 dB (2.5 V), ff_hot | 75 dB, 70 dB |
-| UGF | 8.60 MHz (3.3 V), 8.14 MHz (2.5 V), ff_hot | 5 MHz |
-| PM | 74.0 deg (3.3 V), 70.5 deg (2.5 V), ss_cold | 55 deg, 50 deg |
-| rail gap into 10 kOhm | 8.2 mV (3.3 V), 9.7 mV (2.5 V), ss_hot | 150 mV |
-| supply current | 407.0 uA, ff_hot | 500 uA |
-| offset sigma at tt, 2.5 V | 1.62 mV | 1.69 mV design target, 2 mV row |
-| GBW spread over the VDD/20 steps | 17.9%, ff_hot, 3.3 V (14.3% at tt) | 15% (stretch, missed) |
-| slew | 1.97 V/us, ss_cold, 3.3 V | 3 V/us (stretch, missed) |
-| area estimate | 115,000 um2 | 60,000 um2 (stretch, missed) |
-| output pair against n IB | +48%, ff_hot, 3.3 V | 25% (invariant, missed, design review M5) |
+| DC gain | 93.5 dB (3.3 V), 91.6 dB (2.5 V), ff_hot | 75 dB, 70 dB |
+| UGF | 5.55 MHz (3.3 V), 5.33 MHz (2.5 V), ss_hot | 5 MHz |
+| PM | 58.3 deg (3.3 V), 55.1 deg (2.5 V), ss_hot | 55 deg, 50 deg |
+| rail gap into 10 kOhm | 9.5 mV (3.3 V), 11.4 mV (2.5 V), ss_hot | 150 mV |
+| supply current | 427.4 uA, ff_hot | 500 uA |
+| offset sigma at tt, 2.5 V | 1.51 mV | 1.69 mV design target, 2 mV row |
+| GBW spread over the VDD/20 steps | 47.8%, ss_hot, 3.3 V | 15% (stretch, missed) |
+| slew | 5.36 V/us, ss_cold, 3.3 V | 3 V/us (stretch) |
+| area estimate | 153,000 um2 | 60,000 um2 (stretch, missed) |
+| output pair against n IB | +42%, ff_hot, 3.3 V | 25% (invariant, missed, design review M5) |
+
+The sizing runs Iref at 6.5 uA, IB at 45.5 uA and n at 2, with Cc of 1.65 pF and Rz of 10.25 kOhm. The GBW spread is far from its stretch limit because the PMOS pair alone gives about twice the NMOS pair's Gm (234 against 113 uS at tt and 3.3 V), and the NMOS tail carries only about 1.2 uA over the middle of the common mode. The pair balance is weighed in the cost, not required (design review, R11).
 
 ### Class-AB cell
 
-`xschem/r2r_class_ab.sch` is the class-AB output stage as a schematic of its own, typed out with its symbol by `xschem/cells.py` and annotated from the sizing. Its IB source and sink take their gates from ports, `pbias_ib` and `nbias_ib`, until the bias cell exists. `benches/probes/class_ab_current.py` netlists it and holds it in ngspice with IB into `gp` and out of `gn` (as the summing circuit feeds it) and the output at mid-supply, with its IB source and sink mirrored from diodes of their own size. On the committed sizing (trial 2852) one run of that probe put the equations within 9.1% of ngspice at all seven corners on both supplies, the worst at ss_cold and 2.5 V (70.8 against 77.9 uA). ngspice put the output pair at -21% to +42% of n IB, so the cell alone misses the 25% invariant at tt_hot, ss_hot and ff_hot on 3.3 V. `tests/test_class_ab.py` repeats the comparison at tt, ss_cold and ff_hot within 12%.
+`xschem/r2r_class_ab.sch` is the class-AB output stage as a schematic of its own, typed out with its symbol by `xschem/cells.py` and annotated from the sizing. Its IB source and sink take their gates from ports, `pbias_ib` and `nbias_ib`, which the block ties to the bias cell's `pb_source` and to `ibias`. `benches/probes/class_ab_current.py` netlists it and holds it in ngspice with IB into `gp` and out of `gn` (as the summing circuit feeds it) and the output at mid-supply, with its IB source and sink mirrored from diodes of their own size. On the committed sizing (trial 6413) one run of that probe put the equations within 8.8% of ngspice at all seven corners on both supplies, the worst at ss_cold and 2.5 V (64.9 against 71.2 uA). ngspice put the cell alone at -22% to +42% of n IB. `tests/test_class_ab.py` repeats the comparison at tt, ss_cold and ff_hot within 12%.
 
 ### Compensation cell
 
@@ -183,13 +192,73 @@ From `make size` on this machine (trial 2852 of 3000, seed 20261225), as written
 
 ### What the equations leave out
 
-- The tables hold devices of 10 um. Units between 7 and 15 um keep ID and gm within 2.7%, but the nfet's gds moves by up to 20% (design review, T1), and the two cascode bias diodes of the last sizing are 2.53 and 1.25 um wide, where narrow-width shifts of VT are not in the tables at all.
-- Junction capacitances are not in the tables, so C1 and C2 hold gate and overlap capacitances and the load only.
-- The floating pair's current is split equally between M5 and M6, and the output pair's current is taken as the geometric mean of what the two loops set on their own.
+- The tables hold devices of 10 um. Units between 7 and 15 um keep ID and gm within 2.7%, but the nfet's gds moves by up to 20% (design review, T1). The cascode bias diodes take the shortest L that makes them 3 um wide or more, and narrow-width shifts of VT below that are not in the tables.
+- Junction capacitances are not in the tables, so the gate, folding and output nodes hold gate, overlap and transcapacitances and the load only. The transcapacitance is taken as 0.4 Cgs of a saturated device, and no other non-quasi-static effect is modelled.
+- The gates of the floating devices are taken as AC grounds. In an ngspice AC run of the earlier sizing (trial 2852) they moved by at most 2% of the output gates up to 5 MHz.
+- The input's common mode reaches the PMOS tail's node, the switch and the NMOS tail, which the loop gain leaves out. With the junctions, it is why ngspice puts the phase margin of the last sizing 16 to 34 degrees under the equations (design review, B11 to B13).
 - PSRR is estimated from the output conductance of Mp alone, and the mismatch yield is not predicted.
-- The folding nodes and the side-1 bottom node are taken to have no pole below the crossover.
+- The spread of res_xhigh_po between its process corners is not in the specification's corners, and the equations take its nominal sheet.
 
 `make size` then annotates the schematics and builds the cells from the new sizing. A spec that no trial meets makes it print the rows and invariants that the closest trial misses, at which corners and supplies and by how much, and exit with status 1. The sizing, report and study of the previous run are left as they were.
+
+## The block
+
+`xschem/r2r_opamp.sch` is the whole op-amp, drawn from the two pair cells and five cells of its own. `xschem/cells.py` types out each of these cells with its symbol, the block and the testbenches, and `make annotate` writes the sizing file's W, L, nf and mult into every device (`tests/test_annotate.py` holds each committed schematic to the committed sizing). Only kit devices are drawn, and no subcircuit of ours carries m=.
+
+| pin | use |
+|---|---|
+| `vdd`, `vss` | 2.5 V to 3.3 V; vss is ground and substrate |
+| `inp`, `inn` | inputs, 0 V to VDD |
+| `out` | output, 10 pF and 1 kOhm or more to mid-supply |
+| `ibias` | 5 uA sunk into an NMOS diode to vss; with ibias at zero every branch is off |
+
+| cell | ports | contents |
+|---|---|---|
+| `r2r_bias` | vdd vss ibias pb_source pb_tail pcas ncas nsource | the ibias diode at the IB sink's current density, its copies into the PMOS reference diodes of the sources and of the PMOS tail, and the Iref sinks and sources of the cascode bias diodes and of the summing sources' reference diode |
+| `r2r_constant_gm` | vdd vss ibias pb_source pb_tail sn sp copy | the square-root loop with its Iref source and 4 Iref sink, the PMOS tail, the current switch in the tail's well with its reference diode and shift resistor, and the copy of the switch-current device |
+| `r2r_summing` | vdd vss pcas ncas nsource copy top1 top2 bottom1 bottom2 gp gn | the PMOS low-voltage cascode mirror with its input on side 1, the NMOS cascodes, the summing current sources and the half copies |
+| `r2r_class_ab` | vdd vss gp gn out pbias_ib nbias_ib | the Monticelli output stage |
+| `r2r_compensation` | out gn gp vss | the two Miller branches |
+
+The inp device of each pair drives side 2, which carries the class-AB stage, so the output follows inp. The block is in the signoff configuration with its schematic netlist and no layout, so signoff judges each row on the schematic as ROW/schematic and keeps ROW itself pending.
+
+### Benches
+
+| bench | run by | set-up | prints |
+|---|---|---|---|
+| `benches/r2r_op.sch` | `make check-op` | the buffer with the output held at mid-supply by a unity level shift in the feedback path (inn = vcm + out - VDD/2) | the current and VDS - VDSAT of every device, the supply currents and six nets, over one DC sweep of vcm from 0 V to VDD in 5 mV steps |
+| `benches/supply.sch` | signoff (`make benches` netlists it) | the buffer at mid-supply, 10 pF, no resistive load, ibias from vdd | `iq_ua`, the vdd current with the bias reference |
+| `benches/startup.sch` | `make startup` | the buffer at mid-supply with ibias stepped from 0 to 5 uA after 1 us, 8 us with 1 ns steps | the supply current with ibias at zero, and the operating point and the last 2 us of the loop and output currents |
+
+`make check-op` (`tetra_sizer/opbench.py`) runs every corner and both supplies in their own folders and reads back each step of the loop bench's list (VDD/20 steps and 25 mV steps from 0.4 V to VDD - 0.6 V). A step whose vdd and vss currents differ by more than 0.5% is a false operating point and fails the run. It holds the steps to two invariants of `tetra_sizer/invariants.py`, each failure naming the device, step, corner and supply:
+
+- VDS - VDSAT of 100 mV on every device that the mode intends to be saturated: a pair and the current switch while they carry more than 2% of 4 Iref, the NMOS tail where its pair carries 95% of its current at VDD or more, the PMOS tail where its pair carries 95% of its current at 0 V or the switch 95% of its current at VDD, and every other MOS device of the block at every step. The equations of the search use the same rule.
+- The output pair's current within 25% of n IB.
+
+An invariant that fails with a row `tetra:invariant:NAME` in `signoff/pending` is reported as a listed miss. One that fails without it, and a row under which nothing fails, make the target fail.
+
+`make startup` (`tetra_sizer/startup.py`) passes when the vdd current with ibias at zero is under 1 uA, the supply, Mn, Mp and both tail currents over the last 2 us lie within 2% of the operating point at 5 uA, the loop's devices MC1, MC4 and MC5 carry more than 0.1 uA at the operating point and more than 10% of it at the end, and Mn and Mp carry the same current within 1% at the operating point.
+
+### Figures of the block
+
+The figures below come from `make check-op`, `make startup` and `signoff run signoff/r2r_opamp.toml` on the committed sizing (trial 6413), on this machine.
+
+| corner | I(Mn) over the steps at 3.3 V (uA) | at 2.5 V (uA) | iq at 3.3 V, signoff (uA) | start-up, off current at 3.3 V (nA) |
+|---|---|---|---|---|
+| tt | 108.3 to 109.7 | 85.8 to 87.0 | 410.8 | 4.9 |
+| tt_cold | 101.4 to 102.9 | 76.7 to 77.9 | 401.5 | 4.0 |
+| tt_hot | 117.4 to 118.9 | 96.6 to 97.9 | 423.0 | 49.5 |
+| ss_cold | 96.8 to 98.2 | 72.3 to 73.5 | 395.9 | 3.8 |
+| ss_hot | 111.7 to 113.1 | 92.7 to 94.0 | 416.5 | 44.6 |
+| ff_cold | 107.1 to 108.9 | 80.6 to 82.0 | 408.4 | 4.2 |
+| ff_hot | 124.6 to 126.3 | 101.1 to 102.5 | 431.4 | 57.9 |
+
+- Every device that its mode means to be saturated keeps 100 mV above VDSAT at every step, corner and supply.
+- The output pair runs within 25% of n IB = 91.0 uA at twelve of the fourteen conditions. At 125 C on 3.3 V it runs at +31% (tt_hot) and +39% (ff_hot), which `signoff/pending` lists (design review, M5).
+- The switch reaches up to 0.935 of the 4 Iref sink in ngspice (ss_cold, 2.5 V) against 0.90 in the equations, which leaves less margin against the NMOS tail's runaway than the search meant (design review, B3).
+- All fourteen start-up runs reach the operating point within 0.85% at the end of the transient, and the supply current with ibias at zero stays at 58 nA or less.
+- signoff judges iq_3v3 on the schematic at 395.9 to 431.4 uA against the 500 uA row, within 1% of the equations (427.4 uA at ff_hot).
+- The phase margin is not met. A review's ngspice loop gain at tt, ss_cold and ff_hot gave 27.6 to 48.1 degrees, 16 to 34 degrees under the equations, with the UGF in agreement (design review, B11 to B13). The loop bench is still to come, and the pm rows stay pending.
 
 ## Input-pair cells
 
