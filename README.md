@@ -15,7 +15,7 @@ make test
 
 The Makefile needs two variables. `PDK_ROOT` names the folder that holds `sky130A`, and `PYTHON_EXE` a python3 with the `klayout` module. Each defaults to the machine's own (`/opt/pdk` and `/opt/eda/bin/python3`) where that exists, and a target that needs one stops with a line naming it when it is missing.
 
-`make size` installs the Python environment in `.venv` on first use, builds the device tables if there are none, searches a sizing that meets the spec file and writes it, and then annotates the schematics and builds the cells from it. `make cells` clears the earlier netlists and layouts, and builds them again (`build/netlist/`, `build/gds/`) from the sizing file, so a sizing that is rejected leaves no views behind. `make test` builds the cells and the device tables, runs the layout checks and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. pytest reads the tables that `make tables` wrote, and a missing table fails its tests. `.ci/run` does the same on a fresh clone, installing what it needs.
+`make size` installs the Python environment in `.venv` on first use, builds the device tables if there are none, searches a sizing that meets the spec file and writes it, and then annotates the schematics and builds the cells from it. `make cells` clears the earlier netlists and layouts, and builds them again (`build/netlist/`, `build/gds/`) from the sizing file, so a sizing that is rejected leaves no views behind. `make test` builds the cells, the testbenches and the device tables, runs the layout checks, the block's operating-point and start-up benches and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. pytest reads the tables that `make tables` wrote, and a missing table fails its tests. `.ci/run` does the same on a fresh clone, installing what it needs.
 
 Every Python package the project imports (numpy, scipy, optuna, pandas, jinja2, pytest) comes from PyPI, so none has a stand-in.
 
