@@ -1,12 +1,11 @@
 import math
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from tetra_sizer import cli, corners, kit, startup
+from tetra_sizer import cli, corners, kit, netlister, startup
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "design" / "r2r_opamp" / "sizing.toml"
@@ -258,16 +257,10 @@ def block(tmp_path_factory):
     assert cli.main(["annotate", "--pairs", "--sizing", str(SIZING), *pairs]) == 0
     assert cli.main(["annotate", "--sizing", str(SIZING), *others]) == 0
 
-    (folder / "home" / ".xschem").mkdir(parents=True)
-    pdk = os.environ["PDK_ROOT"]
-    result = subprocess.run(["xschem", "--rcfile", f"{pdk}/sky130A/libs.tech/xschem/xschemrc",
-                             "--tcl", "set undo_type memory; set top_is_subckt 1", "-n", "-s", "-q", "-x",
-                             "-o", str(folder), "-N", "r2r_opamp.spice", "r2r_opamp.sch"],
-                            cwd=work, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                            env=dict(os.environ, HOME=str(folder / "home")))
-    path = folder / "r2r_opamp.spice"
-    if result.returncode != 0 or not path.is_file() or "IS MISSING" in path.read_text():
-        pytest.fail(f"xschem made no netlist of r2r_opamp: {(result.stdout + result.stderr)[-300:]}")
+    try:
+        path = netlister.netlist(work / "r2r_opamp.sch", folder)
+    except netlister.NetlistError as error:
+        pytest.fail(str(error))
     return startup.check_netlist(path)
 
 

@@ -8,15 +8,13 @@ that definition of each subcircuit over the deck's own), and ngbehavior=hsa.
 """
 
 import importlib.util
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from tetra_sizer import corners, kit, spice
+from tetra_sizer import corners, kit, netlister, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "xschem"
@@ -38,26 +36,15 @@ def _probe():
 
 def netlist(folder):
     """The testbench netlisted as make benches does it: from inside a copy of build/xschem, as a top level."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        pytest.fail("the supply bench needs PDK_ROOT")
-    if shutil.which("xschem") is None:
-        pytest.fail("the supply bench needs xschem")
     if not (BUILT / "r2r_opamp.sym").is_file() or not NETLIST.is_file():
         pytest.fail(f"{BUILT} or {NETLIST} is missing; make netlist builds them")
     work = Path(folder) / "xschem"
     shutil.copytree(BUILT, work)
     shutil.copy(TESTBENCH, work / "supply.sch")
-    (Path(folder) / "home" / ".xschem").mkdir(parents=True)
-    result = subprocess.run(["xschem", "--rcfile", f"{pdk}/sky130A/libs.tech/xschem/xschemrc",
-                             "--tcl", "set undo_type memory", "-n", "-s", "-q", "-x",
-                             "-o", str(folder), "-N", "supply.spice", "supply.sch"],
-                            cwd=work, capture_output=True, text=True,
-                            env=dict(os.environ, HOME=str(Path(folder) / "home")))
-    path = Path(folder) / "supply.spice"
-    if result.returncode != 0 or not path.is_file():
-        pytest.fail(f"xschem made no deck of {TESTBENCH}: {(result.stdout + result.stderr)[-300:]}")
-    return path.read_text()
+    try:
+        return netlister.netlist(work / "supply.sch", folder, subcircuit=False).read_text()
+    except netlister.NetlistError as error:
+        pytest.fail(str(error))
 
 
 @pytest.fixture(scope="module")

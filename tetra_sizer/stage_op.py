@@ -1,13 +1,10 @@
 """Operating point of the class-AB cell alone in ngspice, against the equations' output currents."""
 
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from tetra_sizer import spice
+from tetra_sizer import netlister, spice
 from tetra_sizer.topologies import r2r
 
 SUPPLIES = (3.3, 2.5)
@@ -15,20 +12,11 @@ SCHEMATIC = Path(__file__).resolve().parents[1] / "xschem" / "r2r_class_ab.sch"
 
 
 def netlist(folder, schematic=SCHEMATIC):
-    """The cell's netlist by xschem into folder, with an xschem home of its own there."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk or shutil.which("xschem") is None:
-        raise spice.SpiceError("netlisting the class-AB cell needs xschem and PDK_ROOT")
-    folder = Path(folder)
-    (folder / "home" / ".xschem").mkdir(parents=True, exist_ok=True)
-    path = folder / f"{Path(schematic).stem}.spice"
-    result = subprocess.run(["xschem", "--rcfile", f"{pdk}/sky130A/libs.tech/xschem/xschemrc",
-                             "--tcl", "set undo_type memory; set top_is_subckt 1", "-n", "-s", "-q", "-x",
-                             "-o", str(folder), "-N", path.name, str(schematic)],
-                            capture_output=True, text=True, env=dict(os.environ, HOME=str(folder / "home")))
-    if result.returncode != 0 or not path.is_file() or f".subckt {Path(schematic).stem} " not in path.read_text():
-        raise spice.SpiceError(f"xschem made no netlist of {schematic}: {(result.stdout + result.stderr)[-300:]}")
-    return path
+    """The cell's netlist by xschem into folder."""
+    try:
+        return netlister.netlist(schematic, folder)
+    except netlister.NetlistError as error:
+        raise spice.SpiceError(str(error)) from None
 
 
 def _device_line(name, drain, gate, source, bulk, group):

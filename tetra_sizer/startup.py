@@ -3,16 +3,14 @@
 import argparse
 import csv
 import math
-import os
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from tetra_sizer import corners, kit, spice, tables
+from tetra_sizer import corners, kit, netlister, spice, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "startup.sch"
@@ -161,37 +159,25 @@ def check_netlist(path):
 
 
 def netlist_bench(folder, bench=BENCH, symbol=SYMBOL):
-    """The testbench as a plain ngspice deck, by xschem run inside folder with the block's symbol beside it."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise StartupError("netlisting the bench needs PDK_ROOT")
-    if shutil.which("xschem") is None:
-        raise StartupError("netlisting the bench needs xschem")
-    # xschem runs inside work, so every path it is given must be absolute
-    folder = Path(folder).resolve()
-    work = folder / "xschem"
-    (folder / "home" / ".xschem").mkdir(parents=True, exist_ok=True)
+    """The testbench as a plain ngspice deck, by xschem run in folder with the block's symbol beside it."""
+    work = Path(folder).resolve() / "xschem"
     work.mkdir(parents=True, exist_ok=True)
     for source in (bench, symbol):
         if not Path(source).is_file():
             raise StartupError(f"{source}: missing")
         shutil.copy(source, work / Path(source).name)
-
-    name = f"{Path(bench).stem}.spice"
-    result = subprocess.run(["xschem", "--rcfile", f"{pdk}/sky130A/libs.tech/xschem/xschemrc",
-                             "--tcl", "set undo_type memory", "-n", "-s", "-q", "-x",
-                             "-o", str(folder), "-N", name, Path(bench).name],
-                            cwd=work, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                            env=dict(os.environ, HOME=str(folder / "home")))
-    path = folder / name
-    said = (result.stdout + result.stderr)[-300:]
-    if not path.is_file():
-        raise StartupError(f"xschem made no deck of {bench}: {said}")
+    # A bench that is not wired as a buffer is named as such, even where xschem also failed on it
+    try:
+        path, failure = netlister.netlist(work / Path(bench).name, Path(folder), subcircuit=False), None
+    except netlister.NetlistError as error:
+        if error.path is None:
+            raise StartupError(str(error)) from None
+        path, failure = error.path, str(error)
     text = path.read_text()
     if INSTANCE not in text.splitlines():
         raise StartupError(f"{path}: no line '{INSTANCE}', so the block is not wired as a buffer")
-    if result.returncode != 0:
-        raise StartupError(f"xschem exited with status {result.returncode} on {bench}: {said}")
+    if failure:
+        raise StartupError(failure)
     return text
 
 

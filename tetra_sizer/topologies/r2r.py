@@ -503,7 +503,7 @@ class Evaluator:
         gm_out, gds_out = ab["gm_out"], ab["gds_out"]
         gain = gm * r_sum * gm_out / gds_out
         cc = s.cc + ab["cgd_out"]
-        c1 = ab["c_gates"] + summing["c_drains"] + BOTTOM_PLATE * s.cc
+        c1 = ab["c_gn"] + ab["c_gp"] + summing["c_drains"] + BOTTOM_PLATE * s.cc
         c2 = condition.cload
         gbw = gm / (2 * math.pi * cc)
         p1 = gbw / gain
@@ -694,8 +694,6 @@ class Evaluator:
             "cgd_n": on["cgd"], "cgd_p": op["cgd"],
             "gm_5": (fn["gm"] + fn["gmbs"]) * w5, "gds_5": fn["gds"] * w5, "gm_6": fp["gm"] * w6,
             "gds_6": fp["gds"] * w6,
-            "c_gates": (on["cgg"] - on["cgd"]) + (op["cgg"] - op["cgd"])
-                       + (fn["cgs"] + fn["cgd"]) * g["float_n"].width + (fp["cgs"] + fp["cgd"]) * g["float_p"].width,
             "headroom": {
                 "float_n": (v_gp - v_gn) - fn["vdsat"],
                 "float_p": (v_gp - v_gn) - fp["vdsat"],
