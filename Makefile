@@ -174,6 +174,7 @@ check-layout: venv need-pdk need-klayout
 
 # The block's operating point at every step, corner and supply, against the invariants
 check-op: venv benches
+	@rm -rf build/op
 	@$(VENV)/bin/python -m tetra_sizer.opbench --netlist build/benches/r2r_op.spice --out build/op
 
 # Start-up: ibias stepped from zero at every corner and both supplies, on the block's netlist

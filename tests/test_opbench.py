@@ -217,6 +217,20 @@ def test_garbled_currents_fail_the_intent():
         invariants.intended_saturated("tail_n", [0.0, 1.0], [1.0], [0.0, 1.0], FLOOR)
 
 
+@pytest.mark.parametrize("failures, listed, status", [
+    ({"headroom": [], "output_n_ib": []}, set(), 0),
+    ({"headroom": [], "output_n_ib": ["out_n at ff_hot"]}, {"output_n_ib"}, 0),
+    ({"headroom": [], "output_n_ib": ["out_n at ff_hot"]}, set(), 1),
+    ({"headroom": ["xab.xm8 at ss_cold"], "output_n_ib": []}, {"output_n_ib"}, 1),
+    ({"headroom": [], "output_n_ib": []}, {"headroom"}, 1),
+])
+def test_a_miss_passes_only_while_listed(failures, listed, status):
+    lines, found = opbench.verdict(failures, listed)
+    assert found == status
+    if status and not any(failures.values()):
+        assert any("must leave signoff/pending" in line for line in lines)
+
+
 def test_pending_rows_of_invariants_are_read(tmp_path):
     path = tmp_path / "pending"
     path.write_text("# x\ntetra:invariant:headroom     a reason of words\nr2r_opamp:spec:gain_3v3*   more words\n")

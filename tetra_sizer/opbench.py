@@ -284,6 +284,25 @@ def pending_invariants(path):
     return names
 
 
+def verdict(failures, listed):
+    """(lines, exit status): a failing invariant passes only as a miss listed in signoff/pending, and a
+    listed invariant that no longer fails must leave the list."""
+    lines, status = [], 0
+    for name, found in failures.items():
+        if not found:
+            lines.append(f"op: {name} met at every step, corner and supply")
+            if name in listed:
+                lines.append(f"op: {name} is met, so its row tetra:invariant:{name} must leave signoff/pending")
+                status = 1
+            continue
+        said = "listed in signoff/pending" if name in listed else "not listed in signoff/pending"
+        lines.append(f"op: {name} fails {len(found)} times ({said}), worst: {found[0]}")
+        lines += [f"op:     {line}" for line in found[1:10]]
+        if name not in listed:
+            status = 1
+    return lines, status
+
+
 def summary(results):
     """Lines of the output currents and supply current at mid-supply, one a run."""
     lines = []
@@ -323,20 +342,9 @@ def main(argv=None):
 
     for line in summary(results):
         print(line)
-    status = 0
-    for name, lines in failures.items():
-        if not lines:
-            print(f"op: {name} met at every step, corner and supply")
-            if name in listed:
-                print(f"op: {name} is met, so its row tetra:invariant:{name} must leave signoff/pending")
-                status = 1
-            continue
-        verdict = "listed in signoff/pending" if name in listed else "not listed in signoff/pending"
-        print(f"op: {name} fails {len(lines)} times ({verdict}), worst: {lines[0]}")
-        for line in lines[1:10]:
-            print(f"op:     {line}")
-        if name not in listed:
-            status = 1
+    lines, status = verdict(failures, listed)
+    for line in lines:
+        print(line)
     return status
 
 
