@@ -96,7 +96,7 @@ replay: venv need-tables
 	@$(SIZER) size --replay
 
 # Testbenches, netlisted beside the block's schematics so that xschem finds its symbols
-TESTBENCHES := r2r_op supply
+TESTBENCHES := r2r_op supply loop
 
 benches: venv need-pdk
 	@[[ -f build/netlist/r2r_opamp.spice ]] || $(MAKE) --no-print-directory netlist

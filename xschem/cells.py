@@ -189,6 +189,76 @@ TESTBENCHES = {
              'let vout_v = v(out)\nprint iq_ua\nprint vout_v\n.endc"', {}),
         ],
     },
+    # Loop gain at every common-mode step for signoff, read by tetra_sizer/loop.py as its post
+    # script. vprobe injects in series between the output and the level shift's input, which
+    # draws no current, so T = -v(out)/v(fb) is the whole loop gain.
+    "loop": {
+        "about": "Loop bench of r2r_opamp: the output held at mid-supply through a unity-gain level shift, "
+                 "a voltage probe between out and the shift, and the input common mode stepped with alter. "
+                 "Writes loop_op.raw and loop_ac.raw, one plot a step.",
+        "instances": [
+            ("xdut", "r2r_opamp.sym", "", {"inp": "cm", "inn": "inn", "ibias": "ibias", "vdd": "vdd",
+                                           "vss": "vss", "out": "out"}),
+            ("vvdd", "devices/vsource.sym", "value=\\{vdd\\}", {"p": "vdd", "m": "0"}),
+            ("vvss", "devices/vsource.sym", "value=0", {"p": "vss", "m": "0"}),
+            ("vcm", "devices/vsource.sym", "value=\\{vdd/2\\}", {"p": "cm", "m": "0"}),
+            ("vmid", "devices/vsource.sym", "value=\\{vdd/2\\}", {"p": "mid", "m": "0"}),
+            ("ibias", "devices/isource.sym", "value=5u", {"p": "vdd", "m": "ibias"}),
+            ("vprobe", "devices/vsource.sym", "value=\"dc 0 ac 1\"", {"p": "fb", "m": "out"}),
+            ("eshift", "devices/vcvs.sym", "value=1", {"p": "inn", "m": "cm", "cp": "fb", "cm": "mid"}),
+            ("cload", "devices/capa.sym", "value=\\{cload\\}", {"p": "out", "m": "0"}),
+            ("control", "devices/code_shown.sym",
+             'only_toplevel=true\nvalue="'
+             '* Common-mode steps in rising order: VDD/20 steps merged with 25 mV steps from 0.4 V to VDD - 0.6 V\n'
+             '.csparam vdd_v=\\{vdd\\}\n'
+             '.option gminsteps=0\n'
+             '.control\n'
+             'set filetype=ascii\n'
+             'set appendwrite\n'
+             'let coarse_k = 0\n'
+             'let fine_k = 0\n'
+             'let fine_end = floor((vdd_v - 1.0) / 0.025 + 0.5)\n'
+             'while (coarse_k le 20) or (fine_k le fine_end)\n'
+             '  setplot const\n'
+             '  let coarse_v = vdd_v * coarse_k / 20\n'
+             '  let fine_v = 0.4 + 0.025 * fine_k\n'
+             '  let take_coarse = 0\n'
+             '  let take_fine = 0\n'
+             '  if coarse_k gt 20\n'
+             '    let take_fine = 1\n'
+             '  else\n'
+             '    if fine_k gt fine_end\n'
+             '      let take_coarse = 1\n'
+             '    else\n'
+             '      if abs(coarse_v - fine_v) lt 1e-6\n'
+             '        let take_coarse = 1\n'
+             '        let take_fine = 1\n'
+             '      else\n'
+             '        if coarse_v lt fine_v\n'
+             '          let take_coarse = 1\n'
+             '        else\n'
+             '          let take_fine = 1\n'
+             '        end\n'
+             '      end\n'
+             '    end\n'
+             '  end\n'
+             '  if take_coarse\n'
+             '    let step_v = coarse_v\n'
+             '  else\n'
+             '    let step_v = fine_v\n'
+             '  end\n'
+             '  let coarse_k = coarse_k + take_coarse\n'
+             '  let fine_k = fine_k + take_fine\n'
+             '  alter vcm dc = $&step_v\n'
+             '  op\n'
+             '  write loop_op.raw\n'
+             '  ac dec 10 0.1 1e9\n'
+             '  write loop_ac.raw v(out) v(fb)\n'
+             '  destroy all\n'
+             'end\n'
+             '.endc"', {}),
+        ],
+    },
 }
 
 
