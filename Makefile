@@ -29,7 +29,7 @@ XSCHEM_BENCH := xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: size replay cells venv lock tables params annotate netlist benches layout gds check-layout check-op startup \
+.PHONY: size replay cells venv lock tables params annotate netlist benches layout gds check-layout check-op check-prediction startup \
 	pytest \
 	signoff test clean \
 	need-pdk need-klayout need-tables clean-cells
@@ -177,6 +177,12 @@ check-op: venv benches
 	@rm -rf build/op
 	@$(VENV)/bin/python -m tetra_sizer.opbench --netlist build/benches/r2r_op.spice --out build/op
 
+# The tool's GBW and output pole against ngspice at tt and 3.3 V, at mid-supply and the VDD
+# step, written into the sizing report as simulated
+check-prediction: venv benches need-tables
+	@rm -rf build/confirm
+	@$(VENV)/bin/python -m tetra_sizer.confirm --out build/confirm --report design/r2r_opamp/report.md
+
 # Start-up: ibias stepped from zero at every corner and both supplies, on the block's netlist
 startup: venv need-pdk
 	@[[ -f build/netlist/r2r_opamp.spice ]] || $(MAKE) --no-print-directory netlist
@@ -189,7 +195,7 @@ signoff:
 	@signoff run signoff/r2r_opamp.toml
 
 test:
-	@for target in cells benches tables check-layout check-op startup pytest signoff; do \
+	@for target in cells benches tables check-layout check-op check-prediction startup pytest signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$target; \
 		echo "make test: $$target took $$(( $$(date +%s) - start )) s"; \

@@ -1,0 +1,271 @@
+"""The tool's predicted GBW and output pole of r2r_opamp against ngspice, at tt and 3.3 V."""
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from tetra_sizer import kit, loop, poles, rawfile, search, spec as specs, spice
+from tetra_sizer.topologies import r2r
+
+CORNER = "tt"
+VDD = 3.3
+AGREEMENT = 0.25  # the plan's limit on |ngspice / predicted - 1|
+LOAD_RATIO = 1.1  # the output pole is the one that moves with the load
+POINTS_PER_DECADE = 40
+SWEEP = (1.0, 3e9)  # Hz
+FIT_POLES = 20
+PROBE = "vprobe fb out dc 0 ac 1"
+SERVO = "lservo out fb 1e9\ncservo fb inject 1\nvinject inject 0 dc 0 ac 1"
+CONTROL = re.compile(r"(?ms)^\.control$.*?^\.endc$")
+SECTION = "## Prediction against ngspice"
+
+
+class ConfirmError(Exception):
+    pass
+
+
+@dataclass
+class Point:
+    name: str  # mid-supply or the VDD step
+    vcm: float
+    gbw_predicted: float  # MHz
+    p2_predicted: float
+    gbw_simulated: float
+    p2_simulated: float
+    p2_damping: float
+    p2_sensitivity: float
+
+
+# PREDICTION
+
+def predicted(spec, sizing_path, study_path):
+    """(cload, temp, {vcm: (gbw_mhz, p2_mhz)}) of the study's best trial, which must be the sizing's."""
+    trial, choice, _, _ = search.best_choice(study_path)
+    try:
+        sized_trial = tomllib.loads(Path(sizing_path).read_text())["source"]["trial"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise ConfirmError(f"{sizing_path}: no [source] trial ({error})") from None
+    if sized_trial != trial:
+        raise ConfirmError(f"{sizing_path} is trial {sized_trial}, but the study's best is trial {trial}")
+    corner = next((item for item in spec.corners if item.name == CORNER), None)
+    if corner is None:
+        raise ConfirmError(f"{spec.path}: no corner {CORNER}")
+    sizing = r2r.size(choice, str(spec.tables), spec.design["ibias_ua"] * 1e-6)
+    figures = r2r.Evaluator(sizing, str(spec.tables), search.avt(spec.tables)).run(
+        r2r.Condition(CORNER, VDD, corner.cload, corner.temp))
+    table = {round(float(vcm), 4): (float(gbw), float(p2))
+             for vcm, gbw, p2 in zip(figures["vcm"], figures["gbw_mhz"], figures["p2_mhz"])}
+    return corner, table
+
+
+# DECKS
+
+def bench_body(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ConfirmError(f"{path}: cannot read ({error.strerror}); make benches builds it") from None
+    if PROBE not in text or len(CONTROL.findall(text)) != 1:
+        raise ConfirmError(f"{path}: not the loop bench (no probe '{PROBE}' or not one control block)")
+    return text
+
+
+def header(title, kit_line, corner, cload, netlist):
+    return [title, kit_line, f".temp {corner.temp:g}", f".param vdd={VDD:g}", f".param cload={cload:.6g}",
+            f".include {netlist}"]
+
+
+def probe_deck(body, head, vcms):
+    """The loop bench at the given steps, with a dense AC sweep for the pole fit."""
+    control = [".control", "set filetype=ascii", "set appendwrite"]
+    for vcm in vcms:
+        control += [f"alter vcm dc = {vcm:g}", "op", f"write {loop.OP_FILE}",
+                    f"ac dec {POINTS_PER_DECADE} {SWEEP[0]:g} {SWEEP[1]:g}",
+                    f"write {loop.AC_FILE} v(out) v(fb)", "destroy all"]
+    control.append(".endc")
+    return "\n".join(head + [CONTROL.sub("\n".join(control), body)]) + "\n"
+
+
+def pz_deck(body, head, vcm):
+    """The block open-loop, held by a DC servo, with ngspice's pole-zero analysis."""
+    control = [".control", f"alter vcm dc = {vcm:g}", "op", "pz inject 0 out 0 vol pz", "print all", ".endc"]
+    return "\n".join(head + [CONTROL.sub("\n".join(control), body.replace(PROBE, SERVO))]) + "\n"
+
+
+# MEASUREMENT
+
+def pz_failure(log):
+    """Why ngspice's pole-zero result can't be used, or None. Besides its own message, a failed
+    search has been seen to print the same pole hundreds of times."""
+    if poles.pz_gave_up(log):
+        return "it gave up ('Pole-zero iteration limit reached')"
+    try:
+        found, _ = poles.parse_pz(log)
+    except poles.PoleError as error:
+        return f"its output could not be read ({error})"
+    values, counts = np.unique(np.round(found, 6), return_counts=True)
+    if counts.max() >= 3:
+        return f"it printed the pole {values[np.argmax(counts)]:.6g} rad/s {counts.max()} times"
+    return None
+
+
+def loop_gains(folder, vcms):
+    """(freq, [T per step]) from a probe run, every operating point checked as the loop bench does."""
+    op_plots = rawfile.read_all(Path(folder) / loop.OP_FILE)
+    ac_plots = rawfile.read_all(Path(folder) / loop.AC_FILE)
+    if len(op_plots) != len(vcms) or len(ac_plots) != len(vcms):
+        raise ConfirmError(f"{folder}: {len(op_plots)} operating points and {len(ac_plots)} AC plots "
+                           f"for {len(vcms)} steps")
+    freq, gains = None, []
+    for op_plot, ac_plot, vcm in zip(op_plots, ac_plots, vcms):
+        loop.check_operating_point(op_plot, VDD, vcm, f"{folder} at vcm {vcm:g} V")
+        freq = ac_plot["frequency"].real
+        gains.append(-ac_plot["v(out)"] / ac_plot["v(fb)"])
+    return freq, gains
+
+
+def output_pole(freq, nominal, loaded):
+    fit_nominal = poles.fit(freq, nominal, FIT_POLES)
+    fit_loaded = poles.fit(freq, loaded, FIT_POLES)
+    return poles.output_pole(fit_nominal, fit_loaded, freq, nominal, LOAD_RATIO)
+
+
+def agreement(points, limit=AGREEMENT):
+    """Lines naming every figure outside the limit; empty when all agree."""
+    misses = []
+    for point in points:
+        for figure, simulated, prediction in (("GBW", point.gbw_simulated, point.gbw_predicted),
+                                              ("p2", point.p2_simulated, point.p2_predicted)):
+            if not (math.isfinite(simulated) and math.isfinite(prediction)) or prediction <= 0:
+                misses.append(f"{figure} at {point.name}: no figure ({simulated} against {prediction})")
+            elif abs(simulated / prediction - 1) > limit:
+                misses.append(f"{figure} at {point.name}: ngspice {simulated:.2f} MHz against {prediction:.2f} MHz "
+                              f"predicted, {(simulated / prediction - 1) * 100:+.1f}% (limit {limit * 100:.0f}%)")
+    return misses
+
+
+# REPORT
+
+def section(points, pz_note, run):
+    lines = [SECTION, "",
+             f"Simulated by {run} at {CORNER} and {VDD:g} V, the output at mid-supply. GBW is f |T| a decade "
+             f"below the unity crossing of the loop gain of the loop bench. p2 is the pole that moves with "
+             f"the load, from a fit of {FIT_POLES} poles to the loop gain at {POINTS_PER_DECADE} points a decade "
+             f"from {SWEEP[0]:g} Hz to {SWEEP[1]:g} Hz, with the load at cload and at {LOAD_RATIO:g} cload. "
+             f"{pz_note} The limit is {AGREEMENT * 100:.0f}% on both figures.", "",
+             "| step | vcm | GBW predicted | GBW simulated | p2 predicted | p2 simulated | p2 damping | "
+             "p2 against the load | agree |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for point in points:
+        agree = "yes" if not agreement([point]) else "**no**"
+        lines.append(f"| {point.name} | {point.vcm:.3f} V | {point.gbw_predicted:.2f} MHz | "
+                     f"{point.gbw_simulated:.2f} MHz | {point.p2_predicted:.2f} MHz | {point.p2_simulated:.2f} MHz | "
+                     f"{point.p2_damping:.2f} | {point.p2_sensitivity:+.2f} | {agree} |")
+    return "\n".join(lines) + "\n"
+
+
+def write_section(report_path, text):
+    """Puts the section in place of an older one, or before the equations."""
+    path = Path(report_path)
+    try:
+        report = path.read_text()
+    except OSError as error:
+        raise ConfirmError(f"{path}: cannot read ({error.strerror})") from None
+    old = re.compile(rf"(?ms)^{re.escape(SECTION)}\n.*?(?=^## |\Z)")
+    if old.search(report):
+        report = old.sub(lambda _: text + "\n", report, count=1)
+    elif "\n## Equations\n" in report:
+        report = report.replace("\n## Equations\n", "\n" + text + "\n## Equations\n", 1)
+    else:
+        raise ConfirmError(f"{path}: no section '## Equations' to put the simulated figures before")
+    path.write_text(report)
+
+
+# COMMAND
+
+def confirm(arguments):
+    spec = specs.load(arguments.spec)
+    corner, table = predicted(spec, arguments.sizing, arguments.study)
+    vcms = {"mid-supply": round(VDD / 2, 4), "VDD step": round(VDD, 4)}
+    missing = [vcm for vcm in vcms.values() if vcm not in table]
+    if missing:
+        raise ConfirmError(f"the tool's steps hold no {missing}")
+
+    kit_line = kit.find().lib_line(corner.process)
+    body = bench_body(arguments.bench)
+    out = Path(arguments.out)
+    gains = {}
+    for label, cload in (("nominal", corner.cload), ("loaded", corner.cload * LOAD_RATIO)):
+        head = header(f"r2r_opamp loop gain for the prediction check, cload {cload:.4g}", kit_line, corner, cload,
+                      Path(arguments.netlist).resolve())
+        spice.run(probe_deck(body, head, list(vcms.values())), out / label, init=("set ngbehavior=hsa",),
+                  name="probe")
+        freq, gains[label] = loop_gains(out / label, list(vcms.values()))
+
+    # ngspice's pole-zero analysis fails on this block, so the fit stands in where it does
+    failures = []
+    for name, vcm in vcms.items():
+        head = header(f"r2r_opamp pole-zero analysis at vcm {vcm:g}", kit_line, corner, corner.cload,
+                      Path(arguments.netlist).resolve())
+        folder = out / f"pz_{vcm:g}"
+        spice.run(pz_deck(body, head, vcm), folder, init=("set ngbehavior=hsa",), name="pz")
+        failure = pz_failure((folder / spice.LOG).read_text(errors="replace"))
+        if failure is None:
+            raise ConfirmError(f"{folder}: ngspice's pole-zero analysis gave a result, which this check "
+                               f"does not read yet")
+        failures.append(f"at {name} {failure}")
+    pz_note = (f"ngspice's pole-zero analysis (.pz) of the block open-loop, held by a DC servo, failed "
+               f"({'; '.join(failures)}), so the fit stands in for it.")
+
+    points = []
+    for number, (name, vcm) in enumerate(vcms.items()):
+        _, _, _, gbw = loop.figures(freq, gains["nominal"][number], f"{name} loop gain")
+        pole = output_pole(freq, gains["nominal"][number], gains["loaded"][number])
+        gbw_predicted, p2_predicted = table[vcm]
+        points.append(Point(name=name, vcm=vcm, gbw_predicted=gbw_predicted, p2_predicted=p2_predicted,
+                            gbw_simulated=gbw / 1e6, p2_simulated=pole.hz / 1e6, p2_damping=pole.damping,
+                            p2_sensitivity=pole.sensitivity))
+    return points, pz_note
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m tetra_sizer.confirm",
+                                     description="GBW and p2 of the sizing against ngspice at tt and 3.3 V.")
+    parser.add_argument("--spec", default="spec/r2r_opamp.toml")
+    parser.add_argument("--sizing", default="design/r2r_opamp/sizing.toml")
+    parser.add_argument("--study", default="design/r2r_opamp/study.csv")
+    parser.add_argument("--bench", default="build/benches/loop.spice")
+    parser.add_argument("--netlist", default="build/netlist/r2r_opamp.spice")
+    parser.add_argument("--out", default="build/confirm")
+    parser.add_argument("--report", help="the sizing report to write the simulated figures into")
+    parser.add_argument("--run", default="make check-prediction", help="the run named in the report")
+    arguments = parser.parse_args(argv)
+    try:
+        points, pz_note = confirm(arguments)
+    except (ConfirmError, loop.LoopError, poles.PoleError, rawfile.RawError, spice.SpiceError,
+            search.SearchError, specs.SpecError) as error:
+        print(f"check-prediction: {error}", file=sys.stderr)
+        return 1
+
+    text = section(points, pz_note, arguments.run)
+    print(text, end="")
+    misses = agreement(points)
+    if arguments.report:
+        try:
+            write_section(arguments.report, text)
+        except ConfirmError as error:
+            print(f"check-prediction: {error}", file=sys.stderr)
+            return 1
+    for line in misses:
+        print(f"check-prediction: {line}", file=sys.stderr)
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
