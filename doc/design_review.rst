@@ -18,6 +18,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
 - F1 to F6 came from one fresh review of the device tables and of the reworked pair cells, with probes against direct ngspice sweeps and size changes run through DRC and LVS.
 - M1 to M4 came from one fresh review of the circuit that the sizing equations assume, with ngspice operating points of the square-root loop and of the class-AB stage, and a nodal model of the output stage. M6 to M10 came from a second fresh review of the summing circuit and control loop as changed for M1 and M3, with ngspice operating points of the loop and of side 1.
 - M5 was found by the search and by two smaller searches over the class-AB loops alone. M11 was found by the first ngspice operating point of the drawn class-AB cell.
+- P1 was found by the first run of ``make check-prediction``.
 - B1 to B9 came from one fresh review of the whole block as first drawn (the bias cell, the v_extra resistor, the top and the headroom rule), with ngspice DC sweeps at every corner and supply, AC loop gains, transients and operating points from several starting guesses, and from the first runs of the operating-point and start-up benches. B10 came from the ngspice AC loop gain of the gate nodes that followed B1. B11 to B17 came from a second fresh review of the block as changed for B1 to B10, with ngspice loop gains, step transients and DC sweeps of the new sizing at tt, ss -40 C and ff 125 C on both supplies.
 
 .. list-table::
@@ -38,12 +39,12 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - The output pole is predicted without the gate-node capacitance C1, about twice too high, and the confirmation bench with open Miller branches measures another pole.
      - breaks the 25% prediction, then pm rows
      - p2 with C1 from the tables, the Rz C1 pole in the PM equation, and p2 measured by .pz on the compensated amplifier.
-     - p2 with C1 against a hand calculation from the lookup at tt, 3.3 V and mid-supply, within 10% and 15% or more under gm,out / (2 pi C2) (``tests/test_r2r.py``). Predicted GBW and p2 against ngspice within 25% (to come, tetra:invariant:prediction_25pct and tetra:tool:confirm).
+     - p2 with C1 against a hand calculation from the lookup at tt, 3.3 V and mid-supply, within 10% and 15% or more under gm,out / (2 pi C2) (``tests/test_r2r.py``). Predicted GBW and p2 against ngspice within 25% at tt, 3.3 V, mid-supply and the VDD step (``make check-prediction`` in CI, its limits in ``tests/test_confirm.py``, and the gm_ratio_inverted fault in ``signoff run``). ngspice's .pz fails on the block (P1), so p2 comes from a pole fit of the loop gain, which ``tests/test_poles.py`` holds to .pz on a linear Miller circuit.
    * - R3
      - At 2.5 uA a device the pairs sit in weak inversion, so Gm nearly doubles when one tail takes 20 uA and PM falls to about 37 degrees at the rail steps.
      - blocks pm rows at the rail steps, degrades gbw_spread
      - Every figure is evaluated at every loop-bench step in each input-stage mode, UGF at the lowest Gm and PM at the highest, and the search trades inversion level against the 2.5 V overlap.
-     - The search judges gain, UGF and PM at every step of the loop bench's list in each mode, the least value over the steps at every corner and supply (``tests/test_r2r.py`` holds the step list, ``design/r2r_opamp/report.md`` the figures per step at tt). Loop bench at tt and ss_cold on both supplies (to come, tetra:bench:loop).
+     - The search judges gain, UGF and PM at every step of the loop bench's list in each mode, the least value over the steps at every corner and supply (``tests/test_r2r.py`` holds the step list, ``design/r2r_opamp/report.md`` the figures per step at tt). Loop bench at every corner on both supplies in ``signoff run`` (``benches/loop.sch``, read by ``tetra_sizer/loop.py``; ``tests/test_loop.py``, and ``tests/test_loop_bench.py`` against an open-loop run). PM misses at the rail steps and gbw_spread misses, both listed in ``signoff/pending``.
    * - R4
      - A summing mirror at L = 1 um and gm/ID of 10 adds about 7 mV of input-referred offset.
      - blocks offset_sigma_2v5
@@ -68,7 +69,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - At 2.5 V and ss -40 C both input tails could starve over a band of about 210 mV with a single loop-bench step in it.
      - risk to ugf_2v5 and gain_2v5 in the hand-over band
      - The tool models the band with triode tails and the loop bench adds 25 mV steps there. The NMOS pair moves to nfet_05v0_nvt only if no g5v0d10v5 sizing holds UGF and gain.
-     - Hand-over probe at the starting sizes, both pairs above half gm from 1.00 V to 1.21 V (exists, Probes of the loop bench, section Hand-over band). The tool solves both tails with their drain voltage at every step, so a tail in triode delivers less, and it names the band's steps in the report. Loop bench at ss_cold and 2.5 V, ugf_mhz and gain_db at every step (to come, tetra:bench:loop).
+     - Hand-over probe at the starting sizes, both pairs above half gm from 1.00 V to 1.21 V (exists, Probes of the loop bench, section Hand-over band). The tool solves both tails with their drain voltage at every step, so a tail in triode delivers less, and it names the band's steps in the report. Loop bench at ss_cold and 2.5 V, ugf_mhz and gain_db at every step (``signoff run``, both met on the schematic).
    * - R9
      - The upper PMOS stack diode in the vdd well leaves the IB sink 61 mV at 2.5 V and ss -40 C.
      - blocks the 2.5 V rows at ss -40 C
@@ -78,7 +79,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - The 2-core CI budget rests on an assumed time per loop step that no run has measured.
      - CI over 60 minutes
      - The first loop-bench run on the extracted netlist measures the time of one step. Bench cost is cut first, never a row or a corner.
-     - Wall time of each CI step and nproc printed by ``.ci/run`` (exists). Time per step on the extracted netlist (to come, tetra:bench:loop).
+     - Wall time of each CI step and nproc printed by ``.ci/run`` (exists). One loop-bench step takes 0.17 s on the schematic (``make check-prediction``'s decks aside, a tt run of 111 steps on one thread, model load included). Time per step on the extracted netlist (to come with the block's layout, tetra:cell:r2r_opamp).
    * - R11
      - At tt and 10 uA a side the NMOS pair of 8 units of 10/2 um gives 195 uS at VSB = 2.1 V, and the PMOS pair of 12 units 149 uS, and 32 PMOS units still only 175 uS.
      - blocks gbw_spread, tightens pm at the top steps
@@ -88,22 +89,22 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - At ff 125 C the NMOS half-gm point falls at 0.78 V, below the fine steps that start at 0.8 V, and the PMOS band runs 0.19 V past their end at VDD - 0.9 V. Gaps of 165 mV (3.3 V) and 125 mV (2.5 V) are left across both bands, where a UGF or PM dip passes unseen.
      - UGF or PM limit broken between steps while every row passes
      - Fine steps of 25 mV from 0.4 V to VDD - 0.6 V at every corner and supply, in both the loop bench and the search.
-     - Hand-over probe at ff 125 C, tt 27 C and ss -40 C on both supplies (exists, Probes of the loop bench, section Hand-over band). Step list of the loop bench and of the search (to come, tetra:bench:loop and tetra:tool:sizing).
+     - Hand-over probe at ff 125 C, tt 27 C and ss -40 C on both supplies (exists, Probes of the loop bench, section Hand-over band). Step list of the search (``tests/test_r2r.py``), and the loop bench's post script, which fails a run whose steps differ from it (``tetra_sizer/loop.py``, every run of ``signoff run``).
    * - S2
      - The budget counts about 1,400 loop steps, but the benches make 4,022 with the plan's window and 5,623 with the S1 window, faults included. At 2 s a step the loop steps alone take 67 to 94 minutes on 2 cores.
      - CI over 60 minutes
      - The limit per step on the extracted netlist is 0.75 s (0.53 s with 10 minutes kept for the other runs), met with one model load per run and few AC points.
-     - Step count and single-load timing probe (exists, Probes of the loop bench, sections Loop-bench step count and Cost of one step). Time per step on the extracted netlist held to the limit (to come, tetra:bench:loop).
+     - Step count and single-load timing probe (exists, Probes of the loop bench, sections Loop-bench step count and Cost of one step). Loop bench with one model load per run and 10 AC points a decade, 0.17 s a step on the schematic. Time per step on the extracted netlist held to the limit (to come with the block's layout, tetra:cell:r2r_opamp).
    * - C1
      - One AC sweep of the extracted pair cells alone took 148 ms at 10 points a decade and 500 to 560 ms at 100, against 1 to 7 ms for the schematic. A Middlebrook step needs two sweeps and the whole block has more units, so 0.53 s a step may not hold.
      - CI over 60 minutes
      - The loop bench uses 10 AC points a decade over a shortened range, set from this measurement.
-     - Single-step probe on the extracted pair netlists. It was run once from a temporary folder and was not committed, so it can't be repeated from the repository. Time per step on the extracted block (to come, tetra:bench:loop).
+     - Single-step probe on the extracted pair netlists. It was run once from a temporary folder and was not committed, so it can't be repeated from the repository. Time per step on the extracted block (to come with the block's layout, tetra:cell:r2r_opamp).
    * - C2
      - Every supply setting, mismatch sample and fault of the loop bench is an ngspice run of its own with a model load of about 6.2 s. About 150 runs take 7.8 minutes on 2 cores, most of the 10 minutes kept for other work.
      - CI over 60 minutes
      - The budget is counted as runs times the load plus steps times the step time.
-     - Step and run count (to come, tetra:bench:loop).
+     - Step and run count of the loop bench: 14 runs and 1,267 steps in ``signoff run``.
    * - C3
      - With 20 uA in the NMOS tail the tail node rises to 1.84 to 2.03 V at VCM = 3.3 V, past the table's highest VSB of 1.6 V, at the steps where PM is taken.
      - wrong figures at the top steps
@@ -118,7 +119,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - Most of the 111 steps at 3.3 V lie in the fine window, so a plain mean over all steps pulls gbw_spread towards mid-range.
      - minor
      - gbw_spread is taken over the VDD/20 steps only.
-     - Loop bench (to come, tetra:bench:loop and tetra:stretch:gbw_spread).
+     - gbw_spread over the VDD/20 steps only (``tetra_sizer/loop.py``, ``tests/test_loop.py``), printed by the loop bench in ``signoff run``.
    * - T1
      - The tables hold devices of W = 10 um. The nfet gds per width of the kit is 18.6% lower at 14 um and 19.8% higher at 7.5 um, inside the same model bin, and 45% lower at 5 um. ID and gm stay within 2.7% from 7.5 to 20 um, and the pfet within 2% inside the bin.
      - wrong gm/gds, so wrong DC gain, for any unit width other than 10 um
@@ -133,7 +134,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - ngspice 45 runs BSIM4 on two OpenMP threads unless the deck sets ``.option num_threads``, and it ignores OMP_NUM_THREADS. Two table runs sharing two cores spun against each other and took 254 s each instead of 6 s, which put ``make tables`` far past its 3-minute budget on 2 cores.
      - CI over 60 minutes on 2 cores
      - ``tetra_sizer.spice`` puts ``.option num_threads=1`` after the title line of every deck it runs. The bench decks that signoff runs must carry the same line.
-     - Written deck checked (exists, ``tests/test_spice.py``). The 2-core CI run of this change. Bench decks (to come, tetra:bench:loop).
+     - Written deck checked (exists, ``tests/test_spice.py``). The 2-core CI run of this change. The loop bench's deck in every run of ``signoff run``.
    * - K1
      - r2r_pair_n with the 76 licon and 72 mcon of its right ring side removed, and its li and metal1 cut there, passes ``scripts/check_layout.py``, which reads only the tap diffusion. DRC and LVS pass as well, because Magic's LU.2 is met by the contacted sides within 15 um.
      - ring not checked as drawn
@@ -198,7 +199,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - The nulling pole was taken as 1/(2 pi Rz C1), while the two branches in parallel act as Rz/2 in series with Cc, and Cgd of Mn and Mp was counted in both C1 and Cc. Against a nodal model the predicted PM was 7 to 15 degrees low.
      - search spends Cc and current, PM predicted about 10 degrees low
      - The pole is 1/(2 pi (Rz/2) C1), and C1 takes Cgg less Cgd of the output devices.
-     - p2 against the hand calculation with C1 from Cgg less Cgd (``tests/test_r2r.py``). PM against ngspice (to come, tetra:tool:confirm).
+     - p2 against the hand calculation with C1 from Cgg less Cgd (``tests/test_r2r.py``). PM against ngspice: the loop bench in ``signoff run``, with the pm rows pending.
    * - M5
      - The output pair's current stays within 25% of n x IB at every corner and supply only with long loops, while the IB sink under the PMOS stack keeps 100 mV of headroom at ss -40 C and 2.5 V only with short or very wide ones. The plan's own probe of loops at L = 0.5 um gave 79 to 137 uA for 80 uA. With the equations as they stood before M11, the least miss found over the class-AB loops alone with the headroom met was 27.4% (NMOS loop at 1 um, PMOS loop at 0.8 um), and 22% with one L for both loops and 93 mV of headroom. With the mended equations the sizing of ``make size`` misses by 48% at ff_hot and 3.3 V, and ngspice puts the drawn cell alone at -21% to +42%.
      - the output_n_ib invariant, and with it R1
@@ -223,7 +224,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - The DC gain left out the gds of the half-copy sink at the bottom folding node, 1.67 uS against 4.78 uS of the source at tt and 3.3 V, so the gain read up to 1.9 dB high.
      - gain_3v3, gain_2v5 predicted high
      - The sink's gds is added at the bottom folding node.
-     - The gain rows in the search, and the loop bench (to come, tetra:bench:loop).
+     - The gain rows in the search, and the loop bench in ``signoff run`` (met on the schematic).
    * - M10
      - The loop's third device now has the copy's PMOS diode on its drain, with 28 mV above VDSAT at ss -40 C and 2.5 V, while the solve took its VDS as VDD - V(X).
      - minor
@@ -238,7 +239,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - The buffer oscillated. The equations took the loop gain as a product of first-order factors, which holds only while the nulling zero sits near p2. At trial 2852 (Rz = 59 kOhm) the zero fell at 1.1 MHz, a decade under the crossover, so the loop gain stayed near Gm Rz/2 up to 10 MHz: ngspice gave a unity gain at 25.1 MHz with -42 degrees at tt, 3.3 V (the equations 12.3 MHz and 81 degrees), and the start-up transient swung the output from 1.1 to 2.5 V at all 14 conditions.
      - serious
      - The loop gain is solved from the nodal equations of the two output gates and the output, with each Miller branch, the floating pair between the gates, the folding-node poles, the mirror pole and the drain-gate transcapacitance of the pairs and the mirror (B10). The phase margin rows are searched 3 degrees above their limits. The search was run again.
-     - The start-up bench at every corner and supply (``make startup``). The loop gain against ngspice (to come, tetra:bench:loop and tetra:tool:confirm).
+     - The start-up bench at every corner and supply (``make startup``). The loop gain against ngspice (the loop bench in ``signoff run``, and ``make check-prediction``).
    * - B2
      - ngspice drops the temperature coefficients of res_xhigh_po (the kit writes its body as a behavioural resistor with tc1 = -1.47e-3 and tc2 = 2.7e-6): the shift resistor read 46.7 kOhm at -40, 27 and 125 C. In silicon v_extra and Rz fall by 12% at 125 C and rise by 11% at -40 C, A sweep at ff 125 C and 3.3 V with the shift resistor scaled to 0.784 of its value left the PMOS tail 77 mV above VDSAT at the top steps, and 35 to 38 mV at 0.667 (the low end of a 15% spread besides).
      - serious
@@ -288,7 +289,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - The sizing of ``make size`` (trial 6413) fails both phase-margin rows in ngspice. The loop gain at tt, ss -40 C and ff 125 C on both supplies, at the 0 V, mid-supply and VDD steps, gave 27.6 to 48.1 degrees against 55.9 to 66.5 in the equations (worst at ss -40 C, 2.5 V and the VDD step), while the UGF agreed (14.58 against 14.73 MHz at tt, 3.3 V, mid-supply). A 50 mV step overshot by 17.5% at tt, 3.3 V and by 26% at ss -40 C, 2.5 V near VDD. The buffer does not oscillate: every start-up run settles.
      - serious
      - None yet. The equations are to be mended at the causes of B12 and B13 and the search run again, with the loop bench of the next issue judging the rows. The pm rows stay pending with these figures.
-     - ``make startup`` (it settles at all 14 conditions). The loop bench (to come, tetra:bench:loop) and the prediction check (to come, tetra:tool:confirm).
+     - ``make startup`` (it settles at all 14 conditions). The loop bench in ``signoff run`` and ``make check-prediction``.
    * - B12
      - A common-mode path is missing from the equations: the input moves the PMOS pair's source node sp, which reaches the switch, node x, the NMOS tail and the copy sinks, and the mirror's lag turns that current into a differential error. Holding x at AC ground in ngspice raised the margin at the VDD step from 41.0 to 56.5 degrees (tt, 3.3 V) and from 27.6 to 49.5 degrees (ss -40 C, 2.5 V).
      - serious
@@ -319,6 +320,11 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - none
      - None.
      - ``make check-op``.
+   * - P1
+     - ngspice's .pz on the block open-loop, held by a DC servo, either gives up ("Pole-zero iteration limit reached") or prints one pole at -1.3e-5 +/- j1e8 rad/s 83 to 145 times, at tt, 3.3 V, mid-supply and the VDD step. The plan's p2 by .pz can't be had from this ngspice.
+     - breaks the 25% prediction check as planned
+     - p2 is the significant in-band pole that falls most with the load in a 20-pole fit of the loop gain at cload and 1.1 cload. make check-prediction runs the .pz first and names its failure in the report, and it fails if a .pz ever gives a usable result, which it can't read yet.
+     - ``tests/test_poles.py`` (the fit against .pz on a linear Miller circuit, within 1% and 0.02 in sensitivity) and ``tests/test_confirm.py`` (both forms of failure). ``make check-prediction``: a complex pair at 36.4 MHz with damping 0.72 against 32.3 MHz predicted, +13%.
 
 The same review compared the class-AB quiescent current of the tables' model with ngspice operating points of the stage alone, with ideal IB sources, at tt, ss -40 C and ff 125 C on both supplies. The model was within 4% in every case, and about 3.5% under ngspice. At L = 0.5 um and 3.3 V the output pair idled 54% above n x IB in both, so the loops run at longer L. It also found no pole of the folding nodes or of the floating pair below 1 GHz that the PM equation misses.
 

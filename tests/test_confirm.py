@@ -49,6 +49,7 @@ def test_the_section_goes_before_the_equations_and_replaces_an_older_one(tmp_pat
     text = path.read_text()
     assert text.count(confirm.SECTION) == 1
     assert "21.00 MHz" in text and "## Equations\n\nmore" in text
+    assert confirm.without_section(text) == REPORT
 
 
 def test_a_report_without_equations_fails(tmp_path):

@@ -1,10 +1,11 @@
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tetra_sizer import poles
+from tetra_sizer import poles, rawfile, spice
 
 CASES = Path(__file__).parent / "cases" / "pz"
 
@@ -134,3 +135,39 @@ def test_parse_rejects(text, message):
 def test_gave_up():
     assert poles.pz_gave_up("Warning: Pole-zero iteration limit reached; giving up after 201 trials\n")
     assert not poles.pz_gave_up((CASES / "rc_ladder.out").read_text())
+
+
+# AGAINST NGSPICE'S POLE-ZERO ANALYSIS
+
+MILLER = CASES / "miller_linear.spice"
+MILLER_LOAD = 10e-12
+MILLER_LOAD_LINE = ".param cl=10p"
+
+
+def miller_run(folder, load):
+    """(freq, v(out), poles by pz) of the linear Miller op-amp with load farads on its output."""
+    text = MILLER.read_text()
+    assert MILLER_LOAD_LINE in text
+    spice.run(text.replace(MILLER_LOAD_LINE, f".param cl={load:g}"), folder, name="miller")
+    log = (folder / spice.LOG).read_text()
+    assert not poles.pz_gave_up(log)
+    plot = rawfile.read(folder / "ac.raw")
+    return plot["frequency"].real, plot["v(out)"], poles.parse_pz(log)[0]
+
+
+def test_output_pole_against_pz(tmp_path):
+    """Second simulation: p2 of the fit against ngspice's own poles of a linear Miller op-amp."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("the pole-zero comparison needs ngspice")
+    freq, nominal, pz_nominal = miller_run(tmp_path / "nominal", MILLER_LOAD)
+    _, loaded, pz_loaded = miller_run(tmp_path / "loaded", RATIO * MILLER_LOAD)
+    found = poles.output_pole(poles.fit(freq, nominal), poles.fit(freq, loaded), freq, nominal, RATIO)
+
+    moves = []
+    for pole in pz_nominal[pz_nominal.imag >= 0]:
+        sensitivity = math.log(abs(nearest(pz_loaded, pole)) / abs(pole)) / math.log(RATIO)
+        moves.append((sensitivity, abs(pole) / (2 * math.pi)))
+    sensitivity, hz = min(moves)
+
+    assert found.hz == pytest.approx(hz, rel=0.01)
+    assert found.sensitivity == pytest.approx(sensitivity, abs=0.02)

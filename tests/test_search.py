@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from tetra_sizer import cli, kit, search, tables
+from tetra_sizer import cli, confirm, kit, search, tables
 from tetra_sizer import spec as specs
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -122,4 +122,8 @@ def test_the_committed_sizing_is_the_replay_of_its_study(tmp_path, spec, monkeyp
     assert status == 0
     for name in ("sizing.toml", "report.md"):
         written = (out / name).read_text().replace(str(out), "design/r2r_opamp")
-        assert written == (design / name).read_text(), f"{name} differs from the replay of its study"
+        committed = (design / name).read_text()
+        if name == "report.md":
+            assert confirm.SECTION in committed, "make check-prediction has not written into report.md"
+            committed = confirm.without_section(committed)
+        assert written == committed, f"{name} differs from the replay of its study"

@@ -24,6 +24,7 @@ PROBE = "vprobe fb out dc 0 ac 1"
 SERVO = "lservo out fb 1e9\ncservo fb inject 1\nvinject inject 0 dc 0 ac 1"
 CONTROL = re.compile(r"(?ms)^\.control$.*?^\.endc$")
 SECTION = "## Prediction against ngspice"
+_SECTION_TEXT = re.compile(rf"(?ms)^{re.escape(SECTION)}\n.*?(?=^## |\Z)")
 
 
 class ConfirmError(Exception):
@@ -170,6 +171,11 @@ def section(points, pz_note, run):
     return "\n".join(lines) + "\n"
 
 
+def without_section(report):
+    """The report as tetra-sizer size writes it, before make check-prediction adds its section."""
+    return _SECTION_TEXT.sub("", report, count=1)
+
+
 def write_section(report_path, text):
     """Puts the section in place of an older one, or before the equations."""
     path = Path(report_path)
@@ -177,9 +183,8 @@ def write_section(report_path, text):
         report = path.read_text()
     except OSError as error:
         raise ConfirmError(f"{path}: cannot read ({error.strerror})") from None
-    old = re.compile(rf"(?ms)^{re.escape(SECTION)}\n.*?(?=^## |\Z)")
-    if old.search(report):
-        report = old.sub(lambda _: text + "\n", report, count=1)
+    if _SECTION_TEXT.search(report):
+        report = _SECTION_TEXT.sub(lambda _: text + "\n", report, count=1)
     elif "\n## Equations\n" in report:
         report = report.replace("\n## Equations\n", "\n" + text + "\n## Equations\n", 1)
     else:

@@ -199,7 +199,10 @@ def significant(fit, freq, response, share=0.1):
 
     at = np.clip(np.abs(poles) / (2 * np.pi), freq[0], freq[-1])
     magnitude = np.exp(np.interp(np.log(at), np.log(freq), np.log(np.abs(response))))
-    measure = np.abs(residues) / (np.abs(poles.real) * magnitude)
+    # A pole on the imaginary axis counts as significant; output_pole drops those outside the band
+    measure = np.full(len(poles), np.inf)
+    damped = poles.real != 0
+    measure[damped] = np.abs(residues[damped]) / (np.abs(poles.real[damped]) * magnitude[damped])
     return poles[measure > share]
 
 

@@ -15,7 +15,7 @@ make test
 
 The Makefile needs two variables. `PDK_ROOT` names the folder that holds `sky130A`, and `PYTHON_EXE` a python3 with the `klayout` module. Each defaults to the machine's own (`/opt/pdk` and `/opt/eda/bin/python3`) where that exists, and a target that needs one stops with a line naming it when it is missing.
 
-`make size` installs the Python environment in `.venv` on first use, builds the device tables if there are none, searches a sizing that meets the spec file and writes it, and then annotates the schematics and builds the cells from it. `make cells` clears the earlier netlists and layouts, and builds them again (`build/netlist/`, `build/gds/`) from the sizing file, so a sizing that is rejected leaves no views behind. `make test` builds the cells, the testbenches and the device tables, runs the layout checks, the block's operating-point and start-up benches and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. pytest reads the tables that `make tables` wrote, and a missing table fails its tests. `.ci/run` does the same on a fresh clone, installing what it needs.
+`make size` installs the Python environment in `.venv` on first use, builds the device tables if there are none, searches a sizing that meets the spec file and writes it, and then annotates the schematics and builds the cells from it. `make cells` clears the earlier netlists and layouts, and builds them again (`build/netlist/`, `build/gds/`) from the sizing file, so a sizing that is rejected leaves no views behind. `make test` builds the cells, the testbenches and the device tables, runs the layout checks, the block's operating-point bench, the prediction check, the start-up bench and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. pytest reads the tables that `make tables` wrote, and a missing table fails its tests. `.ci/run` does the same on a fresh clone, installing what it needs.
 
 Every Python package the project imports (numpy, scipy, optuna, pandas, jinja2, pytest) comes from PyPI, so none has a stand-in.
 
@@ -45,10 +45,11 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 | `netlist` | netlists annotated copies of the schematics into `build/netlist/`, the range cells and the block included |
 | `benches` | netlists the testbenches of `benches/` into plain ngspice decks in `build/benches/` |
 | `check-op` | the block's operating point at every common-mode step, corner and supply, against the invariants |
+| `check-prediction` | the tool's GBW and output pole against ngspice at tt and 3.3 V, written into the sizing report |
 | `startup` | the block's start-up from ibias = 0 at every corner and supply |
 | `layout` | draws every cell into `build/gds/`, or leaves none when the sizing can't be drawn |
 | `check-layout` | runs `scripts/check_layout.py` and, on a flat Magic extraction, `scripts/pair_coupling.py` on every built cell |
-| `test` | `cells`, `benches`, `tables`, `check-layout`, `check-op`, `startup`, pytest and `signoff run`, with the time of each |
+| `test` | `cells`, `benches`, `tables`, `check-layout`, `check-op`, `check-prediction`, `startup`, pytest and `signoff run`, with the time of each |
 | `lock` | copies the locked specification files from `../shared/lock` (developer checkouts only) |
 
 ## Device tables
@@ -228,6 +229,7 @@ The inp device of each pair drives side 2, which carries the class-AB stage, so 
 |---|---|---|---|
 | `benches/r2r_op.sch` | `make check-op` | the buffer with the output held at mid-supply by a unity level shift in the feedback path (inn = vcm + out - VDD/2) | the current and VDS - VDSAT of every device, the supply currents and six nets, over one DC sweep of vcm from 0 V to VDD in 5 mV steps |
 | `benches/supply.sch` | signoff (`make benches` netlists it) | the buffer at mid-supply, 10 pF, no resistive load, ibias from vdd | `iq_ua`, the vdd current with the bias reference |
+| `benches/loop.sch` | signoff, with `tetra_sizer/loop.py` as its post script | the buffer with the output held at mid-supply as in `r2r_op.sch`, and a 1 V AC source in series between the output and the level shift's input, which draws no current, so T = -v(out)/v(fb); vcm stepped through the loop bench's list with alter in one run | `gain_db`, `ugf_mhz` and `pm_deg` at every step, `gbw_spread_pct` over the VDD/20 steps, and the least of each with its step |
 | `benches/startup.sch` | `make startup` | the buffer at mid-supply with ibias stepped from 0 to 5 uA after 1 us, 8 us with 1 ns steps | the supply current with ibias at zero, and the operating point and the last 2 us of the loop and output currents |
 
 `make check-op` (`tetra_sizer/opbench.py`) runs every corner and both supplies in their own folders and reads back each step of the loop bench's list (VDD/20 steps and 25 mV steps from 0.4 V to VDD - 0.6 V). A step whose vdd and vss currents differ by more than 0.5% is a false operating point and fails the run. It holds the steps to two invariants of `tetra_sizer/invariants.py`, each failure naming the device, step, corner and supply:
@@ -237,11 +239,15 @@ The inp device of each pair drives side 2, which carries the class-AB stage, so 
 
 An invariant that fails with a row `tetra:invariant:NAME` in `signoff/pending` is reported as a listed miss. One that fails without it, and a row under which nothing fails, make the target fail.
 
+The loop bench's post script fails the run when the steps are not exactly the loop bench's list, when a step's vdd and vss currents differ by more than 0.5%, a node lies more than 50 mV outside the rails, the output sits more than 10 mV from VDD/2, or the loop gain's phase at 0.1 Hz is more than 5 degrees from zero. The UGF is the first unity crossing of |T| and the PM the least of 180 degrees plus the phase over every crossing. `tests/test_loop_bench.py` runs the bench at tt and 3.3 V at the mid-supply and VDD steps against the block open-loop with a DC servo, whose figures ngspice's meas lines take.
+
+`make check-prediction` (`tetra_sizer/confirm.py`) compares the tool's GBW and p2 for the committed sizing with ngspice at tt, 3.3 V, mid-supply and the VDD step, and fails past 25% on either. GBW is f |T| a decade below the UGF of the loop bench's gain. ngspice's .pz fails on the block (design review, P1), so p2 is the pole that falls most with the load in a 20-pole fit of the loop gain at cload and 1.1 cload. The result goes into `design/r2r_opamp/report.md`, section Prediction against ngspice.
+
 `make startup` (`tetra_sizer/startup.py`) passes when the vdd current with ibias at zero is under 1 uA, the supply, Mn, Mp and both tail currents over the last 2 us lie within 2% of the operating point at 5 uA, the loop's devices MC1, MC4 and MC5 carry more than 0.1 uA at the operating point and more than 10% of it at the end, and Mn and Mp carry the same current within 1% at the operating point.
 
 ### Figures of the block
 
-The figures below come from `make check-op`, `make startup` and `signoff run signoff/r2r_opamp.toml` on the committed sizing (trial 6413), on this machine.
+The figures below come from `make check-op`, `make startup`, `make check-prediction` and `signoff run signoff/r2r_opamp.toml` on the committed sizing (trial 6413), on this machine.
 
 | corner | I(Mn) over the steps at 3.3 V (uA) | at 2.5 V (uA) | iq at 3.3 V, signoff (uA) | start-up, off current at 3.3 V (nA) |
 |---|---|---|---|---|
@@ -258,7 +264,21 @@ The figures below come from `make check-op`, `make startup` and `signoff run sig
 - The switch reaches up to 0.935 of the 4 Iref sink in ngspice (ss_cold, 2.5 V) against 0.90 in the equations, which leaves less margin against the NMOS tail's runaway than the search meant (design review, B3).
 - All fourteen start-up runs reach the operating point within 0.85% at the end of the transient, and the supply current with ibias at zero stays at 58 nA or less.
 - signoff judges iq_3v3 on the schematic at 395.9 to 431.4 uA against the 500 uA row, within 1% of the equations (427.4 uA at ff_hot).
-- The phase margin is not met. A review's ngspice loop gain at tt, ss_cold and ff_hot gave 27.6 to 48.1 degrees, 16 to 34 degrees under the equations, with the UGF in agreement (design review, B11 to B13). The loop bench is still to come, and the pm rows stay pending.
+- The phase margin is not met. The loop bench gives 28.2 to 42.9 degrees as the least over the steps at each corner and supply, where the equations give 55.1 degrees or more, and `signoff/pending` lists both pm rows (design review, B11 to B13). Gain and UGF are met at every step, corner and supply.
+- gbw_spread reads 40 to 46% against the stretch row's 15%. Above about 2.1 V only the NMOS pair is on, and the GBW at tt falls from 21.2 to 10.7 MHz.
+- `make check-prediction` puts the GBW at 21.20 MHz (mid-supply) and 10.73 MHz (VDD step) against 21.73 and 10.44 MHz predicted, and p2 at 36.4 MHz (a complex pair, damping 0.72) against 32.3 MHz at both steps.
+
+The least loop figures over the steps, each with its step, from the loop bench in `signoff run signoff/r2r_opamp.toml` on the schematic:
+
+| corner | gain, 3.3 V (dB) | UGF, 3.3 V (MHz) | PM, 3.3 V (deg) | gain, 2.5 V (dB) | UGF, 2.5 V (MHz) | PM, 2.5 V (deg) | gbw_spread, 3.3 V (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 106.6 at 3.300 V | 7.25 at 2.200 V | 41.4 at 3.300 V | 105.3 at 2.500 V | 6.75 at 1.425 V | 36.1 at 2.500 V | 42.4 |
+| tt_cold | 109.2 at 3.300 V | 8.82 at 2.050 V | 38.4 at 3.300 V | 108.0 at 2.500 V | 8.05 at 1.250 V | 31.2 at 2.500 V | 40.4 |
+| tt_hot | 95.1 at 0.000 V | 5.86 at 2.450 V | 41.8 at 2.350 V | 94.7 at 0.000 V | 5.52 at 1.650 V | 39.5 at 1.525 V | 46.3 |
+| ss_cold | 90.3 at 2.025 V | 8.73 at 2.000 V | 36.4 at 3.300 V | 88.3 at 1.225 V | 7.88 at 1.200 V | 28.2 at 2.500 V | 40.7 |
+| ss_hot | 98.5 at 0.000 V | 5.81 at 2.400 V | 41.0 at 2.275 V | 98.1 at 0.000 V | 5.46 at 1.600 V | 38.7 at 1.475 V | 44.7 |
+| ff_cold | 108.2 at 3.300 V | 8.94 at 2.100 V | 41.0 at 3.300 V | 106.8 at 2.500 V | 8.19 at 1.300 V | 34.3 at 2.500 V | 43.0 |
+| ff_hot | 91.1 at 0.000 V | 5.92 at 2.500 V | 42.9 at 2.400 V | 90.6 at 0.000 V | 5.60 at 1.700 V | 40.4 at 1.575 V | 45.8 |
 
 ## Input-pair cells
 
