@@ -19,6 +19,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
 - M1 to M4 came from one fresh review of the circuit that the sizing equations assume, with ngspice operating points of the square-root loop and of the class-AB stage, and a nodal model of the output stage. M6 to M10 came from a second fresh review of the summing circuit and control loop as changed for M1 and M3, with ngspice operating points of the loop and of side 1.
 - M5 was found by the search and by two smaller searches over the class-AB loops alone. M11 was found by the first ngspice operating point of the drawn class-AB cell.
 - P1 was found by the first run of ``make check-prediction``.
+- L1 to L7 came from one fresh review of the loop bench and the prediction check, with ngspice runs of the bench at 40 points a decade, a Tian probe of the unity buffer at three steps, load sweeps of 5 to 40 pF through the pole fit and fits of 12 to 32 poles.
 - B1 to B9 came from one fresh review of the whole block as first drawn (the bias cell, the v_extra resistor, the top and the headroom rule), with ngspice DC sweeps at every corner and supply, AC loop gains, transients and operating points from several starting guesses, and from the first runs of the operating-point and start-up benches. B10 came from the ngspice AC loop gain of the gate nodes that followed B1. B11 to B17 came from a second fresh review of the block as changed for B1 to B10, with ngspice loop gains, step transients and DC sweeps of the new sizing at tt, ss -40 C and ff 125 C on both supplies.
 
 .. list-table::
@@ -323,8 +324,43 @@ Every finding gives the case that fails, its severity, the fix now in the design
    * - P1
      - ngspice's .pz on the block open-loop, held by a DC servo, either gives up ("Pole-zero iteration limit reached") or prints one pole at -1.3e-5 +/- j1e8 rad/s 83 to 145 times, at tt, 3.3 V, mid-supply and the VDD step. The plan's p2 by .pz can't be had from this ngspice.
      - breaks the 25% prediction check as planned
-     - p2 is the significant in-band pole that falls most with the load in a 20-pole fit of the loop gain at cload and 1.1 cload. make check-prediction runs the .pz first and names its failure in the report, and it fails if a .pz ever gives a usable result, which it can't read yet.
-     - ``tests/test_poles.py`` (the fit against .pz on a linear Miller circuit, within 1% and 0.02 in sensitivity) and ``tests/test_confirm.py`` (both forms of failure). ``make check-prediction``: a complex pair at 36.4 MHz with damping 0.72 against 32.3 MHz predicted, +13%.
+     - p2 comes from fits of the loop gain at each load and at 1.1 times it, as the pole that falls most with the load (L1, L5). make check-prediction runs the .pz first and names its failure in the report, and it fails if a .pz ever gives a usable result, which it can't read yet.
+     - ``tests/test_poles.py`` (the fit against .pz on a linear Miller circuit, within 1% and 0.02 in sensitivity) and ``tests/test_confirm.py`` (both forms of failure). ``make check-prediction``: a complex pair of p2 and p3 at 36.4 MHz with damping 0.72 at 10 pF.
+   * - L1
+     - The fit finds p2 and the nulling pole p3 met in one complex pair, whose |p| is near sqrt(p2 p3). At 10 pF it lay 13% from the predicted p2 only because p3 (39.3 MHz) sits near p2 (32.3 MHz). At 20 pF the pair was at 25.6 MHz against 16.6 MHz predicted, +55%.
+     - false pass of the 25% p2 check
+     - A pair is held to the product of its roots: the simulated p2 is |p|^2 over the predicted p3. The check runs at cload and 2 cload.
+     - ``make check-prediction``: p2 within 1% to 4% at both loads and steps. ``tests/test_confirm.py`` (a pair just inside and past 25% on each side).
+   * - L2
+     - The gm_ratio_inverted fault breaks GBW as well, so its catch does not show that the p2 half of the check can fail. p2 as gm,out / (2 pi CL) alone lay 36% high.
+     - the p2 comparison unguarded
+     - A second fault, p2_without_gate_capacitance, changes p2 alone.
+     - Both faults in ``signoff run``.
+   * - L3
+     - The loop bench holds the output at mid-supply while the inputs follow vcm, which is not the buffer's loop at other steps. A Tian probe of the unity buffer gave a PM 3.4 degrees under the bench at 2.8 V and 2.0 degrees over at 0.5 V. The plan's buffer run with the output 150 mV from each rail is not built.
+     - pm rows up to 3.4 degrees optimistic away from mid-supply
+     - None yet: the buffer run with the output near each rail, and a Tian-probed buffer in the second simulation.
+     - None yet (listed in ``signoff/pending``).
+   * - L4
+     - The prediction check showed agreement while the tool's PM was 16.6 degrees over ngspice (64.0 against 47.4 degrees at mid-supply).
+     - the PM error hidden in the report
+     - The section of the report gives the predicted and simulated UGF and PM beside GBW and p2.
+     - ``make check-prediction``.
+   * - L5
+     - At the VDD step a 12-pole fit took a real pole at 4.95 MHz for the output pole, and at 20 pF a 16-pole fit one at 10.9 MHz. Fits add pole-zero doublets that differ between orders and between the two loads.
+     - the p2 check depends on the pick
+     - The output pole must be found by the fits of 20, 24, 28 and 32 poles within 2%, and a match that moves faster than the load itself is left out.
+     - ``tests/test_confirm.py`` (a pole of one order alone, 2.2% apart, a real pole against a pair, and the greatest move in either order).
+   * - L6
+     - The report called the simulated figure the pole that moves with the load, without saying that it is the |p| of a complex pair set against a real predicted p2. The plan still names .pz for p2.
+     - documents only
+     - The report says how the pair is compared. The plan is not the project's to change, so P1 states the change.
+     - ``make check-prediction`` writes the section.
+   * - L7
+     - The figures depend on ngbehavior=hsa: without it the bench gave 113.77 dB and 47.83 degrees at mid-supply against 114.14 dB and 47.44 degrees, and signoff agrees with hsa. signoff's deck defines five cells twice, and ngspice keeps the first copy.
+     - minor, a rerun by hand gives other numbers
+     - The second simulation of the loop bench and ``make check-prediction`` run with ngbehavior=hsa, as signoff's runs do.
+     - ``tests/test_loop_bench.py`` and ``make check-prediction`` run with hsa.
 
 The same review compared the class-AB quiescent current of the tables' model with ngspice operating points of the stage alone, with ideal IB sources, at tt, ss -40 C and ff 125 C on both supplies. The model was within 4% in every case, and about 3.5% under ngspice. At L = 0.5 um and 3.3 V the output pair idled 54% above n x IB in both, so the loops run at longer L. It also found no pole of the folding nodes or of the floating pair below 1 GHz that the PM equation misses.
 

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -7,9 +8,9 @@ from tetra_sizer import confirm, spec as specs
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def point(gbw=20.0, p2=30.0):
-    return confirm.Point(name="mid-supply", vcm=1.65, gbw_predicted=20.0, p2_predicted=30.0, gbw_simulated=gbw,
-                         p2_simulated=p2, p2_damping=0.7, p2_sensitivity=-0.5)
+def point(gbw=20.0, pole=30.0, damping=1.0):
+    return confirm.Point(name="mid-supply", vcm=1.65, cload=10e-12, gbw_predicted=20.0, p2_predicted=30.0,
+                         p3_predicted=40.0, gbw_simulated=gbw, pole=pole, damping=damping, sensitivity=-0.5)
 
 
 # AGREEMENT
@@ -17,7 +18,7 @@ def point(gbw=20.0, p2=30.0):
 @pytest.mark.parametrize("share, fails", [(0.24, False), (0.26, True), (-0.24, False), (-0.26, True)])
 @pytest.mark.parametrize("figure", ["GBW", "p2"])
 def test_each_figure_just_inside_and_past_the_limit_on_each_side(figure, share, fails):
-    found = point(gbw=20.0 * (1 + share)) if figure == "GBW" else point(p2=30.0 * (1 + share))
+    found = point(gbw=20.0 * (1 + share)) if figure == "GBW" else point(pole=30.0 * (1 + share))
     misses = confirm.agreement([found])
     assert bool(misses) == fails
     if fails:
@@ -25,7 +26,47 @@ def test_each_figure_just_inside_and_past_the_limit_on_each_side(figure, share, 
 
 
 def test_a_factor_of_two_fails_both_ways():
-    assert len(confirm.agreement([point(gbw=40.0, p2=15.0)])) == 2
+    assert len(confirm.agreement([point(gbw=40.0, pole=15.0)])) == 2
+
+
+@pytest.mark.parametrize("share, fails", [(0.24, False), (0.26, True), (-0.24, False), (-0.26, True)])
+def test_a_pair_is_held_to_the_product_of_p2_and_p3(share, fails):
+    # The roots of a pair multiply to p2 p3, so p2 off by a share moves |p| by its square root
+    found = point(pole=math.sqrt(30.0 * 40.0 * (1 + share)), damping=0.7)
+    assert found.p2_simulated == pytest.approx(30.0 * (1 + share))
+    assert bool(confirm.agreement([found])) == fails
+
+
+def pole(mhz, sensitivity=-0.5, damping=0.7):
+    return confirm.poles.OutputPole(hz=mhz * 1e6, damping=damping, sensitivity=sensitivity)
+
+
+@pytest.fixture
+def orders(monkeypatch):
+    """Candidates by fit order, in place of the fits."""
+    found = {}
+    monkeypatch.setattr(confirm.poles, "fit", lambda freq, response, order: order)
+    monkeypatch.setattr(confirm.poles, "candidates", lambda nominal, loaded, *rest: found[nominal])
+    return found
+
+
+def test_a_pole_that_one_fit_order_alone_finds_is_left_out(orders):
+    orders.update({20: [pole(36.3), pole(81.8, -0.9, 1.0)], 24: [pole(36.0)], 28: [pole(37.0), pole(12.3, -0.6)],
+                   32: [pole(36.4)]})
+    assert confirm.output_pole(None, None, None).hz == 36.3e6
+    orders[28] = [pole(37.1), pole(12.3, -0.6)]  # 2.2% from the first order's
+    with pytest.raises(confirm.ConfirmError, match="no pole that moves with the load is found by every"):
+        confirm.output_pole(None, None, None)
+    orders[28] = [pole(36.3, damping=1.0)]  # a real pole where the others find a pair
+    with pytest.raises(confirm.ConfirmError):
+        confirm.output_pole(None, None, None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_pole_that_falls_most_is_taken_in_either_order(orders, order):
+    both = [pole(36.3, -0.5), pole(120.0, -0.8, 1.0)][::order]
+    orders.update({20: both, 24: both, 28: both, 32: both})
+    assert confirm.output_pole(None, None, None).hz == 120.0e6
 
 
 def test_a_missing_figure_fails():

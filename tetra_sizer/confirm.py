@@ -17,9 +17,11 @@ CORNER = "tt"
 VDD = 3.3
 AGREEMENT = 0.25  # the plan's limit on |ngspice / predicted - 1|
 LOAD_RATIO = 1.1  # the output pole is the one that moves with the load
+LOADS = (1.0, 2.0)  # times the corner's cload
 POINTS_PER_DECADE = 40
 SWEEP = (1.0, 3e9)  # Hz
-FIT_POLES = 20
+FIT_ORDERS = (20, 24, 28, 32)
+FIT_SPREAD = 0.02  # the output pole's largest relative difference between the fit orders
 PROBE = "vprobe fb out dc 0 ac 1"
 SERVO = "lservo out fb 1e9\ncservo fb inject 1\nvinject inject 0 dc 0 ac 1"
 CONTROL = re.compile(r"(?ms)^\.control$.*?^\.endc$")
@@ -35,18 +37,32 @@ class ConfirmError(Exception):
 class Point:
     name: str  # mid-supply or the VDD step
     vcm: float
+    cload: float  # F
     gbw_predicted: float  # MHz
     p2_predicted: float
+    p3_predicted: float  # the nulling pole, 1 / (2 pi Rz/2 C1)
     gbw_simulated: float
-    p2_simulated: float
-    p2_damping: float
-    p2_sensitivity: float
+    pole: float  # |p| of the fitted output pole, MHz
+    damping: float
+    sensitivity: float
+    ugf: tuple = (math.nan, math.nan)  # (predicted, simulated) MHz, reported only
+    pm: tuple = (math.nan, math.nan)  # deg, reported only
+
+    @property
+    def pair(self):
+        return self.damping < 1
+
+    @property
+    def p2_simulated(self):
+        """p2 itself, or, where p2 and the nulling pole have met as a complex pair, the product of
+        the pair's roots |p|^2 over the predicted p3."""
+        return self.pole ** 2 / self.p3_predicted if self.pair else self.pole
 
 
 # PREDICTION
 
-def predicted(spec, sizing_path, study_path):
-    """(cload, temp, {vcm: (gbw_mhz, p2_mhz)}) of the study's best trial, which must be the sizing's."""
+def predicted(spec, sizing_path, study_path, loads=LOADS):
+    """(corner, {(load, vcm): figures}) of the study's best trial, which must be the sizing's."""
     trial, choice, _, _ = search.best_choice(study_path)
     try:
         sized_trial = tomllib.loads(Path(sizing_path).read_text())["source"]["trial"]
@@ -58,10 +74,13 @@ def predicted(spec, sizing_path, study_path):
     if corner is None:
         raise ConfirmError(f"{spec.path}: no corner {CORNER}")
     sizing = r2r.size(choice, str(spec.tables), spec.design["ibias_ua"] * 1e-6)
-    figures = r2r.Evaluator(sizing, str(spec.tables), search.avt(spec.tables)).run(
-        r2r.Condition(CORNER, VDD, corner.cload, corner.temp))
-    table = {round(float(vcm), 4): (float(gbw), float(p2))
-             for vcm, gbw, p2 in zip(figures["vcm"], figures["gbw_mhz"], figures["p2_mhz"])}
+    evaluator = r2r.Evaluator(sizing, str(spec.tables), search.avt(spec.tables))
+    keys = ("gbw_mhz", "p2_mhz", "p3_mhz", "ugf_mhz", "pm_deg")
+    table = {}
+    for load in loads:
+        figures = evaluator.run(r2r.Condition(CORNER, VDD, corner.cload * load, corner.temp))
+        for index, vcm in enumerate(figures["vcm"]):
+            table[load, round(float(vcm), 4)] = {key: float(figures[key][index]) for key in keys}
     return corner, table
 
 
@@ -131,10 +150,25 @@ def loop_gains(folder, vcms):
     return freq, gains
 
 
-def output_pole(freq, nominal, loaded):
-    fit_nominal = poles.fit(freq, nominal, FIT_POLES)
-    fit_loaded = poles.fit(freq, loaded, FIT_POLES)
-    return poles.output_pole(fit_nominal, fit_loaded, freq, nominal, LOAD_RATIO)
+def output_pole(freq, nominal, loaded, orders=FIT_ORDERS, least=-0.25, label="loop gain"):
+    """The pole that falls most with the load among those that every fit order finds, within
+    FIT_SPREAD and of the same kind (real or a pair). A fit adds pole-zero doublets of its own,
+    which differ from order to order and can seem to move with the load."""
+    found = [poles.candidates(poles.fit(freq, nominal, order), poles.fit(freq, loaded, order), freq, nominal,
+                              LOAD_RATIO) for order in orders]
+
+    def alike(first, second):
+        return abs(first.hz / second.hz - 1) <= FIT_SPREAD and (first.damping < 1) == (second.damping < 1)
+
+    kept = [pole for pole in found[0] if pole.sensitivity <= least
+            and all(any(alike(pole, other) for other in others) for others in found[1:])]
+    if not kept:
+        moving = ", ".join(f"{order}: " + (" ".join(f"{pole.hz / 1e6:.2f}" for pole in poles_found
+                                                    if pole.sensitivity <= least) or "none")
+                           for order, poles_found in zip(orders, found))
+        raise ConfirmError(f"{label}: no pole that moves with the load is found by every fit order "
+                           f"(MHz by order, {moving})")
+    return min(kept, key=lambda pole: pole.sensitivity)
 
 
 def agreement(points, limit=AGREEMENT):
@@ -144,9 +178,11 @@ def agreement(points, limit=AGREEMENT):
         for figure, simulated, prediction in (("GBW", point.gbw_simulated, point.gbw_predicted),
                                               ("p2", point.p2_simulated, point.p2_predicted)):
             if not (math.isfinite(simulated) and math.isfinite(prediction)) or prediction <= 0:
-                misses.append(f"{figure} at {point.name}: no figure ({simulated} against {prediction})")
+                misses.append(f"{figure} at {point.name}, {point.cload * 1e12:g} pF: no figure "
+                              f"({simulated} against {prediction})")
             elif abs(simulated / prediction - 1) > limit:
-                misses.append(f"{figure} at {point.name}: ngspice {simulated:.2f} MHz against {prediction:.2f} MHz "
+                misses.append(f"{figure} at {point.name}, {point.cload * 1e12:g} pF: ngspice {simulated:.2f} MHz "
+                              f"against {prediction:.2f} MHz "
                               f"predicted, {(simulated / prediction - 1) * 100:+.1f}% (limit {limit * 100:.0f}%)")
     return misses
 
@@ -154,20 +190,28 @@ def agreement(points, limit=AGREEMENT):
 # REPORT
 
 def section(points, pz_note, run):
+    orders = ", ".join(str(order) for order in FIT_ORDERS)
     lines = [SECTION, "",
-             f"Simulated by {run} at {CORNER} and {VDD:g} V, the output at mid-supply. GBW is f |T| a decade "
-             f"below the unity crossing of the loop gain of the loop bench. p2 is the pole that moves with "
-             f"the load, from a fit of {FIT_POLES} poles to the loop gain at {POINTS_PER_DECADE} points a decade "
-             f"from {SWEEP[0]:g} Hz to {SWEEP[1]:g} Hz, with the load at cload and at {LOAD_RATIO:g} cload. "
-             f"{pz_note} The limit is {AGREEMENT * 100:.0f}% on both figures.", "",
-             "| step | vcm | GBW predicted | GBW simulated | p2 predicted | p2 simulated | p2 damping | "
-             "p2 against the load | agree |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             f"Simulated by {run} at {CORNER} and {VDD:g} V, the output at mid-supply, with the load at "
+             f"{' and '.join(f'{load:g}' for load in LOADS)} times cload. GBW is f |T| a decade below the unity "
+             f"crossing of the loop bench's loop gain. The output pole is the significant pole that falls most "
+             f"with the load in fits of {orders} poles to the loop gain at {POINTS_PER_DECADE} points a decade "
+             f"from {SWEEP[0]:g} Hz to {SWEEP[1]:g} Hz, with the load also at {LOAD_RATIO:g} times its value, "
+             f"and every order must find it within {FIT_SPREAD * 100:g}%. {pz_note}", "",
+             "Where the fit finds p2 and the nulling pole p3 met in a complex pair (damping under 1), "
+             "the simulated p2 is the pair's |p|^2 over the predicted p3, because the pair's two roots "
+             "multiply to p2 p3. A real output pole is p2 itself. The limit is "
+             f"{AGREEMENT * 100:.0f}% on GBW and p2. UGF and PM are given for comparison, and are not judged here.",
+             "",
+             "| step | load | GBW predicted | GBW simulated | p2 predicted | p3 predicted | output pole, damping | "
+             "p2 simulated | UGF predicted, simulated | PM predicted, simulated | agree |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for point in points:
         agree = "yes" if not agreement([point]) else "**no**"
-        lines.append(f"| {point.name} | {point.vcm:.3f} V | {point.gbw_predicted:.2f} MHz | "
-                     f"{point.gbw_simulated:.2f} MHz | {point.p2_predicted:.2f} MHz | {point.p2_simulated:.2f} MHz | "
-                     f"{point.p2_damping:.2f} | {point.p2_sensitivity:+.2f} | {agree} |")
+        lines.append(f"| {point.name}, {point.vcm:.3f} V | {point.cload * 1e12:g} pF | {point.gbw_predicted:.2f} MHz | "
+                     f"{point.gbw_simulated:.2f} MHz | {point.p2_predicted:.2f} MHz | {point.p3_predicted:.2f} MHz | "
+                     f"{point.pole:.2f} MHz, {point.damping:.2f} | {point.p2_simulated:.2f} MHz | "
+                     f"{point.ugf[0]:.2f}, {point.ugf[1]:.2f} MHz | {point.pm[0]:.1f}, {point.pm[1]:.1f} deg | {agree} |")
     return "\n".join(lines) + "\n"
 
 
@@ -198,7 +242,7 @@ def confirm(arguments):
     spec = specs.load(arguments.spec)
     corner, table = predicted(spec, arguments.sizing, arguments.study)
     vcms = {"mid-supply": round(VDD / 2, 4), "VDD step": round(VDD, 4)}
-    missing = [vcm for vcm in vcms.values() if vcm not in table]
+    missing = [vcm for vcm in vcms.values() if (LOADS[0], vcm) not in table]
     if missing:
         raise ConfirmError(f"the tool's steps hold no {missing}")
 
@@ -206,12 +250,15 @@ def confirm(arguments):
     body = bench_body(arguments.bench)
     out = Path(arguments.out)
     gains = {}
-    for label, cload in (("nominal", corner.cload), ("loaded", corner.cload * LOAD_RATIO)):
-        head = header(f"r2r_opamp loop gain for the prediction check, cload {cload:.4g}", kit_line, corner, cload,
-                      Path(arguments.netlist).resolve())
-        spice.run(probe_deck(body, head, list(vcms.values())), out / label, init=("set ngbehavior=hsa",),
-                  name="probe")
-        freq, gains[label] = loop_gains(out / label, list(vcms.values()))
+    for load in LOADS:
+        for ratio in (1.0, LOAD_RATIO):
+            cload = corner.cload * load * ratio
+            head = header(f"r2r_opamp loop gain for the prediction check, cload {cload:.4g}", kit_line, corner,
+                          cload, Path(arguments.netlist).resolve())
+            folder = out / f"probe_{cload * 1e12:g}p"
+            spice.run(probe_deck(body, head, list(vcms.values())), folder, init=("set ngbehavior=hsa",),
+                      name="probe")
+            freq, gains[load, ratio] = loop_gains(folder, list(vcms.values()))
 
     # ngspice's pole-zero analysis fails on this block, so the fit stands in where it does
     failures = []
@@ -229,13 +276,17 @@ def confirm(arguments):
                f"({'; '.join(failures)}), so the fit stands in for it.")
 
     points = []
-    for number, (name, vcm) in enumerate(vcms.items()):
-        _, _, _, gbw = loop.figures(freq, gains["nominal"][number], f"{name} loop gain")
-        pole = output_pole(freq, gains["nominal"][number], gains["loaded"][number])
-        gbw_predicted, p2_predicted = table[vcm]
-        points.append(Point(name=name, vcm=vcm, gbw_predicted=gbw_predicted, p2_predicted=p2_predicted,
-                            gbw_simulated=gbw / 1e6, p2_simulated=pole.hz / 1e6, p2_damping=pole.damping,
-                            p2_sensitivity=pole.sensitivity))
+    for load in LOADS:
+        for number, (name, vcm) in enumerate(vcms.items()):
+            label = f"{name} loop gain at {load:g} cload"
+            nominal = gains[load, 1.0][number]
+            _, ugf, pm, gbw = loop.figures(freq, nominal, label)
+            pole = output_pole(freq, nominal, gains[load, LOAD_RATIO][number], label=label)
+            tool = table[load, vcm]
+            points.append(Point(name=name, vcm=vcm, cload=corner.cload * load, gbw_predicted=tool["gbw_mhz"],
+                                p2_predicted=tool["p2_mhz"], p3_predicted=tool["p3_mhz"], gbw_simulated=gbw / 1e6,
+                                pole=pole.hz / 1e6, damping=pole.damping, sensitivity=pole.sensitivity,
+                                ugf=(tool["ugf_mhz"], ugf / 1e6), pm=(tool["pm_deg"], pm)))
     return points, pz_note
 
 

@@ -208,8 +208,21 @@ def significant(fit, freq, response, share=0.1):
 
 # OUTPUT POLE
 
-def output_pole(fit_nominal, fit_loaded, freq, response_nominal, load_ratio, least=-0.25):
+def output_pole(fit_nominal, fit_loaded, freq, response_nominal, load_ratio, least=-0.25, steepest=-1.2):
     """p2: the significant pole whose magnitude falls most as the load capacitance grows."""
+    found = candidates(fit_nominal, fit_loaded, freq, response_nominal, load_ratio, steepest)
+    best = min(found, key=lambda pole: pole.sensitivity)
+    if not best.sensitivity <= least:
+        raise PoleError(f"no pole moves with the load: the most, at {best.hz:.4g} Hz, "
+                        f"has d ln|p| / d ln C = {best.sensitivity:.3f}, above {least}")
+    return best
+
+
+def candidates(fit_nominal, fit_loaded, freq, response_nominal, load_ratio, steepest=-1.2):
+    """Every significant in-band pole of the nominal fit with its move against the load.
+
+    No pole of the circuit falls faster than 1/C with one of its capacitors, so a match that
+    moves more than steepest is two different poles of the two fits, and is left out."""
     if not load_ratio > 0 or load_ratio == 1:
         raise PoleError(f"load ratio {load_ratio} must be positive and not 1")
     freq, response_nominal = _samples(freq, response_nominal, 2)
@@ -226,20 +239,17 @@ def output_pole(fit_nominal, fit_loaded, freq, response_nominal, load_ratio, lea
         which = "nominal" if not nominal.size else "loaded"
         raise PoleError(f"no significant pole within the band in the {which} fit")
 
-    best = None
+    found = []
     for pole in nominal:
         distance = np.hypot(np.log(np.abs(loaded) / abs(pole)), np.angle(loaded) - np.angle(pole))
         match = loaded[np.argmin(distance)]
         sensitivity = math.log(abs(match) / abs(pole)) / math.log(load_ratio)
-        if best is None or sensitivity < best[1]:
-            best = (pole, sensitivity)
-
-    pole, sensitivity = best
-    hz = abs(pole) / (2 * math.pi)
-    if not sensitivity <= least:
-        raise PoleError(f"no pole moves with the load: the most, at {hz:.4g} Hz, "
-                        f"has d ln|p| / d ln C = {sensitivity:.3f}, above {least}")
-    return OutputPole(float(hz), float(-pole.real / abs(pole)), float(sensitivity))
+        if sensitivity >= steepest:
+            found.append(OutputPole(float(abs(pole) / (2 * math.pi)), float(-pole.real / abs(pole)),
+                                    float(sensitivity)))
+    if not found:
+        raise PoleError(f"every significant pole moves faster than C^{steepest} with the load")
+    return found
 
 
 # NGSPICE POLE-ZERO OUTPUT

@@ -241,7 +241,7 @@ An invariant that fails with a row `tetra:invariant:NAME` in `signoff/pending` i
 
 The loop bench's post script fails the run when the steps are not exactly the loop bench's list, when a step's vdd and vss currents differ by more than 0.5%, a node lies more than 50 mV outside the rails, the output sits more than 10 mV from VDD/2, or the loop gain's phase at 0.1 Hz is more than 5 degrees from zero. The UGF is the first unity crossing of |T| and the PM the least of 180 degrees plus the phase over every crossing. `tests/test_loop_bench.py` runs the bench at tt and 3.3 V at the mid-supply and VDD steps against the block open-loop with a DC servo, whose figures ngspice's meas lines take.
 
-`make check-prediction` (`tetra_sizer/confirm.py`) compares the tool's GBW and p2 for the committed sizing with ngspice at tt, 3.3 V, mid-supply and the VDD step, and fails past 25% on either. GBW is f |T| a decade below the UGF of the loop bench's gain. ngspice's .pz fails on the block (design review, P1), so p2 is the pole that falls most with the load in a 20-pole fit of the loop gain at cload and 1.1 cload. The result goes into `design/r2r_opamp/report.md`, section Prediction against ngspice.
+`make check-prediction` (`tetra_sizer/confirm.py`) compares the tool's GBW and p2 for the committed sizing with ngspice at tt, 3.3 V, mid-supply and the VDD step, and fails past 25% on either. GBW is f |T| a decade below the UGF of the loop bench's gain. It runs at cload and at twice cload. ngspice's .pz fails on the block (design review, P1), so the output pole is the pole that falls most with the load in fits of 20 to 32 poles to the loop gain at the load and at 1.1 times it, and every fit order must find it within 2%. There p2 and the nulling pole p3 have met as a complex pair, so the simulated p2 is the pair's |p|^2 over the predicted p3 (design review, L1). The result goes into `design/r2r_opamp/report.md`, section Prediction against ngspice, with the predicted and simulated UGF and PM beside it.
 
 `make startup` (`tetra_sizer/startup.py`) passes when the vdd current with ibias at zero is under 1 uA, the supply, Mn, Mp and both tail currents over the last 2 us lie within 2% of the operating point at 5 uA, the loop's devices MC1, MC4 and MC5 carry more than 0.1 uA at the operating point and more than 10% of it at the end, and Mn and Mp carry the same current within 1% at the operating point.
 
@@ -266,7 +266,7 @@ The figures below come from `make check-op`, `make startup`, `make check-predict
 - signoff judges iq_3v3 on the schematic at 395.9 to 431.4 uA against the 500 uA row, within 1% of the equations (427.4 uA at ff_hot).
 - The phase margin is not met. The loop bench gives 28.2 to 42.9 degrees as the least over the steps at each corner and supply, where the equations give 55.1 degrees or more, and `signoff/pending` lists both pm rows (design review, B11 to B13). Gain and UGF are met at every step, corner and supply.
 - gbw_spread reads 40 to 46% against the stretch row's 15%. Above about 2.1 V only the NMOS pair is on, and the GBW at tt falls from 21.2 to 10.7 MHz.
-- `make check-prediction` puts the GBW at 21.20 MHz (mid-supply) and 10.73 MHz (VDD step) against 21.73 and 10.44 MHz predicted, and p2 at 36.4 MHz (a complex pair, damping 0.72) against 32.3 MHz at both steps.
+- `make check-prediction` puts the GBW at 21.20 MHz (mid-supply) and 10.73 MHz (VDD step) against 21.73 and 10.44 MHz predicted, and p2 at 33.7 MHz against 32.3 MHz at 10 pF (a pair with p3 at 36.4 MHz, damping 0.72). The tool's PM at the same points is 64.0 and 66.5 degrees against 47.4 and 41.0 degrees simulated.
 
 The least loop figures over the steps, each with its step, from the loop bench in `signoff run signoff/r2r_opamp.toml` on the schematic:
 
