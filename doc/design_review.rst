@@ -80,7 +80,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - The 2-core CI budget rests on an assumed time per loop step that no run has measured.
      - CI over 60 minutes
      - The first loop-bench run on the extracted netlist measures the time of one step. Bench cost is cut first, never a row or a corner.
-     - Wall time of each CI step and nproc printed by ``.ci/run`` (exists). One loop-bench step takes 0.17 s on the schematic (``make check-prediction``'s decks aside, a tt run of 111 steps on one thread, model load included). Time per step on the extracted netlist (to come with the block's layout, tetra:cell:r2r_opamp).
+     - Wall time of each CI step and nproc printed by ``.ci/run`` (exists). One loop-bench step takes 0.22 s on the schematic (a tt run at 3.3 V on one thread: 24.8 s for 111 steps against 0.6 s for one). Time per step on the extracted netlist (to come with the block's layout, tetra:cell:r2r_opamp).
    * - R11
      - At tt and 10 uA a side the NMOS pair of 8 units of 10/2 um gives 195 uS at VSB = 2.1 V, and the PMOS pair of 12 units 149 uS, and 32 PMOS units still only 175 uS.
      - blocks gbw_spread, tightens pm at the top steps
@@ -95,7 +95,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - The budget counts about 1,400 loop steps, but the benches make 4,022 with the plan's window and 5,623 with the S1 window, faults included. At 2 s a step the loop steps alone take 67 to 94 minutes on 2 cores.
      - CI over 60 minutes
      - The limit per step on the extracted netlist is 0.75 s (0.53 s with 10 minutes kept for the other runs), met with one model load per run and few AC points.
-     - Step count and single-load timing probe (exists, Probes of the loop bench, sections Loop-bench step count and Cost of one step). Loop bench with one model load per run and 10 AC points a decade, 0.17 s a step on the schematic. Time per step on the extracted netlist held to the limit (to come with the block's layout, tetra:cell:r2r_opamp).
+     - Step count and single-load timing probe (exists, Probes of the loop bench, sections Loop-bench step count and Cost of one step). Loop bench with one model load per run and 10 AC points a decade, 0.22 s a step on the schematic. Time per step on the extracted netlist held to the limit (to come with the block's layout, tetra:cell:r2r_opamp).
    * - C1
      - One AC sweep of the extracted pair cells alone took 148 ms at 10 points a decade and 500 to 560 ms at 100, against 1 to 7 ms for the schematic. A Middlebrook step needs two sweeps and the whole block has more units, so 0.53 s a step may not hold.
      - CI over 60 minutes

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def point(gbw=20.0, pole=30.0, damping=1.0):
-    return confirm.Point(name="mid-supply", vcm=1.65, cload=10e-12, gbw_predicted=20.0, p2_predicted=30.0,
+    return confirm.Point(name="mid-supply step", vcm=1.65, cload=10e-12, gbw_predicted=20.0, p2_predicted=30.0,
                          p3_predicted=40.0, gbw_simulated=gbw, pole=pole, damping=damping, sensitivity=-0.5)
 
 
@@ -22,7 +22,7 @@ def test_each_figure_just_inside_and_past_the_limit_on_each_side(figure, share, 
     misses = confirm.agreement([found])
     assert bool(misses) == fails
     if fails:
-        assert misses[0].startswith(f"{figure} at mid-supply")
+        assert misses[0].startswith(f"{figure} at mid-supply step")
 
 
 def test_a_factor_of_two_fails_both_ways():

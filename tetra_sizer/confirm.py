@@ -109,20 +109,20 @@ def probe_deck(body, head, vcms):
                     f"ac dec {POINTS_PER_DECADE} {SWEEP[0]:g} {SWEEP[1]:g}",
                     f"write {loop.AC_FILE} v(out) v(fb)", "destroy all"]
     control.append(".endc")
-    return "\n".join(head + [CONTROL.sub("\n".join(control), body)]) + "\n"
+    return "\n".join(head + [CONTROL.sub(lambda _: "\n".join(control), body)]) + "\n"
 
 
 def pz_deck(body, head, vcm):
     """The block open-loop, held by a DC servo, with ngspice's pole-zero analysis."""
     control = [".control", f"alter vcm dc = {vcm:g}", "op", "pz inject 0 out 0 vol pz", "print all", ".endc"]
-    return "\n".join(head + [CONTROL.sub("\n".join(control), body.replace(PROBE, SERVO))]) + "\n"
+    return "\n".join(head + [CONTROL.sub(lambda _: "\n".join(control), body.replace(PROBE, SERVO))]) + "\n"
 
 
 # MEASUREMENT
 
 def pz_failure(log):
     """Why ngspice's pole-zero result can't be used, or None. Besides its own message, a failed
-    search has been seen to print the same pole hundreds of times."""
+    search has been seen to print one pole 83 to 145 times."""
     if poles.pz_gave_up(log):
         return "it gave up ('Pole-zero iteration limit reached')"
     try:
@@ -199,8 +199,8 @@ def section(points, pz_note, run):
              f"from {SWEEP[0]:g} Hz to {SWEEP[1]:g} Hz, with the load also at {LOAD_RATIO:g} times its value, "
              f"and every order must find it within {FIT_SPREAD * 100:g}%. {pz_note}", "",
              "Where the fit finds p2 and the nulling pole p3 met in a complex pair (damping under 1), "
-             "the simulated p2 is the pair's |p|^2 over the predicted p3, because the pair's two roots "
-             "multiply to p2 p3. A real output pole is p2 itself. The limit is "
+             "the simulated p2 is the pair's |p|^2 over the predicted p3, because the two roots of a pair "
+             "multiply to |p|^2 as p2 and p3 do in the tool's model. A real output pole is p2 itself. The limit is "
              f"{AGREEMENT * 100:.0f}% on GBW and p2. UGF and PM are given for comparison, and are not judged here.",
              "",
              "| step | load | GBW predicted | GBW simulated | p2 predicted | p3 predicted | output pole, damping | "
@@ -241,7 +241,7 @@ def write_section(report_path, text):
 def confirm(arguments):
     spec = specs.load(arguments.spec)
     corner, table = predicted(spec, arguments.sizing, arguments.study)
-    vcms = {"mid-supply": round(VDD / 2, 4), "VDD step": round(VDD, 4)}
+    vcms = {"mid-supply step": round(VDD / 2, 4), "VDD step": round(VDD, 4)}
     missing = [vcm for vcm in vcms.values() if (LOADS[0], vcm) not in table]
     if missing:
         raise ConfirmError(f"the tool's steps hold no {missing}")
@@ -271,7 +271,7 @@ def confirm(arguments):
         if failure is None:
             raise ConfirmError(f"{folder}: ngspice's pole-zero analysis gave a result, which this check "
                                f"does not read yet")
-        failures.append(f"at {name} {failure}")
+        failures.append(f"at the {name} {failure}")
     pz_note = (f"ngspice's pole-zero analysis (.pz) of the block open-loop, held by a DC servo, failed "
                f"({'; '.join(failures)}), so the fit stands in for it.")
 

@@ -194,15 +194,15 @@ Gain, UGF and PM are the least over the common-mode steps (VDD/20 steps and 25 m
 
 ## Prediction against ngspice
 
-Simulated by make check-prediction at tt and 3.3 V, the output at mid-supply, with the load at 1 and 2 times cload. GBW is f |T| a decade below the unity crossing of the loop bench's loop gain. The output pole is the significant pole that falls most with the load in fits of 20, 24, 28, 32 poles to the loop gain at 40 points a decade from 1 Hz to 3e+09 Hz, with the load also at 1.1 times its value, and every order must find it within 2%. ngspice's pole-zero analysis (.pz) of the block open-loop, held by a DC servo, failed (at mid-supply it printed the pole -1.3e-05-1e+08j rad/s 145 times; at VDD step it printed the pole -1.3e-05-1e+08j rad/s 83 times), so the fit stands in for it.
+Simulated by make check-prediction at tt and 3.3 V, the output at mid-supply, with the load at 1 and 2 times cload. GBW is f |T| a decade below the unity crossing of the loop bench's loop gain. The output pole is the significant pole that falls most with the load in fits of 20, 24, 28, 32 poles to the loop gain at 40 points a decade from 1 Hz to 3e+09 Hz, with the load also at 1.1 times its value, and every order must find it within 2%. ngspice's pole-zero analysis (.pz) of the block open-loop, held by a DC servo, failed (at the mid-supply step it printed the pole -1.3e-05-1e+08j rad/s 145 times; at the VDD step it printed the pole -1.3e-05-1e+08j rad/s 83 times), so the fit stands in for it.
 
-Where the fit finds p2 and the nulling pole p3 met in a complex pair (damping under 1), the simulated p2 is the pair's |p|^2 over the predicted p3, because the pair's two roots multiply to p2 p3. A real output pole is p2 itself. The limit is 25% on GBW and p2. UGF and PM are given for comparison, and are not judged here.
+Where the fit finds p2 and the nulling pole p3 met in a complex pair (damping under 1), the simulated p2 is the pair's |p|^2 over the predicted p3, because the two roots of a pair multiply to |p|^2 as p2 and p3 do in the tool's model. A real output pole is p2 itself. The limit is 25% on GBW and p2. UGF and PM are given for comparison, and are not judged here.
 
 | step | load | GBW predicted | GBW simulated | p2 predicted | p3 predicted | output pole, damping | p2 simulated | UGF predicted, simulated | PM predicted, simulated | agree |
 |---|---|---|---|---|---|---|---|---|---|---|
-| mid-supply, 1.650 V | 10 pF | 21.73 MHz | 21.20 MHz | 32.27 MHz | 39.27 MHz | 36.38 MHz, 0.72 | 33.70 MHz | 14.73, 14.58 MHz | 64.0, 47.4 deg | yes |
+| mid-supply step, 1.650 V | 10 pF | 21.73 MHz | 21.20 MHz | 32.27 MHz | 39.27 MHz | 36.38 MHz, 0.72 | 33.70 MHz | 14.73, 14.58 MHz | 64.0, 47.4 deg | yes |
 | VDD step, 3.300 V | 10 pF | 10.44 MHz | 10.73 MHz | 32.17 MHz | 39.27 MHz | 36.35 MHz, 0.72 | 33.65 MHz | 8.02, 9.10 MHz | 66.5, 41.0 deg | yes |
-| mid-supply, 1.650 V | 20 pF | 21.73 MHz | 21.21 MHz | 16.56 MHz | 39.27 MHz | 25.62 MHz, 0.93 | 16.71 MHz | 13.04, 12.90 MHz | 45.5, 29.1 deg | yes |
+| mid-supply step, 1.650 V | 20 pF | 21.73 MHz | 21.21 MHz | 16.56 MHz | 39.27 MHz | 25.62 MHz, 0.93 | 16.71 MHz | 13.04, 12.90 MHz | 45.5, 29.1 deg | yes |
 | VDD step, 3.300 V | 20 pF | 10.44 MHz | 10.73 MHz | 16.51 MHz | 39.27 MHz | 25.24 MHz, 0.92 | 16.22 MHz | 7.71, 8.66 MHz | 54.5, 28.1 deg | yes |
 
 ## Equations
