@@ -340,7 +340,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - The loop bench holds the output at mid-supply while the inputs follow vcm, which is not the buffer's loop at other steps. A Tian probe of the unity buffer gave a PM 3.4 degrees under the bench at 2.8 V and 2.0 degrees over at 0.5 V. The plan's buffer run with the output 150 mV from each rail is not built.
      - pm rows up to 3.4 degrees optimistic away from mid-supply
      - None yet: the buffer run with the output near each rail, and a Tian-probed buffer in the second simulation.
-     - None yet (listed in ``signoff/pending``).
+     - None yet. The locked pending list takes no new rows, so this miss stands here and in the README.
    * - L4
      - The prediction check showed agreement while the tool's PM was 16.6 degrees over ngspice (64.0 against 47.4 degrees at mid-supply).
      - the PM error hidden in the report

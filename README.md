@@ -265,6 +265,7 @@ The figures below come from `make check-op`, `make startup`, `make check-predict
 - All fourteen start-up runs reach the operating point within 0.85% at the end of the transient, and the supply current with ibias at zero stays at 58 nA or less.
 - signoff judges iq_3v3 on the schematic at 395.9 to 431.4 uA against the 500 uA row, within 1% of the equations (427.4 uA at ff_hot).
 - The phase margin is not met. The loop bench gives 28.2 to 42.9 degrees as the least over the steps at each corner and supply, where the equations give 55.1 degrees or more, and `signoff/pending` lists both pm rows (design review, B11 to B13). Gain and UGF are met at every step, corner and supply.
+- The loop bench holds the output at mid-supply while vcm moves, which is not the unity buffer's own loop away from mid-supply. A Tian probe of the buffer put the PM 3.4 degrees under the bench's at the 2.8 V step and 2.0 degrees over at 0.5 V (tt, 3.3 V), and the buffer run with its output 150 mV from each rail is not built (design review, L3).
 - gbw_spread reads 40 to 46% against the stretch row's 15%. Above about 2.1 V only the NMOS pair is on, and the GBW at tt falls from 21.2 to 10.7 MHz.
 - `make check-prediction` puts the GBW at 21.20 MHz (mid-supply) and 10.73 MHz (VDD step) against 21.73 and 10.44 MHz predicted, and p2 at 33.7 MHz against 32.3 MHz at 10 pF (a pair with p3 at 36.4 MHz, damping 0.72). The tool's PM at the same points is 64.0 and 66.5 degrees against 47.4 and 41.0 degrees simulated.
 
