@@ -358,7 +358,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - ``make check-prediction`` writes the section.
    * - L7
      - The figures depend on ngbehavior=hsa: without it the bench gave 113.77 dB and 47.83 degrees at mid-supply against 114.14 dB and 47.44 degrees, and signoff agrees with hsa. signoff's deck defines five cells twice, and ngspice keeps the first copy.
-     - minor, a rerun by hand gives other numbers
+     - minor, a copied deck run without hsa gives other numbers
      - The second simulation of the loop bench and ``make check-prediction`` run with ngbehavior=hsa, as signoff's runs do.
      - ``tests/test_loop_bench.py`` and ``make check-prediction`` run with hsa.
 

@@ -195,3 +195,15 @@ def test_every_plot_of_an_appended_raw_file_is_read():
 def test_text_before_the_first_plot_fails():
     with pytest.raises(rawfile.RawError, match="before the first"):
         rawfile.parse_all("garbage\n" + (CASE / loop.OP_FILE).read_text())
+
+
+def test_steps_with_other_sweeps_fail(tmp_path):
+    first = " 0\t1.000000000000000e-01,0.000000000000000e+00\n"
+
+    def shift_second(text):
+        at = text.index(first, text.index(first) + 1)
+        return text[:at] + " 0\t1.100000000000000e-01,0.000000000000000e+00\n" + text[at + len(first):]
+
+    folder = case_copy(tmp_path, shift_second, loop.AC_FILE)
+    with pytest.raises(loop.LoopError, match="AC sweep differs"):
+        loop.read_run(folder, 3.3, VCMS, COARSE)

@@ -101,12 +101,12 @@ def header(title, kit_line, corner, cload, netlist):
             f".include {netlist}"]
 
 
-def probe_deck(body, head, vcms):
-    """The loop bench at the given steps, with a dense AC sweep for the pole fit."""
+def probe_deck(body, head, vcms, points=POINTS_PER_DECADE, sweep=SWEEP):
+    """The loop bench at the given steps, by default with the dense AC sweep of the pole fit."""
     control = [".control", "set filetype=ascii", "set appendwrite"]
     for vcm in vcms:
         control += [f"alter vcm dc = {vcm:g}", "op", f"write {loop.OP_FILE}",
-                    f"ac dec {POINTS_PER_DECADE} {SWEEP[0]:g} {SWEEP[1]:g}",
+                    f"ac dec {points} {sweep[0]:g} {sweep[1]:g}",
                     f"write {loop.AC_FILE} v(out) v(fb)", "destroy all"]
     control.append(".endc")
     return "\n".join(head + [CONTROL.sub(lambda _: "\n".join(control), body)]) + "\n"
@@ -133,21 +133,6 @@ def pz_failure(log):
     if counts.max() >= 3:
         return f"it printed the pole {values[np.argmax(counts)]:.6g} rad/s {counts.max()} times"
     return None
-
-
-def loop_gains(folder, vcms):
-    """(freq, [T per step]) from a probe run, every operating point checked as the loop bench does."""
-    op_plots = rawfile.read_all(Path(folder) / loop.OP_FILE)
-    ac_plots = rawfile.read_all(Path(folder) / loop.AC_FILE)
-    if len(op_plots) != len(vcms) or len(ac_plots) != len(vcms):
-        raise ConfirmError(f"{folder}: {len(op_plots)} operating points and {len(ac_plots)} AC plots "
-                           f"for {len(vcms)} steps")
-    freq, gains = None, []
-    for op_plot, ac_plot, vcm in zip(op_plots, ac_plots, vcms):
-        loop.check_operating_point(op_plot, VDD, vcm, f"{folder} at vcm {vcm:g} V")
-        freq = ac_plot["frequency"].real
-        gains.append(-ac_plot["v(out)"] / ac_plot["v(fb)"])
-    return freq, gains
 
 
 def output_pole(freq, nominal, loaded, orders=FIT_ORDERS, least=-0.25, label="loop gain"):
@@ -258,7 +243,7 @@ def confirm(arguments):
             folder = out / f"probe_{cload * 1e12:g}p"
             spice.run(probe_deck(body, head, list(vcms.values())), folder, init=("set ngbehavior=hsa",),
                       name="probe")
-            freq, gains[load, ratio] = loop_gains(folder, list(vcms.values()))
+            freq, gains[load, ratio] = loop.read_steps(folder, VDD, list(vcms.values()))
 
     # ngspice's pole-zero analysis fails on this block, so the fit stands in where it does
     failures = []

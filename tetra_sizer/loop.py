@@ -11,7 +11,7 @@ import numpy as np
 
 from tetra_sizer import rawfile
 from tetra_sizer.opbench import KCL_FLOOR, KCL_SHARE
-from tetra_sizer.topologies.r2r import steps
+from tetra_sizer.topologies import r2r
 
 OP_FILE = "loop_op.raw"
 AC_FILE = "loop_ac.raw"
@@ -102,9 +102,9 @@ def figures(freq, loop_gain, label="loop gain"):
     return 20 * math.log10(magnitude[0]), ugf, pm, gbw
 
 
-def gbw_spread_pct(steps_):
+def gbw_spread_pct(steps):
     """Greatest distance of the GBW from its mean over the VDD/20 steps, in percent."""
-    gbw = np.array([step.gbw_mhz for step in steps_ if step.coarse])
+    gbw = np.array([step.gbw_mhz for step in steps if step.coarse])
     if len(gbw) < 2:
         raise LoopError(f"{len(gbw)} VDD/20 steps for the GBW spread")
     return float(np.max(np.abs(gbw - gbw.mean())) / gbw.mean() * 100)
@@ -112,49 +112,59 @@ def gbw_spread_pct(steps_):
 
 # ONE RUN
 
-def read_run(folder, vdd, vcms=None, coarse=None):
-    """Every step of one run. The steps must be the loop bench's list for vdd unless vcms and
-    coarse are given (small test cases)."""
+def read_steps(folder, vdd, vcms):
+    """(freq, [T per step]) of a run of the loop bench's decks, every operating point checked."""
     folder = Path(folder)
-    if vcms is None:
-        vcms, coarse = steps(vdd)
     op_plots = rawfile.read_all(folder / OP_FILE)
     ac_plots = rawfile.read_all(folder / AC_FILE)
     if len(op_plots) != len(vcms) or len(ac_plots) != len(vcms):
         raise LoopError(f"{folder}: {len(op_plots)} operating points and {len(ac_plots)} AC plots "
                         f"for {len(vcms)} steps at {vdd:g} V")
 
-    result = []
-    for op_plot, ac_plot, vcm, is_coarse in zip(op_plots, ac_plots, vcms, coarse):
+    freq, gains = None, []
+    for op_plot, ac_plot, vcm in zip(op_plots, ac_plots, vcms):
         label = f"{folder.name} at vcm {vcm:g} V"
         if op_plot.name != "Operating Point" or ac_plot.name != "AC Analysis":
             raise LoopError(f"{label}: plots {op_plot.name!r} and {ac_plot.name!r} out of order")
         check_operating_point(op_plot, vdd, vcm, label)
+        if freq is not None and not np.array_equal(freq, ac_plot["frequency"].real):
+            raise LoopError(f"{label}: the AC sweep differs from the first step's")
         freq = ac_plot["frequency"].real
-        loop_gain = -ac_plot["v(out)"] / ac_plot["v(fb)"]
-        gain_db, ugf, pm, gbw = figures(freq, loop_gain, label)
+        gains.append(-ac_plot["v(out)"] / ac_plot["v(fb)"])
+    return freq, gains
+
+
+def read_run(folder, vdd, vcms=None, coarse=None):
+    """Every step of one run. The steps must be the loop bench's list for vdd unless vcms and
+    coarse are given (small test cases)."""
+    if vcms is None:
+        vcms, coarse = r2r.steps(vdd)
+    freq, gains = read_steps(folder, vdd, vcms)
+    result = []
+    for loop_gain, vcm, is_coarse in zip(gains, vcms, coarse):
+        gain_db, ugf, pm, gbw = figures(freq, loop_gain, f"{Path(folder).name} at vcm {vcm:g} V")
         result.append(Step(vcm=float(vcm), coarse=bool(is_coarse), gain_db=gain_db, ugf_mhz=ugf / 1e6,
                            pm_deg=pm, gbw_mhz=gbw / 1e6))
     return result
 
 
-def report(steps_):
+def report(steps):
     """Lines for signoff: every step's figures, the GBW spread once, and the least of each
     figure with its step in words."""
     lines = []
-    for step in steps_:
+    for step in steps:
         lines += [f"gain_db = {step.gain_db:.3f}", f"ugf_mhz = {step.ugf_mhz:.4f}", f"pm_deg = {step.pm_deg:.3f}"]
-    lines.append(f"gbw_spread_pct = {gbw_spread_pct(steps_):.3f}")
+    lines.append(f"gbw_spread_pct = {gbw_spread_pct(steps):.3f}")
     for key, unit in (("gain_db", "dB"), ("ugf_mhz", "MHz"), ("pm_deg", "deg")):
-        least = min(steps_, key=lambda step: getattr(step, key))
+        least = min(steps, key=lambda step: getattr(step, key))
         lines.append(f"least {key} {getattr(least, key):.3f} {unit} at vcm {least.vcm:.4f} V")
     return lines
 
 
-def table(steps_):
+def table(steps):
     lines = ["vcm_v,coarse,gain_db,ugf_mhz,pm_deg,gbw_mhz"]
     lines += [f"{step.vcm:.4f},{int(step.coarse)},{step.gain_db:.3f},{step.ugf_mhz:.4f},{step.pm_deg:.3f},"
-              f"{step.gbw_mhz:.4f}" for step in steps_]
+              f"{step.gbw_mhz:.4f}" for step in steps]
     return "\n".join(lines) + "\n"
 
 
