@@ -77,9 +77,12 @@ lock:
 tables: venv need-pdk
 	@$(SIZER) tables
 
-# Tables are built once; make tables builds them again
-need-tables: need-pdk
-	@[[ -f build/tables/pelgrom.toml ]] || $(MAKE) --no-print-directory tables
+# Tables are built when missing and again when the corners or their generators are newer.
+# The mismatch file stands for the whole set, because every table run writes it.
+need-tables: need-pdk build/tables/pelgrom.toml
+
+build/tables/pelgrom.toml: spec/corners.toml tetra_sizer/tables.py tetra_sizer/pelgrom.py
+	@$(MAKE) --no-print-directory tables
 
 # SIZING TO VIEWS
 params: venv
@@ -157,15 +160,19 @@ gds: need-pdk
 	@echo "layout: $(words $(CELLS)) cells in build/gds"
 
 # CHECKS
+# Each side's gate count is held to the units of the parameter file that the cells were drawn from.
 check-layout: venv need-pdk need-klayout
 	@rm -rf build/ext
+	@[[ -f $(PARAMS) ]] || { echo "check-layout: $(PARAMS) is missing (run make layout)"; exit 1; }
 	@for cell in $(CELLS); do \
 		case $$cell in \
 			r2r_pair_n*) rings="--ring p:vss" ;; \
 			r2r_pair_p*) rings="--ring n:well --ring p:vss" ;; \
 		esac; \
+		units=$$(sed -n -E "s/^set $${cell#r2r_} \{.* units ([0-9]+)( .*)?\}$$/\1/p" $(PARAMS)); \
+		[[ -n "$$units" ]] || { echo "check-layout: $(PARAMS) gives no units for $$cell"; exit 1; }; \
 		echo "check-layout: $$cell"; \
-		"$(KLAYOUT_PYTHON)" scripts/check_layout.py build/gds/$$cell.gds --cell $$cell --pair inp inn $$rings; \
+		"$(KLAYOUT_PYTHON)" scripts/check_layout.py build/gds/$$cell.gds --cell $$cell --pair inp inn --units $$units $$rings; \
 		CELL=$$cell $(MAGIC) layout/extract_coupling.tcl < /dev/null > build/log/$$cell.coupling.log 2>&1 \
 			|| { grep '^extract:' build/log/$$cell.coupling.log || tail -20 build/log/$$cell.coupling.log; exit 1; }; \
 		$(VENV)/bin/python scripts/pair_coupling.py build/ext/$$cell.cap.spice --pair dinp dinn --swap inp inn; \

@@ -19,6 +19,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
 - M1 to M4 came from one fresh review of the circuit that the sizing equations assume, with ngspice operating points of the square-root loop and of the class-AB stage, and a nodal model of the output stage. M6 to M10 came from a second fresh review of the summing circuit and control loop as changed for M1 and M3, with ngspice operating points of the loop and of side 1.
 - M5 was found by the search and by two smaller searches over the class-AB loops alone. M11 was found by the first ngspice operating point of the drawn class-AB cell.
 - P1 was found by the first run of ``make check-prediction``.
+- T4 to T6 and K4 came from a review of the project's own checks on the commit that closed the block at transistor level, and are listed in Design review of the plan, section Findings on the block at transistor level. Each case was run on a copy that carried the fault.
 - L1 to L7 came from one fresh review of the loop bench and the prediction check, with ngspice runs of the bench at 40 points a decade, a Tian probe of the unity buffer at three steps, load sweeps of 5 to 40 pF through the pole fit and fits of 12 to 32 poles.
 - B1 to B9 came from one fresh review of the whole block as first drawn (the bias cell, the v_extra resistor, the top and the headroom rule), with ngspice DC sweeps at every corner and supply, AC loop gains, transients and operating points from several starting guesses, and from the first runs of the operating-point and start-up benches. B10 came from the ngspice AC loop gain of the gate nodes that followed B1. B11 to B17 came from a second fresh review of the block as changed for B1 to B10, with ngspice loop gains, step transients and DC sweeps of the new sizing at tt, ss -40 C and ff 125 C on both supplies.
 
@@ -365,3 +366,23 @@ Every finding gives the case that fails, its severity, the fix now in the design
 The same review compared the class-AB quiescent current of the tables' model with ngspice operating points of the stage alone, with ideal IB sources, at tt, ss -40 C and ff 125 C on both supplies. The model was within 4% in every case, and about 3.5% under ngspice. At L = 0.5 um and 3.3 V the output pair idled 54% above n x IB in both, so the loops run at longer L. It also found no pole of the folding nodes or of the floating pair below 1 GHz that the PM equation misses.
 
 Tying the PMOS well and the dummies of r2r_pair_p to the tail was found sound in the review of the later changes. The tail is an AC ground for the differential signal, so the 216 fF from well to vss enters no pole of the loop, and the dummies carry no current.
+   * - T4
+     - With the output device Mn at half width in the operating-point deck (``mult=2 m=2`` on XMN), ``make check-op`` exited 0 and printed output_n_ib failing 700 times as a listed miss, worst -47% at ss_cold and 2.5 V, where the committed block fails 444 times, worst +39% at ff_hot and 3.3 V. The row in ``signoff/pending`` was read by its key alone.
+     - a regression of the block hides behind a listed miss
+     - The row's reason states the conditions where the invariant may fail and its worst figure, signed, in words that ``make check-op`` reads (``check-op: fails only at ff_hot 3.3 V and tt_hot 3.3 V, at worst +39.0%``). A failure at another corner or supply, of the other sign, or past the figure fails the target, and so do a row without the bound and a bound that can't be read.
+     - ``tests/test_opbench.py``: one condition more, +38% and +40% and both negative figures against +39.0%, a headroom bound 1 mV either side, garbled bounds, and the Mn half-width deck run by the real bench at ss_cold and 2.5 V, which fails, beside the committed deck at ff_hot and 3.3 V, which stays inside its row.
+   * - T5
+     - A tt nfet table copied into the ff_hot folder sized without error, and ``tetra-sizer size --replay`` wrote ff_hot figures from tt devices (iq 420.9 against 427.4 uA). ``[source]`` had a key for the tables' digest that nothing wrote, and ``need-tables`` built the tables only when none existed.
+     - figures of one corner reported for another
+     - Every reader of a table (the lookup, the plot, the mismatch file) compares its header's kit, corner, process, temperature and device with the corner of ``spec/corners.toml`` it loads the table for, and fails naming the file and the field. The table writer gained the process in the mismatch file. ``make size`` records the sha256 of the 14 tables and the mismatch file in ``tables_digest``, and ``size --replay`` fails when the tables on disk differ from it. ``need-tables`` builds the tables again when ``spec/corners.toml``, ``tables.py`` or ``pelgrom.py`` is newer.
+     - ``tests/test_table_corner.py``: the tt table in the ff_hot folder, one case for each header field (the wrong kit as nokit), missing and garbled headers, the digest against a changed byte and two swapped files, and a replay on a changed table, without a digest and with the tt table linked into ff_hot. The replay of the committed study with its digest (``tests/test_search.py``).
+   * - T6
+     - A deck whose control block loops never returned. ``make check-op``, ``make startup``, ``make tables``, the mismatch run and pytest all run ngspice through ``tetra_sizer.spice``, which had no time-out.
+     - a hung run stops CI without naming the deck
+     - ``spice.run`` takes the deck's kind, and every kind has a time-out in ``spice.TIMEOUTS`` of eight to ten times its longest run measured here with every core busy (4.1 s for an op run, 14.3 s for start-up, 26.9 s for a table corner, 37.6 s for the mismatch run). An unknown kind is an error. ngspice runs in a process group of its own, and a time-out or an interrupt kills the group and raises an error naming the deck file, its kind and the time-out.
+     - ``tests/test_spice.py``: a looping deck at a 1.5 s time-out, a stand-in ngspice whose child hangs, an interrupt, an unknown kind, and a scan that every call names a kind of the table. The same file now fails a run on a non-zero exit with a clean log, a missing results file, and "singular matrix" and "Timestep too small" in the log.
+   * - K4
+     - With the tap strip between the rows removed, ``scripts/check_layout.py`` passed all six cells, and Magic's LU.2 and LU.3 saw it only in r2r_pair_n, r2r_pair_n_max and r2r_pair_p_max. With every mcon of one ring side removed, li and metal1 kept, it passed everywhere and Magic saw nothing. inp shorted to dinn passed, because shorts were looked for among the pair, rail and ring nets only, and four A gates moved to dinn with the centroid kept passed, because the gate counts of the sides were not compared. ``scripts/pair_coupling.py`` failed Magic's ``$ **FLOATING`` comment after a capacitor line as unreadable.
+     - the generator's latch-up rule and the ring's contacts unchecked, a short or a wrong count in a cell unseen
+     - ``scripts/check_layout.py`` checks the strip (the ring's type and net, between the rows, over both rows' diffusion, licon along it), the longest ring stretch without mcon (2.0 um, the built cells leave 1.07 um at most), shorts between every two labelled nets, and each side's gate count against the sizing's units, which ``make check-layout`` passes from the layout parameter file. ``scripts/pair_coupling.py`` reads the floating comment.
+     - ``tests/test_check_layout.py``: synthetic cells for each case, and the six built cells with each fault made in a copy of their GDS (``tests/cases/cell_faults.py``), which all fail. ``tests/test_pair_coupling.py``: an extraction with a floating metal3 box and garbled comments.

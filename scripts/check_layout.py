@@ -15,6 +15,11 @@ GRID_UM = 0.005
 # passes the corners and fails six or more missing licons in a row.
 LICON_GAP_UM = 2.0
 
+# The same for mcon from the ring's li1 to its met1. The kit's generator sets mcon
+# along every side as well, and the built cells leave 0.87 to 1.07 um open around the
+# corners, so the licon limit serves here too.
+MCON_GAP_UM = 2.0
+
 # sky130 GDS layers (layer, datatype)
 DIFF = (65, 20)
 TAP = (65, 44)
@@ -44,12 +49,25 @@ def ring_spec(text):
     return kind, net
 
 
+def units_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"units must be a whole number of 1 or more, got {text!r}")
+    return value
+
+
 def parse_args(argv):
-    parser = argparse.ArgumentParser(description="Tap ring, dummy and gate centroid check of an input-pair cell.")
+    parser = argparse.ArgumentParser(description="Tap ring, tap strip, dummy and gate centroid check of an input-pair cell.")
     parser.add_argument("gds")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--pair", nargs=2, required=True, metavar=("NETA", "NETB"))
-    parser.add_argument("--ring", type=ring_spec, action="append", required=True, metavar="TYPE:NET")
+    parser.add_argument("--units", type=units_count, required=True,
+                        help="units a side in the sizing, each drawn as one gate")
+    parser.add_argument("--ring", type=ring_spec, action="append", required=True, metavar="TYPE:NET",
+                        help="tap ring, innermost first, whose type and net the tap strip between the rows shares")
     parser.add_argument("--rail", metavar="NET", help="net of the dummy gates, by default the first ring's net")
     args = parser.parse_args(argv)
     if args.pair[0] == args.pair[1]:
@@ -113,6 +131,7 @@ class Extraction:
 
         # metal stack
         self.metals = {}
+        self.cuts = {}
         below = licon
         for name, spec, label_specs, cut_spec in METALS:
             metal = polygons(spec, name)
@@ -124,6 +143,7 @@ class Extraction:
                 l2n.connect(metal, label)
             if cut_spec is not None:
                 below = polygons(cut_spec, f"{name}_cut")
+                self.cuts[name] = below
                 l2n.connect(below)
                 l2n.connect(metal, below)
 
@@ -161,10 +181,13 @@ def labels_of(net):
     return (net.name or "").split(",")
 
 
-def shorts(extraction, names):
+def shorts(extraction, first):
+    """Nets that carry more than one port label, the named nets first in each message."""
+    names = {name for net in extraction.nets for name in labels_of(net) if name}
+    order = list(dict.fromkeys(first)) + sorted(names - set(first))
     found = []
     for net in extraction.nets:
-        joined = [name for name in names if name in labels_of(net)]
+        joined = [name for name in order if name in labels_of(net)]
         if len(joined) > 1:
             found.append(" and ".join(joined) + " are one net")
     return found
@@ -227,8 +250,8 @@ def centre_line(hull, hole):
     return hole.sized(round(width / 2))
 
 
-def longest_gap(path, contacts):
-    """Longest stretch along the closed path, in database units, that no contact spans."""
+def segments_of(path):
+    """(first, second, offset, length) of each edge of the closed path, and its perimeter."""
     points = list(path.each_point_hull())
     segments = []
     perimeter = 0.0
@@ -236,8 +259,14 @@ def longest_gap(path, contacts):
         length = first.distance(second)
         segments.append((first, second, perimeter, length))
         perimeter += length
+    return segments, perimeter
+
+
+def longest_gap(path, contacts):
+    """Longest stretch along the closed path that no contact spans, as (length, start) in database units."""
+    segments, perimeter = segments_of(path)
     if contacts.is_empty():
-        return perimeter
+        return perimeter, 0.0
 
     spans = []
     for box in (polygon.bbox() for polygon in contacts.each()):
@@ -263,12 +292,57 @@ def longest_gap(path, contacts):
         spans.append((position - half, position + half))
 
     spans.sort()
-    longest = 0.0
+    gaps = []
     reach = spans[0][1]
     for start, end in spans[1:]:
-        longest = max(longest, start - reach)
+        gaps.append((start - reach, reach))
         reach = max(reach, end)
-    return max(longest, spans[0][0] + perimeter - reach)
+    gaps.append((spans[0][0] + perimeter - reach, reach))
+    return max(gaps)
+
+
+def side_of(path, start, length):
+    """The ring side (bottom, right, top or left) that holds most of the stretch of the closed path from start."""
+    segments, perimeter = segments_of(path)
+    centre = path.bbox().center()
+    shares = {}
+    for first, second, offset, size in segments:
+        # The stretch may run on past the path's start point.
+        covered = sum(max(0.0, min(start + length - shift, offset + size) - max(start - shift, offset))
+                      for shift in (0.0, perimeter))
+        if first.y == second.y:
+            name = "bottom" if first.y < centre.y else "top"
+        else:
+            name = "left" if first.x < centre.x else "right"
+        shares[name] = shares.get(name, 0.0) + covered
+    return max(shares, key=shares.get)
+
+
+def uncovered(low, high, intervals):
+    """Length of low to high that none of the (start, end) intervals covers."""
+    length = 0.0
+    reach = low
+    for start, end in sorted(intervals):
+        if start > reach:
+            length += min(start, high) - reach
+        reach = max(reach, end)
+        if reach >= high:
+            return length
+    return length + high - reach
+
+
+def strip_licon_gap(strip, licon):
+    """Longest stretch along each strip piece, end to end in x, that no licon spans."""
+    longest = 0.0
+    for polygon in strip.each():
+        box = polygon.bbox()
+        spans = [(cut.bbox().left, cut.bbox().right) for cut in (licon & db.Region(polygon)).each()]
+        reach = box.left
+        for start, end in sorted(spans):
+            longest = max(longest, start - reach)
+            reach = max(reach, end)
+        longest = max(longest, box.right - reach)
+    return longest
 
 
 def rows_of(gates):
@@ -300,11 +374,15 @@ def check(args):
     rail_gates = extraction.gates_on(args.rail)
 
     results = []
-    failures = shorts(extraction, list(dict.fromkeys([net_a, net_b, args.rail] + [net for _, net in args.ring])))
+    failures = shorts(extraction, [net_a, net_b, args.rail] + [net for _, net in args.ring])
+
+    # GATE COUNTS
+    for label, net, region in (("gates_a", net_a, gates_a), ("gates_b", net_b, gates_b)):
+        results.append((label, str(region.count())))
+        if region.count() != args.units:
+            failures.append(f"{net} has {region.count()} gates, where the sizing has {args.units} a side")
 
     # CENTROIDS
-    results.append(("gates_a", str(gates_a.count())))
-    results.append(("gates_b", str(gates_b.count())))
     xa, ya = centroid(gates_a)
     xb, yb = centroid(gates_b)
     for label, value in (("centroid_a_x_um", xa), ("centroid_a_y_um", ya),
@@ -334,6 +412,37 @@ def check(args):
     results.append(("rows", str(len(rows))))
     results.append(("dummies", str(found)))
 
+    # TAP STRIP
+    # A strip of the inner ring's tap runs between every two rows, across all of their
+    # diffusion, dummies included.
+    strip_kind, strip_net, strip_taps = rings[0]
+    if len(rows) < 2:
+        failures.append(f"the gates of {net_a} and {net_b} lie in one row, so no tap strip runs between rows")
+    edge = cell.bbox()
+    for number, (lower, upper) in enumerate(zip(rows, rows[1:]), 1):
+        name = f"strip_{number}_{number + 1}"
+        where = f"rows {number} and {number + 1}"
+        diffusion = db.Region()
+        for row in (lower, upper):
+            band = db.Box(edge.left, min(box.bottom for box in row), edge.right, max(box.top for box in row))
+            diffusion += extraction.diff.interacting(db.Region(band))
+        span = diffusion.bbox()
+        between = db.Box(edge.left, max(box.top for box in lower), edge.right, min(box.bottom for box in upper))
+        strip = strip_taps.inside(db.Region(between)) if between.height() > 0 else db.Region()
+        missing = uncovered(span.left, span.right, [(piece.bbox().left, piece.bbox().right) for piece in strip.each()])
+        results.append((f"{name}_uncovered_um", f"{missing * dbu:.3f}"))
+        if strip.is_empty():
+            failures.append(f"no {strip_kind}+ tap strip on {strip_net} between {where}")
+            continue
+        if missing > 0:
+            failures.append(f"the tap strip between {where} leaves {missing * dbu:.3f} um of the rows'"
+                            f" {span.width() * dbu:.3f} um uncovered")
+        gap = strip_licon_gap(strip, extraction.licon)
+        results.append((f"{name}_licon_gap_um", f"{gap * dbu:.3f}"))
+        if gap > LICON_GAP_UM / dbu + 1e-6:
+            failures.append(f"the tap strip between {where} has {gap * dbu:.3f} um of tap without licon,"
+                            f" over the limit of {LICON_GAP_UM} um")
+
     # RINGS
     target = gates.bbox()
     around = []
@@ -355,16 +464,21 @@ def check(args):
                 failures.append(f"{metal} of ring {kind}:{net} does not close around"
                                 f" {outside} of {gates.count()} gates")
 
-        # The licon spacing is only measured on a tap ring that closes around the gates.
-        if enclosing:
-            gap = 0.0
+        # Contacts are only measured on a tap ring that closes around the gates.
+        if not enclosing:
+            continue
+        for contact, under, cuts, limit in (("licon", "tap", extraction.licon, LICON_GAP_UM),
+                                            ("mcon", "li1", extraction.cuts["li1"], MCON_GAP_UM)):
+            gap, side = 0.0, None
             for hull, hole in enclosing:
-                contacts = extraction.licon & (db.Region(hull) - db.Region(hole))
-                gap = max(gap, longest_gap(centre_line(hull, hole), contacts))
-            results.append((f"{name}_licon_gap_um", f"{gap * dbu:.3f}"))
-            if gap > LICON_GAP_UM / dbu + 1e-6:
-                failures.append(f"ring {kind}:{net} has {gap * dbu:.3f} um of tap without licon,"
-                                f" over the limit of {LICON_GAP_UM} um")
+                path = centre_line(hull, hole)
+                length, start = longest_gap(path, cuts & (db.Region(hull) - db.Region(hole)))
+                if length > gap:
+                    gap, side = length, side_of(path, start, length)
+            results.append((f"{name}_{contact}_gap_um", f"{gap * dbu:.3f}"))
+            if gap > limit / dbu + 1e-6:
+                failures.append(f"ring {kind}:{net} has {gap * dbu:.3f} um of {under} without {contact},"
+                                f" most of it on its {side} side, over the limit of {limit} um")
 
     for index in range(len(rings) - 1):
         inner_kind, inner_net, _ = rings[index]

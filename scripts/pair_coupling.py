@@ -10,6 +10,9 @@ SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 VALUE = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)$")
 SKIPPED = ("*", ".", "+", "X", "M", "R")
 
+# Magic's note after the capacitor of a node that no label reaches
+FLOATING = ["$", "**FLOATING"]
+
 
 def parse_args(argv):
     parser = argparse.ArgumentParser(description="Coupling symmetry of the two drain nets of a pair cell.")
@@ -54,6 +57,8 @@ def couplings(path):
         where = f"{path}:{number}"
         if not words[0].upper().startswith("C"):
             raise Unreadable(f"{where}: unparsed line {line.strip()!r}")
+        if words[4:] == FLOATING:
+            words = words[:4]
         if len(words) != 4:
             raise Unreadable(f"{where}: a capacitor needs two nets and a value")
         _, first, second, value = words
@@ -91,8 +96,9 @@ def check(args):
         larger = max(value_a, value_b)
         difference = abs(value_a - value_b)
         share = difference / larger if larger else 0.0
-        results.append((f"{net_a}_{net}_ff", value_a))
-        results.append((f"{net_b}_{other}_ff", value_b))
+        # Magic names a net without a label by its position, such as m3_400_600#.
+        results.append((re.sub(r"\W", "_", f"{net_a}_{net}_ff"), value_a))
+        results.append((re.sub(r"\W", "_", f"{net_b}_{other}_ff"), value_b))
         if difference > args.floor:
             worst = max(worst, share)
             if share > args.limit:

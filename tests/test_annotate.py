@@ -4,10 +4,11 @@ import re
 
 import pytest
 
-from tetra_sizer import annotate, cli, sizing
+from tetra_sizer import annotate, cli, passives, sizing
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "annotate_small.sch"
+PASSIVES = ROOT / "tests" / "cases" / "annotate_passives.sch"
 
 
 @pytest.fixture
@@ -55,6 +56,37 @@ def test_missing_attribute_added(pairs):
     result = annotate.annotate_text(text, pairs)
     assert "M3 W absent -> 20" in [str(change) for change in result.changes]
     assert "mult=16 model=pfet_g5v0d10v5 spiceprefix=X sizing=pair_p W=20}" in result.text
+
+
+def test_fingers_written(pairs):
+    fingered = {key: dataclasses.replace(entry, nf=2) for key, entry in pairs.items()}
+    result = annotate.annotate_text(CASE.read_text(), fingered)
+    assert "\nnf=2\n" in instance_block(result.text, "M1")
+    assert "W=20 L=2 nf=2 mult=16" in instance_block(result.text, "M3")
+    assert "M2 nf 1 -> 2" in [str(change) for change in result.changes]
+
+
+def test_repeated_attribute_written_in_every_copy(pairs):
+    text = CASE.read_text().replace("sizing=pair_p}", "sizing=pair_p W=30}")
+    result = annotate.annotate_text(text, pairs)
+    assert "name=M3 W=20 L=2 nf=1 mult=16 model=pfet_g5v0d10v5 spiceprefix=X sizing=pair_p W=20}" in result.text
+    changes = [str(change) for change in result.changes]
+    assert "M3 W 10 -> 20" in changes and "M3 W 30 -> 20" in changes
+    assert annotate.annotate_text(result.text, pairs).changes == []
+
+
+def test_passives_written():
+    entries = {
+        "res_z": passives.Resistor("res_z", "sky130_fd_pr__res_xhigh_po_0p69", 12.5),
+        "cap_c": passives.Capacitor("cap_c", "sky130_fd_pr__cap_mim_m3_1", 10.0, 20.0),
+    }
+    result = annotate.annotate_text(PASSIVES.read_text(), entries)
+    assert result.instances == ["R1", "C1", "R2"]
+    assert "\nL=12.5\n" in instance_block(result.text, "R1") and "\nmult=1\n" in instance_block(result.text, "R1")
+    assert "\nL=12.5\n" in instance_block(result.text, "R2") and "\nmult=1" in instance_block(result.text, "R2")
+    assert "W=10 L=20 MF=1" in instance_block(result.text, "C1")
+    changes = [str(change) for change in result.changes]
+    assert "R1 mult 2 -> 1" in changes and "R2 mult absent -> 1" in changes and "C1 MF 2 -> 1" in changes
 
 
 def test_unknown_entry(pairs):

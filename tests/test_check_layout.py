@@ -1,6 +1,7 @@
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 
 import pytest
@@ -8,6 +9,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CHECK = ROOT / "scripts" / "check_layout.py"
 LAYOUTS = ROOT / "tests" / "cases" / "pair_layouts.py"
+CELL_FAULTS = ROOT / "tests" / "cases" / "cell_faults.py"
 RESULT_LINE = re.compile(r"^\w+ = -?\d+(\.\d+)?$")
 FAIL = "check_layout: FAIL: "
 
@@ -36,8 +38,8 @@ def layouts(python_exe, tmp_path_factory):
     return folder
 
 
-def run_check(python_exe, gds, pair=("inp", "inn"), rings=NMOS, cell="pair", rail=None):
-    command = [python_exe, str(CHECK), str(gds), "--cell", cell, "--pair", *pair]
+def run_check(python_exe, gds, pair=("inp", "inn"), rings=NMOS, cell="pair", rail=None, units=4):
+    command = [python_exe, str(CHECK), str(gds), "--cell", cell, "--pair", *pair, "--units", str(units)]
     for ring in rings:
         command += ["--ring", ring]
     if rail:
@@ -61,29 +63,32 @@ def failures_of(last):
 
 # PASS AND FAIL CASES
 
-def case(name, gds, messages, rings=NMOS, rail=None):
+def case(name, gds, messages, rings=NMOS, rail=None, units=4):
     """A layout with every failure it must report, one message part per failure; no messages for a pass."""
-    return pytest.param(gds, rings, rail, messages, id=name)
+    return pytest.param(gds, rings, rail, units, messages, id=name)
 
 
 CASES = [
     case("nmos_clean", "nmos_clean", []),
     case("pmos_clean", "pmos_clean", [], PMOS),
-    case("nmos_strip", "nmos_strip", []),
-    case("pmos_strip", "pmos_strip", [], PMOS),
-    case("pmos_rings_swapped", "pmos_clean", ["ring p:vss does not lie inside ring n:well"], ("p:vss", "n:well"),
-         rail="well"),
+    case("pmos_rings_swapped", "pmos_clean",
+         ["ring p:vss does not lie inside ring n:well", "no p+ tap strip on vss between rows 1 and 2"],
+         ("p:vss", "n:well"), rail="well"),
     case("pmos_inner_missing", "pmos_no_inner",
-         ["ring n:well has no n+ tap on net well", "ring n:well does not lie inside ring p:vss"], PMOS),
+         ["ring n:well has no n+ tap on net well", "ring n:well does not lie inside ring p:vss",
+          "no n+ tap strip on well between rows 1 and 2"], PMOS),
     case("ring_gap_one_step", "ring_gap", ["ring p:vss is not closed around the gates of inp and inn"]),
     case("ring_misses_one_gate", "ring_misses_gate", ["ring p:vss is not closed around the gates of inp and inn"]),
-    case("ring_wrong_type", "ring_wrong_type", ["ring p:vss has no p+ tap on net vss"]),
-    case("ring_wrong_net", "ring_wrong_net", ["ring p:vss has no p+ tap on net vss"], rail="tail"),
+    case("ring_wrong_type", "ring_wrong_type",
+         ["ring p:vss has no p+ tap on net vss", "no p+ tap strip on vss between rows 1 and 2"]),
+    case("ring_wrong_net", "ring_wrong_net",
+         ["ring p:vss has no p+ tap on net vss", "no p+ tap strip on vss between rows 1 and 2"], rail="tail"),
 
     case("side_bare", "side_bare",
          ["li1 of ring p:vss does not close around 8 of 8 gates",
           "met1 of ring p:vss does not close around 8 of 8 gates",
-          "ring p:vss has 19.770 um of tap without licon, over the limit of 2.0 um"]),
+          "ring p:vss has 19.770 um of tap without licon, most of it on its right side, over the limit of 2.0 um",
+          "ring p:vss has 19.770 um of li1 without mcon, most of it on its right side, over the limit of 2.0 um"]),
     case("li_cut", "li_cut", ["li1 of ring p:vss does not close around 8 of 8 gates"]),
     case("met1_cut", "met1_cut", ["met1 of ring p:vss does not close around 8 of 8 gates"]),
     case("strip_li_cut", "strip_li_cut", ["li1 of ring p:vss does not close around 4 of 8 gates"]),
@@ -94,6 +99,38 @@ CASES = [
     case("licon_gap_limit", "licon_gap_limit", []),
     case("licon_gap_over", "licon_gap_over", ["ring p:vss has 2.005 um of tap without licon"]),
     case("licon_gap_corner", "licon_gap_corner", ["ring p:vss has 3.000 um of tap without licon"]),
+
+    case("mcon_bare_bottom", "mcon_bare_bottom", ["30.770 um of li1 without mcon, most of it on its bottom side"]),
+    case("mcon_bare_right", "mcon_bare_right", ["19.770 um of li1 without mcon, most of it on its right side"]),
+    case("mcon_bare_top", "mcon_bare_top", ["30.770 um of li1 without mcon, most of it on its top side"]),
+    case("mcon_bare_left", "mcon_bare_left", ["19.770 um of li1 without mcon, most of it on its left side"]),
+    case("pmos_inner_mcon_bare", "pmos_inner_mcon_bare",
+         ["ring n:well has 19.770 um of li1 without mcon, most of it on its left side"], PMOS),
+    case("pmos_outer_mcon_bare", "pmos_outer_mcon_bare",
+         ["ring p:vss has 34.970 um of li1 without mcon, most of it on its top side"], PMOS),
+    case("mcon_gap_under", "mcon_gap_under", []),
+    case("mcon_gap_limit", "mcon_gap_limit", []),
+    case("mcon_gap_over", "mcon_gap_over", ["ring p:vss has 2.005 um of li1 without mcon"]),
+    case("mcon_corner_bottom", "mcon_corner_bottom", ["2.500 um of li1 without mcon, most of it on its bottom side"]),
+    case("mcon_corner_right", "mcon_corner_right", ["2.500 um of li1 without mcon, most of it on its right side"]),
+
+    case("nmos_no_strip", "nmos_no_strip", ["no p+ tap strip on vss between rows 1 and 2"]),
+    case("pmos_no_strip", "pmos_no_strip", ["no n+ tap strip on well between rows 1 and 2"], PMOS),
+    case("one_row", "one_row", ["the gates of inp and inn lie in one row"], units=2),
+    case("strip_left_limit", "strip_left_limit", []),
+    case("strip_left_over", "strip_left_over",
+         ["the tap strip between rows 1 and 2 leaves 0.005 um of the rows' 23.000 um uncovered"]),
+    case("strip_right_limit", "strip_right_limit", []),
+    case("strip_right_over", "strip_right_over", ["leaves 0.005 um of the rows' 23.000 um uncovered"]),
+    case("strip_split", "strip_split", ["leaves 0.500 um of the rows' 23.000 um uncovered"]),
+    case("strip_low_limit", "strip_low_limit", []),
+    case("strip_low_over", "strip_low_over", ["no p+ tap strip on vss between rows 1 and 2"]),
+    case("strip_high_limit", "strip_high_limit", []),
+    case("strip_high_over", "strip_high_over", ["no p+ tap strip on vss between rows 1 and 2"]),
+    case("strip_licon_gap_under", "strip_licon_gap_under", []),
+    case("strip_licon_gap_limit", "strip_licon_gap_limit", []),
+    case("strip_licon_gap_over", "strip_licon_gap_over",
+         ["the tap strip between rows 1 and 2 has 2.005 um of tap without licon, over the limit of 2.0 um"]),
 
     case("no_dummies", "no_dummies",
          ["no dummy gate on vss one pitch left of row 1", "no dummy gate on vss one pitch right of row 1",
@@ -106,7 +143,7 @@ CASES = [
     case("dummy_out_over", "dummy_out_over", ["no dummy gate on vss one pitch right of row 1"]),
     case("single_gate_rows", "single_gate_rows",
          ["inp and inn differ by 8.0000 um in y", "row 1 has a single gate of inp and inn, so it has no pitch",
-          "row 2 has a single gate of inp and inn, so it has no pitch"]),
+          "row 2 has a single gate of inp and inn, so it has no pitch"], units=1),
 
     case("b_moved", "b_moved", ["inp and inn differ by 1.0000 um in x"]),
     case("a_moved", "a_moved", ["inp and inn differ by 1.0000 um in x"]),
@@ -120,13 +157,25 @@ CASES = [
     case("a_shift_y_under", "a_shift_y_under", []),
     case("a_shift_y_over", "a_shift_y_over", ["differ by 0.0060 um in y"]),
 
-    case("metal1_bridge", "bridge", ["inp and inn are one net"]),
+    case("clean_8", "clean_8", [], units=8),
+    case("a_gates_on_dinn", "a_gates_on_dinn", ["inp has 4 gates, where the sizing has 8 a side"], units=8),
+    case("b_gates_on_dinp", "b_gates_on_dinp", ["inn has 4 gates, where the sizing has 8 a side"], units=8),
+    case("units_under", "nmos_clean", ["inp has 4 gates, where the sizing has 3 a side",
+                                       "inn has 4 gates, where the sizing has 3 a side"], units=3),
+    case("units_over", "nmos_clean", ["inp has 4 gates, where the sizing has 5 a side",
+                                      "inn has 4 gates, where the sizing has 5 a side"], units=5),
+
+    # Both labels sit on one net, so each side counts the gates of both.
+    case("strap_bridge", "bridge", ["inp and inn are one net", "inp has 8 gates", "inn has 8 gates"]),
+    case("dinn_apart", "dinn_apart", []),
+    case("inp_dinn_short", "inp_dinn_short", ["inp and dinn are one net"]),
+    case("dinp_dinn_short", "dinp_dinn_short", ["dinn and dinp are one net"]),
 ]
 
 
-@pytest.mark.parametrize("gds, rings, rail, messages", CASES)
-def test_verdict(python_exe, layouts, gds, rings, rail, messages):
-    returncode, _, last = run_check(python_exe, layouts / f"{gds}.gds", rings=rings, rail=rail)
+@pytest.mark.parametrize("gds, rings, rail, units, messages", CASES)
+def test_verdict(python_exe, layouts, gds, rings, rail, units, messages):
+    returncode, _, last = run_check(python_exe, layouts / f"{gds}.gds", rings=rings, rail=rail, units=units)
     if not messages:
         assert returncode == 0, last
         return
@@ -145,11 +194,13 @@ def test_clean_values(python_exe, layouts):
     assert values["centroid_dy_um"] == "0.0000"
     assert values["rows"] == "2"
     assert values["dummies"] == "4"
+    assert values["strip_1_2_uncovered_um"] == "0.000"
     for ring in ("ring_n_well", "ring_p_vss"):
         assert values[f"{ring}_closed"] == "1"
         assert values[f"{ring}_li1_closed"] == "1"
         assert values[f"{ring}_met1_closed"] == "1"
         assert values[f"{ring}_licon_gap_um"] == "0.170"
+        assert values[f"{ring}_mcon_gap_um"] == "0.170"
     assert values["ring_n_well_inside_p_vss"] == "1"
 
 
@@ -177,6 +228,40 @@ def test_dummies_excluded(python_exe, layouts):
 def test_licon_gap(python_exe, layouts, gds, expected):
     _, values, _ = run_check(python_exe, layouts / f"{gds}.gds")
     assert values["ring_p_vss_licon_gap_um"] == expected
+
+
+@pytest.mark.parametrize("gds, expected", [("mcon_gap_under", "1.995"), ("mcon_gap_limit", "2.000"),
+                                           ("mcon_gaps_bottom_wider", "1.900"), ("mcon_gaps_top_wider", "1.900"),
+                                           ("double_ring_mcon_inner_wider", "1.900"),
+                                           ("double_ring_mcon_outer_wider", "1.900")])
+def test_mcon_gap(python_exe, layouts, gds, expected):
+    returncode, values, last = run_check(python_exe, layouts / f"{gds}.gds")
+    assert returncode == 0, last
+    assert values["ring_p_vss_mcon_gap_um"] == expected
+
+
+@pytest.mark.parametrize("gds, expected", [("strip_licon_gap_under", "1.995"), ("strip_licon_gap_limit", "2.000"),
+                                           ("strip_licon_gaps_left_wider", "1.900"),
+                                           ("strip_licon_gaps_right_wider", "1.900")])
+def test_strip_licon_gap(python_exe, layouts, gds, expected):
+    returncode, values, last = run_check(python_exe, layouts / f"{gds}.gds")
+    assert returncode == 0, last
+    assert values["strip_1_2_licon_gap_um"] == expected
+
+
+@pytest.mark.parametrize("gds, expected", [("nmos_no_strip", "23.000"), ("strip_left_over", "0.005"),
+                                           ("strip_right_over", "0.005"), ("strip_split", "0.500"),
+                                           ("strip_left_limit", "0.000"), ("strip_right_limit", "0.000")])
+def test_strip_uncovered(python_exe, layouts, gds, expected):
+    _, values, _ = run_check(python_exe, layouts / f"{gds}.gds")
+    assert values["strip_1_2_uncovered_um"] == expected
+
+
+@pytest.mark.parametrize("gds, counts", [("a_gates_on_dinn", ("4", "8")), ("b_gates_on_dinp", ("8", "4"))])
+def test_moved_gates_keep_the_centroid(python_exe, layouts, gds, counts):
+    _, values, _ = run_check(python_exe, layouts / f"{gds}.gds", units=8)
+    assert (values["gates_a"], values["gates_b"]) == counts
+    assert values["centroid_dx_um"] == values["centroid_dy_um"] == "0.0000"
 
 
 @pytest.mark.parametrize("gds, axis, expected", [
@@ -222,11 +307,97 @@ def test_unreadable(python_exe, layouts, gds, pair, rings, cell, rail, message):
     assert message in last
 
 
-@pytest.mark.parametrize("extra", [["--ring", "x:vss"], ["--ring", "p:vss", "--rail", "inn"]],
-                         ids=["bad_ring", "rail_is_pair_net"])
+@pytest.mark.parametrize("extra", [["--units", "4", "--ring", "x:vss"],
+                                   ["--units", "4", "--ring", "p:vss", "--rail", "inn"],
+                                   ["--ring", "p:vss"],
+                                   ["--units", "0", "--ring", "p:vss"],
+                                   ["--units", "-4", "--ring", "p:vss"],
+                                   ["--units", "4.0", "--ring", "p:vss"],
+                                   ["--units", "four", "--ring", "p:vss"]],
+                         ids=["bad_ring", "rail_is_pair_net", "no_units", "zero_units", "negative_units",
+                              "units_not_whole", "units_garbled"])
 def test_bad_argument(python_exe, layouts, extra):
     command = [python_exe, str(CHECK), str(layouts / "nmos_clean.gds"), "--cell", "pair",
                "--pair", "inp", "inn", *extra]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 2
     assert "PASS" not in result.stdout
+
+
+# FAULTS IN THE BUILT CELLS
+# The six cells are drawn from the committed sizing, and each fault is made in a copy of
+# the GDS by tests/cases/cell_faults.py.
+
+BUILT = {"r2r_pair_n": NMOS, "r2r_pair_p": PMOS, "r2r_pair_n_min": NMOS, "r2r_pair_n_max": NMOS,
+         "r2r_pair_p_min": PMOS, "r2r_pair_p_max": PMOS}
+SIDES = ("bottom", "right", "top", "left")
+
+
+@pytest.fixture(scope="module")
+def built(python_exe, tmp_path_factory):
+    if not os.environ.get("PDK_ROOT") or shutil.which("magic") is None:
+        pytest.fail("the built cells need magic and PDK_ROOT")
+    project = tmp_path_factory.mktemp("built")
+    for name in ("Makefile", "pyproject.toml"):
+        shutil.copy2(ROOT / name, project / name)
+    shutil.copytree(ROOT / "layout", project / "layout")
+    (project / "design" / "r2r_opamp").mkdir(parents=True)
+    shutil.copy2(ROOT / "design" / "r2r_opamp" / "sizing.toml", project / "design" / "r2r_opamp" / "sizing.toml")
+    result = subprocess.run(["make", "--no-print-directory", "-C", str(project), "layout", f"VENV={ROOT / '.venv'}"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    params = (project / "build" / "r2r_opamp" / "params.tcl").read_text()
+    cells = {}
+    for cell in BUILT:
+        match = re.search(rf"^set {cell[len('r2r_'):]} {{.* units (\d+)", params, re.MULTILINE)
+        assert match, f"params.tcl has no units for {cell}"
+        gds = project / "build" / "gds" / f"{cell}.gds"
+        subprocess.run([python_exe, str(CELL_FAULTS), str(gds), cell, str(project / "faults" / cell)], check=True)
+        cells[cell] = (gds, int(match.group(1)))
+    return project / "faults", cells
+
+
+def built_faults():
+    faults = []
+    for cell, rings in BUILT.items():
+        faults.append((cell, "no_strip"))
+        faults += [(cell, f"ring{index}_{side}_no_mcon") for index in range(len(rings)) for side in SIDES]
+        faults += [(cell, "inp_dinn_short"), (cell, "inp_gates_on_dinn"), (cell, "inn_gates_on_dinp")]
+    return faults
+
+
+def test_built_cells_pass(python_exe, built):
+    for cell, (gds, units) in built[1].items():
+        returncode, _, last = run_check(python_exe, gds, rings=BUILT[cell], cell=cell, units=units)
+        assert returncode == 0, f"{cell}: {last}"
+
+
+@pytest.mark.parametrize("cell, fault", built_faults(), ids=[f"{cell}-{fault}" for cell, fault in built_faults()])
+def test_built_cell_fault(python_exe, built, cell, fault):
+    folder, cells = built
+    rings = BUILT[cell]
+    units = cells[cell][1]
+    returncode, values, last = run_check(python_exe, folder / cell / f"{fault}.gds", rings=rings, cell=cell,
+                                         units=units)
+    if fault == "no_strip":
+        kind, net = rings[0].split(":")
+        expected = f"no {kind}+ tap strip on {net} between rows 1 and 2"
+    elif fault.endswith("_no_mcon"):
+        ring, side = fault.split("_")[:2]
+        expected = f"ring {rings[int(ring[-1])]} has "
+        assert f" um of li1 without mcon, most of it on its {side} side" in last
+    elif fault == "inp_dinn_short":
+        expected = "inp and dinn are one net"
+    else:
+        net = fault.split("_")[0]
+        if units == 4:
+            # All four gates of the net go, and the cell can't be read as a pair.
+            assert returncode == 2, last
+            assert f"no gates on net {net}" in last
+            return
+        expected = f"{net} has {units - 4} gates, where the sizing has {units} a side"
+        assert values["centroid_dx_um"] == values["centroid_dy_um"] == "0.0000"
+    assert returncode == 1, last
+    assert len(failures_of(last)) == 1, last
+    assert failures_of(last)[0].startswith(expected), last

@@ -86,6 +86,15 @@ def test_monticelli_fails_a_loop_of_mixed_lengths():
     assert any(line.startswith("stack_n: unit 10/1") for line in failures)
 
 
+@pytest.mark.parametrize("side, name", [("n", "stack_n"), ("p", "out_p")])
+def test_monticelli_fails_a_unit_of_other_fingers(side, name):
+    groups = _loops()
+    old = groups[name]
+    groups[name] = Group(old.name, old.device, old.w, old.l, old.units, nf=2, count=old.count)
+    failures = invariants.monticelli_2x(groups)
+    assert len(failures) == 1 and failures[0].startswith(f"{name}: unit") and "nf 2" in failures[0]
+
+
 def test_monticelli_fails_an_output_unit_of_another_width():
     assert any(line.startswith("out_n") for line in invariants.monticelli_2x(_loops(out_w=12.0)))
 

@@ -52,7 +52,7 @@ def test_good_sizing_draws(project):
     # a mean of 4.5 columns at a pitch of L + 0.58 + 1.0 = 3.58 um.
     check = subprocess.run([os.environ["PYTHON_EXE"], str(ROOT / "scripts" / "check_layout.py"),
                             str(project / "build" / "gds" / "r2r_pair_n.gds"), "--cell", "r2r_pair_n",
-                            "--pair", "inp", "inn", "--ring", "p:vss"], capture_output=True, text=True)
+                            "--pair", "inp", "inn", "--units", "8", "--ring", "p:vss"], capture_output=True, text=True)
     assert check.returncode == 0, check.stdout + check.stderr
     values = dict(line.split(" = ") for line in check.stdout.splitlines()[:-1])
     assert values["gates_a"] == "8"

@@ -5,7 +5,7 @@ import pandas as pd
 import pytest
 
 from tetra_sizer import tables
-from tetra_sizer.lookup import Lookup, OutsideTable
+from tetra_sizer.lookup import FLOOR_ID_W, Lookup, OutsideTable
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 EXCERPT = ROOT / "tests" / "cases" / "tables" / "tt_nfet_excerpt.csv"
@@ -57,6 +57,17 @@ def test_body_bias_of_the_top_steps(nfet):
     middle = nfet("VGS", 2.0, gm_id=10, vsb=1.0)
     assert low < middle < high
     assert nfet("VGS", 2.0, gm_id=10, vsb=2.2) > high
+
+
+@pytest.mark.parametrize("vsb, share", [(2.1, 0.25), (2.3, 0.75)])
+def test_vsb_between_grid_values_by_hand(nfet, vsb, share):
+    # Away from the midpoint the two VSB curves weigh differently, VGS linearly and gm/gds in log
+    at = dict(l=1.5, id_w=1e-6, vds=1.2)
+    low, high = (nfet("VGS", vsb=grid, **at) for grid in (2.0, 2.4))
+    assert high - low > 0.05
+    assert nfet("VGS", vsb=vsb, **at) == pytest.approx((1 - share) * low + share * high, abs=1e-9)
+    low, high = (nfet("GM_GDS", vsb=grid, **at) for grid in (2.0, 2.4))
+    assert nfet("GM_GDS", vsb=vsb, **at) == pytest.approx(low ** (1 - share) * high ** share, rel=1e-9)
 
 
 def test_interpolation_between_lengths(nfet):
@@ -129,9 +140,9 @@ def test_garbled_excerpt_fails(tmp_path):
 THERMAL = 0.025865
 
 
-def synthetic(slope_factors):
+def synthetic(slope_factors, lowest_vgs=0.3):
     """A table of two lengths whose weak-inversion gm/ID is 1/(n UT), n given per length."""
-    vgs = np.round(np.arange(0.3, 2.001, 0.025), 4)
+    vgs = np.round(np.arange(lowest_vgs, 2.001, 0.025), 4)
     frames = []
     for length, slope_factor in zip((1.0, 2.0), slope_factors):
         # EKV drain current, with its exact derivative
@@ -201,6 +212,24 @@ def test_inversion_level_is_kept_between_lengths():
     at_long = lookup("ID_W", 2.0, gm_id=share * tops[1])
     middle = lookup("ID_W", 1.5, gm_id=share * high)
     assert min(at_short, at_long) < middle < max(at_short, at_long)
+
+
+def test_curves_end_at_the_density_floor():
+    # From 0 V the EKV gm/ID rises on toward 1/(n UT) while the density falls to 1e-14 A/um
+    lookup = Lookup(synthetic((1.3, 1.5), lowest_vgs=0.0))
+    data = lookup.table.data
+    curve = data[data["l"] == 1.0]
+    assert (curve["gm_id"].diff().dropna() < 0).all()
+    kept = curve[curve["id_w"] >= FLOOR_ID_W]
+    below = curve[curve["id_w"] < FLOOR_ID_W]
+    assert len(kept) > 10 and len(below) > 10
+
+    assert lookup.gm_id_range(1.0)[1] == pytest.approx(kept["gm_id"].max(), rel=1e-12)
+    assert lookup("VGS", 1.0, id_w=kept["id_w"].min()) == pytest.approx(kept["vgs"].min(), abs=1e-9)
+    with pytest.raises(OutsideTable, match="ID/W = .* is outside the table"):
+        lookup("VGS", 1.0, id_w=below["id_w"].max())
+    with pytest.raises(OutsideTable, match="gm/ID = .* is outside the table"):
+        lookup("VGS", 1.0, gm_id=below["gm_id"].min())
 
 
 def test_model_bins_keep_apart():

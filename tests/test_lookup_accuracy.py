@@ -29,6 +29,9 @@ CASES = [
     ("nfet_g5v0d10v5", 2.5, 0.9, 2.2, 5.0, "GM_GDS", 0.05),
     ("nfet_g5v0d10v5", 2.5, 0.9, 2.2, 5.0, "ID_W", 0.05),
     ("nfet_g5v0d10v5", 0.7, 2.0, 0.0, 18.0, "ID_W", 0.05),
+    # A quarter of a VSB step from each end, where the two VSB curves weigh differently
+    ("nfet_g5v0d10v5", 2.5, 0.9, 0.1, 10.0, "VGS", 0.01),
+    ("pfet_g5v0d10v5", 2.0, 1.65, 0.3, 12.0, "VGS", 0.01),
 ]
 # Within 0.2 /V of the nfet's highest gm/ID at short L and high VDS the curves of
 # the two bin ends part, and the lookup misses by tens of percent.
@@ -54,7 +57,7 @@ def direct(tmp_path_factory):
                   f"wrdata sweep_{tag}.txt " + " ".join(vectors), "destroy all"]
     lines += [f'echo "done = 1" >> {spice.RESULTS}', ".endc", ".end"]
     folder = tmp_path_factory.mktemp("accuracy") / "run"
-    spice.run("\n".join(lines) + "\n", folder, expect=["done"])
+    spice.run("\n".join(lines) + "\n", folder, expect=["done"], name="devices")
 
     curves = {}
     for tag, sign in (("n", 1), ("p", -1)):
@@ -74,7 +77,7 @@ def truth(curve, gm_id, quantity):
     branch = slice(top, None)
     vgs = np.interp(gm_id, ratio[branch][::-1], curve["vgs"][branch][::-1])
     values = {"ID_W": curve["id"] / tables.W_UM, "GM_GDS": curve["gm"] / curve["gds"],
-              "CGG_W": curve["cgg"] / tables.W_UM}[quantity]
+              "CGG_W": curve["cgg"] / tables.W_UM, "VGS": curve["vgs"]}[quantity]
     return float(np.interp(vgs, curve["vgs"], values))
 
 

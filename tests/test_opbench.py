@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tetra_sizer import invariants, kit, opbench, sizing, spec as specs, tables
+from tetra_sizer import invariants, kit, opbench, sizing, spec as specs, spice, tables
 from tetra_sizer.device import curves
 from tetra_sizer.topologies import r2r
 
@@ -109,6 +109,22 @@ def test_a_step_with_no_row_fails(found):
         opbench.read(table(found, rails(found)), found, [0.0, 2.0])
 
 
+@pytest.mark.parametrize("word", ["nan", "-nan", "inf"])
+def test_a_value_that_is_not_a_number_fails(found, word):
+    lines = table(found, rails(found)).splitlines()
+    words = lines[2].split()
+    words[-1] = word
+    lines[2] = " ".join(words)
+    with pytest.raises(opbench.OpBenchError, match="not a number"):
+        opbench.read("\n".join(lines), found, [0.0, 1.65, 3.3])
+
+
+def test_two_rows_at_one_step_fail(found):
+    lines = table(found, rails(found)).splitlines()
+    with pytest.raises(opbench.OpBenchError, match="2 rows at the common mode 1.65 V"):
+        opbench.read("\n".join([*lines, lines[2]]), found, [0.0, 1.65, 3.3])
+
+
 def test_an_empty_table_fails(found):
     with pytest.raises(opbench.OpBenchError, match="empty"):
         opbench.read("", found, [0.0])
@@ -196,6 +212,19 @@ def test_tail_intent_at_the_band_share(share, judged):
     assert bool(invariants.intended_saturated("tail_n", i_n, i_p, i_switch, FLOOR)[1]) is judged
 
 
+@pytest.mark.parametrize("role, step, i_n, i_p, i_switch", [
+    ("tail_n", 1, [0.0, 5.3, 6.0, 5.5], [6.0, 2.0, 1.0, 0.0], [0.0, 1.0, 2.0, 3.0]),
+    ("tail_p", 2, [0.0, 1.0, 2.0, 3.0], [5.5, 6.0, 5.3, 0.0], [0.0, 0.5, 1.0, 6.0]),
+    ("tail_p", 1, [0.0, 1.0, 2.0, 3.0], [6.0, 2.0, 1.0, 0.0], [0.0, 5.3, 6.0, 5.5]),
+])
+def test_the_band_is_taken_from_the_rail_current_not_the_peak(role, step, i_n, i_p, i_switch):
+    # A pair or switch that peaks inside the sweep above its rail value; 5.3 is past 95% of
+    # the rail value 5.5, and under 95% of the peak 6.0
+    intent = invariants.intended_saturated(role, np.array(i_n) * 1e-6, np.array(i_p) * 1e-6,
+                                           np.array(i_switch) * 1e-6, FLOOR)
+    assert bool(intent[step]) is True
+
+
 def test_the_pmos_tail_is_judged_while_it_feeds_the_switch():
     i_n = np.array([0.0, 5e-6, 10e-6])
     i_p = np.array([20e-6, 10e-6, 0.0])
@@ -217,24 +246,156 @@ def test_garbled_currents_fail_the_intent():
         invariants.intended_saturated("tail_n", [0.0, 1.0], [1.0], [0.0, 1.0], FLOOR)
 
 
-@pytest.mark.parametrize("failures, listed, status", [
+# LISTED MISSES
+
+SPEC_CONDITIONS = [(corner, vdd) for corner in ("tt", "ss_cold", "ff_hot", "tt_hot") for vdd in (3.3, 2.5)]
+ROW = "check-op: fails only at ff_hot 3.3 V and tt_hot 3.3 V, at worst +39.0%"
+
+
+def output(current, corner="ff_hot", vdd=3.3):
+    """output_n_ib failures of out_n at one condition, against n IB = 91 uA."""
+    return invariants.output_n_ib(6.5e-6 * 1.75 * 4, 2, [("out_n", (corner, vdd, 0.0), current)])
+
+
+def listed(text=ROW, name="output_n_ib"):
+    return {name: opbench.bound(name, f"words of a reason; {text}", SPEC_CONDITIONS)}
+
+
+def test_a_miss_inside_its_row_passes():
+    failures = {"headroom": [], "output_n_ib": output(91e-6 * 1.389) + output(91e-6 * 1.30, "tt_hot")}
+    lines, status = opbench.verdict(failures, listed())
+    assert status == 0
+    assert "inside its row" in lines[1]
+
+
+def test_a_miss_at_one_condition_more_fails():
+    failures = {"output_n_ib": output(91e-6 * 1.30) + output(91e-6 * 1.30, "tt_hot", 2.5)}
+    lines, status = opbench.verdict(failures, listed())
+    assert status == 1
+    assert "1 of them outside" in lines[0] and "tt_hot, 2.5 V" in lines[0]
+
+
+@pytest.mark.parametrize("error, status", [(0.38, 0), (0.40, 1), (-0.38, 1), (-0.40, 1), (-0.26, 1)])
+def test_a_figure_past_the_listed_one_on_each_side_fails(error, status):
+    _, found = opbench.verdict({"output_n_ib": output(91e-6 * (1 + error))}, listed())
+    assert found == status
+
+
+@pytest.mark.parametrize("worst, status", [("-39.0%", 0), ("-37.0%", 1), ("+39.0%", 1)])
+def test_a_negative_bound_holds_only_negative_figures(worst, status):
+    row = listed(f"check-op: fails only at ss_cold 2.5 V, at worst {worst}")
+    _, found = opbench.verdict({"output_n_ib": output(91e-6 * 0.62, "ss_cold", 2.5)}, row)
+    assert found == status
+
+
+@pytest.mark.parametrize("margin, status", [(0.061, 0), (0.059, 1)])
+def test_a_headroom_bound_in_millivolts(margin, status):
+    points = [("xab.xm8", ("ss_cold", 2.5, 1.0), margin)]
+    row = listed("check-op: fails only at ss_cold 2.5 V, at worst 60 mV", name="headroom")
+    _, found = opbench.verdict({"headroom": invariants.headroom(points)}, row)
+    assert found == status
+
+
+def test_the_worst_outside_the_row_leads_in_either_order():
+    for order in ((0, 1), (1, 0)):
+        given = [("out_n", ("tt", 3.3, 0.0), 91e-6 * 0.50), ("out_n", ("tt", 2.5, 0.0), 91e-6 * 0.70)]
+        failures = invariants.output_n_ib(6.5e-6 * 1.75 * 4, 2, [given[index] for index in order])
+        lines, _ = opbench.verdict({"output_n_ib": failures}, listed())
+        assert "worst outside: out_n at tt, 3.3 V" in lines[0]
+
+
+def test_a_row_without_a_bound_holds_no_failure():
+    row = {"output_n_ib": opbench.bound("output_n_ib", "not met at 125 C", SPEC_CONDITIONS)}
+    lines, status = opbench.verdict({"output_n_ib": output(91e-6 * 1.30)}, row)
+    assert status == 1 and "states no" in lines[0]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("check-op: fails only at ff_hot 3.3 V, at worst 39.0%", "no sign"),
+    ("check-op: fails only at ff_hot 3.3 V, at worst +39.0 mV", "a bound in mV"),
+    ("check-op: fails only at nocorner 3.3 V, at worst +39.0%", "no corner and supply"),
+    ("check-op: fails only at ff_hot 5 V, at worst +39.0%", "no corner and supply"),
+    ("check-op: fails only at ff_hot at 3.3 V, at worst +39.0%", "unparsed condition"),
+    ("check-op: fails at ff_hot 3.3 V", "unparsed bound"),
+    ("check-op: fails only at ff_hot 3.3 V, at worst +39.0%%", "unparsed bound"),
+])
+def test_a_garbled_bound_fails(text, message):
+    with pytest.raises(opbench.OpBenchError, match=message):
+        listed(text)
+
+
+@pytest.mark.parametrize("failures, rows, status", [
     ({"headroom": [], "output_n_ib": []}, set(), 0),
-    ({"headroom": [], "output_n_ib": ["out_n at ff_hot"]}, {"output_n_ib"}, 0),
-    ({"headroom": [], "output_n_ib": ["out_n at ff_hot"]}, set(), 1),
-    ({"headroom": ["xab.xm8 at ss_cold"], "output_n_ib": []}, {"output_n_ib"}, 1),
+    ({"headroom": [], "output_n_ib": "over"}, {"output_n_ib"}, 0),
+    ({"headroom": [], "output_n_ib": "over"}, set(), 1),
+    ({"headroom": "over", "output_n_ib": []}, {"output_n_ib"}, 1),
     ({"headroom": [], "output_n_ib": []}, {"headroom"}, 1),
 ])
-def test_a_miss_passes_only_while_listed(failures, listed, status):
-    lines, found = opbench.verdict(failures, listed)
+def test_a_miss_passes_only_while_listed(failures, rows, status):
+    given = {name: output(91e-6 * 1.30) if value == "over" else value for name, value in failures.items()}
+    if given["headroom"] == "over":
+        given["headroom"] = invariants.headroom([("xab.xm8", ("ff_hot", 3.3, 1.0), 0.05)])
+    lines, found = opbench.verdict(given, {name: listed()["output_n_ib"] for name in rows})
     assert found == status
-    if status and not any(failures.values()):
+    if status and not any(given.values()):
         assert any("must leave signoff/pending" in line for line in lines)
 
 
 def test_pending_rows_of_invariants_are_read(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("# x\ntetra:invariant:headroom     a reason of words\nr2r_opamp:spec:gain_3v3*   more words\n")
-    assert opbench.pending_invariants(path) == {"headroom"}
+    path.write_text("# x tetra:invariant:output_n_ib\n"
+                    "tetra:invariant:headroom     a reason of words\n"
+                    f"tetra:invariant:output_n_ib  fails at 125 C; {ROW}\n"
+                    "r2r_opamp:spec:gain_3v3*   the same as tetra:invariant:monticelli_2x\n")
+    rows = opbench.pending_invariants(path, SPEC_CONDITIONS)
+    assert sorted(rows) == ["headroom", "output_n_ib"]
+    assert rows["headroom"] is None
+    assert rows["output_n_ib"].conditions == {("ff_hot", 3.3), ("tt_hot", 3.3)}
+    assert rows["output_n_ib"].worst == 39.0
+
+
+# THE RUNNER, WITH A STAND-IN FOR EACH RUN
+
+@pytest.fixture
+def runner(monkeypatch, tmp_path):
+    """opbench.main on the cut-down netlist, each run replaced by a table of the given rows."""
+    from concurrent.futures import ThreadPoolExecutor
+    ran = []
+
+    def run(rows):
+        def one(job):
+            body, _, corner, vdd, _, found, vcms, folder = job
+            ran.append((corner.name, vdd))
+            if rows is None:
+                raise spice.SpiceError(f"{folder}/ngspice.log: singular matrix")
+            return corner.name, vdd, opbench.read(table(found, rows(found)), found, [0.0, 1.65, 3.3])
+        monkeypatch.setattr(opbench, "_run", one)
+        monkeypatch.setattr(opbench, "ProcessPoolExecutor", ThreadPoolExecutor)
+        pending = tmp_path / "pending"
+        pending.write_text("# no rows\n")
+        return opbench.main(["--netlist", str(CASES / "opbench_block.spice"), "--pending", str(pending),
+                             "--out", str(tmp_path / "op")])
+    return run, ran
+
+
+def test_the_runner_covers_every_corner_and_supply(runner):
+    run, ran = runner
+    assert run(rails) == 0
+    spec = specs.load(ROOT / "spec" / "r2r_opamp.toml")
+    assert sorted(ran) == sorted((corner.name, vdd) for corner in spec.corners for vdd in spec.supplies)
+    assert len(ran) == 14
+
+
+def test_the_runner_exits_1_on_a_miss(runner, capsys):
+    run, _ = runner
+    assert run(lambda found: rails(found, middle={"x1.xab.xmn": (150e-6, 0.5)})) == 1
+    assert "not listed in signoff/pending" in capsys.readouterr().out
+
+
+def test_the_runner_exits_1_on_a_failed_run(runner, capsys):
+    run, _ = runner
+    assert run(None) == 1
+    assert "singular matrix" in capsys.readouterr().err
 
 
 # THE DRAWN BLOCK IN NGSPICE
@@ -289,3 +450,32 @@ def test_one_headroom_against_the_node_voltages(block):
     assert mid.margin["x1.xsum.xms7"] == pytest.approx(vds - vdsat, abs=0.025)
     # The cascode above it sees a VDS of its own, well apart
     assert abs(mid.margin["x1.xsum.xms5"] - mid.margin["x1.xsum.xms7"]) > 0.1
+
+
+def _condition_run(body, name, vdd, folder):
+    spec = specs.load(ROOT / "spec" / "r2r_opamp.toml")
+    corner = next(corner for corner in spec.corners if corner.name == name)
+    design = sizing.design(ROOT / "design" / "r2r_opamp" / "sizing.toml")
+    devices = opbench.devices(body)
+    _, _, steps = opbench._run((body, kit.find(), corner, vdd, design, devices, r2r.steps(vdd)[0], folder))
+    failures = opbench.check(devices, {(name, vdd): steps}, {}, design)
+    conditions = [(corner.name, supply) for corner in spec.corners for supply in spec.supplies]
+    return opbench.verdict(failures, opbench.pending_invariants(ROOT / "signoff" / "pending", conditions))
+
+
+def test_the_committed_block_stays_inside_its_row_at_ff_hot(block, tmp_path):
+    lines, status = _condition_run((ROOT / "build" / "benches" / "r2r_op.spice").read_text(), "ff_hot", 3.3,
+                                   tmp_path / "ff_hot")
+    assert status == 0, lines
+    assert any("output_n_ib fails" in line and "inside its row" in line for line in lines)
+
+
+def test_the_output_device_at_half_width_fails(block, tmp_path):
+    body = (ROOT / "build" / "benches" / "r2r_op.spice").read_text()
+    start = body.index("\nXMN out")
+    where = body.index("mult=4 m=4", start)
+    assert body.count("\n", start, where) == 2
+    half = body[:where] + "mult=2 m=2" + body[where + len("mult=4 m=4"):]
+    lines, status = _condition_run(half, "ss_cold", 2.5, tmp_path / "ss_cold")
+    assert status == 1
+    assert "outside its row" in lines[1] and "ss_cold, 2.5 V" in lines[1] and "-47%" in lines[1]

@@ -9,6 +9,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "pair_coupling.py"
 CASES = ROOT / "tests" / "cases" / "coupling"
 BALANCED = (CASES / "balanced.spice").read_text()
+FLOATING = (CASES / "floating.spice").read_text()
+FLOATING_LINE = "C20 m3_400_600# vss 0.46526f $ **FLOATING"
 RESULT_LINE = re.compile(r"^\w+ = -?\d+\.\d{4}$")
 
 
@@ -121,6 +123,56 @@ def test_layout_before_the_swap_fails():
 ])
 def test_garbled(tmp_path, old, new, message):
     code, _, last = run(variant(tmp_path, old, new))
+    assert code == 2
+    assert message in last
+
+
+# FLOATING SHAPES
+# floating.spice is Magic's extraction of r2r_pair_n_min with an unconnected metal3 box over
+# the array. Magic marks the capacitor of that box to the substrate with "$ **FLOATING".
+
+def floating_variant(tmp_path, old, new):
+    assert old in FLOATING
+    path = tmp_path / "case.spice"
+    path.write_text(FLOATING.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("pair, swap", [(("dinp", "dinn"), ("inp", "inn")), (("inp", "inn"), ("dinp", "dinn"))])
+def test_floating_shape_is_read(pair, swap):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "floating.spice"), "--pair", *pair,
+                             "--swap", *swap], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout
+    *body, last = result.stdout.splitlines()
+    assert last == "pair_coupling: PASS"
+    for line in body:
+        assert RESULT_LINE.match(line), f"unparsed line {line!r}"
+    values = dict(line.split(" = ") for line in body)
+    assert f"{pair[0]}_m3_400_600__ff" in values
+
+
+def test_floating_shape_counts(tmp_path):
+    code, _, last = run(floating_variant(tmp_path, "C10 m3_400_600# dinp 0.01377f", "C10 m3_400_600# dinp 0.6f"))
+    assert code == 1
+    assert "dinp-m3_400_600# 0.60 fF against dinn-m3_400_600# 0.01 fF" in last
+
+
+def test_floating_line_is_a_capacitor(tmp_path):
+    code, _, last = run(floating_variant(tmp_path, FLOATING_LINE, "C20 m3_400_600# dinp 0.6f $ **FLOATING"))
+    assert code == 1
+    assert "dinp-m3_400_600# 0.61 fF against dinn-m3_400_600# 0.01 fF" in last
+
+
+@pytest.mark.parametrize("new, message", [
+    ("C20 m3_400_600# vss 0.46526f $", "needs two nets and a value"),
+    ("C20 m3_400_600# vss 0.46526f $ **floating", "needs two nets and a value"),
+    ("C20 m3_400_600# vss 0.46526f $ **FLOATING node", "needs two nets and a value"),
+    ("C20 m3_400_600# vss 0.46526f **FLOATING", "needs two nets and a value"),
+    ("C20 m3_400_600# vss $ **FLOATING", "needs two nets and a value"),
+    ("$ **FLOATING", "unparsed line"),
+])
+def test_floating_garbled(tmp_path, new, message):
+    code, _, last = run(floating_variant(tmp_path, FLOATING_LINE, new))
     assert code == 2
     assert message in last
 

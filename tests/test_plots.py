@@ -40,7 +40,7 @@ def synthetic_frame():
 def write_tables(root, devices=tuple(kits.DEVICES)):
     (root / "tt").mkdir(parents=True, exist_ok=True)
     for device in devices:
-        meta = {"kit": "sky130A", "corner": "tt", "temp": "27", "device": kits.DEVICES[device],
+        meta = {"kit": "sky130A", "corner": "tt", "process": "tt", "temp": "27", "device": kits.DEVICES[device],
                 "w_um": "10", "nf": 1}
         tables.write_table(tables.table_path(root, "tt", device), synthetic_frame(), meta)
 
@@ -76,6 +76,14 @@ def test_missing_table(tmp_path):
     with pytest.raises(plots.PlotError, match="pfet_g5v0d10v5.csv"):
         plots.plot_tt(tmp_path, png)
     assert not png.exists()
+
+
+def test_table_of_another_corner(tmp_path):
+    write_tables(tmp_path)
+    path = tables.table_path(tmp_path, "tt", "pfet_g5v0d10v5")
+    path.write_text(path.read_text().replace("# temp = 27\n", "# temp = 125\n"))
+    with pytest.raises(plots.PlotError, match=f"^{path}: header temp is 125, expected 27"):
+        plots.plot_tt(tmp_path, tmp_path / "tt_gm_id.png")
 
 
 def test_missing_gnuplot(tmp_path, monkeypatch):

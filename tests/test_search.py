@@ -117,6 +117,7 @@ def test_the_committed_sizing_is_the_replay_of_its_study(tmp_path, spec, monkeyp
     out = tmp_path / "design"
     out.mkdir()
     shutil.copy(design / "study.csv", out / "study.csv")
+    shutil.copy(design / "sizing.toml", out / "sizing.toml")
     monkeypatch.chdir(ROOT)
     status = cli.main(["size", "--replay", "--out", str(out), "--jobs", "1"])
     assert status == 0

@@ -63,3 +63,33 @@ def test_a_file_without_devices_fails_the_group_reader(sized):
     sizing.parse(pairs_only)
     with pytest.raises(sizing.SizingError, match=r"no \[devices\] entries"):
         sizing.parse_groups(pairs_only)
+
+
+# THE COMMITTED SIZING WITH A PART CUT
+
+COMMITTED = ROOT / "design" / "r2r_opamp" / "sizing.toml"
+
+
+def _cut_section(text, name):
+    start = text.index(f"[{name}]\n")
+    end = text.index("\n[", start) + 1
+    return text[:start] + text[end:]
+
+
+@pytest.mark.parametrize("section", ["compensation", "shift"])
+def test_a_sizing_without_a_passive_section_fails(tmp_path, section):
+    path = tmp_path / "sizing.toml"
+    path.write_text(_cut_section(COMMITTED.read_text(), section))
+    with pytest.raises(sizing.SizingError, match=rf"\[{section}\] is missing"):
+        sizing.load_groups(path)
+
+
+@pytest.mark.parametrize("key", sizing.DESIGN_KEYS)
+def test_a_design_without_one_figure_fails_by_name(tmp_path, key):
+    text = COMMITTED.read_text()
+    lines = [line for line in text.splitlines() if not line.startswith(f"{key} = ")]
+    assert len(lines) == len(text.splitlines()) - 1
+    path = tmp_path / "sizing.toml"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(sizing.SizingError, match=f"lacks '{key}'"):
+        sizing.design(path)

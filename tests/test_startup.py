@@ -93,6 +93,13 @@ def test_operating_point_balance_either_way(high, ratio, fails):
     assert bool(mentioning(failures, LABEL, "I(MN)", "I(MP)", "no DC state")) == fails
 
 
+@pytest.mark.parametrize("key", list(startup.SETTLED))
+def test_a_quantity_at_zero_current_is_not_settled(key):
+    # The PMOS tail MC10 is judged only here, as it is no loop device
+    failures = startup.judge(changed(**{f"op_{key}": 0.0, f"end_max_{key}": 0.0, f"end_min_{key}": 0.0}), LABEL)
+    assert mentioning(failures, LABEL, startup.SETTLED[key], "from the operating point 0 uA")
+
+
 def test_operating_point_without_output_current_fails():
     values = changed(op_mn=0.0, op_mp=0.0)
     assert mentioning(startup.judge(values, LABEL), LABEL, "no current in MN and MP")
@@ -231,6 +238,37 @@ def test_crashed_run_fails(stand_in):
 def test_runner_without_a_netlist_fails(tmp_path, capsys):
     assert startup.main(["--netlist", str(tmp_path / "absent.spice"), "--out", str(tmp_path / "out")]) == 1
     assert "no such netlist" in capsys.readouterr().err
+
+
+@pytest.fixture
+def runner(tmp_path, monkeypatch):
+    """startup.main with every run replaced by the given values."""
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(f".subckt r2r_opamp {' '.join(startup.PORTS)}\n.ends\n")
+    ran = []
+
+    def run(values):
+        def run_all(conditions, *_):
+            ran.extend((condition.corner.name, condition.vdd) for condition in conditions)
+            return [startup.Outcome(condition, values, startup.judge(values, condition.label))
+                    for condition in conditions]
+        monkeypatch.setattr(startup, "run_all", run_all)
+        return startup.main(["--netlist", str(netlist), "--out", str(tmp_path)])
+    return run, ran
+
+
+def test_the_runner_covers_every_corner_and_both_supplies(runner):
+    run, ran = runner
+    assert run(passing()) == 0
+    names = [corner.name for corner in corners.load(startup.CORNERS)]
+    assert sorted(ran) == sorted((name, vdd) for name in names for vdd in (3.3, 2.5))
+    assert len(ran) == 14
+
+
+def test_the_runner_exits_1_on_a_failure(runner, capsys):
+    run, _ = runner
+    assert run(changed(op_mc10=0.0, end_max_mc10=0.0, end_min_mc10=0.0)) == 1
+    assert "0 of 14 conditions pass" in capsys.readouterr().out
 
 
 # RUN OF THE DRAWN BLOCK AT TT, 3.3 V

@@ -118,7 +118,8 @@ def direct(tmp_path_factory):
             lines += [f"let {tag}_{name} = @m.x{tag}.m{kit.DEVICES[device]}[{name}]", f"print {tag}_{name} >> results.txt"]
             names.append(f"{tag}_{name}")
     lines += [".endc", ".end"]
-    return spice.run("\n".join(lines) + "\n", tmp_path_factory.mktemp("direct") / "run", expect=names)
+    return spice.run("\n".join(lines) + "\n", tmp_path_factory.mktemp("direct") / "run", expect=names,
+                     name="devices")
 
 
 @pytest.mark.parametrize("device, name", [
@@ -156,7 +157,7 @@ def test_gate_capacitance_against_ac_current(tmp_path):
         f"xn d g 0 0 {kit.DEVICES['nfet_g5v0d10v5']} w=10 l=1 nf=1",
         ".control", "ac lin 1 1e6 1e6", "let cgg = -imag(i(vg)) / (2 * pi * 1e6)",
         "print cgg >> results.txt", ".endc", ".end", ""])
-    measured = spice.run(deck, tmp_path / "run", expect=["cgg"])["cgg"]
+    measured = spice.run(deck, tmp_path / "run", expect=["cgg"], name="devices")["cgg"]
     table = built("tt", "nfet_g5v0d10v5")
     assert row(table, l=1.0, vgs=1.0, vds=1.65, vsb=0.0)["cgg"] == pytest.approx(measured, rel=0.02)
 

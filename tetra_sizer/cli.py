@@ -91,8 +91,9 @@ def _tables(arguments):
         found = summary.rows(out, built)
         print(summary.plain(found))
         print(f"{summary.write(out, found, pelgrom=fitted)}: written")
-    if any(corner.name == plots.CORNER for corner in built):
-        print(f"{plots.plot_tt(out, out / 'tt_gm_id.png')}: written")
+    typical = [corner for corner in built if corner.name == plots.CORNER]
+    if typical:
+        print(f"{plots.plot_tt(out, out / 'tt_gm_id.png', corner=typical[0])}: written")
 
     if failed:
         raise failed
@@ -126,15 +127,28 @@ def _provenance(trial, trials, seed):
     return f"trial {trial} of {trials}, optuna TPE with seed {seed}"
 
 
+def _same_tables(sizing_path, digest, spec):
+    """A replay must run on the tables of the study, which the sizing written with it records."""
+    recorded = sizing.source(sizing_path).get("tables_digest")
+    if recorded is None:
+        raise sizing.SizingError(f"{sizing_path}: [source] records no tables_digest, so a replay can't show "
+                                 f"that it runs on the tables of the study")
+    if recorded != digest:
+        raise tables.TableError(f"{spec.tables}: the tables differ from those of the study (digest {digest[:16]}, "
+                                f"{sizing_path} records {recorded[:16]}); run make size to search on these tables")
+
+
 def _size(arguments):
     spec = specs.load(arguments.spec)
     _check_tables(spec)
+    digest = tables.digest(spec.tables, [corner.name for corner in spec.corners])
     out = Path(arguments.out)
     study_path = out / "study.csv"
     source = {"spec": str(spec.path), "limits": str(spec.limits), "tables": str(spec.tables),
-              "study": str(study_path)}
+              "tables_digest": digest, "study": str(study_path)}
 
     if arguments.replay:
+        _same_tables(out / "sizing.toml", digest, spec)
         trial, choice, seed, trials = search.best_choice(study_path)
         with search.Evaluation(spec, jobs=arguments.jobs or tables.workers()) as evaluate:
             found = evaluate(choice)

@@ -24,6 +24,15 @@ class InvariantError(Exception):
     pass
 
 
+class Failure(str):
+    """A failure line that keeps its device, condition and figure, so that a listed miss can bound it."""
+
+    def __new__(cls, text, device, condition, figure, unit):
+        line = super().__new__(cls, text)
+        line.device, line.condition, line.figure, line.unit = device, tuple(condition), figure, unit
+        return line
+
+
 def _value(what, value, positive=False):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise InvariantError(f"{what}: {value!r} is not a number")
@@ -83,8 +92,8 @@ def headroom(points, limit=HEADROOM):
         where = _where(condition)
         value = _value(f"headroom of {device}", margin)
         if value < limit:
-            failures.append((value, f"{device} at {where}: VDS - VDSAT = {value * 1e3:.0f} mV, "
-                                    f"under {limit * 1e3:.0f} mV"))
+            text = f"{device} at {where}: VDS - VDSAT = {value * 1e3:.0f} mV, under {limit * 1e3:.0f} mV"
+            failures.append((value, Failure(text, device, condition, value * 1e3, "mV")))
     return _sorted(failures)
 
 
@@ -140,8 +149,8 @@ def output_n_ib(ib, n, currents, margin=OUTPUT_MARGIN):
         value = _value(f"current of {device}", current)
         error = value / target - 1
         if abs(error) > margin:
-            failures.append((-abs(error), f"{device} at {where}: {value * 1e6:.1f} uA is "
-                                          f"{error * 100:+.0f}% from n IB = {target * 1e6:.1f} uA"))
+            text = f"{device} at {where}: {value * 1e6:.1f} uA is {error * 100:+.0f}% from n IB = {target * 1e6:.1f} uA"
+            failures.append((-abs(error), Failure(text, device, condition, error * 100, "%")))
     return _sorted(failures)
 
 

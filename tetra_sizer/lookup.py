@@ -3,7 +3,7 @@ import math
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from tetra_sizer import tables
+from tetra_sizer import corners, tables
 
 # Below this density the kit's currents are too small to differentiate cleanly,
 # and gm/ID picks up noise above its weak-inversion plateau.
@@ -91,8 +91,14 @@ class Lookup:
             self._start[index] = start
 
     @classmethod
-    def load(cls, root, corner, device):
-        return cls(tables.read_table(tables.table_path(root, corner, device)))
+    def load(cls, root, corner, device, corner_file=corners.DEFAULT_PATH):
+        """The table of device at a corner, given as a Corner or by its name in corner_file.
+        A header of another kit, corner, process, temperature or device is an error."""
+        if isinstance(corner, str):
+            corner = corners.select(corners.load(corner_file), [corner])[0]
+        table = tables.read_table(tables.table_path(root, corner.name, device))
+        tables.check_header(table, corner, device)
+        return cls(table)
 
     def _defaults(self, vds, vsb):
         if vds is None:

@@ -1,6 +1,7 @@
 """Operating point of r2r_opamp at every common-mode step, corner and supply, held to the invariants."""
 
 import argparse
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -274,32 +275,108 @@ def check(found, results, groups, design):
     }
 
 
-def pending_invariants(path):
-    """Invariants that signoff/pending lists as unmet (rows tetra:invariant:NAME)."""
-    names = set()
+# LISTED MISSES
+
+@dataclass(frozen=True)
+class Listed:
+    """The bound of a miss in signoff/pending: the conditions where it may fail and its worst figure."""
+    conditions: frozenset  # (corner, vdd)
+    worst: float  # in unit
+    unit: str
+    text: str
+
+    def holds(self, failure):
+        corner, vdd = failure.condition[:2]
+        if (corner, round(vdd, 3)) not in self.conditions or failure.unit != self.unit:
+            return False
+        if self.unit == "%":
+            return failure.figure * self.worst > 0 and abs(failure.figure) <= abs(self.worst)
+        return failure.figure >= self.worst
+
+
+ROW = "tetra:invariant:"
+BOUND = re.compile(r"check-op: fails only at (?P<conditions>.+?), at worst (?P<worst>[+-]?\d+(?:\.\d+)?) ?"
+                   r"(?P<unit>%|mV)(?![\w%])")
+UNITS = {"headroom": "mV", "output_n_ib": "%"}  # figure of each invariant's failures
+
+
+def bound(name, reason, conditions, label="signoff/pending"):
+    """The Listed bound that a row's reason states as "check-op: fails only at tt_hot 3.3 V and ff_hot
+    3.3 V, at worst +39.0%"; None where the reason states none. conditions: the (corner, vdd) of the spec."""
+    if "check-op:" not in reason:
+        return None
+    match = BOUND.search(reason)
+    if not match:
+        raise OpBenchError(f"{label}: {ROW}{name}: unparsed bound, write 'check-op: fails only at CORNER VDD V "
+                           f"and ..., at worst FIGURE'")
+    unit = match["unit"]
+    if UNITS.get(name) != unit:
+        raise OpBenchError(f"{label}: {ROW}{name}: a bound in {unit}, where check-op judges "
+                           f"{UNITS.get(name, 'nothing')} for it")
+    if unit == "%" and match["worst"][0] not in "+-":
+        raise OpBenchError(f"{label}: {ROW}{name}: the worst figure {match['worst']}% has no sign")
+    known = {(corner, round(vdd, 3)) for corner, vdd in conditions}
+    where = set()
+    for part in re.split(r",\s*|\s+and\s+", match["conditions"].strip()):
+        words = part.split()
+        try:
+            condition = (words[0], round(float(words[1]), 3))
+            if len(words) != 3 or words[2] != "V":
+                raise ValueError
+        except (IndexError, ValueError):
+            raise OpBenchError(f"{label}: {ROW}{name}: unparsed condition {part!r}") from None
+        if condition not in known:
+            raise OpBenchError(f"{label}: {ROW}{name}: {part} is no corner and supply of the spec")
+        where.add(condition)
+    return Listed(frozenset(where), float(match["worst"]), unit, match[0])
+
+
+def pending_invariants(path, conditions):
+    """{invariant: Listed or None} of the rows tetra:invariant:NAME of signoff/pending."""
+    rows = {}
     for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("tetra:invariant:"):
-            names.add(words[0].split(":", 2)[2])
-    return names
+        words = line.split(maxsplit=1)
+        if words and words[0].startswith(ROW):
+            name = words[0].removeprefix(ROW)
+            rows[name] = bound(name, words[1] if len(words) > 1 else "", conditions, label=str(path))
+    return rows
 
 
 def verdict(failures, listed):
-    """(lines, exit status): a failing invariant passes only as a miss listed in signoff/pending, and a
+    """(lines, exit status): a failure passes only inside the bound of its row in signoff/pending, and a
     listed invariant that no longer fails must leave the list."""
     lines, status = [], 0
     for name, found in failures.items():
         if not found:
             lines.append(f"op: {name} met at every step, corner and supply")
             if name in listed:
-                lines.append(f"op: {name} is met, so its row tetra:invariant:{name} must leave signoff/pending")
+                lines.append(f"op: {name} is met, so its row {ROW}{name} must leave signoff/pending")
                 status = 1
             continue
-        said = "listed in signoff/pending" if name in listed else "not listed in signoff/pending"
-        lines.append(f"op: {name} fails {len(found)} times ({said}), worst: {found[0]}")
-        lines += [f"op:     {line}" for line in found[1:10]]
         if name not in listed:
+            lines.append(f"op: {name} fails {len(found)} times (not listed in signoff/pending), worst: {found[0]}")
+            lines += [f"op:     {line}" for line in found[1:10]]
             status = 1
+            continue
+        row = listed[name]
+        if row is None:
+            lines.append(f"op: {name} fails {len(found)} times, and its row in signoff/pending states no "
+                         f"'check-op: fails only at ..., at worst ...', worst: {found[0]}")
+            status = 1
+            continue
+        outside = [failure for failure in found if not row.holds(failure)]
+        if outside:
+            lines.append(f"op: {name} fails {len(found)} times, {len(outside)} of them outside its row in "
+                         f"signoff/pending ({row.text}), worst outside: {outside[0]}")
+            lines += [f"op:     {line}" for line in outside[1:10]]
+            status = 1
+            continue
+        lines.append(f"op: {name} fails {len(found)} times, inside its row in signoff/pending ({row.text}), "
+                     f"worst: {found[0]}")
+        quiet = sorted(row.conditions - {(failure.condition[0], round(failure.condition[1], 3)) for failure in found})
+        if quiet:
+            lines.append(f"op: {name} no longer fails at {', '.join(f'{corner} {vdd:g} V' for corner, vdd in quiet)}, "
+                         f"so its row can be narrowed")
     return lines, status
 
 
@@ -334,7 +411,8 @@ def main(argv=None):
         groups = groups_of(sorted(Path(arguments.schematics).glob("r2r_*.sch")))
         found, results = run(arguments.netlist, spec, design, arguments.out, arguments.jobs)
         failures = check(found, results, groups, design)
-        listed = pending_invariants(arguments.pending)
+        listed = pending_invariants(arguments.pending, [(corner.name, vdd) for corner in spec.corners
+                                                        for vdd in spec.supplies])
     except (OpBenchError, spice.SpiceError, invariants.InvariantError, specs.SpecError, sizings.SizingError,
             kits.KitError, annotate.AnnotateError, OSError) as error:
         print(f"op: {error}", file=sys.stderr)

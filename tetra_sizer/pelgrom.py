@@ -117,6 +117,7 @@ def toml_text(kit_name, device_figures, subcircuits=None):
         f"(process {CORNER.process}, {CORNER.temp:g} C), seed {SEED}, {SAMPLES} samples, {CURRENT * 1e6:g} uA",
         f'kit = "{kit_name}"',
         f'corner = "{CORNER.name}"',
+        f'process = "{CORNER.process}"',
         f"temp = {CORNER.temp:.1f}",
         f"seed = {SEED}",
         f"samples = {SAMPLES}",
@@ -151,11 +152,18 @@ def parse(text, label="pelgrom.toml", devices=None):
     except tomllib.TOMLDecodeError as error:
         raise PelgromError(f"{label}: garbled ({error})") from None
 
-    for key in ("kit", "corner"):
+    for key in ("kit", "corner", "process"):
         if not isinstance(data.get(key), str):
             raise PelgromError(f"{label}: no {key}")
     if "temp" not in data:
         raise PelgromError(f"{label}: no temp")
+
+    # The run's own kit and corner, with the temperature as written
+    expected = {"kit": kits.KIT, "corner": CORNER.name, "process": CORNER.process,
+                "temp": float(f"{CORNER.temp:.1f}")}
+    for key, wanted in expected.items():
+        if isinstance(data[key], bool) or data[key] != wanted:
+            raise PelgromError(f"{label}: {key} is {data[key]!r}, expected {wanted!r}")
     for key in ("seed", "samples", "current_ua", "sigma_relative_error"):
         if key not in data:
             raise PelgromError(f"{label}: no {key}")
@@ -165,6 +173,8 @@ def parse(text, label="pelgrom.toml", devices=None):
         entry = data.get(device)
         if not isinstance(entry, dict):
             raise PelgromError(f"{label}: no [{device}]")
+        if entry.get("device") != devices[device]:
+            raise PelgromError(f"{label}: [{device}] device is {entry.get('device')!r}, expected {devices[device]!r}")
         if "avt_mv_um" not in entry:
             raise PelgromError(f"{label}: [{device}] has no avt_mv_um")
         _positive(entry["avt_mv_um"], f"{label}: [{device}] avt_mv_um")

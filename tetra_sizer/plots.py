@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tetra_sizer import corners, tables
 from tetra_sizer import kit as kits
-from tetra_sizer import tables
 
 DEFAULT_PNG = tables.DEFAULT_OUT / "tt_gm_id.png"
 
@@ -116,12 +116,18 @@ def script(png_name, titles, lengths):
 
 # PLOT
 
-def plot_tt(tables_root=tables.DEFAULT_OUT, png_path=DEFAULT_PNG, work_folder=None):
-    """gm/ID against ID/W and fT against gm/ID of both devices at corner tt, as one PNG."""
+def plot_tt(tables_root=tables.DEFAULT_OUT, png_path=DEFAULT_PNG, work_folder=None, corner=None,
+            corner_file=corners.DEFAULT_PATH):
+    """gm/ID against ID/W and fT against gm/ID of both devices at corner tt, as one PNG.
+    The corner is the tt of corner_file unless given."""
     png_path = Path(png_path)
     work_folder = Path(work_folder) if work_folder else png_path.parent / "plots"
     png_path.unlink(missing_ok=True)
     shutil.rmtree(work_folder, ignore_errors=True)
+    try:
+        corner = corner or corners.select(corners.load(corner_file), [CORNER])[0]
+    except corners.CornerError as error:
+        raise PlotError(str(error)) from None
 
     gnuplot = shutil.which("gnuplot")
     if gnuplot is None:
@@ -132,6 +138,7 @@ def plot_tt(tables_root=tables.DEFAULT_OUT, png_path=DEFAULT_PNG, work_folder=No
     for device in kits.DEVICES:
         try:
             table = tables.read_table(tables.table_path(tables_root, CORNER, device))
+            tables.check_header(table, corner, device)
         except tables.TableError as error:
             raise PlotError(str(error)) from None
         device_curves[device] = curves(table)

@@ -1,4 +1,5 @@
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,6 +24,7 @@ RANGE_ENTRIES = {
 }
 SOURCE_KEYS = ("spec", "tables")
 SOURCE_EXTRA = ("limits", "study", "trial", "seed", "trials", "tables_digest")
+DIGEST = re.compile(r"[0-9a-f]{64}")  # sha256 in hex, as tables.digest writes it
 # Sections of a generated sizing that the pair cells do not read
 DESIGN_SECTION = "design"
 DEVICE_SECTION = "devices"
@@ -122,6 +124,8 @@ def _source(label, entry):
                 raise SizingError(f"{where} '{key}' must be an integer, not {value!r}")
         elif not isinstance(value, str):
             raise SizingError(f"{where} '{key}' must be a string, not {value!r}")
+        elif key == "tables_digest" and not DIGEST.fullmatch(value):
+            raise SizingError(f"{where} 'tables_digest' must be 64 hex digits, not {value!r}")
 
 
 # LOADING
@@ -165,6 +169,17 @@ def _read(path):
 def load(path=DEFAULT_PATH, entries=PAIR_DEVICES):
     path = Path(path)
     return parse(_read(path), label=str(path), entries=entries)
+
+
+def source(path=DEFAULT_PATH):
+    """The [source] table of a sizing file, after the whole file is checked."""
+    path = Path(path)
+    text = _read(path)
+    parse(text, label=str(path))
+    entry = tomllib.loads(text).get("source")
+    if entry is None:
+        raise SizingError(f"{path}: no [source]")
+    return entry
 
 
 def parse_groups(text, label="sizing.toml"):

@@ -2,6 +2,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 from pathlib import Path
 
@@ -21,6 +22,28 @@ ERROR_LINE = re.compile(r"\berror\b|\bfailed!|\bfatal\b|not available or has zer
 # ignores OMP_NUM_THREADS. Two such runs on two cores spin against each other and
 # took 254 s instead of 6 s, so every deck gets this line after its title.
 ONE_THREAD = ".option num_threads=1"
+
+
+# TIME-OUTS
+# Seconds per deck kind, eight to ten times the longest run of the kind measured on
+# this machine with every core busy, so that only a hang reaches them. Kinds that ran
+# in well under a second get 10 s. Every other limit of a run is a count.
+TIMEOUTS = {
+    "class_ab": 30,  # 3.6 s, tests/test_class_ab.py
+    "devices": 30,  # 3.6 s, the sweeps of tests/test_lookup_accuracy.py
+    "miller": 10,  # 0.01 s, tests/test_poles.py
+    "op": 40,  # 4.1 s, ff_hot at 3.3 V in tetra_sizer.opbench
+    "passives": 30,  # 3.4 s, tests/test_passives.py
+    "pelgrom": 300,  # 37.6 s, beside the seven corners of tetra-sizer tables
+    "plain": 10,  # 0.01 s, tests/test_spice.py
+    "probe": 80,  # 8.8 s, the 10 pF load in tetra_sizer.confirm
+    "pz": 50,  # 5.0 s, tetra_sizer.confirm
+    "servo": 40,  # 4.0 s, tests/test_loop_bench.py
+    "startup": 120,  # 14.3 s, ff_cold at 3.3 V in tetra_sizer.startup
+    "supply": 40,  # 4.1 s, tests/test_supply_bench.py
+    "supply_current": 30,  # 3.8 s, benches/probes/supply_current.py in tests/test_supply_bench.py
+    "tables": 240,  # 26.9 s, ss_hot of tetra-sizer tables, seven corners at once
+}
 
 
 class SpiceError(Exception):
@@ -59,16 +82,31 @@ def parse_results(text, label="results"):
     return values
 
 
+def _kill_group(process):
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    process.kill()
+    process.wait()
+
+
 def errors_in(log_text):
     return [line.strip() for line in log_text.splitlines() if ERROR_LINE.search(line)]
 
 
-def run(deck, folder, expect=(), init=(), name="deck"):
+def run(deck, folder, expect=(), init=(), *, name, timeout=None):
     """Run one deck in batch in its own empty folder; returns the results of RESULTS.
 
+    name is the deck's kind, a key of TIMEOUTS, and timeout overrides its time-out.
     Every name of expect must be printed. init lines go to the folder's .spiceinit,
     for example a mismatch seed.
     """
+    if name not in TIMEOUTS:
+        raise SpiceError(f"deck kind {name!r} has no time-out in spice.TIMEOUTS")
+    if timeout is None:
+        timeout = TIMEOUTS[name]
+
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise SpiceError("ngspice is not on PATH")
@@ -79,17 +117,30 @@ def run(deck, folder, expect=(), init=(), name="deck"):
 
     folder = _start_folder(folder)
     (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in ("set ng_nomodcheck", *init)))
-    (folder / f"{name}.sp").write_text(f"{title}\n{ONE_THREAD}\n{rest}")
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(f"{title}\n{ONE_THREAD}\n{rest}")
 
+    # ngspice gets a process group of its own, so that a time-out or an interrupt
+    # kills it with anything it started
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(folder / LOG, "w") as log:
-        completed = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, env=environment,
-                                   stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen([ngspice, "-b", deck_path.name], cwd=folder, env=environment,
+                                   stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
+                                   start_new_session=True)
+        try:
+            returncode = process.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            _kill_group(process)
+            raise SpiceError(f"{deck_path}: the {name} deck was still running after its time-out "
+                             f"of {timeout:g} s and ngspice was killed") from None
+        except BaseException:
+            _kill_group(process)
+            raise
 
     log_text = (folder / LOG).read_text(errors="replace")
     found = errors_in(log_text)
-    if completed.returncode != 0 or found:
-        first = found[0] if found else f"exit status {completed.returncode}"
+    if returncode != 0 or found:
+        first = found[0] if found else f"exit status {returncode}"
         raise SpiceError(f"{folder / LOG}: {first}")
 
     results_path = folder / RESULTS

@@ -19,7 +19,7 @@ def rows(root, corners):
     found = []
     for corner in corners:
         for device in kits.DEVICES:
-            lookup = Lookup.load(root, corner.name, device)
+            lookup = Lookup.load(root, corner, device)
             point = dict(l=REFERENCE_L, vds=REFERENCE_VDS, vsb=REFERENCE_VSB)
             found.append((
                 corner.name,

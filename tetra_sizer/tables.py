@@ -1,3 +1,4 @@
+import hashlib
 import math
 import multiprocessing
 import os
@@ -246,6 +247,58 @@ def read_table(path):
 
 def table_path(root, corner_name, device):
     return Path(root) / corner_name / f"{device}.csv"
+
+
+# HEADER AGAINST THE CORNER
+
+def check_header(table, corner, device, kit_name=kits.KIT):
+    """Fails naming the file and the field where the header differs from the kit, corner,
+    process, temperature or device that the table is loaded for."""
+    subcircuit = kits.DEVICES.get(device)
+    if subcircuit is None:
+        raise TableError(f"{table.path}: no device {device} in the kit (have {', '.join(kits.DEVICES)})")
+    expected = {"kit": kit_name, "corner": corner.name, "process": corner.process,
+                "temp": f"{corner.temp:g}", "device": subcircuit}
+    for field, wanted in expected.items():
+        found = table.meta.get(field)
+        if found is None:
+            raise TableError(f"{table.path}: header has no {field}")
+        if field == "temp":
+            # Against the temperature as the writer rounds it
+            try:
+                same = float(found) == float(wanted)
+            except ValueError:
+                raise TableError(f"{table.path}: the header's temp {found!r} is not a number") from None
+        else:
+            same = found == wanted
+        if not same:
+            raise TableError(f"{table.path}: header {field} is {found}, expected {wanted} for {device} at corner "
+                             f"{corner.name}")
+
+
+# DIGEST
+
+MISMATCH_FILE = "pelgrom.toml"  # written beside the corners by tetra_sizer.pelgrom
+CHUNK = 1 << 20
+
+
+def digest(root, corner_names, devices=tuple(kits.DEVICES)):
+    """sha256 over the tables of the corners, by corner name and then device name, and the
+    mismatch figures last. Each file's name and size go in ahead of its bytes."""
+    root = Path(root)
+    paths = [table_path(root, name, device) for name in sorted(corner_names) for device in sorted(devices)]
+    paths.append(root / MISMATCH_FILE)
+    total = hashlib.sha256()
+    for path in paths:
+        try:
+            with open(path, "rb") as stream:
+                size = os.fstat(stream.fileno()).st_size
+                total.update(f"{path.relative_to(root).as_posix()}\n{size}\n".encode())
+                for chunk in iter(lambda: stream.read(CHUNK), b""):
+                    total.update(chunk)
+        except OSError as error:
+            raise TableError(f"{path}: cannot read ({error.strerror or error})") from None
+    return total.hexdigest()
 
 
 # ONE CORNER

@@ -37,7 +37,7 @@ def main():
     found = kit.find()
     text, names = deck(found)
     with tempfile.TemporaryDirectory(prefix="width_scaling.") as folder:
-        values = spice.run(text, Path(folder) / "run", expect=names)
+        values = spice.run(text, Path(folder) / "run", expect=names, name="devices")
 
     reference = WIDTHS.index(tables.W_UM)
     print("device W_um " + " ".join(f"{name}_per_w_vs_10um_pct" for name in NAMES))

@@ -36,7 +36,15 @@ RING_PITCH = 0.34  # licon and mcon pitch along the ring, as the kit's ring gene
 CUT = 0.2  # li1 or met1 cut across a ring side
 
 # Row 0 pads sit below the array and row 1 pads above it, so every pad row gets its own bus.
+# Lower-case units are A or B devices whose gates were moved onto a third bus, next to the array.
 PAD_Y = {(0, "A"): -1.5, (0, "B"): -3.0, (1, "A"): 11.5, (1, "B"): 13.0}
+MOVED_Y = {0: -0.75, 1: PITCH_Y + DIFF_H + 0.75}
+
+# Sides of the ring centre line in path order, counterclockwise from the lower left
+PATH_SIDES = ("bottom", "right", "top", "left")
+
+# A cut beside each row opens both loops that the ring and the tap strip form.
+ROW_MIDDLES = (DIFF_H / 2, PITCH_Y + DIFF_H / 2)
 
 
 def snap(value):
@@ -84,7 +92,7 @@ def draw_unit(writer, kind, row, slot, shift):
         writer.box(POLY, gate_left, y0 - 0.5, gate_right, y0 + DIFF_H + 0.9)
         return
 
-    pad_y = PAD_Y[(row, kind)] + shift[1]
+    pad_y = (MOVED_Y[row] if kind in "ab" else PAD_Y[(row, kind)]) + shift[1]
     if row == 0:
         writer.box(POLY, gate_left, pad_y - 0.25, gate_right, y0 + DIFF_H + 0.5)
     else:
@@ -115,11 +123,16 @@ def frame(x1, y1, x2, y2, width):
     ]
 
 
-def cut_side(side, index, height):
-    """The right side of a frame split at the given height, other sides unchanged."""
+def cut_side(side, index, heights):
+    """The right side of a frame split at each of the given heights, other sides unchanged."""
     if index != 3:
         return [side]
-    return [(side[0], side[1], side[2], height - CUT / 2), (side[0], height + CUT / 2, side[2], side[3])]
+    pieces = []
+    bottom = side[1]
+    for height in sorted(heights):
+        pieces.append((side[0], bottom, side[2], height - CUT / 2))
+        bottom = height + CUT / 2
+    return pieces + [(side[0], bottom, side[2], side[3])]
 
 
 def ring_path(x1, y1, x2, y2):
@@ -128,15 +141,15 @@ def ring_path(x1, y1, x2, y2):
     return [(x1 - half, y1 - half), (x2 + half, y1 - half), (x2 + half, y2 + half), (x1 - half, y2 + half)]
 
 
-def contact_positions(corners, gaps, bare_right):
-    """Positions of the ring contacts along the centre line, from its start."""
+def contact_positions(corners, gaps, bare):
+    """Positions of the ring contacts along the centre line, from its start, none on the bare sides."""
     lengths = [abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(corners, corners[1:] + corners[:1])]
     perimeter = sum(lengths)
     positions = []
     start = 0.0
-    for index, length in enumerate(lengths):
+    for side, length in zip(PATH_SIDES, lengths):
         count = math.ceil(length / RING_PITCH)
-        if not (bare_right and index == 1):
+        if side not in bare:
             positions += [start + length * step / count for step in range(count)]
         start += length
 
@@ -184,19 +197,20 @@ def draw_ring(writer, ring, inner):
                 writer.box(implant, *wall)
 
     cuts = ring.get("cut", ())
-    height = ring.get("cut_at", (y1 + y2) / 2)
+    heights = ring.get("cut_at", ROW_MIDDLES)
     for index, side in enumerate(sides):
         for layer, name in ((LI, "li1"), (MET1, "met1")):
-            for piece in cut_side(side, index, height) if name in cuts else [side]:
+            for piece in cut_side(side, index, heights) if name in cuts else [side]:
                 writer.box(layer, *piece)
 
     corners = ring_path(*inner)
-    bare = ring.get("bare", False)
+    bare = ring.get("bare", ())
     if has_tap:
         for position in contact_positions(corners, ring.get("licon_gaps", ()), bare):
             x, y = point_on(corners, position)
             writer.square(LICON, snap(x), snap(y), CONTACT)
-    for position in contact_positions(corners, (), bare):
+    mcon_bare = tuple(bare) + tuple(ring.get("mcon_bare", ()))
+    for position in contact_positions(corners, ring.get("mcon_gaps", ()), mcon_bare):
         x, y = point_on(corners, position)
         writer.square(MCON, snap(x), snap(y), CONTACT)
 
@@ -207,20 +221,39 @@ def draw_ring(writer, ring, inner):
     writer.text(label_layer, ring["net"], x1 - middle, y1 + 1.3)
 
 
-def draw_strip(writer, kind, inner):
-    """Tap strip between the rows, clear of the ring tap and joined to the ring on li1 and met1."""
+def draw_strip(writer, kind, inner, slots, options):
+    """Tap strip between the rows, clear of the ring tap and joined to the ring on li1 and met1.
+
+    Its contacts keep off the gate columns, where a strip moved onto a row would meet poly."""
     x1, _, x2, _ = inner
-    bottom = (PITCH_Y + DIFF_H) / 2 - RING_W / 2
+    bottom = options.get("bottom", (PITCH_Y + DIFF_H) / 2 - RING_W / 2)
     top = bottom + RING_W
-    left = x1 + 0.5
-    right = x2 - 0.5
-    writer.box(TAP, left, bottom, right, top)
+    left = options.get("left", x1 + 0.5)
+    right = options.get("right", x2 - 0.5)
+    split = options.get("split", 0.0)
+    if split:
+        cut = (left + right) / 2
+        writer.box(TAP, left, bottom, cut - split / 2, top)
+        writer.box(TAP, cut + split / 2, bottom, right, top)
+    else:
+        writer.box(TAP, left, bottom, right, top)
     writer.box(PSDM if kind == "p" else NSDM, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+    middle = (bottom + top) / 2
     for layer in (LI, MET1):
-        writer.box(layer, x1 - RING_W, bottom, x2 + RING_W, top)
-    for x in frange(left + 0.3, right - 0.3, RING_PITCH):
-        writer.square(LICON, x, (bottom + top) / 2, CONTACT)
-        writer.square(MCON, x, (bottom + top) / 2, CONTACT)
+        writer.box(layer, x1 - RING_W, middle - 0.15, x2 + RING_W, middle + 0.15)
+
+    half = CONTACT / 2
+    columns = [(slot * PITCH_X + GATE_X - 0.2 - half, slot * PITCH_X + GATE_X + GATE_L + 0.2 + half)
+               for slot in range(slots)]
+    positions = [x for x in frange(left + 0.3, right - 0.3, RING_PITCH)
+                 if not any(low < x < high for low, high in columns)]
+    # Each gap is a licon-free stretch with a contact edge exactly at both of its ends.
+    for start, length in options.get("licon_gaps", ()):
+        positions = [x for x in positions if x + half <= start or x - half >= start + length]
+        positions += [start - half, start + length + half]
+    for x in positions:
+        writer.square(LICON, x, middle, CONTACT)
+        writer.square(MCON, x, middle, CONTACT)
 
 
 def frange(start, stop, step):
@@ -232,7 +265,9 @@ def frange(start, stop, step):
 # PAIR CELL
 
 def pair_cell(path, rows, device="n", rings=(("p", "vss"),), shift=None, labels=("inp", "inn"),
-              extra_label=None, bridge=False, strip=False):
+              extra_label=None, bridge=False, strip=True, moved_net="dinn", ports=(), joined=()):
+    """A pair cell. strip is True, False or a dict of draw_strip options; ports are extra
+    labelled pads outside the rings, and joined names pairs of nets wired together."""
     shift = shift or {}
     rings = [ring if isinstance(ring, dict) else {"type": ring[0], "net": ring[1]} for ring in rings]
     writer = Writer("pair")
@@ -265,7 +300,13 @@ def pair_cell(path, rows, device="n", rings=(("p", "vss"),), shift=None, labels=
         writer.box(pin_layer, strap_b - 0.25, 4.75, strap_b + 0.25, 5.25)
         writer.text(pin_layer, "inn", strap_b, 5.0)
     if bridge:
-        writer.box(MET1, strap_a, 4.85, strap_b, 5.15)
+        writer.box(strap_layer, strap_a, 4.85, strap_b, 5.15)
+
+    # bus of the moved gates
+    for row, pattern in enumerate(rows):
+        if any(kind in "ab" for kind in pattern):
+            writer.box(MET1, 0.0, MOVED_Y[row] - 0.25, right, MOVED_Y[row] + 0.25)
+            writer.text(MET1_LABEL, moved_net, right - 0.5, MOVED_Y[row])
 
     # rings, innermost first
     inner = (-4.0, -4.5, right + 3.0, 14.5)
@@ -276,11 +317,22 @@ def pair_cell(path, rows, device="n", rings=(("p", "vss"),), shift=None, labels=
         inner = (inner[0] - grow, inner[1] - grow, inner[2] + grow, inner[3] + grow)
 
     if strip:
-        draw_strip(writer, rings[0]["type"], first_inner)
+        draw_strip(writer, rings[0]["type"], first_inner, slots, strip if isinstance(strip, dict) else {})
+
+    # Ports on the strap layer left of the rings, at the height of the strap labels
+    pads = {"inp": (strap_a, 5.0), "inn": (strap_b, 5.0)}
+    for index, name in enumerate(ports):
+        x = inner[0] - 3.0 - 2.0 * index
+        writer.box(strap_layer, x - 0.5, 4.5, x + 0.5, 5.5)
+        writer.text(label_layer, name, x, 5.0)
+        pads[name] = (x, 5.0)
+    for first, second in joined:
+        (xa, y), (xb, _) = pads[first], pads[second]
+        writer.box(strap_layer, xa, y - 0.15, xb, y + 0.15)
 
     # Dummies before the first active unit of a row tie to the left ring side, the others to the right one.
     for row, pattern in enumerate(rows):
-        active = [slot for slot, kind in enumerate(pattern) if kind in "AB"]
+        active = [slot for slot, kind in enumerate(pattern) if kind in "ABab"]
         for slot, kind in enumerate(pattern):
             if kind == "D":
                 left = slot < active[0]
@@ -305,14 +357,21 @@ def pair_cell(path, rows, device="n", rings=(("p", "vss"),), shift=None, labels=
 # CASES
 
 CLEAN = ["DABBAD", "DBAABD"]
+CLEAN_8 = ["DABBAABBAD", "DBAABBAABD"]
+RIGHT = len(CLEAN[0]) * PITCH_X - (PITCH_X - DIFF_W)  # right edge of the last diffusion of CLEAN
 PMOS_RINGS = [{"type": "n", "net": "well", "label_layer": LI_LABEL},
               {"type": "p", "net": "vss", "label_layer": MET1_PIN}]
 
 # The ring centre line starts at its lower left corner and runs counterclockwise: the
 # bottom side is 0 to 30.6 um, the right side 30.6 to 50.2 um and the top side 50.2 to 80.8 um.
-LICON_LIMIT = 2.0  # LICON_GAP_UM of the check
+LICON_LIMIT = 2.0  # LICON_GAP_UM and MCON_GAP_UM of the check
 BOTTOM = 10.0
 TOP = 60.0
+CORNER = 30.6
+
+# Licon gaps on the tap strip left and right of the array, clear of the gate columns
+STRIP_LEFT = -2.8
+STRIP_RIGHT = 22.4
 
 
 def vss_ring(**options):
@@ -327,9 +386,7 @@ def write_cases(folder):
     pair_cell(folder / "nmos_clean.gds", CLEAN)
     pair_cell(folder / "pmos_clean.gds", CLEAN, device="p", rings=PMOS_RINGS)
     pmos_no_inner = [dict(PMOS_RINGS[0], tap=False), PMOS_RINGS[1]]
-    pair_cell(folder / "pmos_no_inner.gds", CLEAN, device="p", rings=pmos_no_inner)
-    pair_cell(folder / "nmos_strip.gds", CLEAN, strip=True)
-    pair_cell(folder / "pmos_strip.gds", CLEAN, device="p", rings=PMOS_RINGS, strip=True)
+    pair_cell(folder / "pmos_no_inner.gds", CLEAN, device="p", rings=pmos_no_inner, strip=False)
     pair_cell(folder / "ring_gap.gds", CLEAN, rings=vss_ring(gap=0.005))
     pair_cell(folder / "ring_wrong_type.gds", CLEAN, rings=[("n", "vss")])
     pair_cell(folder / "ring_wrong_net.gds", CLEAN, rings=[("p", "tail")], extra_label="vss")
@@ -338,9 +395,9 @@ def write_cases(folder):
     pair_cell(folder / "ring_misses_gate.gds", CLEAN, rings=vss_ring(dent=(7.2, -0.8, 3.2)))
 
     # ring contacts and conductors
-    pair_cell(folder / "side_bare.gds", CLEAN, rings=vss_ring(bare=True, cut=("li1", "met1")))
+    pair_cell(folder / "side_bare.gds", CLEAN, rings=vss_ring(bare=("right",), cut=("li1", "met1")))
     pair_cell(folder / "li_cut.gds", CLEAN, rings=vss_ring(cut=("li1",)))
-    pair_cell(folder / "strip_li_cut.gds", CLEAN, rings=vss_ring(cut=("li1",), cut_at=PITCH_Y + 2.0), strip=True)
+    pair_cell(folder / "strip_li_cut.gds", CLEAN, rings=vss_ring(cut=("li1",), cut_at=(PITCH_Y + 2.0,)))
     pair_cell(folder / "met1_cut.gds", CLEAN, rings=vss_ring(cut=("met1",)))
     pmos_inner_cut = [dict(PMOS_RINGS[0], cut=("li1", "met1")), PMOS_RINGS[1]]
     pair_cell(folder / "pmos_inner_cut.gds", CLEAN, device="p", rings=pmos_inner_cut)
@@ -353,6 +410,44 @@ def write_cases(folder):
     inner_wider = vss_ring(licon_gaps=[(BOTTOM, 1.9)]) + vss_ring(licon_gaps=[(BOTTOM, 1.5)])
     pair_cell(folder / "double_ring_inner_wider.gds", CLEAN, rings=inner_wider)
     pair_cell(folder / "double_ring_outer_wider.gds", CLEAN, rings=inner_wider[::-1])
+
+    # mcon from the ring's li1 to its met1
+    for side in PATH_SIDES:
+        pair_cell(folder / f"mcon_bare_{side}.gds", CLEAN, rings=vss_ring(mcon_bare=(side,)))
+    pair_cell(folder / "pmos_inner_mcon_bare.gds", CLEAN, device="p",
+              rings=[dict(PMOS_RINGS[0], mcon_bare=("left",)), PMOS_RINGS[1]])
+    pair_cell(folder / "pmos_outer_mcon_bare.gds", CLEAN, device="p",
+              rings=[PMOS_RINGS[0], dict(PMOS_RINGS[1], mcon_bare=("top",))])
+    for suffix, length in (("under", LICON_LIMIT - 0.005), ("limit", LICON_LIMIT), ("over", LICON_LIMIT + 0.005)):
+        pair_cell(folder / f"mcon_gap_{suffix}.gds", CLEAN, rings=vss_ring(mcon_gaps=[(BOTTOM, length)]))
+    pair_cell(folder / "mcon_gaps_bottom_wider.gds", CLEAN, rings=vss_ring(mcon_gaps=[(BOTTOM, 1.9), (TOP, 1.5)]))
+    pair_cell(folder / "mcon_gaps_top_wider.gds", CLEAN, rings=vss_ring(mcon_gaps=[(BOTTOM, 1.5), (TOP, 1.9)]))
+    # 2.5 um around the lower right corner, more of it on the bottom side or on the right one
+    pair_cell(folder / "mcon_corner_bottom.gds", CLEAN, rings=vss_ring(mcon_gaps=[(CORNER - 1.6, 2.5)]))
+    pair_cell(folder / "mcon_corner_right.gds", CLEAN, rings=vss_ring(mcon_gaps=[(CORNER - 0.7, 2.5)]))
+    inner_wider = vss_ring(mcon_gaps=[(BOTTOM, 1.9)]) + vss_ring(mcon_gaps=[(BOTTOM, 1.5)])
+    pair_cell(folder / "double_ring_mcon_inner_wider.gds", CLEAN, rings=inner_wider)
+    pair_cell(folder / "double_ring_mcon_outer_wider.gds", CLEAN, rings=inner_wider[::-1])
+
+    # tap strip between the rows
+    pair_cell(folder / "nmos_no_strip.gds", CLEAN, strip=False)
+    pair_cell(folder / "pmos_no_strip.gds", CLEAN, device="p", rings=PMOS_RINGS, strip=False)
+    pair_cell(folder / "one_row.gds", CLEAN[:1])
+    pair_cell(folder / "strip_left_limit.gds", CLEAN, strip={"left": 0.0})
+    pair_cell(folder / "strip_left_over.gds", CLEAN, strip={"left": 0.005})
+    pair_cell(folder / "strip_right_limit.gds", CLEAN, strip={"right": RIGHT})
+    pair_cell(folder / "strip_right_over.gds", CLEAN, strip={"right": RIGHT - 0.005})
+    pair_cell(folder / "strip_split.gds", CLEAN, strip={"split": 0.5})
+    pair_cell(folder / "strip_low_limit.gds", CLEAN, strip={"bottom": DIFF_H})
+    pair_cell(folder / "strip_low_over.gds", CLEAN, strip={"bottom": DIFF_H - 0.005})
+    pair_cell(folder / "strip_high_limit.gds", CLEAN, strip={"bottom": PITCH_Y - RING_W})
+    pair_cell(folder / "strip_high_over.gds", CLEAN, strip={"bottom": PITCH_Y - RING_W + 0.005})
+    for suffix, length in (("under", LICON_LIMIT - 0.005), ("limit", LICON_LIMIT), ("over", LICON_LIMIT + 0.005)):
+        pair_cell(folder / f"strip_licon_gap_{suffix}.gds", CLEAN, strip={"licon_gaps": [(STRIP_LEFT, length)]})
+    pair_cell(folder / "strip_licon_gaps_left_wider.gds", CLEAN,
+              strip={"licon_gaps": [(STRIP_LEFT, 1.9), (STRIP_RIGHT, 1.5)]})
+    pair_cell(folder / "strip_licon_gaps_right_wider.gds", CLEAN,
+              strip={"licon_gaps": [(STRIP_LEFT, 1.5), (STRIP_RIGHT, 1.9)]})
 
     # dummies
     pair_cell(folder / "no_dummies.gds", [".ABBA.", ".BAAB."])
@@ -373,9 +468,17 @@ def write_cases(folder):
             offset = (size, 0.0) if axis == 0 else (0.0, size)
             pair_cell(folder / f"{name}_{suffix}.gds", CLEAN, shift={unit: offset})
 
+    # gate counts, with the two middle A or B gates of each row moved so that the centroids stay
+    pair_cell(folder / "clean_8.gds", CLEAN_8)
+    pair_cell(folder / "a_gates_on_dinn.gds", ["DABBaaBBAD", "DBAaBBaABD"], moved_net="dinn")
+    pair_cell(folder / "b_gates_on_dinp.gds", ["DABbAAbBAD", "DBAAbbAABD"], moved_net="dinp")
+
     # labels and shorts
     pair_cell(folder / "label_missing.gds", CLEAN, labels=("inp",))
     pair_cell(folder / "bridge.gds", CLEAN, bridge=True)
+    pair_cell(folder / "dinn_apart.gds", CLEAN, ports=("dinn",))
+    pair_cell(folder / "inp_dinn_short.gds", CLEAN, ports=("dinn",), joined=[("dinn", "inp")])
+    pair_cell(folder / "dinp_dinn_short.gds", CLEAN, ports=("dinp", "dinn"), joined=[("dinp", "dinn")])
 
     # unreadable files
     clean = (folder / "nmos_clean.gds").read_bytes()

@@ -15,7 +15,7 @@ make test
 
 The Makefile needs two variables. `PDK_ROOT` names the folder that holds `sky130A`, and `PYTHON_EXE` a python3 with the `klayout` module. Each defaults to the machine's own (`/opt/pdk` and `/opt/eda/bin/python3`) where that exists, and a target that needs one stops with a line naming it when it is missing.
 
-`make size` installs the Python environment in `.venv` on first use, builds the device tables if there are none, searches a sizing that meets the spec file and writes it, and then annotates the schematics and builds the cells from it. `make cells` clears the earlier netlists and layouts, and builds them again (`build/netlist/`, `build/gds/`) from the sizing file, so a sizing that is rejected leaves no views behind. `make test` builds the cells, the testbenches and the device tables, runs the layout checks, the block's operating-point bench, the prediction check, the start-up bench and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. pytest reads the tables that `make tables` wrote, and a missing table fails its tests. `.ci/run` does the same on a fresh clone, installing what it needs.
+`make size` installs the Python environment in `.venv` on first use, builds the device tables if there are none or if `spec/corners.toml` or the table generator is newer than them, searches a sizing that meets the spec file and writes it, and then annotates the schematics and builds the cells from it. `make cells` clears the earlier netlists and layouts, and builds them again (`build/netlist/`, `build/gds/`) from the sizing file, so a sizing that is rejected leaves no views behind. `make test` builds the cells, the testbenches and the device tables, runs the layout checks, the block's operating-point bench, the prediction check, the start-up bench and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. pytest reads the tables that `make tables` wrote, and a missing table fails its tests. `.ci/run` does the same on a fresh clone, installing what it needs.
 
 Every Python package the project imports (numpy, scipy, optuna, pandas, jinja2, pytest) comes from PyPI, so none has a stand-in.
 
@@ -37,7 +37,7 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 | target | does |
 |---|---|
 | `size` | searches the sizing of `spec/r2r_opamp.toml` and writes `design/r2r_opamp/`, then `annotate` and `cells` |
-| `replay` | evaluates the best trial of the saved study again and writes the sizing and the report from it |
+| `replay` | evaluates the best trial of the saved study again and writes the sizing and the report from it, and fails when the tables' digest differs from the one the sizing file records |
 | `venv` | installs the package and its dependencies into `.venv` |
 | `tables` | characterises both devices at every corner into `build/tables/` |
 | `params` | writes the layout parameter file `build/r2r_opamp/params.tcl` from the sizing file and the range corners |
@@ -65,14 +65,14 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 
 | file | contents |
 |---|---|
-| `build/tables/CORNER/DEVICE.csv` | one row per grid point: `id gm gds gmbs cgg cgs cgd vth vdsat` and the derived `gm_id gm_gds ft id_w`, under `# key = value` header lines (kit, corner, device, width) |
+| `build/tables/CORNER/DEVICE.csv` | one row per grid point: `id gm gds gmbs cgg cgs cgd vth vdsat` and the derived `gm_id gm_gds ft id_w`, under `# key = value` header lines (kit, corner, process, temperature, device, width), which every reader compares with the corner of `spec/corners.toml` it loads the table for |
 | `build/tables/pelgrom.toml` | sigma of the VGS difference of 100 diode pairs at 5 uA, at W/L = 10/1 and 10/4 um, tt 27 C, and the pair AVT fitted over both sizes |
 | `build/tables/summary.md` | VGS at 1 uA/um, the highest gm/ID, and gm/gds and fT at gm/ID = 10, at L = 1 um, VDS = 1.65 V and VSB = 0 |
 | `build/tables/tt_gm_id.png` | gm/ID against ID/W and fT against gm/ID of both devices at tt |
 
 The kit's models are binned in L over (0.5, 0.6], (0.6, 0.8], (0.8, 1], (1, 2], (2, 4] and (4, 8] um, and the device jumps at each bin edge. The grid holds both ends of every bin (0.61 um is the first L of the second bin on the 10 nm drawing grid), and the table header lists the bins. The VDS grid is dense below 1.2 V, where cascode and mirror devices sit a little above VDSAT and gds changes fastest.
 
-The pfet columns are magnitudes (VSG, VSD, VBS, the drain current and VTH). The operating-point capacitances of BSIM4 leave out the overlap capacitances, which are a quarter of the gate capacitance at L = 1 um, so `cgg`, `cgs` and `cgd` have them added and fT is gm / (2 pi cgg). Model bins are picked by W/nf (`.option wnflag=1`), as in the kit's testbenches. A corner that fails leaves no table of its own, and the build stops with its name. Every deck run by `tetra_sizer.spice` gets `.option num_threads=1` after its title, because ngspice otherwise runs BSIM4 on two OpenMP threads whatever OMP_NUM_THREADS says, and two such runs on two cores slow each other about fortyfold.
+The pfet columns are magnitudes (VSG, VSD, VBS, the drain current and VTH). The operating-point capacitances of BSIM4 leave out the overlap capacitances, which are a quarter of the gate capacitance at L = 1 um, so `cgg`, `cgs` and `cgd` have them added and fT is gm / (2 pi cgg). Model bins are picked by W/nf (`.option wnflag=1`), as in the kit's testbenches. A corner that fails leaves no table of its own, and the build stops with its name. Every deck run by `tetra_sizer.spice` gets `.option num_threads=1` after its title, because ngspice otherwise runs BSIM4 on two OpenMP threads whatever OMP_NUM_THREADS says, and two such runs on two cores slow each other about fortyfold. Each run also has a time-out set by the kind of its deck in `spice.TIMEOUTS`, eight to ten times the longest run of that kind measured with every core busy, so that it catches only a hang. A time-out kills ngspice and fails the run, naming the deck.
 
 The mismatch seed is set by `.option seed=7` in the deck. A `set rndseed` in `.spiceinit` does not fix the draws in ngspice 45, which seeds again after reading that file.
 
@@ -160,7 +160,7 @@ It writes into `design/r2r_opamp/`:
 
 | file | contents |
 |---|---|
-| `sizing.toml` | every group's W, L, nf, units and count, the currents, Cc and Rz, and the spec, limits, tables and trial it came from |
+| `sizing.toml` | every group's W, L, nf, units and count, the currents, Cc and Rz, and the spec, limits, tables (with the sha256 digest of their files) and trial it came from |
 | `report.md` | every predicted figure per corner and supply, each marked computed with its equation |
 | `study.csv` | every trial's design variables, cost and violation, for `make replay` |
 
@@ -237,7 +237,7 @@ The inp device of each pair drives side 2, which carries the class-AB stage, so 
 - VDS - VDSAT of 100 mV on every device that the mode intends to be saturated: a pair and the current switch while they carry more than 2% of 4 Iref, the NMOS tail where its pair carries 95% of its current at VDD or more, the PMOS tail where its pair carries 95% of its current at 0 V or the switch 95% of its current at VDD, and every other MOS device of the block at every step. The equations of the search use the same rule.
 - The output pair's current within 25% of n IB.
 
-An invariant that fails with a row `tetra:invariant:NAME` in `signoff/pending` is reported as a listed miss. One that fails without it, and a row under which nothing fails, make the target fail.
+An invariant that fails may pass only as a listed miss, a row `tetra:invariant:NAME` in `signoff/pending` whose reason bounds it in words that the target reads, for example `check-op: fails only at ff_hot 3.3 V and tt_hot 3.3 V, at worst +39.0%`. The figure is signed in % of n IB for the output pair and in mV of VDS - VDSAT for headroom. A failure at a corner and supply that the row does not name, one of the other sign, one worse than the row's figure, a row without the bound, and a row under which nothing fails make the target fail. A named condition that no longer fails is printed, so that the row can be narrowed.
 
 The loop bench's post script fails the run when the steps are not exactly the loop bench's list, when a step's vdd and vss currents differ by more than 0.5%, a node lies more than 50 mV outside the rails, the output sits more than 10 mV from VDD/2, or the loop gain's phase at 0.1 Hz is more than 5 degrees from zero. The UGF is the first unity crossing of |T| and the PM the least of 180 degrees plus the phase over every crossing. `tests/test_loop_bench.py` runs the bench at tt and 3.3 V at the mid-supply and VDD steps against the block open-loop with a DC servo, whose figures ngspice's meas lines take.
 
@@ -291,6 +291,15 @@ The least loop figures over the steps, each with its step, from the loop bench i
 Each side is drawn as single-finger units in two rows, ABBA over BAAB, so both sides share one centroid. Each row ends in a dummy at both sides, tied to the pair's rail. The unit pitch is taken from the box of the unit that the kit's generator draws. A tap strip on the ring's net runs between the two rows, and the rings run the same distance below the lower row and above the upper one, so every row lies between two taps.
 
 The upper row is the lower one turned by 180 degrees, with its gate contacts below the units, so both rows turn their gate buses towards the tap strip. The metal3 spines stand on both sides of the array: `dinp`, `inp` and `tail` on the left, `tail`, `inn` and `dinn` on the right, and every metal2 bus runs the whole width. The cell therefore maps onto itself under a half turn with the two sides exchanged, and each drain and each gate sees the same coupling as its partner. `make check-layout` runs `scripts/pair_coupling.py` on the drains and on the gates of every cell, and it fails a cell where a coupling differs from its partner's by more than 15% and 0.5 fF. In the built cells each pair of couplings agrees to 0.1 aF.
+
+`scripts/check_layout.py` reads each built cell back from its GDS in KLayout and fails it where one of these does not hold:
+
+- the rings close around every gate in li and metal1, with no stretch of ring tap longer than 2.0 um without licon and no stretch of ring li longer than 2.0 um without mcon (the built cells leave at most 1.10 um, at a corner)
+- a tap strip of the ring's type and net lies between the two rows, covers the whole diffusion width of both rows, dummies included, and has licon along it
+- each side has exactly the sizing's unit count of gates (`--units`, which `make check-layout` reads from `build/r2r_opamp/params.tcl`), both sides share one centroid, and a dummy stands one pitch outside the outermost gates at both ends of both rows
+- no two labelled nets of the cell are one net
+
+Magic's latch-up rules see a missing tap strip only in `r2r_pair_n` and the two largest cells, and a ring side without mcon in none, so the strip and the mcon are checked here (design review, K4). `scripts/pair_coupling.py` reads a capacitor to a floating shape, which Magic marks `$ **FLOATING`, like any other.
 
 ### Accepted sizes
 
