@@ -141,4 +141,4 @@ def test_a_failed_pole_zero_analysis_is_named():
 
 
 def test_a_usable_pole_zero_result_is_not_a_failure():
-    assert confirm.pz_failure((ROOT / "tests" / "cases" / "pz" / "rc_ladder.out").read_text()) is None
+    assert confirm.pz_failure((ROOT / "tests" / "fixtures" / "pz" / "rc_ladder.out").read_text()) is None

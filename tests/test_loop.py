@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import shutil
 from pathlib import Path
@@ -8,7 +9,7 @@ import pytest
 from tetra_sizer import loop, rawfile
 
 ROOT = Path(__file__).resolve().parents[1]
-CASE = ROOT / "tests" / "cases" / "loop"
+MAKE_CASE = ROOT / "tests" / "cases" / "loop" / "make_case.py"
 VCMS, COARSE = [0.0, 1.65, 3.3], [True, False, True]
 FREQ = 10 ** np.arange(-1, 9.05, 0.1)
 
@@ -25,9 +26,20 @@ def hand_figures(gain, gbw, pole):
     return 20 * math.log10(gain), ugf, pm
 
 
-def case_copy(tmp_path, edit=None, name=loop.OP_FILE):
+@pytest.fixture(scope="module")
+def case(tmp_path_factory):
+    """The three-step run that tests/cases/loop/make_case.py types out."""
+    spec = importlib.util.spec_from_file_location("make_case", MAKE_CASE)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    folder = tmp_path_factory.mktemp("loop_case")
+    module.write(folder)
+    return folder
+
+
+def case_copy(case, tmp_path, edit=None, name=loop.OP_FILE):
     folder = tmp_path / "run"
-    shutil.copytree(CASE, folder)
+    shutil.copytree(case, folder)
     if edit:
         path = folder / name
         path.write_text(edit(path.read_text()))
@@ -96,8 +108,8 @@ def test_garbled_values_fail(edit):
 
 # STEPS OF ONE RUN
 
-def test_the_case_file_gives_each_step_its_figures():
-    steps = loop.read_run(CASE, 3.3, VCMS, COARSE)
+def test_the_case_file_gives_each_step_its_figures(case):
+    steps = loop.read_run(case, 3.3, VCMS, COARSE)
     assert [step.vcm for step in steps] == VCMS
     for found, (gain, gbw, pole) in zip(steps, [(2e5, 20e6, 40e6), (3e5, 9e6, 60e6), (1e5, 14e6, 15e6)]):
         hand_gain, hand_ugf, hand_pm = hand_figures(gain, gbw, pole)
@@ -106,8 +118,8 @@ def test_the_case_file_gives_each_step_its_figures():
         assert found.pm_deg == pytest.approx(hand_pm, abs=0.5)
 
 
-def test_the_report_prints_every_step_and_the_spread_once():
-    lines = loop.report(loop.read_run(CASE, 3.3, VCMS, COARSE))
+def test_the_report_prints_every_step_and_the_spread_once(case):
+    lines = loop.report(loop.read_run(case, 3.3, VCMS, COARSE))
     assert sum(line.startswith("pm_deg = ") for line in lines) == 3
     assert sum(line.startswith("gbw_spread_pct = ") for line in lines) == 1
     assert "least ugf_mhz 8.900 MHz at vcm 1.6500 V" in lines
@@ -144,8 +156,8 @@ def test_a_spread_needs_two_coarse_steps():
     ("\t1.650000000000000e+00\n\t1.650000000000000e+00\n\t3.3",
      "\t1.650000000000000e+00\n\t1.661000000000000e+00\n\t3.3", True),
 ])
-def test_an_operating_point_just_past_each_limit(tmp_path, old, new, fails):
-    folder = case_copy(tmp_path, lambda text: text.replace(old, new, 1))
+def test_an_operating_point_just_past_each_limit(case, tmp_path, old, new, fails):
+    folder = case_copy(case, tmp_path, lambda text: text.replace(old, new, 1))
     if fails:
         with pytest.raises(loop.LoopError):
             loop.read_run(folder, 3.3, VCMS, COARSE)
@@ -153,14 +165,14 @@ def test_an_operating_point_just_past_each_limit(tmp_path, old, new, fails):
         loop.read_run(folder, 3.3, VCMS, COARSE)
 
 
-def test_a_step_off_the_list_fails():
+def test_a_step_off_the_list_fails(case):
     with pytest.raises(loop.LoopError, match="against the step 1.7 V"):
-        loop.read_run(CASE, 3.3, [0.0, 1.7, 3.3], COARSE)
+        loop.read_run(case, 3.3, [0.0, 1.7, 3.3], COARSE)
 
 
-def test_the_case_is_not_the_bench_list():
+def test_the_case_is_not_the_bench_list(case):
     with pytest.raises(loop.LoopError, match="3 operating points and 3 AC plots for 111 steps"):
-        loop.read_run(CASE, 3.3)
+        loop.read_run(case, 3.3)
 
 
 @pytest.mark.parametrize("name, edit", [
@@ -168,14 +180,14 @@ def test_the_case_is_not_the_bench_list():
     (loop.AC_FILE, lambda text: text.replace("e+00,", "e+0x,", 1)),
     (loop.AC_FILE, lambda text: text.replace("v(fb)", "v(fbx)")),
 ])
-def test_a_garbled_result_fails(tmp_path, name, edit):
-    folder = case_copy(tmp_path, edit, name)
+def test_a_garbled_result_fails(case, tmp_path, name, edit):
+    folder = case_copy(case, tmp_path, edit, name)
     with pytest.raises((loop.LoopError, rawfile.RawError)):
         loop.read_run(folder, 3.3, VCMS, COARSE)
 
 
-def test_the_post_command_fails_on_a_missing_result(tmp_path, capsys):
-    folder = case_copy(tmp_path)
+def test_the_post_command_fails_on_a_missing_result(case, tmp_path, capsys):
+    folder = case_copy(case, tmp_path)
     (folder / loop.AC_FILE).unlink()
     assert loop.main(["post", "--folder", str(folder), "--vdd", "3.3"]) == 1
     assert "cannot read" in capsys.readouterr().err
@@ -184,26 +196,26 @@ def test_the_post_command_fails_on_a_missing_result(tmp_path, capsys):
 
 # RAW FILES
 
-def test_every_plot_of_an_appended_raw_file_is_read():
-    plots = rawfile.read_all(CASE / loop.AC_FILE)
+def test_every_plot_of_an_appended_raw_file_is_read(case):
+    plots = rawfile.read_all(case / loop.AC_FILE)
     assert [plot.name for plot in plots] == ["AC Analysis"] * 3
     assert len(plots[0]["frequency"]) == len(FREQ)
     with pytest.raises(rawfile.RawError):
-        rawfile.read(CASE / loop.AC_FILE)
+        rawfile.read(case / loop.AC_FILE)
 
 
-def test_text_before_the_first_plot_fails():
+def test_text_before_the_first_plot_fails(case):
     with pytest.raises(rawfile.RawError, match="before the first"):
-        rawfile.parse_all("garbage\n" + (CASE / loop.OP_FILE).read_text())
+        rawfile.parse_all("garbage\n" + (case / loop.OP_FILE).read_text())
 
 
-def test_steps_with_other_sweeps_fail(tmp_path):
+def test_steps_with_other_sweeps_fail(case, tmp_path):
     first = " 0\t1.000000000000000e-01,0.000000000000000e+00\n"
 
     def shift_second(text):
         at = text.index(first, text.index(first) + 1)
         return text[:at] + " 0\t1.100000000000000e-01,0.000000000000000e+00\n" + text[at + len(first):]
 
-    folder = case_copy(tmp_path, shift_second, loop.AC_FILE)
+    folder = case_copy(case, tmp_path, shift_second, loop.AC_FILE)
     with pytest.raises(loop.LoopError, match="AC sweep differs"):
         loop.read_run(folder, 3.3, VCMS, COARSE)

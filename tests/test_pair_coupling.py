@@ -8,8 +8,9 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "pair_coupling.py"
 CASES = ROOT / "tests" / "cases" / "coupling"
+FIXTURES = ROOT / "tests" / "fixtures" / "coupling"
 BALANCED = (CASES / "balanced.spice").read_text()
-FLOATING = (CASES / "floating.spice").read_text()
+FLOATING = (FIXTURES / "floating.spice").read_text()
 FLOATING_LINE = "C20 m3_400_600# vss 0.46526f $ **FLOATING"
 RESULT_LINE = re.compile(r"^\w+ = -?\d+\.\d{4}$")
 
@@ -140,7 +141,7 @@ def floating_variant(tmp_path, old, new):
 
 @pytest.mark.parametrize("pair, swap", [(("dinp", "dinn"), ("inp", "inn")), (("inp", "inn"), ("dinp", "dinn"))])
 def test_floating_shape_is_read(pair, swap):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "floating.spice"), "--pair", *pair,
+    result = subprocess.run([sys.executable, str(SCRIPT), str(FIXTURES / "floating.spice"), "--pair", *pair,
                              "--swap", *swap], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout
     *body, last = result.stdout.splitlines()

@@ -8,6 +8,7 @@ import pytest
 from tetra_sizer import poles, rawfile, spice
 
 CASES = Path(__file__).parent / "cases" / "pz"
+FIXTURES = Path(__file__).parent / "fixtures" / "pz"
 
 # 40 points a decade, 1 Hz to 3 GHz
 FREQ = np.logspace(0, math.log10(3e9), round(40 * math.log10(3e9)) + 1)
@@ -108,9 +109,10 @@ def test_output_pole_limit(move, passes):
 
 
 # NGSPICE POLE-ZERO OUTPUT
+# rc_ladder.out is the log of ngspice run in batch on tests/cases/pz/rc_ladder.spice
 
 def test_parse_rc_ladder():
-    found, zeros = poles.parse_pz((CASES / "rc_ladder.out").read_text())
+    found, zeros = poles.parse_pz((FIXTURES / "rc_ladder.out").read_text())
 
     # 1/H = a s^2 + b s + 1 for r1 1k, c1 1n, r2 10k, c2 100p
     r1, c1, r2, c2 = 1e3, 1e-9, 10e3, 100e-12
@@ -134,7 +136,7 @@ def test_parse_rejects(text, message):
 
 def test_gave_up():
     assert poles.pz_gave_up("Warning: Pole-zero iteration limit reached; giving up after 201 trials\n")
-    assert not poles.pz_gave_up((CASES / "rc_ladder.out").read_text())
+    assert not poles.pz_gave_up((FIXTURES / "rc_ladder.out").read_text())
 
 
 # AGAINST NGSPICE'S POLE-ZERO ANALYSIS

@@ -1,11 +1,11 @@
-"""Types out loop_op.raw and loop_ac.raw: three loop-bench steps of a two-pole loop gain."""
+"""Types out loop_op.raw and loop_ac.raw into a folder: three loop-bench steps of a two-pole loop gain."""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
 VDD = 3.3
 KINDS = {"f": "frequency", "v": "voltage", "i": "current"}
 TITLE = "Title: loop-bench case typed out by tests/cases/loop/make_case.py"
@@ -37,7 +37,7 @@ def plot(name, flags, names, rows, value):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def write(folder):
     freq = 10 ** np.arange(-1, 9.05, 0.1)
     real = lambda value: f"{value:.15e}"
     cplx = lambda value: f"{complex(value).real:.15e},{complex(value).imag:.15e}"
@@ -49,9 +49,9 @@ def main():
         fb = 1 / (1 + gain_values)
         rows = [[f, -t * b, b] for f, t, b in zip(freq, gain_values, fb)]
         ac_text += plot("AC Analysis", "complex", ["frequency", "v(out)", "v(fb)"], rows, cplx)
-    (HERE / "loop_op.raw").write_text(op_text)
-    (HERE / "loop_ac.raw").write_text(ac_text)
+    Path(folder, "loop_op.raw").write_text(op_text)
+    Path(folder, "loop_ac.raw").write_text(ac_text)
 
 
 if __name__ == "__main__":
-    main()
+    write(sys.argv[1])
