@@ -362,7 +362,7 @@ def runner(monkeypatch, tmp_path):
     from concurrent.futures import ThreadPoolExecutor
     ran = []
 
-    def run(rows):
+    def run(rows, pending_text="# no rows\n"):
         def one(job):
             body, _, corner, vdd, _, found, vcms, folder = job
             ran.append((corner.name, vdd))
@@ -372,7 +372,8 @@ def runner(monkeypatch, tmp_path):
         monkeypatch.setattr(opbench, "_run", one)
         monkeypatch.setattr(opbench, "ProcessPoolExecutor", ThreadPoolExecutor)
         pending = tmp_path / "pending"
-        pending.write_text("# no rows\n")
+        if pending_text is not None:
+            pending.write_text(pending_text)
         return opbench.main(["--netlist", str(CASES / "opbench_block.spice"), "--pending", str(pending),
                              "--out", str(tmp_path / "op")])
     return run, ran
@@ -390,6 +391,16 @@ def test_the_runner_exits_1_on_a_miss(runner, capsys):
     run, _ = runner
     assert run(lambda found: rails(found, middle={"x1.xab.xmn": (150e-6, 0.5)})) == 1
     assert "not listed in signoff/pending" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("pending_text, message", [
+    (None, "No such file"),
+    ("tetra:invariant:output_n_ib  fails; check-op: fails only at ff_hot, at worst +39.0%\n", "unparsed condition"),
+])
+def test_the_runner_exits_1_on_a_missing_or_garbled_pending_list(runner, capsys, pending_text, message):
+    run, _ = runner
+    assert run(rails, pending_text) == 1
+    assert message in capsys.readouterr().err
 
 
 def test_the_runner_exits_1_on_a_failed_run(runner, capsys):
