@@ -92,10 +92,10 @@ def test_a_malformed_spec_file_fails_naming_it(tmp_path, capsys, change, message
 def test_a_limits_row_the_equations_do_not_know_fails(tmp_path, spec):
     text = LIMITS.read_text().replace('figure = "slew.sr_vus"', 'figure = "slew.sr_kvus"')
     path = _spec_copy(tmp_path, text)
-    with search.Evaluation(specs.load(path), jobs=1) as evaluate:
-        from tetra_sizer.topologies import r2r
-        with pytest.raises(r2r.DesignError, match="no figure slew.sr_kvus"):
-            evaluate(r2r.START)
+    evaluate = search.Evaluation(specs.load(path))
+    from tetra_sizer.topologies import r2r
+    with pytest.raises(r2r.DesignError, match="no figure slew.sr_kvus"):
+        evaluate(r2r.START)
 
 
 def test_a_study_without_a_feasible_trial_can_not_be_replayed(tmp_path):

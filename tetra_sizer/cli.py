@@ -150,8 +150,7 @@ def _size(arguments):
     if arguments.replay:
         _same_tables(out / "sizing.toml", digest, spec)
         trial, choice, seed, trials = search.best_choice(study_path)
-        with search.Evaluation(spec, jobs=arguments.jobs or tables.workers()) as evaluate:
-            found = evaluate(choice)
+        found = search.Evaluation(spec)(choice)
         if not found.feasible:
             print(f"tetra-sizer: trial {trial} of {study_path} no longer meets the spec:", file=sys.stderr)
             for line in report.failing(found):

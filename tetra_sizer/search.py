@@ -31,36 +31,15 @@ def avt(root):
 class Evaluation:
     """Sizes and assesses choices of the design variables at every corner and supply."""
 
-    def __init__(self, spec, jobs=1):
+    def __init__(self, spec):
         self.spec = spec
         self.root = str(spec.tables)
         self.avt = avt(spec.tables)
-        self.jobs = max(1, min(jobs, len(spec.corners)))
-        self.pool = None
-        if self.jobs > 1:
-            self.pool = ProcessPoolExecutor(max_workers=self.jobs, mp_context=get_context("fork"))
-
-    def close(self):
-        if self.pool is not None:
-            self.pool.shutdown()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        self.close()
 
     def __call__(self, choice):
         """Assessment of one choice; a choice that can't be sized raises DesignError or OutsideTable."""
         sizing = r2r.size(choice, self.root, self.spec.design["ibias_ua"] * 1e-6)
-        supplies = self.spec.supplies
-        arguments = [(sizing, self.root, self.avt, corner.name, supplies, corner.cload, corner.temp)
-                     for corner in self.spec.corners]
-        if self.pool is None:
-            found = [r2r.evaluate_corner(*item) for item in arguments]
-        else:
-            found = list(self.pool.map(r2r.evaluate_corner, *zip(*arguments)))
-        outputs = {(corner, vdd): figures for corner, by_supply in found for vdd, figures in by_supply.items()}
+        outputs = r2r.evaluate(sizing, self.root, self.avt, self.spec.corners, self.spec.supplies)
         return r2r.assess(sizing, self.spec, outputs)
 
 
@@ -91,7 +70,8 @@ def run(spec, trials=None, seed=None, jobs=1, progress=print):
     state = {"best": None, "closest": None, "feasible": 0}
     start = time.perf_counter()
 
-    with Evaluation(spec, jobs=jobs) as evaluate:
+    evaluate = Evaluation(spec)
+    if True:
         def objective(trial):
             choice = _suggest(trial)
             try:

@@ -884,6 +884,15 @@ def area(sizing):
     return 1.5 * (4 * gates + capacitor + resistor)
 
 
+def evaluate(sizing, root, avt, corners, supplies):
+    """{(corner name, vdd): figures} at every corner of the spec file and every supply."""
+    outputs = {}
+    for corner in corners:
+        _, by_supply = evaluate_corner(sizing, root, avt, corner.name, supplies, corner.cload, corner.temp)
+        outputs.update({(corner.name, vdd): figures for vdd, figures in by_supply.items()})
+    return outputs
+
+
 def evaluate_corner(sizing, root, avt, corner, supplies, cload, temp=PASSIVES_TEMP):
     """Figures at one corner on every supply; kept at module level for worker processes."""
     evaluator = Evaluator(sizing, root, avt)
