@@ -75,6 +75,5 @@ def simulate(kit, corner, sizing, netlist, folder):
 def predicted(sizing, root, corner, vdd, avt=None):
     """Current in A of the output pair that the equations settle to, with IB in the floating pair."""
     evaluator = r2r.Evaluator(sizing, root, avt or {})
-    evaluator.bind(corner)
-    found = evaluator._class_ab(r2r.Condition(corner, vdd, 0.0), np.array([sizing.ib]))
+    found = evaluator.class_ab(r2r.Condition(corner, vdd, 0.0), [sizing.ib])
     return float(found["i_q"][0])

@@ -365,42 +365,67 @@ def resistor_scale(temp):
 
 
 class Evaluator:
-    """Figures of one sizing at one corner and supply, every common-mode step at once."""
+    """Figures of one sizing at several corners and supplies. Every common-mode step of every
+    condition is one point of the same arrays, so each solve and each table lookup runs once."""
 
     def __init__(self, sizing, root, avt):
         self.sizing = sizing
         self.root = str(root)
         self.avt = avt  # table name -> mV um
 
-    def bind(self, corner):
-        """Table curves of every group at the corner, for the solves below."""
-        self.c = {name: devices.curves(self.root, corner, TABLE[group.device], group.l)
+    def bind(self, corners):
+        """Table curves of every group at the corners, stacked in the order given."""
+        self.corners = list(dict.fromkeys(corners))
+        names = tuple(self.corners)
+        self.c = {name: devices.stack(self.root, names, TABLE[group.device], group.l)
                   for name, group in self.sizing.groups.items()}
 
+    def _place(self, conditions, counts):
+        """Point arrays of the conditions, each repeated over its count of points."""
+        self.bind([condition.corner for condition in conditions])
+        index = {name: number for number, name in enumerate(self.corners)}
+        repeat = lambda values, kind=float: np.repeat(np.array(values, dtype=kind), counts)
+        self.k = repeat([index[condition.corner] for condition in conditions], int)
+        self.vdd = repeat([condition.vdd for condition in conditions])
+        self.temp = repeat([condition.temp for condition in conditions])
+        self.cload = repeat([condition.cload for condition in conditions])
+
     def run(self, condition):
+        return self.run_all([condition])[0]
+
+    def class_ab(self, condition, i_float):
+        """Both class-AB loops at one condition for each floating current of i_float."""
+        i_float = np.asarray(i_float, dtype=float)
+        self._place([condition], [len(i_float)])
+        return self._class_ab(i_float)
+
+    def run_all(self, conditions):
+        """Figures at each condition, in the order given."""
         s = self.sizing
         g = s.groups
-        corner, vdd = condition.corner, condition.vdd
-        self.bind(corner)
-        vcm, coarse = steps(vdd)
-        out = {"vcm": vcm, "coarse": coarse}
-        headroom = {}  # device -> VDS - VDSAT, an array over the steps or one number
-        at, current, vgs_of, diode = self.at, self.current, self.vgs_of, self.diode
+        found = [steps(condition.vdd) for condition in conditions]
+        counts = [len(vcm) for vcm, _ in found]
+        self._place(conditions, counts)
+        vcm = np.concatenate([vcm for vcm, _ in found])
+        coarse = np.concatenate([flags for _, flags in found])
+        vdd = self.vdd
+        headroom = {}  # device -> VDS - VDSAT at every point
+        at, current, diode = self.at, self.current, self.diode
 
         # Square-root loop reference, switch reference and PMOS tail bias. The stack takes what
         # its Iref source gives at its own VSD, mirrored from a diode of its density at Iref,
         # and the 4 Iref sink copies the stack.
-        r_scale = resistor_scale(condition.temp)
+        r_scale = resistor_scale(self.temp)
         vsg_source = diode("source_iref_p", s.iref)
         i_stack = s.iref
         for _ in range(4):
             vgs_a = diode("control_n", i_stack)
             v_top = vgs_a + diode("control_n", i_stack, vsb=vgs_a)
-            i_stack = float(current("source_iref_p", vsg_source, vdd - v_top))
+            i_stack = current("source_iref_p", vsg_source, vdd - v_top)
         switch_density = 4 * s.iref / g["switch_p"].width
-        vsg_ref = 1.2
+        vsg_ref = np.full_like(vcm, 1.2)
         for _ in range(4):
-            vsg_ref = float(self.c["switch_p"].vgs_at(switch_density, vsg_ref, 0.0))
+            vsg_ref = self.c["switch_p"].vgs_at(switch_density, vsg_ref, 0.0, self.k)
         v_sw = vdd - vsg_ref - s.v_extra * r_scale
         vsg_tail = diode("tail_p", s.tail_ratio * 4 * s.iref)
 
@@ -415,7 +440,7 @@ class Evaluator:
             switch = current("switch_p", v_sp - v_sw, v_sp - v_top / 2)
             return tail - pair - switch
 
-        v_sp = devices.bisect(p_residual, np.minimum(vcm, v_sw), np.full_like(vcm, vdd))
+        v_sp = devices.bisect(p_residual, np.minimum(vcm, v_sw), vdd)
         i_tail_p = current("tail_p", vsg_tail, vdd - v_sp)
         ip = 2 * current("pair_p", v_sp - vcm, v_sp - fold_bottom)
         isw = np.maximum(i_tail_p - ip, 0.0)
@@ -426,12 +451,12 @@ class Evaluator:
         seen = np.maximum(4 * i_stack - isw, 0.01 * s.iref)
 
         # Its drain sits under the PMOS diode that copies its current
-        v_copy = vdd - self.diode("copy_p", seen)
+        v_copy = vdd - diode("copy_p", seen)
 
         def loop_residual(v_x):
             return current("control_n", v_top - v_x, v_copy - v_x, v_x) - seen
 
-        v_x = devices.bisect(loop_residual, np.zeros_like(vcm), np.full_like(vcm, v_top))
+        v_x = devices.bisect(loop_residual, np.zeros_like(vcm), v_top)
         third = at("control_n", ["vdsat"], v_top - v_x, v_copy - v_x, v_x)["vdsat"]
         headroom["control_n"] = (v_copy - v_x) - third
         headroom["source_iref_p"] = (vdd - v_top) - at("source_iref_p", ["vdsat"], vsg_source, vdd - v_top)["vdsat"]
@@ -444,8 +469,9 @@ class Evaluator:
         vgs_n = devices.bisect(n_residual, np.zeros_like(vcm), np.maximum(vcm, 1e-3))
         v_sn = np.maximum(vcm - vgs_n, 0.0)
         if np.any(v_sn > 2.4 + 1e-6):
-            raise OutsideTable(f"NMOS pair source at {v_sn.max():.3f} V is above the tables' VSB of 2.4 V "
-                               f"at {corner}, {vdd:g} V")
+            where = int(np.argmax(v_sn))
+            raise OutsideTable(f"NMOS pair source at {v_sn[where]:.3f} V is above the tables' VSB of 2.4 V "
+                               f"at {self.corners[self.k[where]]}, {vdd[where]:g} V")
         i_n = current("control_n", v_x, v_sn)
 
         # Class-AB floating pair: the summing current source and half the copy of the switch-current
@@ -455,16 +481,18 @@ class Evaluator:
         i_reference = s.iref
         for _ in range(3):
             v_reference = diode("mirror_ref_n", i_reference)
-            i_reference = float(current("source_iref_p", vsg_source, vdd - v_reference))
-        i_source = float(current("mirror_n", diode("mirror_ref_n", i_reference), s.fold["n"]))
+            i_reference = current("source_iref_p", vsg_source, vdd - v_reference)
+        i_source = current("mirror_n", diode("mirror_ref_n", i_reference), s.fold["n"])
         i_float = i_source + seen / 2 - ip / 2
         if np.any(i_float <= 0):
-            raise DesignError(f"the PMOS pair takes the whole summing current at {corner}, {vdd:g} V")
-        ab = self._class_ab(condition, i_float)
+            where = int(np.flatnonzero(i_float <= 0)[0])
+            raise DesignError(f"the PMOS pair takes the whole summing current at {self.corners[self.k[where]]}, "
+                              f"{vdd[where]:g} V")
+        ab = self._class_ab(i_float)
         headroom.update(ab.pop("headroom"))
 
         # Summing circuit at each step
-        summing = self._summing(condition, i_float + i_n / 2, i_float, ab)
+        summing = self._summing(i_float + i_n / 2, i_float, ab)
         headroom.update(summing.pop("headroom"))
 
         # Modes for the report; the headroom takes its intent from the pair and switch currents
@@ -484,8 +512,14 @@ class Evaluator:
                         np.where(on_n & ~on_p & tail_n_sat, "nmos",
                                  np.where(on_p & ~on_n & tail_p_sat, "pmos", "hand-over")))
 
+        # Each condition's steps run from 0 V to its VDD, and the rails are the ends of each
+        bounds = np.cumsum([0] + counts)
+        parts = [slice(start, end) for start, end in zip(bounds[:-1], bounds[1:])]
+
         def intended(role, margin):
-            return np.where(invariants.intended_saturated(role, i_n, ip, isw, floor), margin, np.inf)
+            meant = np.concatenate([invariants.intended_saturated(role, i_n[part], ip[part], isw[part], floor)
+                                    for part in parts])
+            return np.where(meant, margin, np.inf)
 
         headroom["pair_n"] = intended("pair_n", (summing["fold_top"] - v_sn) - pn["vdsat"])
         headroom["pair_p"] = intended("pair_p", (v_sp - summing["fold_bottom"]) - pp["vdsat"])
@@ -504,9 +538,8 @@ class Evaluator:
         gain = gm * r_sum * gm_out / gds_out
         cc = s.cc + ab["cgd_out"]
         c1 = ab["c_gn"] + ab["c_gp"] + summing["c_drains"] + BOTTOM_PLATE * s.cc
-        c2 = condition.cload
+        c2 = self.cload
         gbw = gm / (2 * math.pi * cc)
-        p1 = gbw / gain
         p2 = gm_out * cc / (2 * math.pi * (c1 * c2 + cc * (c1 + c2)))
         rz = s.rz * r_scale
         zero_r = rz / 2 - 1 / gm_out  # both branches in parallel: Rz/2 in series with Cc
@@ -541,85 +574,107 @@ class Evaluator:
         bottom = 1 / (1 + jf / column(p_fold_bottom))
         into_gp = -(pair_n * (1 + mirror) / 2 * top + pair_p * mirror / 2 * bottom)
         into_gn = -pair_p / 2 * bottom
-        branch = jw * (s.cc / 2) / (1 + jw * (s.cc / 2) * rz)
+        half = column(s.cc / 2 * np.ones_like(rz))
+        branch = jw * half / (1 + jw * half * column(rz))
         plate = BOTTOM_PLATE * s.cc / 2
         y_p = branch + jw * column(ab["cgd_p"])
         y_n = branch + jw * column(ab["cgd_n"])
         g5, g6, d5, d6 = (column(ab[key]) for key in ("gm_5", "gm_6", "gds_5", "gds_6"))
-        admittance = np.empty((len(gm), len(FREQUENCIES), 3, 3), dtype=complex)
-        admittance[..., 0, 0] = (1 / column(r_top) + jw * column(ab["c_gp"] + summing["top"]["c_drain"] + plate)
-                                 + y_p + g6 + d5 + d6)
-        admittance[..., 0, 1] = -g5 - d5 - d6
-        admittance[..., 0, 2] = -y_p
-        admittance[..., 1, 0] = -g6 - d5 - d6
-        admittance[..., 1, 1] = (1 / column(r_bottom) + jw * column(ab["c_gn"] + summing["bottom"]["c_drain"] + plate)
-                                 + y_n + g5 + d5 + d6)
-        admittance[..., 1, 2] = -y_n
-        admittance[..., 2, 0] = column(ab["gm_out_p"]) - y_p
-        admittance[..., 2, 1] = column(ab["gm_out_n"]) - y_n
-        admittance[..., 2, 2] = column(gds_out) + jw * c2 + y_p + y_n
-        current = np.zeros((len(gm), len(FREQUENCIES), 3), dtype=complex)
-        current[..., 0] = into_gp
-        current[..., 1] = into_gn
-        loop = np.linalg.solve(admittance, current[..., None])[..., 2, 0]
+        a00 = (1 / column(r_top) + jw * column(ab["c_gp"] + summing["top"]["c_drain"] + plate) + y_p + g6 + d5 + d6)
+        a01 = -g5 - d5 - d6
+        a02 = -y_p
+        a10 = -g6 - d5 - d6
+        a11 = (1 / column(r_bottom) + jw * column(ab["c_gn"] + summing["bottom"]["c_drain"] + plate)
+               + y_n + g5 + d5 + d6)
+        a12 = -y_n
+        a20 = column(ab["gm_out_p"]) - y_p
+        a21 = column(ab["gm_out_n"]) - y_n
+        a22 = column(gds_out) + jw * column(c2) + y_p + y_n
+        # The output node's voltage by Cramer's rule, with no current injected there
+        minor = a10 * a21 - a11 * a20
+        determinant = a00 * (a11 * a22 - a12 * a21) - a01 * (a10 * a22 - a12 * a20) + a02 * minor
+        loop = (into_gp * minor - into_gn * (a00 * a21 - a01 * a20)) / determinant
         phase = np.degrees(np.unwrap(np.angle(loop), axis=1))
         ugf, pm = self._crossing(np.abs(loop), phase)
 
-        out.update({
-            "mode": mode, "gm_n": gm_n, "gm_p": gm_p, "gm": gm, "i_n": i_n, "i_p": ip, "i_switch": isw,
-            "i_float": i_float, "i_seen": seen, "v_sn": v_sn, "v_sp": v_sp, "v_x": v_x, "v_sw": v_sw,
-            "gain_db": 20 * np.log10(gain), "gbw_mhz": gbw / 1e6, "ugf_mhz": ugf / 1e6, "pm_deg": pm,
+        points = {
+            "vcm": vcm, "coarse": coarse, "mode": mode, "gm_n": gm_n, "gm_p": gm_p, "gm": gm, "i_n": i_n,
+            "i_p": ip, "i_switch": isw, "i_float": i_float, "i_seen": seen, "v_sn": v_sn, "v_sp": v_sp, "v_x": v_x,
+            "v_sw": v_sw, "gain_db": 20 * np.log10(gain), "gbw_mhz": gbw / 1e6, "ugf_mhz": ugf / 1e6, "pm_deg": pm,
             "p2_mhz": p2 / 1e6, "p3_mhz": p3 / 1e6 * np.ones_like(gm),
             "zero_mhz": np.where(zero_r > 0, 1, -1) / (2 * math.pi * cc * np.maximum(abs(zero_r), 1e-3)) / 1e6,
-            "pole_top_mhz": p_top / 1e6, "fold_top_mhz": p_fold_top / 1e6, "fold_bottom_mhz": p_fold_bottom / 1e6, "c1": c1, "c2": c2, "cc": cc, "r_sum": r_sum,
+            "pole_top_mhz": p_top / 1e6, "fold_top_mhz": p_fold_top / 1e6, "fold_bottom_mhz": p_fold_bottom / 1e6,
+            "c1": c1, "c2": c2, "cc": cc, "r_sum": r_sum,
             "i_mn_ua": ab["i_mn"] * 1e6, "i_mp_ua": ab["i_mp"] * 1e6, "i_q_ua": ab["i_q"] * 1e6,
             "gm_out_n": ab["gm_out_n"], "gm_out_p": ab["gm_out_p"], "gm_out": gm_out,
-        })
-
+        }
         terms = self._offset_terms(summing, gm_n, gm_p)
-        out["offset_terms"] = {name: np.sqrt(value) / gm * 1e3 for name, value in terms.items()}
-        out["offset_mv"] = np.sqrt(sum(terms.values())) / gm * 1e3
+        offset_terms = {name: np.sqrt(value) / gm * 1e3 for name, value in terms.items()}
+        offset = np.sqrt(sum(terms.values())) / gm * 1e3
 
-        # Slew over the square wave of VDD/2 +/- 1 V; supply current and PSRR at mid-supply
-        window = np.abs(vcm - vdd / 2) <= 1.0 + 1e-9
-        out["slew_vus"] = float(np.min(((i_n + ip) / cc)[window]) / 1e6)
-        mid = int(np.argmin(np.abs(vcm - vdd / 2)))
-        out["mid"] = mid
-        out["branches_ua"] = self._supply(ab, i_n, i_float, i_tail_p, seen, mid)
-        out["iq_ua"] = sum(out["branches_ua"].values())
-        spread = gbw[coarse]
-        out["gbw_spread_pct"] = float(np.max(np.abs(spread - spread.mean())) / spread.mean() * 100)
-        out["headroom"] = headroom
-        out["swing"] = self._swing(condition, summing, mid)
-        out["psrr_dc_db"] = float(20 * np.log10(gain[mid] * gds_out[mid] / ab["gds_p"][mid]))
-        return out
+        # Per condition: slew over the square wave of VDD/2 +/- 1 V, supply current, spread and PSRR
+        mids = np.array([start + int(np.argmin(np.abs(vcm[start:end] - condition.vdd / 2)))
+                         for condition, start, end in zip(conditions, bounds[:-1], bounds[1:])])
+        swings = self._swing(summing, mids)
+        slew = (i_n + ip) / cc
+        results = []
+        for number, (condition, start, end) in enumerate(zip(conditions, bounds[:-1], bounds[1:])):
+            part = slice(start, end)
+            mid = int(mids[number]) - start
+            out = {name: values[part] for name, values in points.items()}
+            out["v_sw"] = float(v_sw[start])
+            out["c2"] = float(c2[start])
+            out["offset_terms"] = {name: values[part] for name, values in offset_terms.items()}
+            out["offset_mv"] = offset[part]
+            window = np.abs(out["vcm"] - condition.vdd / 2) <= 1.0 + 1e-9
+            out["slew_vus"] = float(np.min(slew[part][window]) / 1e6)
+            out["mid"] = mid
+            at_mid = start + mid
+            out["branches_ua"] = self._supply(ab, i_n, i_float, i_tail_p, seen, at_mid)
+            out["iq_ua"] = sum(out["branches_ua"].values())
+            spread = gbw[part][coarse[part]]
+            out["gbw_spread_pct"] = float(np.max(np.abs(spread - spread.mean())) / spread.mean() * 100)
+            out["headroom"] = {name: (float(values[start]) if name in PER_CONDITION else values[part])
+                               for name, values in headroom.items()}
+            out["swing"] = {gap: float(values[number]) for gap, values in swings.items()}
+            out["psrr_dc_db"] = float(20 * np.log10(gain[at_mid] * gds_out[at_mid] / ab["gds_p"][at_mid]))
+            results.append(out)
+        return results
 
     # TABLE ACCESS
 
-    def at(self, name, names, vgs, vds, vsb=0.0):
+    def _corner_of(self, shape, corner):
+        corner = self.k if corner is None else corner
+        return corner.reshape(corner.shape + (1,) * max(len(shape) - corner.ndim, 0))
+
+    def at(self, name, names, vgs, vds, vsb=0.0, corner=None):
         """Per-um values at the points, with the voltages held to the table's range."""
-        return self.c[name].at(names, np.clip(vgs, 0, 3.3), np.clip(vds, 0, 3.3), np.clip(vsb, 0, 2.4))
+        shape = np.broadcast_shapes(np.shape(vgs), np.shape(vds), np.shape(vsb))
+        return self.c[name].at(names, np.clip(vgs, 0, 3.3), np.clip(vds, 0, 3.3), np.clip(vsb, 0, 2.4),
+                               self._corner_of(shape, corner))
 
-    def current(self, name, vgs, vds, vsb=0.0):
-        return self.at(name, ["id"], vgs, vds, vsb)["id"] * self.sizing.groups[name].width
+    def current(self, name, vgs, vds, vsb=0.0, corner=None):
+        return self.at(name, ["id"], vgs, vds, vsb, corner)["id"] * self.sizing.groups[name].width
 
-    def vgs_of(self, name, i, vds, vsb=0.0):
-        return self.c[name].vgs_at(i / self.sizing.groups[name].width, np.clip(vds, 0, 3.3), np.clip(vsb, 0, 2.4))
+    def vgs_of(self, name, i, vds, vsb=0.0, corner=None):
+        shape = np.broadcast_shapes(np.shape(i), np.shape(vds), np.shape(vsb))
+        return self.c[name].vgs_at(i / self.sizing.groups[name].width, np.clip(vds, 0, 3.3), np.clip(vsb, 0, 2.4),
+                                   self._corner_of(shape, corner))
 
-    def diode(self, name, i, vsb=0.0):
-        value = np.ones_like(np.asarray(i, dtype=float))
+    def diode(self, name, i, vsb=0.0, corner=None):
+        value = np.ones_like(self.k if corner is None else corner, dtype=float)
         for _ in range(4):
-            value = self.vgs_of(name, i, value, vsb)
-        return value if np.ndim(value) else float(value)
+            value = self.vgs_of(name, i, value, vsb, corner)
+        return value
 
     # CLASS AB
 
-    def _class_ab(self, condition, i_float):
-        """Both loops at every step, with the floating current split between M5 and M6 so that
+    def _class_ab(self, i_float):
+        """Both loops at every point, with the floating current split between M5 and M6 so that
         Mn and Mp carry the same current, as they do with no load and the output held."""
         s = self.sizing
         g = s.groups
-        vdd = condition.vdd
+        vdd = self.vdd
         at, current, diode = self.at, self.current, self.diode
 
         # The IB source and sink mirror a diode of their own size at IB, so at their own VDS
@@ -631,24 +686,27 @@ class Evaluator:
             vgs_1 = diode("stack_n", i_stack_n)
             v_stack_n = vgs_1 + diode("stack_n", i_stack_n, vsb=vgs_1)
             v_stack_p = vdd - 2 * diode("stack_p", i_stack_p)  # R9: each PMOS diode in a well on its own source
-            i_stack_n = float(current("source_p", vsg_source, vdd - v_stack_n))
-            i_stack_p = float(current("sink_ib_n", vgs_sink, v_stack_p))
+            i_stack_n = current("source_p", vsg_source, vdd - v_stack_n)
+            i_stack_p = current("sink_ib_n", vgs_sink, v_stack_p)
 
-        # Gate voltages for a grid of M5 shares, every step at once
+        # Gate voltages for a grid of M5 shares, every point at once
         share = SPLIT_GRID[None, :]
         floating = i_float[:, None] * np.ones_like(share)
-        v_gn = np.full_like(floating, 0.3 * vdd)
-        v_gp = np.full_like(floating, 0.7 * vdd)
+        rail = vdd[:, None] * np.ones_like(share)
+        stack_n = v_stack_n[:, None] * np.ones_like(share)
+        stack_p = v_stack_p[:, None]
+        v_gn = 0.3 * rail
+        v_gp = 0.7 * rail
         for _ in range(2):
             vds_float = np.maximum(v_gp - v_gn, 0.0)
             v_gn = devices.bisect(
-                lambda v: current("float_n", v_stack_n - v, vds_float, v) - floating * share, 0.0, v_stack_n)
+                lambda v: current("float_n", stack_n - v, vds_float, v) - floating * share, 0.0, stack_n)
             vsg_p = devices.bisect(
-                lambda v: current("float_p", (vdd - v) - v_stack_p, vds_float) - floating * (1 - share),
-                0.0, vdd - v_stack_p)
-            v_gp = vdd - vsg_p
-        i_mn = current("out_n", v_gn, vdd / 2)
-        i_mp = current("out_p", vdd - v_gp, vdd / 2)
+                lambda v: current("float_p", (rail - v) - stack_p, vds_float) - floating * (1 - share),
+                0.0, rail - stack_p)
+            v_gp = rail - vsg_p
+        i_mn = current("out_n", v_gn, rail / 2)
+        i_mp = current("out_p", rail - v_gp, rail / 2)
 
         # Mn falls and Mp rises as M5 takes more, so they cross once along the grid
         difference = np.log(i_mn) - np.log(i_mp)
@@ -667,7 +725,9 @@ class Evaluator:
         middle = len(SPLIT_GRID) // 2
         i_mn, i_mp = i_mn[:, middle], i_mp[:, middle]
         if np.any(~crossed):
-            raise DesignError(f"Mn and Mp can't carry the same current at {condition.corner}, {vdd:g} V")
+            where = int(np.flatnonzero(~crossed)[0])
+            raise DesignError(f"Mn and Mp can't carry the same current at {self.corners[self.k[where]]}, "
+                              f"{vdd[where]:g} V")
 
         # Small signal at the common quiescent current that the output node settles to
         names = ["gm", "gds", "cgg", "cgd", "vdsat"]
@@ -686,7 +746,6 @@ class Evaluator:
             "v_stack_n": v_stack_n, "v_stack_p": v_stack_p,
             "gm_out": on["gm"] + op["gm"], "gm_out_n": on["gm"], "gm_out_p": op["gm"],
             "gds_out": on["gds"] + op["gds"], "gds_p": op["gds"], "cgd_out": on["cgd"] + op["cgd"],
-            # Cgd of Mn and Mp is part of Cc, so C1 takes the rest of their gate capacitance
             # Each gate node on its own: Cgg of its output device less the Cgd in the Miller
             # network, and the floating devices' capacitances to their gates, which sit on the stacks
             "c_gn": (on["cgg"] - on["cgd"]) + fn["cgs"] * w5 + fp["cgd"] * w6,
@@ -706,23 +765,23 @@ class Evaluator:
 
     # SUMMING CIRCUIT
 
-    def _summing(self, condition, i_top, i_float, ab):
+    def _summing(self, i_top, i_float, ab):
         """The PMOS mirror on top at i_top a device, the NMOS current sources below with i_float
         in their cascodes, side 1 of each ending on the mirror's gate."""
         s = self.sizing
         g = s.groups
-        vdd = condition.vdd
+        vdd = self.vdd
         at = self.at
         result = {"headroom": {}, "c_drains": 0.0}
         for side, cascode_current, gate in (("p", i_top, vdd - ab["v_gp"]), ("n", i_float, ab["v_gn"])):
-            mirror, cascode, bias = g[f"mirror_{side}"], g[f"cascode_{side}"], g[f"bias_{side}"]
+            mirror, cascode = g[f"mirror_{side}"], g[f"cascode_{side}"]
             v_bias = self.diode(f"bias_{side}", s.i_cascode)
 
             # Summing device VDS from the cascode's VGS, with the cascode's source as its body bias
             def residual(vds_mirror):
                 return self.current(cascode.name, v_bias - vds_mirror, gate - vds_mirror, vds_mirror) - cascode_current
 
-            vds_m = devices.bisect(residual, np.zeros_like(cascode_current), np.full_like(cascode_current, v_bias))
+            vds_m = devices.bisect(residual, np.zeros_like(cascode_current), v_bias)
             device_current = i_top if side == "p" else np.full_like(i_top, s.i_source)
             vgs_m = self.vgs_of(mirror.name, device_current, vds_m)
             m = at(mirror.name, ["gm", "gds", "vdsat", "cgg", "cgd", "cgs"], vgs_m, vds_m)
@@ -767,19 +826,18 @@ class Evaluator:
 
     @staticmethod
     def _crossing(magnitude, phase):
+        """Frequency and phase margin at the first fall of the magnitude below 1, NaN where the
+        magnitude starts below 1 or never falls."""
         log_f = np.log10(FREQUENCIES)
-        ugf = np.full(magnitude.shape[0], np.nan)
-        pm = np.full(magnitude.shape[0], np.nan)
         below = magnitude < 1
-        for row in range(magnitude.shape[0]):
-            hits = np.flatnonzero(below[row])
-            if not len(hits) or hits[0] == 0:
-                continue
-            k = hits[0]
-            a, b = math.log10(magnitude[row, k - 1]), math.log10(magnitude[row, k])
-            t = a / (a - b)
-            ugf[row] = 10 ** (log_f[k - 1] + t * (log_f[k] - log_f[k - 1]))
-            pm[row] = 180 + phase[row, k - 1] + t * (phase[row, k] - phase[row, k - 1])
+        first = np.argmax(below, axis=1)
+        found = below.any(axis=1) & (first > 0)
+        k = np.where(found, first, 1)
+        rows = np.arange(magnitude.shape[0])
+        a, b = np.log10(magnitude[rows, k - 1]), np.log10(magnitude[rows, k])
+        t = a / (a - b)
+        ugf = np.where(found, 10 ** (log_f[k - 1] + t * (log_f[k] - log_f[k - 1])), np.nan)
+        pm = np.where(found, 180 + phase[rows, k - 1] + t * (phase[rows, k] - phase[rows, k - 1]), np.nan)
         return ugf, pm
 
     # OFFSET, SUPPLY, SWING
@@ -818,27 +876,32 @@ class Evaluator:
             # current reaches the sources below from the PMOS tail
             "summing mirror": 2 * i_float[mid] + i_n[mid],
             "summing source reference": s.iref,
-            "class-AB stacks": ab["i_stacks"],
+            "class-AB stacks": ab["i_stacks"][mid],
             "cascode bias": 2 * s.i_cascode,
             "output pair": ab["i_q"][mid],
         }
         return {name: float(value) * 1e6 for name, value in branches.items()}
 
-    def _swing(self, condition, summing, mid):
-        """Rail gaps in mV: the output device's VDS at the load current with its gate at the class-AB limit."""
-        g = self.sizing.groups
-        vdd = condition.vdd
+    def _swing(self, summing, mids):
+        """Rail gaps in mV at the points mids: the output device's VDS at the load current with its
+        gate at the class-AB limit."""
+        vdd = self.vdd[mids]
+        corner = self.k[mids]
         load = (vdd / 2 - SWING_MARGIN) / SWING_LOAD
         gaps = {}
         for name, key, gap in (("out_n", "top", "low"), ("out_p", "bottom", "high")):
             branch = summing[key]
-            vgs = vdd - branch["vds_m"][mid] - branch["vdsat_c"][mid] - FLOAT_MIN_VDS
+            vgs = vdd - branch["vds_m"][mids] - branch["vdsat_c"][mids] - FLOAT_MIN_VDS
 
             def residual(vds):
-                return load - self.current(name, vgs, vds)
+                return load - self.current(name, vgs, vds, corner=corner)
 
-            gaps[gap] = float(devices.bisect(residual, 0.0, vdd / 2)) * 1e3
+            gaps[gap] = devices.bisect(residual, np.zeros_like(vdd), vdd / 2) * 1e3
         return gaps
+
+
+# Headroom of devices whose voltages are the same at every step of a condition
+PER_CONDITION = {"source_iref_p", "sink_ib_n", "source_p"}
 
 
 # FIGURES OF THE SPECIFICATION'S ROWS
@@ -885,24 +948,21 @@ def area(sizing):
 
 
 def evaluate(sizing, root, avt, corners, supplies):
-    """{(corner name, vdd): figures} at every corner of the spec file and every supply."""
+    """{(corner name, vdd): figures} at every corner and supply, all in one set of arrays. A
+    condition off the tables is an error of that condition alone, so then each is run on its own."""
+    conditions = [Condition(corner.name, vdd, corner.cload, corner.temp) for corner in corners for vdd in supplies]
+    keys = [(condition.corner, condition.vdd) for condition in conditions]
+    try:
+        return dict(zip(keys, Evaluator(sizing, root, avt).run_all(conditions)))
+    except (OutsideTable, DesignError):
+        pass
     outputs = {}
-    for corner in corners:
-        _, by_supply = evaluate_corner(sizing, root, avt, corner.name, supplies, corner.cload, corner.temp)
-        outputs.update({(corner.name, vdd): figures for vdd, figures in by_supply.items()})
-    return outputs
-
-
-def evaluate_corner(sizing, root, avt, corner, supplies, cload, temp=PASSIVES_TEMP):
-    """Figures at one corner on every supply; kept at module level for worker processes."""
-    evaluator = Evaluator(sizing, root, avt)
-    results = {}
-    for vdd in supplies:
+    for key, condition in zip(keys, conditions):
         try:
-            results[vdd] = evaluator.run(Condition(corner, vdd, cload, temp))
+            outputs[key] = Evaluator(sizing, root, avt).run(condition)
         except OutsideTable as error:
-            results[vdd] = {"error": str(error)}
-    return corner, results
+            outputs[key] = {"error": str(error)}
+    return outputs
 
 
 @dataclass
