@@ -153,6 +153,11 @@ class Stack:
         self._inverse_shape = first.inverse.shape
         self._flat = {name: np.concatenate([item._flat[name] for item in curves]) for name in first._flat}
         self._inverse_flat = np.concatenate([item._inverse_flat for item in curves])
+        nvsb, nvds, nvgs = self._shape
+        self._vds_steps = np.diff(self.vds)
+        nid = self._inverse_shape[2]
+        self._inverse_offsets = np.array([(a * nvds + b) * nid + c for a in (0, 1) for b in (0, 1) for c in (0, 1)])
+        self._offsets = np.array([(a * nvds + b) * nvgs + c for a in (0, 1) for b in (0, 1) for c in (0, 1)])
         self._steps = {}
         for name, axis in (("vgs", self.vgs), ("vsb", self.vsb), ("log_id", LOG_ID_W)):
             steps = np.diff(axis)
@@ -204,25 +209,94 @@ class Stack:
             result[name] = value
         return result
 
+    def held(self, names, vgs, vds, vsb, corner):
+        """As at, with each voltage first held to the table's range (VDS down to 0 V); only a
+        value that is not a number is an error."""
+        vgs, vds, vsb = (np.asarray(value, dtype=float) for value in (vgs, vds, vsb))
+        shape = np.broadcast_shapes(vgs.shape, vds.shape, vsb.shape, np.shape(corner))
+        if np.isnan(vgs.sum() + vds.sum() + vsb.sum()):
+            for value in (vgs, vds, vsb):
+                if np.isnan(value).any():
+                    where = int(np.flatnonzero(np.isnan(np.broadcast_to(value, shape)).ravel())[0])
+                    corner_of = np.broadcast_to(corner, shape).ravel()[where]
+                    raise OutsideTable(f"{self.device} at {self.corners[corner_of]}: a voltage is not a number")
+        sizes = self._shape
+        vds = np.minimum(np.maximum(vds, 0.0), self.vds[-1])
+        lower_sb, weight_sb = self._uniform(self.vsb, self._steps.get("vsb"), vsb)
+        lower_gs, weight_gs = self._uniform(self.vgs, self._steps.get("vgs"), vgs)
+        vds_held = np.maximum(vds, self.vds[0])
+        lower_ds = np.minimum(np.searchsorted(self.vds, vds_held, side="right"), len(self.vds) - 1) - 1
+        weight_ds = (vds_held - self.vds[lower_ds]) / self._vds_steps[lower_ds]
+        base = ((corner * sizes[0] + lower_sb) * sizes[1] + lower_ds) * sizes[2] + lower_gs
+        index = np.broadcast_to(base, shape)[None] + self._offsets.reshape((8,) + (1,) * len(shape))
+        triode = vds < self.vds[0]
+        result = {}
+        for name in names:
+            # Linear in VGS, then VDS, then VSB
+            values = self._flat[name][index]
+            along_gs = values[0::2] + weight_gs * (values[1::2] - values[0::2])
+            along_ds = along_gs[0::2] + weight_ds * (along_gs[1::2] - along_gs[0::2])
+            total = along_ds[0] + weight_sb * (along_ds[1] - along_ds[0])
+            value = np.exp(total) if name in LOG_COLUMNS else total
+            if name in TRIODE_QUANTITIES and triode.any():
+                value = np.where(triode, value * vds / self.vds[0], value)
+            result[name] = np.broadcast_to(value, shape) if value.shape != shape else value
+        return result
+
+    @staticmethod
+    def _uniform(axis, step, values):
+        """Lower grid index and weight on an axis of equal steps, the values held to its ends."""
+        held = np.minimum(np.maximum(values, axis[0]), axis[-1])
+        if step is None:
+            upper = np.maximum(np.minimum(np.searchsorted(axis, held, side="right"), len(axis) - 1), 1)
+            lower = upper - 1
+            return lower, (held - axis[lower]) / (axis[upper] - axis[lower])
+        place = (held - axis[0]) / step
+        lower = np.minimum(place.astype(np.intp), len(axis) - 2)
+        return lower, place - lower
+
     def vgs_at(self, id_w, vds, vsb, corner):
         """VGS that carries the density id_w (A/um) at the points, each at the corner of its index."""
-        id_w, vds, vsb, corner = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (id_w, vds, vsb)),
-                                                     np.asarray(corner))
-        if np.any(~(id_w > 0)):
-            where = int(np.flatnonzero(~(id_w.ravel() > 0))[0])
-            raise OutsideTable(f"{self.device} at {self.corners[corner.ravel()[where]]}: a density is not positive")
-        scale = np.where(vds < self.vds[0], self.vds[0] / np.maximum(vds, 1e-6), 1.0)
-        log_id = np.log10(id_w * scale)
-        index, weight = self._corners(self._inverse_shape, corner,
-                                      self._locate(self.vsb, vsb, "VSB", "V", corner, "vsb"),
-                                      self._locate(self.vds, np.maximum(vds, self.vds[0]), "VDS", "V", corner, "vds"),
-                                      self._locate(LOG_ID_W, log_id, "log10 ID/W", "", corner, "log_id"))
-        total = (self._inverse_flat[index] * weight).sum(axis=0)
-        if np.any(~np.isfinite(total)):
-            where = int(np.flatnonzero(~np.isfinite(total.ravel()))[0])
-            raise OutsideTable(f"{self.device} at {self.corners[corner.ravel()[where]]}: a density of "
-                               f"{id_w.ravel()[where]:.3g} A/um is above the top of the sweep at L = {self.l:g} um")
-        return total
+        id_w, vds, vsb = (np.asarray(value, dtype=float) for value in (id_w, vds, vsb))
+        shape = np.broadcast_shapes(id_w.shape, vds.shape, vsb.shape, np.shape(corner))
+        corner = np.asarray(corner)
+
+        def name_of(bad):
+            where = int(np.flatnonzero(np.broadcast_to(bad, shape).ravel())[0])
+            return self.corners[np.broadcast_to(corner, shape).ravel()[where]], where
+
+        if not np.all(id_w > 0):
+            raise OutsideTable(f"{self.device} at {name_of(~(id_w > 0))[0]}: a density is not positive")
+        # Below 0.1 V the current was taken as falling linearly with VDS
+        log_id = np.log10(id_w * np.where(vds < self.vds[0], self.vds[0] / np.maximum(vds, 1e-6), 1.0))
+        vds = np.maximum(vds, self.vds[0])
+        for axis, values, label, unit in ((self.vsb, vsb, "VSB", "V"), (self.vds, vds, "VDS", "V"),
+                                          (LOG_ID_W, log_id, "log10 ID/W", "")):
+            least, greatest = values.min(), values.max()
+            if least >= axis[0] - TOLERANCE and greatest <= axis[-1] + TOLERANCE:
+                continue
+            if not (np.isfinite(least) and np.isfinite(greatest)):
+                raise OutsideTable(f"{self.device} at {name_of(~np.isfinite(values))[0]}: {label} is not a number")
+            worst = least if axis[0] - least > greatest - axis[-1] else greatest
+            raise OutsideTable(f"{self.device} at {name_of(values == worst)[0]}: {label} = {worst:.4g} {unit} "
+                               f"is outside the table ({axis[0]:g} to {axis[-1]:g} {unit}) at L = {self.l:g} um")
+        sizes = self._inverse_shape
+        lower_sb, weight_sb = self._uniform(self.vsb, self._steps.get("vsb"), vsb)
+        lower_id, weight_id = self._uniform(LOG_ID_W, self._steps.get("log_id"), log_id)
+        vds = np.minimum(vds, self.vds[-1])
+        lower_ds = np.minimum(np.searchsorted(self.vds, vds, side="right"), len(self.vds) - 1) - 1
+        weight_ds = (vds - self.vds[lower_ds]) / self._vds_steps[lower_ds]
+        base = ((corner * sizes[0] + lower_sb) * sizes[1] + lower_ds) * sizes[2] + lower_id
+        index = np.broadcast_to(base, shape)[None] + self._inverse_offsets.reshape((8,) + (1,) * len(shape))
+        values = self._inverse_flat[index]
+        along_id = values[0::2] + weight_id * (values[1::2] - values[0::2])
+        along_ds = along_id[0::2] + weight_ds * (along_id[1::2] - along_id[0::2])
+        total = along_ds[0] + weight_sb * (along_ds[1] - along_ds[0])
+        if not np.all(np.isfinite(total)):
+            name, where = name_of(~np.isfinite(total))
+            raise OutsideTable(f"{self.device} at {name}: a density of {np.broadcast_to(id_w, shape).ravel()[where]:.3g} "
+                               f"A/um is above the top of the sweep at L = {self.l:g} um")
+        return np.broadcast_to(total, shape) if total.shape != shape else total
 
 
 @lru_cache(maxsize=None)
@@ -246,14 +320,50 @@ def lookup(root, corner, device):
     return _lookup(str(root), corner, device)
 
 
-def bisect(residual, low, high, steps=20):
-    """Root of a residual that falls as its argument rises, elementwise between low and high.
-    Where it keeps one sign the nearer end is returned."""
+def bisect(residual, low, high, steps=20, halvings=8, secants=4):
+    """Root of a residual that falls as its argument rises, elementwise between low and high,
+    to about 2**-steps of the range. Where it keeps one sign, the end it stays on is returned,
+    moved inwards by 2**-(steps + 1) of the range.
+
+    The bracket is halved a few times and then closed by false position with the Illinois
+    rule, which takes 13 calls of the residual where halving alone would take 20."""
     low, high = np.broadcast_arrays(np.asarray(low, dtype=float), np.asarray(high, dtype=float))
+    start, end = low.copy(), high.copy()
     low, high = low.copy(), high.copy()
-    for _ in range(steps):
+    r_low = np.full(low.shape, np.nan)
+    r_high = np.full(low.shape, np.nan)
+    for _ in range(halvings):
         middle = 0.5 * (low + high)
-        above = residual(middle) > 0
+        value = residual(middle)
+        above = value > 0
         low = np.where(above, middle, low)
+        r_low = np.where(above, value, r_low)
         high = np.where(above, high, middle)
-    return 0.5 * (low + high)
+        r_high = np.where(above, r_high, value)
+
+    # An end that never moved gets its residual now
+    unknown = np.isnan(r_low)
+    value = residual(np.where(unknown, low, high))
+    r_low = np.where(unknown, value, r_low)
+    r_high = np.where(unknown, r_high, value)
+    bracketed = (r_low > 0) & ~(r_high > 0)
+    inward = (end - start) * 2.0 ** -(steps + 1)
+    outside = np.where(r_high > 0, end - inward, start + inward)
+
+    root = 0.5 * (low + high)
+    side = np.zeros(low.shape, dtype=int)
+    for _ in range(secants):
+        span = r_low - r_high
+        guess = np.where(bracketed & (span > 0), low + r_low / np.where(span > 0, span, 1.0) * (high - low), root)
+        guess = np.where(bracketed, np.clip(guess, low, high), 0.5 * (low + high))
+        value = residual(guess)
+        above = value > 0
+        r_high = np.where(above & (side == 1), 0.5 * r_high, r_high)
+        r_low = np.where(~above & (side == -1), 0.5 * r_low, r_low)
+        low = np.where(above, guess, low)
+        r_low = np.where(above, value, r_low)
+        high = np.where(above, high, guess)
+        r_high = np.where(above, r_high, value)
+        side = np.where(above, 1, -1)
+        root = guess
+    return np.where(bracketed, root, outside)

@@ -66,6 +66,8 @@ UNIT_MAX = 15.0
 GRID = 0.01
 
 FREQUENCIES = np.logspace(3, 10, 281)
+LOOP_ROWS = 96  # rows of the loop-gain solve at a time, to keep its arrays in cache
+SPARSE = 8  # stride of the sweep that bounds the full one
 TRANSCAP = 0.4  # drain-gate transcapacitance over Cgs of a saturated device, (4/15) / (2/3)
 
 # Shares of the floating current in M5, over which the output pair's balance is sought
@@ -389,6 +391,15 @@ class Evaluator:
         self.vdd = repeat([condition.vdd for condition in conditions])
         self.temp = repeat([condition.temp for condition in conditions])
         self.cload = repeat([condition.cload for condition in conditions])
+        # One point a condition, for what is the same at every step
+        self.counts = counts
+        self.kc = np.array([index[condition.corner] for condition in conditions], dtype=int)
+        self.vddc = np.array([condition.vdd for condition in conditions], dtype=float)
+        self.tempc = np.array([condition.temp for condition in conditions], dtype=float)
+
+    def expand(self, values):
+        """Values of each condition repeated over its points."""
+        return np.repeat(values, self.counts)
 
     def run(self, condition):
         return self.run_all([condition])[0]
@@ -415,19 +426,23 @@ class Evaluator:
         # Square-root loop reference, switch reference and PMOS tail bias. The stack takes what
         # its Iref source gives at its own VSD, mirrored from a diode of its density at Iref,
         # and the 4 Iref sink copies the stack.
+        kc, vddc, expand = self.kc, self.vddc, self.expand
         r_scale = resistor_scale(self.temp)
-        vsg_source = diode("source_iref_p", s.iref)
+        vsg_source = diode("source_iref_p", s.iref, corner=kc)
         i_stack = s.iref
         for _ in range(4):
-            vgs_a = diode("control_n", i_stack)
-            v_top = vgs_a + diode("control_n", i_stack, vsb=vgs_a)
-            i_stack = current("source_iref_p", vsg_source, vdd - v_top)
+            vgs_a = diode("control_n", i_stack, corner=kc)
+            v_top = vgs_a + diode("control_n", i_stack, vsb=vgs_a, corner=kc)
+            i_stack = current("source_iref_p", vsg_source, vddc - v_top, corner=kc)
+        headroom["source_iref_p"] = expand(
+            (vddc - v_top) - at("source_iref_p", ["vdsat"], vsg_source, vddc - v_top, corner=kc)["vdsat"])
+        vsg_source, vgs_a, v_top, i_stack = expand(vsg_source), expand(vgs_a), expand(v_top), expand(i_stack)
         switch_density = 4 * s.iref / g["switch_p"].width
-        vsg_ref = np.full_like(vcm, 1.2)
+        vsg_ref = np.full_like(vddc, 1.2)
         for _ in range(4):
-            vsg_ref = self.c["switch_p"].vgs_at(switch_density, vsg_ref, 0.0, self.k)
-        v_sw = vdd - vsg_ref - s.v_extra * r_scale
-        vsg_tail = diode("tail_p", s.tail_ratio * 4 * s.iref)
+            vsg_ref = self.c["switch_p"].vgs_at(switch_density, vsg_ref, 0.0, kc)
+        v_sw = vdd - expand(vsg_ref) - s.v_extra * r_scale
+        vsg_tail = expand(diode("tail_p", s.tail_ratio * 4 * s.iref, corner=kc))
 
         # The pairs see the summing devices at their design VDS; the headroom uses the solved ones
         fold_top = vdd - s.fold["p"]
@@ -459,7 +474,6 @@ class Evaluator:
         v_x = devices.bisect(loop_residual, np.zeros_like(vcm), v_top)
         third = at("control_n", ["vdsat"], v_top - v_x, v_copy - v_x, v_x)["vdsat"]
         headroom["control_n"] = (v_copy - v_x) - third
-        headroom["source_iref_p"] = (vdd - v_top) - at("source_iref_p", ["vdsat"], vsg_source, vdd - v_top)["vdsat"]
 
         # NMOS side: the tail is the loop's fourth device
         def n_residual(vgs_n):
@@ -479,10 +493,11 @@ class Evaluator:
         # source mirrors its reference diode, which an Iref source feeds at its own VSD, and runs
         # at its design VDS, not at the diode's.
         i_reference = s.iref
+        vsg_reference = diode("source_iref_p", s.iref, corner=kc)
         for _ in range(3):
-            v_reference = diode("mirror_ref_n", i_reference)
-            i_reference = current("source_iref_p", vsg_source, vdd - v_reference)
-        i_source = current("mirror_n", diode("mirror_ref_n", i_reference), s.fold["n"])
+            v_reference = diode("mirror_ref_n", i_reference, corner=kc)
+            i_reference = current("source_iref_p", vsg_reference, vddc - v_reference, corner=kc)
+        i_source = expand(current("mirror_n", diode("mirror_ref_n", i_reference, corner=kc), s.fold["n"], corner=kc))
         i_float = i_source + seen / 2 - ip / 2
         if np.any(i_float <= 0):
             where = int(np.flatnonzero(i_float <= 0)[0])
@@ -560,42 +575,36 @@ class Evaluator:
         # half of the PMOS pair's reaches gn, and the floating pair couples the two gates. With
         # one lumped gate node and products of first-order factors the equations put the unity
         # gain at 12 MHz and 81 degrees where ngspice gave 25 MHz and -42 degrees (design review, B1).
-        column = lambda value: (value * np.ones_like(gm))[:, None]
-        jw = 2j * math.pi * FREQUENCIES[None, :]
-        jf = jw / (2 * math.pi)
-        # A long device's drain follows its gate through the channel charge as well as through gm
-        # (a transcapacitance of 4/15 W L Cox in saturation, TRANSCAP of Cgs), a zero in the right
-        # half-plane near its transit frequency. The PMOS pair and the mirror at L = 8 um put it
-        # near the crossover, which cost 10 to 15 degrees against ngspice without it.
-        pair_n = column(gm_n) - jw * column(TRANSCAP * pn["cgs"] * g["pair_n"].width)
-        pair_p = column(gm_p) - jw * column(TRANSCAP * pp["cgs"] * g["pair_p"].width)
-        mirror = (1 - jw * column(summing["top"]["cdg_m"] / summing["gm_mirror_p"])) / (1 + jf / column(p_top))
-        top = 1 / (1 + jf / column(p_fold_top))
-        bottom = 1 / (1 + jf / column(p_fold_bottom))
-        into_gp = -(pair_n * (1 + mirror) / 2 * top + pair_p * mirror / 2 * bottom)
-        into_gn = -pair_p / 2 * bottom
-        half = column(s.cc / 2 * np.ones_like(rz))
-        branch = jw * half / (1 + jw * half * column(rz))
-        plate = BOTTOM_PLATE * s.cc / 2
-        y_p = branch + jw * column(ab["cgd_p"])
-        y_n = branch + jw * column(ab["cgd_n"])
-        g5, g6, d5, d6 = (column(ab[key]) for key in ("gm_5", "gm_6", "gds_5", "gds_6"))
-        a00 = (1 / column(r_top) + jw * column(ab["c_gp"] + summing["top"]["c_drain"] + plate) + y_p + g6 + d5 + d6)
-        a01 = -g5 - d5 - d6
-        a02 = -y_p
-        a10 = -g6 - d5 - d6
-        a11 = (1 / column(r_bottom) + jw * column(ab["c_gn"] + summing["bottom"]["c_drain"] + plate)
-               + y_n + g5 + d5 + d6)
-        a12 = -y_n
-        a20 = column(ab["gm_out_p"]) - y_p
-        a21 = column(ab["gm_out_n"]) - y_n
-        a22 = column(gds_out) + jw * column(c2) + y_p + y_n
-        # The output node's voltage by Cramer's rule, with no current injected there
-        minor = a10 * a21 - a11 * a20
-        determinant = a00 * (a11 * a22 - a12 * a21) - a01 * (a10 * a22 - a12 * a20) + a02 * minor
-        loop = (into_gp * minor - into_gn * (a00 * a21 - a01 * a20)) / determinant
-        phase = np.degrees(np.unwrap(np.angle(loop), axis=1))
-        ugf, pm = self._crossing(np.abs(loop), phase)
+        ones = np.ones_like(gm)
+        rows = {
+            "gm_n": gm_n * ones, "gm_p": gm_p * ones,
+            "rhp_n": TRANSCAP * pn["cgs"] * g["pair_n"].width * ones,
+            "rhp_p": TRANSCAP * pp["cgs"] * g["pair_p"].width * ones,
+            "mirror_zero": summing["top"]["cdg_m"] / summing["gm_mirror_p"] * ones,
+            "p_top": p_top * ones, "p_fold_top": p_fold_top * ones, "p_fold_bottom": p_fold_bottom * ones,
+            "rz": rz * ones, "cgd_p": ab["cgd_p"] * ones, "cgd_n": ab["cgd_n"] * ones,
+            "g_gp": 1 / r_top + ab["gm_6"] + ab["gds_5"] + ab["gds_6"],
+            "c_gp": ab["c_gp"] + summing["top"]["c_drain"] + BOTTOM_PLATE * s.cc / 2,
+            "g_gn": 1 / r_bottom + ab["gm_5"] + ab["gds_5"] + ab["gds_6"],
+            "c_gn": ab["c_gn"] + summing["bottom"]["c_drain"] + BOTTOM_PLATE * s.cc / 2,
+            "a01": -ab["gm_5"] - ab["gds_5"] - ab["gds_6"], "a10": -ab["gm_6"] - ab["gds_5"] - ab["gds_6"],
+            "gm_out_p": ab["gm_out_p"] * ones, "gm_out_n": ab["gm_out_n"] * ones, "gds_out": gds_out * ones,
+            "c2": c2 * ones,
+        }
+        ugf = np.empty_like(gm)
+        pm = np.empty_like(gm)
+        for start in range(0, len(gm), LOOP_ROWS):
+            part = slice(start, start + LOOP_ROWS)
+            block = {name: values[part, None] for name, values in rows.items()}
+            # Every eighth frequency first, to find how far the full sweep must go: a step below
+            # unity there is below unity on the full sweep too, so the first fall comes no later
+            sparse = np.abs(self._loop_gain(s.cc, block, FREQUENCIES[::SPARSE])) < 1
+            reach = len(FREQUENCIES)
+            if sparse.any(axis=1).all():
+                reach = min(reach, int(np.argmax(sparse, axis=1).max()) * SPARSE + 1)
+            loop = self._loop_gain(s.cc, block, FREQUENCIES[:reach])
+            phase = np.degrees(np.unwrap(np.angle(loop), axis=1))
+            ugf[part], pm[part] = self._crossing(np.abs(loop), phase)
 
         points = {
             "vcm": vcm, "coarse": coarse, "mode": mode, "gm_n": gm_n, "gm_p": gm_p, "gm": gm, "i_n": i_n,
@@ -650,8 +659,7 @@ class Evaluator:
     def at(self, name, names, vgs, vds, vsb=0.0, corner=None):
         """Per-um values at the points, with the voltages held to the table's range."""
         shape = np.broadcast_shapes(np.shape(vgs), np.shape(vds), np.shape(vsb))
-        return self.c[name].at(names, np.clip(vgs, 0, 3.3), np.clip(vds, 0, 3.3), np.clip(vsb, 0, 2.4),
-                               self._corner_of(shape, corner))
+        return self.c[name].held(names, vgs, vds, vsb, self._corner_of(shape, corner))
 
     def current(self, name, vgs, vds, vsb=0.0, corner=None):
         return self.at(name, ["id"], vgs, vds, vsb, corner)["id"] * self.sizing.groups[name].width
@@ -679,55 +687,79 @@ class Evaluator:
 
         # The IB source and sink mirror a diode of their own size at IB, so at their own VDS
         # they give IB plus their channel-length modulation, and the stacks carry that
-        vsg_source = diode("source_p", s.ib)
-        vgs_sink = diode("sink_ib_n", s.ib)
+        kc, vddc, expand = self.kc, self.vddc, self.expand
+        vsg_source = diode("source_p", s.ib, corner=kc)
+        vgs_sink = diode("sink_ib_n", s.ib, corner=kc)
         i_stack_n, i_stack_p = s.ib, s.ib
         for _ in range(4):
-            vgs_1 = diode("stack_n", i_stack_n)
-            v_stack_n = vgs_1 + diode("stack_n", i_stack_n, vsb=vgs_1)
-            v_stack_p = vdd - 2 * diode("stack_p", i_stack_p)  # R9: each PMOS diode in a well on its own source
-            i_stack_n = current("source_p", vsg_source, vdd - v_stack_n)
-            i_stack_p = current("sink_ib_n", vgs_sink, v_stack_p)
+            vgs_1 = diode("stack_n", i_stack_n, corner=kc)
+            v_stack_n = vgs_1 + diode("stack_n", i_stack_n, vsb=vgs_1, corner=kc)
+            v_stack_p = vddc - 2 * diode("stack_p", i_stack_p, corner=kc)  # R9: each PMOS diode in a well on its own source
+            i_stack_n = current("source_p", vsg_source, vddc - v_stack_n, corner=kc)
+            i_stack_p = current("sink_ib_n", vgs_sink, v_stack_p, corner=kc)
+        sink = at("sink_ib_n", ["vdsat"], vgs_sink, v_stack_p, corner=kc)["vdsat"]
+        source = at("source_p", ["vdsat"], vsg_source, vddc - v_stack_n, corner=kc)["vdsat"]
+        margin_sink, margin_source = expand(v_stack_p - sink), expand((vddc - v_stack_n) - source)
+        v_stack_n, v_stack_p, i_stacks = expand(v_stack_n), expand(v_stack_p), expand(i_stack_n + i_stack_p)
 
-        # Gate voltages for a grid of M5 shares, every point at once
-        share = SPLIT_GRID[None, :]
-        floating = i_float[:, None] * np.ones_like(share)
-        rail = vdd[:, None] * np.ones_like(share)
-        stack_n = v_stack_n[:, None] * np.ones_like(share)
-        stack_p = v_stack_p[:, None]
-        v_gn = 0.3 * rail
-        v_gp = 0.7 * rail
-        for _ in range(2):
-            vds_float = np.maximum(v_gp - v_gn, 0.0)
-            v_gn = devices.bisect(
-                lambda v: current("float_n", stack_n - v, vds_float, v) - floating * share, 0.0, stack_n)
-            vsg_p = devices.bisect(
-                lambda v: current("float_p", (rail - v) - stack_p, vds_float) - floating * (1 - share),
-                0.0, rail - stack_p)
-            v_gp = rail - vsg_p
-        i_mn = current("out_n", v_gn, rail / 2)
-        i_mp = current("out_p", rail - v_gp, rail / 2)
+        # Gate voltages and output currents at given M5 shares of the floating current
+        rail = vdd[:, None]
 
-        # Mn falls and Mp rises as M5 takes more, so they cross once along the grid
-        difference = np.log(i_mn) - np.log(i_mp)
-        index = np.clip(np.argmax(difference < 0, axis=1), 1, len(SPLIT_GRID) - 1)
-        rows = np.arange(len(i_float))
-        low, high = difference[rows, index - 1], difference[rows, index]
-        weight = np.clip(low / np.where(low - high == 0, 1, low - high), 0, 1)
+        def solve(share):
+            floating = i_float[:, None] * np.ones_like(share)
+            shape = np.broadcast_shapes(floating.shape, share.shape)
+            stack_n = np.broadcast_to(v_stack_n[:, None], shape)
+            v_gn = np.broadcast_to(0.3 * rail, shape)
+            v_gp = np.broadcast_to(0.7 * rail, shape)
+            for _ in range(2):
+                vds_float = np.maximum(v_gp - v_gn, 0.0)
+                v_gn = devices.bisect(
+                    lambda v: current("float_n", stack_n - v, vds_float, v) - floating * share, 0.0, stack_n)
+                vsg_p = devices.bisect(
+                    lambda v: current("float_p", (rail - v) - v_stack_p[:, None], vds_float) - floating * (1 - share),
+                    0.0, rail - v_stack_p[:, None])
+                v_gp = rail - vsg_p
+            i_mn = current("out_n", v_gn, rail / 2)
+            i_mp = current("out_p", rail - v_gp, rail / 2)
+            return {"v_gn": v_gn, "v_gp": v_gp, "i_mn": i_mn, "i_mp": i_mp,
+                    "difference": np.log(i_mn) - np.log(i_mp)}
 
-        def pick(values):
-            return values[rows, index - 1] + weight * (values[rows, index] - values[rows, index - 1])
-
-        crossed = (difference[:, 0] > 0) & (difference[:, -1] < 0)
-        i_q = np.where(crossed, np.exp(pick(np.log(i_mn))), np.nan)
-        v_gn, v_gp = pick(v_gn), pick(v_gp)
-        # Each loop on its own, with M5 and M6 at half the floating current, for the report
-        middle = len(SPLIT_GRID) // 2
-        i_mn, i_mp = i_mn[:, middle], i_mp[:, middle]
+        # Mn falls and Mp rises as M5 takes more, so they cross once along the grid of shares. It is
+        # found on every third share first, then on the two shares between the pair around it.
+        last = len(SPLIT_GRID) - 1
+        first = np.arange(0, last + 1, 3)
+        middle = last // 2
+        coarse = solve(SPLIT_GRID[None, first])
+        crossed = (coarse["difference"][:, 0] > 0) & (coarse["difference"][:, -1] < 0)
         if np.any(~crossed):
             where = int(np.flatnonzero(~crossed)[0])
             raise DesignError(f"Mn and Mp can't carry the same current at {self.corners[self.k[where]]}, "
                               f"{vdd[where]:g} V")
+        rows = np.arange(len(i_float))
+        index = np.clip(np.argmax(coarse["difference"] < 0, axis=1), 1, len(first) - 1)
+        low, high = first[index - 1], first[index]
+        below = {name: values[rows, index - 1] for name, values in coarse.items()}
+        above = {name: values[rows, index] for name, values in coarse.items()}
+        probes = np.stack([low + 1, low + 2], axis=1)
+        fine = solve(SPLIT_GRID[probes])
+        for column in range(probes.shape[1]):
+            negative = (fine["difference"][:, column] < 0) & (probes[:, column] < high)
+            positive = ~(fine["difference"][:, column] < 0) & (probes[:, column] > low)
+            high = np.where(negative, probes[:, column], high)
+            low = np.where(positive, probes[:, column], low)
+            above = {name: np.where(negative, fine[name][:, column], values) for name, values in above.items()}
+            below = {name: np.where(positive, fine[name][:, column], values) for name, values in below.items()}
+        # Each loop on its own, with M5 and M6 at half the floating current, for the report
+        i_mn, i_mp = coarse["i_mn"][:, middle // 3], coarse["i_mp"][:, middle // 3]
+
+        before, after = below["difference"], above["difference"]
+        weight = np.clip(before / np.where(before - after == 0, 1, before - after), 0, 1)
+
+        def pick(name, transform=lambda values: values):
+            return transform(below[name]) + weight * (transform(above[name]) - transform(below[name]))
+
+        i_q = np.exp(pick("i_mn", np.log))
+        v_gn, v_gp = pick("v_gn"), pick("v_gp")
 
         # Small signal at the common quiescent current that the output node settles to
         names = ["gm", "gds", "cgg", "cgd", "vdsat"]
@@ -738,11 +770,9 @@ class Evaluator:
         fn = at("float_n", ["cgs", "cgd", "vdsat", "gm", "gmbs", "gds"], v_stack_n - v_gn, v_gp - v_gn, v_gn)
         fp = at("float_p", ["cgs", "cgd", "vdsat", "gm", "gds"], v_gp - v_stack_p, v_gp - v_gn)
         w5, w6 = g["float_n"].width, g["float_p"].width
-        sink = at("sink_ib_n", ["vdsat"], vgs_sink, v_stack_p)["vdsat"]
-        source = at("source_p", ["vdsat"], vsg_source, vdd - v_stack_n)["vdsat"]
 
         return {
-            "i_mn": i_mn, "i_mp": i_mp, "i_q": i_q, "v_gn": v_gn, "v_gp": v_gp, "i_stacks": i_stack_n + i_stack_p,
+            "i_mn": i_mn, "i_mp": i_mp, "i_q": i_q, "v_gn": v_gn, "v_gp": v_gp, "i_stacks": i_stacks,
             "v_stack_n": v_stack_n, "v_stack_p": v_stack_p,
             "gm_out": on["gm"] + op["gm"], "gm_out_n": on["gm"], "gm_out_p": op["gm"],
             "gds_out": on["gds"] + op["gds"], "gds_p": op["gds"], "cgd_out": on["cgd"] + op["cgd"],
@@ -756,8 +786,8 @@ class Evaluator:
             "headroom": {
                 "float_n": (v_gp - v_gn) - fn["vdsat"],
                 "float_p": (v_gp - v_gn) - fp["vdsat"],
-                "sink_ib_n": v_stack_p - sink,
-                "source_p": (vdd - v_stack_n) - source,
+                "sink_ib_n": margin_sink,
+                "source_p": margin_source,
                 "out_n": vdd / 2 - on["vdsat"],
                 "out_p": vdd / 2 - op["vdsat"],
             },
@@ -773,9 +803,11 @@ class Evaluator:
         vdd = self.vdd
         at = self.at
         result = {"headroom": {}, "c_drains": 0.0}
+        biases = {}
         for side, cascode_current, gate in (("p", i_top, vdd - ab["v_gp"]), ("n", i_float, ab["v_gn"])):
             mirror, cascode = g[f"mirror_{side}"], g[f"cascode_{side}"]
-            v_bias = self.diode(f"bias_{side}", s.i_cascode)
+            v_bias = self.expand(self.diode(f"bias_{side}", s.i_cascode, corner=self.kc))
+            biases[side] = v_bias
 
             # Summing device VDS from the cascode's VGS, with the cascode's source as its body bias
             def residual(vds_mirror):
@@ -808,16 +840,48 @@ class Evaluator:
                 bottom = result["bottom"]
 
         # Side 1: both cascodes end on the mirror's gate
-        k1 = at("cascode_p", ["vdsat"], self.diode("bias_p", s.i_cascode) - top["vds_m"],
+        k1 = at("cascode_p", ["vdsat"], biases["p"] - top["vds_m"],
                 top["vgs_m"] - top["vds_m"], top["vds_m"])
         result["headroom"]["cascode_p"] = np.minimum(result["headroom"]["cascode_p"],
                                                      (top["vgs_m"] - top["vds_m"]) - k1["vdsat"])
 
-        v_bias_n = self.diode("bias_n", s.i_cascode)
+        v_bias_n = biases["n"]
         k1 = at("cascode_n", ["vdsat"], v_bias_n - bottom["vds_m"], v_input - bottom["vds_m"], bottom["vds_m"])
         result["headroom"]["cascode_n"] = np.minimum(result["headroom"]["cascode_n"],
                                                      (v_input - bottom["vds_m"]) - k1["vdsat"])
         return result
+
+    @staticmethod
+    def _loop_gain(cc, r, frequencies):
+        """Loop gain of the buffer at the frequencies for a block of rows, each value a column."""
+        jw = 2j * math.pi * frequencies[None, :]
+        jf = jw / (2 * math.pi)
+        # A long device's drain follows its gate through the channel charge as well as through gm
+        # (a transcapacitance of 4/15 W L Cox in saturation, TRANSCAP of Cgs), a zero in the right
+        # half-plane near its transit frequency. The PMOS pair and the mirror at L = 8 um put it
+        # near the crossover, which cost 10 to 15 degrees against ngspice without it.
+        pair_n = r["gm_n"] - jw * r["rhp_n"]
+        pair_p = r["gm_p"] - jw * r["rhp_p"]
+        mirror = (1 - jw * r["mirror_zero"]) / (1 + jf / r["p_top"])
+        top = 1 / (1 + jf / r["p_fold_top"])
+        bottom = 1 / (1 + jf / r["p_fold_bottom"])
+        into_gp = -(pair_n * (1 + mirror) / 2 * top + pair_p * mirror / 2 * bottom)
+        into_gn = -pair_p / 2 * bottom
+        half = cc / 2
+        branch = jw * half / (1 + jw * half * r["rz"])
+        y_p = branch + jw * r["cgd_p"]
+        y_n = branch + jw * r["cgd_n"]
+        a00 = r["g_gp"] + jw * r["c_gp"] + y_p
+        a01 = r["a01"]
+        a10 = r["a10"]
+        a11 = r["g_gn"] + jw * r["c_gn"] + y_n
+        a20 = r["gm_out_p"] - y_p
+        a21 = r["gm_out_n"] - y_n
+        a22 = r["gds_out"] + jw * r["c2"] + y_p + y_n
+        # The output node's voltage by Cramer's rule, with no current injected there
+        minor = a10 * a21 - a11 * a20
+        determinant = a00 * (a11 * a22 + y_n * a21) - a01 * (a10 * a22 + y_n * a20) - y_p * minor
+        return (into_gp * minor - into_gn * (a00 * a21 - a01 * a20)) / determinant
 
     @staticmethod
     def _cascode_r(branch, gds_pair):
@@ -827,8 +891,8 @@ class Evaluator:
     @staticmethod
     def _crossing(magnitude, phase):
         """Frequency and phase margin at the first fall of the magnitude below 1, NaN where the
-        magnitude starts below 1 or never falls."""
-        log_f = np.log10(FREQUENCIES)
+        magnitude starts below 1 or never falls, on the first frequencies of FREQUENCIES."""
+        log_f = np.log10(FREQUENCIES[:magnitude.shape[1]])
         below = magnitude < 1
         first = np.argmax(below, axis=1)
         found = below.any(axis=1) & (first > 0)
