@@ -136,6 +136,13 @@ class Curves:
         return total
 
 
+def _outside(message, where, shape):
+    """OutsideTable that also gives the point it was raised at: its flat index in an array of shape."""
+    error = OutsideTable(message)
+    error.point = (where, shape)
+    return error
+
+
 class Stack:
     """Curves of one device at one L over several corners, for points that each carry the
     index of their corner. Gives the same values as the Curves of each corner."""
@@ -164,51 +171,6 @@ class Stack:
             if len(steps) and np.allclose(steps, steps[0], rtol=1e-6, atol=1e-9):
                 self._steps[name] = float(steps[0])
 
-    def _locate(self, axis, values, name, unit, corner, key, low=None):
-        low = axis[0] if low is None else low
-        least, greatest = values.min(), values.max()
-        if not (least >= low - TOLERANCE and greatest <= axis[-1] + TOLERANCE):
-            if not (np.isfinite(least) and np.isfinite(greatest)):
-                where = int(np.flatnonzero(~np.isfinite(values.ravel()))[0])
-                raise OutsideTable(f"{self.device} at {self.corners[corner.ravel()[where]]}: {name} is not a number")
-            worst = least if low - least > greatest - axis[-1] else greatest
-            where = int(np.argmin(values) if worst == least else np.argmax(values))
-            raise OutsideTable(f"{self.device} at {self.corners[corner.ravel()[where]]}: {name} = {worst:.4g} {unit} "
-                               f"is outside the table ({low:g} to {axis[-1]:g} {unit}) at L = {self.l:g} um")
-        clipped = np.minimum(np.maximum(values, axis[0]), axis[-1])
-        step = self._steps.get(key)
-        if step is not None:
-            upper = np.minimum((clipped - axis[0]) / step, len(axis) - 1.5).astype(int) + 1
-        else:
-            upper = np.minimum(np.searchsorted(axis, clipped, side="right"), len(axis) - 1)
-            upper = np.maximum(upper, 1)
-        lower = upper - 1
-        weight = (clipped - axis[lower]) / (axis[upper] - axis[lower])
-        return lower, upper, weight
-
-    @staticmethod
-    def _corners(sizes, corner, first, second, third):
-        index, weight = Curves._corners(sizes, first, second, third)
-        return index + corner * (sizes[0] * sizes[1] * sizes[2]), weight
-
-    def at(self, names, vgs, vds, vsb, corner):
-        """{name: array} per um of width at the points, each at the corner of its index."""
-        vgs, vds, vsb, corner = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)),
-                                                    np.asarray(corner))
-        index, weight = self._corners(self._shape, corner,
-                                      self._locate(self.vsb, vsb, "VSB", "V", corner, "vsb"),
-                                      self._locate(self.vds, vds, "VDS", "V", corner, "vds", low=0.0),
-                                      self._locate(self.vgs, vgs, "VGS", "V", corner, "vgs"))
-        triode = vds < self.vds[0]
-        result = {}
-        for name in names:
-            total = (self._flat[name][index] * weight).sum(axis=0)
-            value = np.exp(total) if name in LOG_COLUMNS else total
-            if name in TRIODE_QUANTITIES and triode.any():
-                value = np.where(triode, value * vds / self.vds[0], value)
-            result[name] = value
-        return result
-
     def held(self, names, vgs, vds, vsb, corner):
         """As at, with each voltage first held to the table's range (VDS down to 0 V); only a
         value that is not a number is an error."""
@@ -219,7 +181,8 @@ class Stack:
                 if np.isnan(value).any():
                     where = int(np.flatnonzero(np.isnan(np.broadcast_to(value, shape)).ravel())[0])
                     corner_of = np.broadcast_to(corner, shape).ravel()[where]
-                    raise OutsideTable(f"{self.device} at {self.corners[corner_of]}: a voltage is not a number")
+                    raise _outside(f"{self.device} at {self.corners[corner_of]}: a voltage is not a number",
+                                   where, shape)
         sizes = self._shape
         vds = np.minimum(np.maximum(vds, 0.0), self.vds[-1])
         lower_sb, weight_sb = self._uniform(self.vsb, self._steps.get("vsb"), vsb)
@@ -265,8 +228,12 @@ class Stack:
             where = int(np.flatnonzero(np.broadcast_to(bad, shape).ravel())[0])
             return self.corners[np.broadcast_to(corner, shape).ravel()[where]], where
 
+        def outside(bad, text):
+            name, where = name_of(bad)
+            return _outside(f"{self.device} at {name}: {text}", where, shape)
+
         if not np.all(id_w > 0):
-            raise OutsideTable(f"{self.device} at {name_of(~(id_w > 0))[0]}: a density is not positive")
+            raise outside(~(id_w > 0), "a density is not positive")
         # Below 0.1 V the current was taken as falling linearly with VDS
         log_id = np.log10(id_w * np.where(vds < self.vds[0], self.vds[0] / np.maximum(vds, 1e-6), 1.0))
         vds = np.maximum(vds, self.vds[0])
@@ -276,10 +243,10 @@ class Stack:
             if least >= axis[0] - TOLERANCE and greatest <= axis[-1] + TOLERANCE:
                 continue
             if not (np.isfinite(least) and np.isfinite(greatest)):
-                raise OutsideTable(f"{self.device} at {name_of(~np.isfinite(values))[0]}: {label} is not a number")
+                raise outside(~np.isfinite(values), f"{label} is not a number")
             worst = least if axis[0] - least > greatest - axis[-1] else greatest
-            raise OutsideTable(f"{self.device} at {name_of(values == worst)[0]}: {label} = {worst:.4g} {unit} "
-                               f"is outside the table ({axis[0]:g} to {axis[-1]:g} {unit}) at L = {self.l:g} um")
+            raise outside(values == worst, f"{label} = {worst:.4g} {unit} is outside the table "
+                                           f"({axis[0]:g} to {axis[-1]:g} {unit}) at L = {self.l:g} um")
         sizes = self._inverse_shape
         lower_sb, weight_sb = self._uniform(self.vsb, self._steps.get("vsb"), vsb)
         lower_id, weight_id = self._uniform(LOG_ID_W, self._steps.get("log_id"), log_id)
@@ -293,9 +260,9 @@ class Stack:
         along_ds = along_id[0::2] + weight_ds * (along_id[1::2] - along_id[0::2])
         total = along_ds[0] + weight_sb * (along_ds[1] - along_ds[0])
         if not np.all(np.isfinite(total)):
-            name, where = name_of(~np.isfinite(total))
-            raise OutsideTable(f"{self.device} at {name}: a density of {np.broadcast_to(id_w, shape).ravel()[where]:.3g} "
-                               f"A/um is above the top of the sweep at L = {self.l:g} um")
+            where = name_of(~np.isfinite(total))[1]
+            raise outside(~np.isfinite(total), f"a density of {np.broadcast_to(id_w, shape).ravel()[where]:.3g} A/um "
+                                               f"is above the top of the sweep at L = {self.l:g} um")
         return np.broadcast_to(total, shape) if total.shape != shape else total
 
 

@@ -393,6 +393,7 @@ class Evaluator:
         self.cload = repeat([condition.cload for condition in conditions])
         # One point a condition, for what is the same at every step
         self.counts = counts
+        self.point_condition = np.repeat(np.arange(len(conditions)), counts)
         self.kc = np.array([index[condition.corner] for condition in conditions], dtype=int)
         self.vddc = np.array([condition.vdd for condition in conditions], dtype=float)
         self.tempc = np.array([condition.temp for condition in conditions], dtype=float)
@@ -440,7 +441,10 @@ class Evaluator:
         switch_density = 4 * s.iref / g["switch_p"].width
         vsg_ref = np.full_like(vddc, 1.2)
         for _ in range(4):
-            vsg_ref = self.c["switch_p"].vgs_at(switch_density, vsg_ref, 0.0, kc)
+            try:
+                vsg_ref = self.c["switch_p"].vgs_at(switch_density, vsg_ref, 0.0, kc)
+            except OutsideTable as error:
+                raise self._condition(error, kc) from None
         v_sw = vdd - expand(vsg_ref) - s.v_extra * r_scale
         vsg_tail = expand(diode("tail_p", s.tail_ratio * 4 * s.iref, corner=kc))
 
@@ -484,8 +488,10 @@ class Evaluator:
         v_sn = np.maximum(vcm - vgs_n, 0.0)
         if np.any(v_sn > 2.4 + 1e-6):
             where = int(np.argmax(v_sn))
-            raise OutsideTable(f"NMOS pair source at {v_sn[where]:.3f} V is above the tables' VSB of 2.4 V "
-                               f"at {self.corners[self.k[where]]}, {vdd[where]:g} V")
+            error = OutsideTable(f"NMOS pair source at {v_sn[where]:.3f} V is above the tables' VSB of 2.4 V "
+                                 f"at {self.corners[self.k[where]]}, {vdd[where]:g} V")
+            error.condition = int(self.point_condition[where])
+            raise error
         i_n = current("control_n", v_x, v_sn)
 
         # Class-AB floating pair: the summing current source and half the copy of the switch-current
@@ -656,18 +662,32 @@ class Evaluator:
         corner = self.k if corner is None else corner
         return corner.reshape(corner.shape + (1,) * max(len(shape) - corner.ndim, 0))
 
+    def _condition(self, error, corner):
+        """The error, marked with the index of the condition of the point that raised it."""
+        if getattr(error, "point", None) is not None:
+            where, shape = error.point
+            row = np.unravel_index(where, shape)[0] if shape else 0
+            error.condition = int(row if corner is not None else self.point_condition[row])
+        return error
+
     def at(self, name, names, vgs, vds, vsb=0.0, corner=None):
         """Per-um values at the points, with the voltages held to the table's range."""
         shape = np.broadcast_shapes(np.shape(vgs), np.shape(vds), np.shape(vsb))
-        return self.c[name].held(names, vgs, vds, vsb, self._corner_of(shape, corner))
+        try:
+            return self.c[name].held(names, vgs, vds, vsb, self._corner_of(shape, corner))
+        except OutsideTable as error:
+            raise self._condition(error, corner) from None
 
     def current(self, name, vgs, vds, vsb=0.0, corner=None):
         return self.at(name, ["id"], vgs, vds, vsb, corner)["id"] * self.sizing.groups[name].width
 
     def vgs_of(self, name, i, vds, vsb=0.0, corner=None):
         shape = np.broadcast_shapes(np.shape(i), np.shape(vds), np.shape(vsb))
-        return self.c[name].vgs_at(i / self.sizing.groups[name].width, np.clip(vds, 0, 3.3), np.clip(vsb, 0, 2.4),
-                                   self._corner_of(shape, corner))
+        try:
+            return self.c[name].vgs_at(i / self.sizing.groups[name].width, np.clip(vds, 0, 3.3),
+                                       np.clip(vsb, 0, 2.4), self._corner_of(shape, corner))
+        except OutsideTable as error:
+            raise self._condition(error, corner) from None
 
     def diode(self, name, i, vsb=0.0, corner=None):
         value = np.ones_like(self.k if corner is None else corner, dtype=float)
@@ -1012,21 +1032,30 @@ def area(sizing):
 
 
 def evaluate(sizing, root, avt, corners, supplies):
-    """{(corner name, vdd): figures} at every corner and supply, all in one set of arrays. A
-    condition off the tables is an error of that condition alone, so then each is run on its own."""
+    """{(corner name, vdd): figures} at every corner and supply, all in one set of arrays.
+
+    A condition off the tables is an error of that condition alone. The pass names the condition
+    of the point that left the tables, which is run on its own for its message and taken out,
+    and the rest run again. A DesignError at any condition means the sizing can't be drawn."""
     conditions = [Condition(corner.name, vdd, corner.cload, corner.temp) for corner in corners for vdd in supplies]
     keys = [(condition.corner, condition.vdd) for condition in conditions]
-    try:
-        return dict(zip(keys, Evaluator(sizing, root, avt).run_all(conditions)))
-    except (OutsideTable, DesignError):
-        pass
     outputs = {}
-    for key, condition in zip(keys, conditions):
+    remaining = list(range(len(conditions)))
+    while remaining:
         try:
-            outputs[key] = Evaluator(sizing, root, avt).run(condition)
+            found = Evaluator(sizing, root, avt).run_all([conditions[number] for number in remaining])
         except OutsideTable as error:
-            outputs[key] = {"error": str(error)}
-    return outputs
+            number = getattr(error, "condition", None)
+            failing = remaining[number] if number is not None else remaining[0]
+            try:
+                outputs[keys[failing]] = Evaluator(sizing, root, avt).run(conditions[failing])
+            except OutsideTable as own:
+                outputs[keys[failing]] = {"error": str(own)}
+            remaining.remove(failing)
+            continue
+        outputs.update({keys[number]: figures for number, figures in zip(remaining, found)})
+        break
+    return {key: outputs[key] for key in keys}
 
 
 @dataclass
