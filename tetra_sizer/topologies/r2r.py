@@ -918,8 +918,9 @@ class Evaluator:
         found = below.any(axis=1) & (first > 0)
         k = np.where(found, first, 1)
         rows = np.arange(magnitude.shape[0])
-        a, b = np.log10(magnitude[rows, k - 1]), np.log10(magnitude[rows, k])
-        t = a / (a - b)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            a, b = np.log10(magnitude[rows, k - 1]), np.log10(magnitude[rows, k])
+            t = a / (a - b)
         ugf = np.where(found, 10 ** (log_f[k - 1] + t * (log_f[k] - log_f[k - 1])), np.nan)
         pm = np.where(found, 180 + phase[rows, k - 1] + t * (phase[rows, k] - phase[rows, k - 1]), np.nan)
         return ugf, pm
