@@ -29,10 +29,16 @@ XSCHEM_BENCH := xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: size replay cells venv lock tables params annotate netlist benches layout gds check-layout check-op check-prediction startup \
+.PHONY: design size replay cells venv lock tables params annotate netlist benches layout gds check-layout check-op check-prediction startup \
 	pytest \
 	signoff test clean \
 	need-pdk need-klayout need-tables clean-cells
+
+# The views and checks of the committed sizing, replayed from its study
+design: venv need-tables
+	@for target in replay annotate cells benches check-op check-prediction startup; do \
+		$(MAKE) --no-print-directory $$target; \
+	done
 
 # The search, then the views of the new sizing
 size: venv need-tables
@@ -59,12 +65,12 @@ need-klayout:
 # setuptools warns on every editable install about same-named folders, which this
 # layout does not have, so that one warning is filtered.
 $(VENV)/.installed: pyproject.toml
-	@echo "venv: installing tetra-sizer and numpy, scipy, optuna, pandas, jinja2 and pytest into $(VENV)"
+	@echo "venv: installing tetra-sizer and numpy, scipy, optuna, pandas, jinja2, tqdm and pytest into $(VENV)"
 	@$(PYTHON) -m venv $(VENV)
 	@$(VENV)/bin/pip install --quiet --upgrade pip
 	@PYTHONWARNINGS="ignore:Editable installation" $(VENV)/bin/pip install -e . \
 		| sed -n -E '/^(Collecting|Successfully)/p' 
-	@$(VENV)/bin/python -c "import tetra_sizer, numpy, scipy, optuna, pandas, jinja2, pytest"
+	@$(VENV)/bin/python -c "import tetra_sizer, numpy, scipy, optuna, pandas, jinja2, tqdm, pytest"
 	@touch $@
 
 venv: $(VENV)/.installed

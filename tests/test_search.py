@@ -21,6 +21,11 @@ def spec():
     return specs.load(SPEC, root=ROOT)
 
 
+@pytest.fixture(scope="module")
+def digest(spec):
+    return tables.digest(spec.tables, [corner.name for corner in spec.corners])
+
+
 def _spec_copy(folder, limits_text=None, tables_root=BUILT, extra=""):
     limits = folder / "limits.toml"
     limits.write_text(limits_text if limits_text is not None else LIMITS.read_text())
@@ -32,17 +37,19 @@ def _spec_copy(folder, limits_text=None, tables_root=BUILT, extra=""):
     return path
 
 
-def test_a_fixed_seed_gives_the_same_trials_twice(spec):
-    runs = [search.run(spec, trials=4, seed=3, jobs=1, progress=lambda line: None) for _ in range(2)]
-    first, second = (search.trials_frame(study) for study, *_ in runs)
-    assert first.drop(columns=["reason"]).equals(second.drop(columns=["reason"]))
+def test_a_fixed_seed_gives_the_same_trials_twice(spec, digest, tmp_path):
+    runs = [search.run(spec, tmp_path / f"{name}.journal", "study", digest, trials=4, seed=3, jobs=1, batch=4)
+            for name in ("first", "second")]
+    first, second = (search.trials_frame(outcome.study) for outcome in runs)
+    assert first.equals(second)
     assert first["trial"].tolist() == [0, 1, 2, 3]
 
 
-def test_the_first_trial_is_the_starting_point(spec):
-    study, *_ = search.run(spec, trials=1, seed=3, jobs=1, progress=lambda line: None)
+def test_the_first_trial_is_the_starting_point(spec, digest, tmp_path):
+    outcome = search.run(spec, tmp_path / "study.journal", "study", digest, trials=1, seed=3, jobs=1, batch=1)
     from tetra_sizer.topologies import r2r
-    assert study.trials[0].params == r2r.START
+    assert outcome.finished == 1
+    assert outcome.study.trials[0].params == r2r.START
 
 
 def test_an_infeasible_spec_names_its_rows_and_keeps_the_sizing(tmp_path, capsys):
@@ -52,7 +59,8 @@ def test_an_infeasible_spec_names_its_rows_and_keeps_the_sizing(tmp_path, capsys
     out = tmp_path / "design"
     out.mkdir()
     (out / "sizing.toml").write_text("previous\n")
-    status = cli.main(["size", "--spec", str(path), "--out", str(out), "--trials", "2", "--jobs", "1"])
+    status = cli.main(["size", "--spec", str(path), "--out", str(out), "--trials", "2", "--jobs", "1",
+                       "--storage", str(tmp_path / "study.journal")])
     error = capsys.readouterr().err
     assert status == 1
     assert "no sizing meets" in error and "gain_3v3 at " in error and "needs >= 300 dB" in error

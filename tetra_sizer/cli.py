@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -160,29 +161,58 @@ def _size(arguments):
         _write_outputs(found, spec, out, source, _provenance(trial, trials, seed))
         return 0
 
-    trials = arguments.trials or spec.trials
+    trials = spec.trials if arguments.trials is None else arguments.trials
     seed = spec.seed if arguments.seed is None else arguments.seed
     jobs = arguments.jobs or tables.workers()
-    print(f"search: optuna TPE, seed {seed}, {trials} trials, {min(jobs, len(spec.corners))} workers")
-    study, best, closest, seconds = search.run(spec, trials=trials, seed=seed, jobs=jobs)
-    print(f"search: {trials} trials in {seconds:.1f} s, {trials / seconds:.2f} trials per second")
+    storage = arguments.storage or str(search.default_storage(spec))
+    name = arguments.study or search.default_study(spec)
+    whole = search.whole_batches(trials)
+    rounded = f" ({trials:,} rounded up to whole batches of {search.BATCH})" if whole != trials else ""
+    print(f"search: optuna TPE, seed {seed}, {whole:,} trials{rounded}, {jobs} workers, study {name} in {storage}")
+    outcome = search.run(spec, storage, name, digest, trials=trials, seed=seed, jobs=jobs)
+    if outcome.stopped:
+        print(f"search: stopped at {outcome.finished:,} of {whole:,} trials, all stored in {storage}; "
+              f"run the same command again to resume", file=sys.stderr)
+        return 130
+    if outcome.told:
+        print(f"search: {outcome.told:,} trials in {outcome.seconds:.1f} s, "
+              f"{outcome.told / outcome.seconds:.2f} trials per second; the study holds {outcome.finished:,}")
+    else:
+        print(f"search: the study already holds {outcome.finished:,} trials")
 
+    best, closest = search.best_trials(outcome.study)
     if best is None:
         print(f"tetra-sizer: no sizing meets {spec.path}; the previous sizing is left as it was", file=sys.stderr)
         if closest is None:
             print("  no trial could be sized", file=sys.stderr)
         else:
-            print(f"  closest trial (violation {closest.violation:.3f}) misses:", file=sys.stderr)
-            for line in report.failing(closest):
+            print(f"  closest trial {closest.number} (violation {closest.user_attrs['violation']:.3f}) misses:",
+                  file=sys.stderr)
+            for line in report.failing(search.assess(spec, closest)):
                 print(f"  {line}", file=sys.stderr)
         return 1
 
-    trial = next(item.number for item in study.trials if item.user_attrs.get("violation") == 0
-                 and item.value == best.cost)
-    print(f"{search.write_study(study, study_path, spec, trials, seed)}: written")
-    source.update({"trial": trial, "seed": seed, "trials": trials})
-    _write_outputs(best, spec, out, source, _provenance(trial, trials, seed))
+    found = search.assess(spec, best)
+    if not found.feasible or not math.isclose(found.cost, best.value, rel_tol=1e-9):
+        raise search.SearchError(f"{storage}: trial {best.number} of study {name} gives cost {found.cost:.6g} "
+                                 f"and violation {found.violation:.3g} when evaluated again, not the stored "
+                                 f"{best.value:.6g} and 0")
+    print(f"{search.write_study(outcome.study, study_path, spec, outcome.finished, seed)}: written")
+    source.update({"trial": best.number, "seed": seed, "trials": outcome.finished})
+    _write_outputs(found, spec, out, source, _provenance(best.number, outcome.finished, seed))
     return 0
+
+
+def _count(least):
+    def parse(text):
+        try:
+            value = int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+        if value < least:
+            raise argparse.ArgumentTypeError(f"{value} is under {least}")
+        return value
+    return parse
 
 
 class _Parser(argparse.ArgumentParser):
@@ -222,9 +252,13 @@ def build_parser():
     sizer = commands.add_parser("size", help="search a sizing that meets the spec file and write it")
     sizer.add_argument("--spec", default=str(specs.DEFAULT_PATH))
     sizer.add_argument("--out", default="design/r2r_opamp")
-    sizer.add_argument("--trials", type=int, default=0, help="trials of the search (default: the spec file's)")
-    sizer.add_argument("--seed", type=int, help="seed of the search (default: the spec file's)")
-    sizer.add_argument("--jobs", type=int, default=0, help="corners evaluated in parallel (default: nproc)")
+    sizer.add_argument("--trials", type=_count(1),
+                       help="finished trials the study must hold, in whole batches (default: the spec file's)")
+    sizer.add_argument("--seed", type=_count(0), help="seed of a new study (default: the spec file's)")
+    sizer.add_argument("--jobs", type=_count(0), default=0, help="worker processes (default: nproc)")
+    sizer.add_argument("--storage", help="optuna storage URL or journal file "
+                                         "(default: build/search/SPEC.journal, after the spec file's name)")
+    sizer.add_argument("--study", help="study name in the storage (default: the spec file's name)")
     sizer.add_argument("--replay", action="store_true", help="evaluate the best trial of the saved study again")
     sizer.set_defaults(run=_size)
 
@@ -244,6 +278,9 @@ def main(argv=None):
         where = f"{error.filename}: " if error.filename else ""
         print(f"tetra-sizer: {where}{error.strerror or error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print("tetra-sizer: interrupted", file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

@@ -9,15 +9,15 @@ So far the device tables of both devices, the sizing tool, the input-pair cells 
 On a machine with the EDA tools and the sky130A kit:
 
 ```
-make size
+make design
 make test
 ```
 
 The Makefile needs two variables. `PDK_ROOT` names the folder that holds `sky130A`, and `PYTHON_EXE` a python3 with the `klayout` module. Each defaults to the machine's own (`/opt/pdk` and `/opt/eda/bin/python3`) where that exists, and a target that needs one stops with a line naming it when it is missing.
 
-`make size` installs the Python environment in `.venv` on first use, builds the device tables if there are none or if `spec/corners.toml` or the table generator is newer than them, searches a sizing that meets the spec file and writes it, and then annotates the schematics and builds the cells from it. `make cells` clears the earlier netlists and layouts, and builds them again (`build/netlist/`, `build/gds/`) from the sizing file, so a sizing that is rejected leaves no views behind. `make test` builds the cells, the testbenches and the device tables, runs the layout checks, the block's operating-point bench, the prediction check, the start-up bench and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. pytest reads the tables that `make tables` wrote, and a missing table fails its tests. `.ci/run` does the same on a fresh clone, installing what it needs.
+`make design` installs the Python environment in `.venv` on first use and builds the device tables if there are none or if `spec/corners.toml` or the table generator is newer than them. It then replays the committed study (`design/r2r_opamp/study.csv`) into the sizing and its report, annotates the schematics, builds the cells and the testbenches, and runs the operating-point bench, the prediction check and the start-up bench on them. `make size` runs the search itself in place of the replay, and then annotates the schematics and builds the cells from the new sizing. `make size` takes N min on 8 cores and M min on 2 cores (measured on ...). `make cells` clears the earlier netlists and layouts, and builds them again (`build/netlist/`, `build/gds/`) from the sizing file, so a sizing that is rejected leaves no views behind. `make test` builds the cells, the testbenches and the device tables, runs the layout checks, the block's operating-point bench, the prediction check, the start-up bench and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. pytest reads the tables that `make tables` wrote, and a missing table fails its tests. `.ci/run` does the same on a fresh clone, installing what it needs.
 
-Every Python package the project imports (numpy, scipy, optuna, pandas, jinja2, pytest) comes from PyPI, so none has a stand-in.
+Every Python package the project imports (numpy, scipy, optuna, pandas, jinja2, tqdm, pytest) comes from PyPI, so none has a stand-in.
 
 ## Tools
 
@@ -36,7 +36,8 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 
 | target | does |
 |---|---|
-| `size` | searches the sizing of `spec/r2r_opamp.toml` and writes `design/r2r_opamp/`, then `annotate` and `cells` |
+| `design` | `replay`, `annotate`, `cells`, `benches`, `check-op`, `check-prediction` and `startup` on the committed study |
+| `size` | searches the sizing of `spec/r2r_opamp.toml`, or resumes the stored search, and writes `design/r2r_opamp/`, then `annotate` and `cells` |
 | `replay` | evaluates the best trial of the saved study again and writes the sizing and the report from it, and fails when the tables' digest differs from the one the sizing file records |
 | `venv` | installs the package and its dependencies into `.venv` |
 | `tables` | characterises both devices at every corner into `build/tables/` |
@@ -156,13 +157,34 @@ optuna's TPE sampler, with the spec file's seed and trial count and never a time
 
 A trial is feasible when every binding row of the limits file is met at every corner and supply at which signoff judges it (the offset row at the 1.69 mV design target and the phase margin rows 3 degrees above their limits), every invariant of `tetra_sizer/invariants.py` holds but one (the headroom at 105 mV, above the invariant's 100 mV, for the tables' error against ngspice), and the switch current stays under 0.90 of the sink. The output pair's current against n IB is the exception. It can't be held within 25% at every corner and supply together with the IB sink's headroom at 2.5 V and ss -40 C (design review, M5), so the search weighs its miss in the cost instead of rejecting the trial, and the report gives it. The balance of the pairs is weighed in the same way: the NMOS pair alone at the VDD step should be within 10% of the PMOS pair alone at the 0 V step at tt, but its body bias differs by 0.8 V between the supplies (design review, R11). The search minimises the supply current at tt and 3.3 V plus the area estimate over 200 um2 a uA, with 100 uA for each limit by which a stretch row misses, 300 uA for each 10% of pair imbalance past the balance limit and 1000 uA for each 25% by which the output pair's current misses. A trial that misses weighs its misses, each as a share of its limit, so the search can tell which of two failing trials comes nearer.
 
-It writes into `design/r2r_opamp/`:
+### The stored study
+
+The search is kept in an optuna study, by default the journal file `build/search/r2r_opamp.journal` and the study `r2r_opamp`, both named after the spec file. The study records the seed, the batch size and the sha256 digests of the spec and limits files and of the device tables that it was started with. A run on a study started with other values stops with a line naming the storage and what differs, and we then remove the journal or name a new study.
+
+| option of `tetra-sizer size` | default | use |
+|---|---|---|
+| `--trials N` | the spec file's count, 8,000 | finished trials the study must hold, rounded up to whole batches of 16 |
+| `--seed N` | the spec file's seed | seed of a new study |
+| `--jobs N` | nproc | worker processes |
+| `--storage` | `build/search/SPEC.journal` | a journal file or an optuna database URL |
+| `--study` | the spec file's name | the study's name in the storage |
+| `--replay` | | evaluates the best trial of `study.csv` again instead of searching |
+
+A count under 1, a negative seed or a negative number of workers stops the command with one line and status 1.
+
+Trials are asked in batches of 16, sampled and evaluated by a pool of worker processes, and told in trial order. Two batches are in the pool at a time, so that it keeps working while the main process records the older one. The TPE sampler of each trial is seeded from the seed and the trial number, and it learns from the finished trials numbered before the batch ahead of its own. This rule depends on trial numbers alone, so the trials do not depend on the number of workers or on timing. A trial is random while fewer than 40 trials are behind it, which makes the first 64 random, and the 40 comes from the spec file's trial count and not from `--trials`. The sampling runs in the workers because its time grows with the study, to 0.25 s a trial with 8,000 trials stored (measured on this machine), and in the main process it would hold up the pool.
+
+Running the same command again continues the study until it holds `--trials` finished trials. A search stopped and resumed holds the same trials as one run through, unless a process was killed in the middle of a batch. Ctrl-C stops the search once the batches in the pool are told, prints the count stored and exits with status 130. Trials left running by a killed process are not counted, and a line gives their number. Progress is shown as a bar on stderr, or as a line every 500 trials when stderr is not a terminal.
+
+Several processes, on one machine or on several, can work on one study at the same time, each running `tetra-sizer size --storage URL --study NAME` with its own batch loop. The order of the trials then depends on timing, so such a search can't be repeated exactly. A process stops asking for trials once the study holds the count with the trials still running in it. Trials that another process had running when this one started can't be told from those of a killed process and are not counted, so the study can end past the count by less than one batch plus two batches (32 trials) for every further process. Across machines the study goes into optuna's RDB storage on a database server, for example `--storage postgresql://user@host/db --study r2r_opamp`. The database's driver is the user's to install, because the project itself only uses the journal file.
+
+At the end `tetra-sizer size` writes into `design/r2r_opamp/` from the stored study:
 
 | file | contents |
 |---|---|
 | `sizing.toml` | every group's W, L, nf, units and count, the currents, Cc and Rz, and the spec, limits, tables (with the sha256 digest of their files) and trial it came from |
 | `report.md` | every predicted figure per corner and supply, each marked computed with its equation |
-| `study.csv` | every trial's design variables, cost and violation, for `make replay` |
+| `study.csv` | every finished trial of the stored study with its design variables, cost and violation, for `make replay` |
 
 ### Figures of the last search
 
