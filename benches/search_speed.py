@@ -1,5 +1,5 @@
 """Trials per second per core of the sizing evaluation, against the evaluation of an earlier commit,
-and the sampler's time per trial with a long history.
+and the time a search worker takes to sample a trial with a long history.
 
     .venv/bin/python benches/search_speed.py [--before COMMIT] [--repeat N]
 
@@ -56,42 +56,35 @@ def _rate(python_path, repeat):
 
 
 def _sampler():
-    """ms a trial for the search's sampler with the committed study's trials as its history."""
+    """ms a trial for the sampling that a search worker does, with the committed study's first
+    trials as its history."""
     import optuna
     import pandas as pd
+    from optuna.trial import TrialState
 
     from tetra_sizer import search
     from tetra_sizer.topologies import r2r
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     frame = pd.read_csv(ROOT / "design" / "r2r_opamp" / "study.csv", comment="#")
-    distributions = {}
-    for name, (kind, *arguments) in r2r.SPACE.items():
-        if kind == "choice":
-            distributions[name] = optuna.distributions.CategoricalDistribution(list(arguments[0]))
-        elif kind == "int":
-            distributions[name] = optuna.distributions.IntDistribution(arguments[0], arguments[1], step=arguments[2])
-        else:
-            distributions[name] = optuna.distributions.FloatDistribution(arguments[0], arguments[1],
-                                                                         step=arguments[2])
     found = {}
     for count in HISTORY:
-        study = optuna.create_study(direction="minimize",
-                                    sampler=optuna.samplers.TPESampler(seed=1, multivariate=True))
+        history = optuna.create_study(direction="minimize")
         for _, row in frame.head(count).iterrows():
-            params = {name: (int(row[name]) if isinstance(distributions[name], optuna.distributions.IntDistribution)
-                             or (isinstance(distributions[name], optuna.distributions.CategoricalDistribution)
-                                 and all(isinstance(item, int) for item in distributions[name].choices))
-                             else float(row[name])) for name in r2r.SPACE}
-            study.add_trial(optuna.trial.create_trial(params=params, distributions=distributions,
-                                                      value=float(row["cost"]),
-                                                      system_attrs={"constraints": [float(row["violation"])]}))
-        start = time.perf_counter()
+            choice = {}
+            for name, (kind, *arguments) in r2r.SPACE.items():
+                integer = kind == "int" or (kind == "choice" and all(isinstance(item, int) for item in arguments[0]))
+                choice[name] = int(row[name]) if integer else float(row[name])
+            history.add_trial(optuna.trial.create_trial(
+                params=choice, distributions=search.DISTRIBUTIONS, value=float(row["cost"]),
+                user_attrs={"violation": float(row["violation"])},
+                system_attrs={"constraints": [float(row["violation"])]}))
+        history.ask()
+        trial = history.get_trials(deepcopy=False, states=(TrialState.RUNNING,))[-1]
         asks = 5
+        start = time.perf_counter()
         for _ in range(asks):
-            trial = study.ask()
-            search._suggest(trial)
-            study.tell(trial, 0.0)
+            search.sample(history, trial, 20261225, 40)
         found[count] = (time.perf_counter() - start) / asks * 1e3
     return found
 
@@ -119,7 +112,7 @@ def main():
     print(f"search_speed: ratio {now / before:.1f}")
     os.sched_setaffinity(0, {min(os.sched_getaffinity(0))})
     for count, milliseconds in _sampler().items():
-        print(f"search_speed: sampler {milliseconds:.0f} ms a trial with {count} trials stored")
+        print(f"search_speed: sampling {milliseconds:.0f} ms a trial in a worker with {count} trials behind it")
 
 
 if __name__ == "__main__":
