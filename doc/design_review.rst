@@ -20,6 +20,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
 - M5 was found by the search and by two smaller searches over the class-AB loops alone. M11 was found by the first ngspice operating point of the drawn class-AB cell.
 - P1 was found by the first run of ``make check-prediction``.
 - T4 to T6 and K4 came from a review of the project's own checks on the commit that closed the block at transistor level, and are listed in Design review of the plan, section Findings on the block at transistor level. Each case was run on a copy that carried the fault.
+- T7 is the same review's finding on the search. T8 to T15 came from one fresh review of the stored search and the evaluation in arrays, which ran 240 trials of the committed study through the evaluation of the commit before and the new one, and stopped, killed, cut and edited small searches of 16 to 64 trials.
 - L1 to L7 came from one fresh review of the loop bench and the prediction check, with ngspice runs of the bench at 40 points a decade, a Tian probe of the unity buffer at three steps, load sweeps of 5 to 40 pF through the pole fit and fits of 12 to 32 poles.
 - B1 to B9 came from one fresh review of the whole block as first drawn (the bias cell, the v_extra resistor, the top and the headroom rule), with ngspice DC sweeps at every corner and supply, AC loop gains, transients and operating points from several starting guesses, and from the first runs of the operating-point and start-up benches. B10 came from the ngspice AC loop gain of the gate nodes that followed B1. B11 to B17 came from a second fresh review of the block as changed for B1 to B10, with ngspice loop gains, step transients and DC sweeps of the new sizing at tt, ss -40 C and ff 125 C on both supplies.
 
@@ -381,6 +382,51 @@ Tying the PMOS well and the dummies of r2r_pair_p to the tail was found sound in
      - a hung run stops CI without naming the deck
      - ``spice.run`` takes the deck's kind, and every kind has a time-out in ``spice.TIMEOUTS`` of eight to ten times its longest run measured here with every core busy (4.1 s for an op run, 14.3 s for start-up, 26.9 s for a table corner, 37.6 s for the mismatch run). An unknown kind is an error. ngspice runs in a process group of its own, and a time-out or an interrupt kills the group and raises an error naming the deck file, its kind and the time-out.
      - ``tests/test_spice.py``: a looping deck at a 1.5 s time-out, a stand-in ngspice whose child hangs, an interrupt, an unknown kind, and a scan that every call names a kind of the table. The same file now fails a run on a non-zero exit with a clean log, a missing results file, and "singular matrix" and "Timestep too small" in the log.
+   * - T7
+     - ``make size`` reran all 8,000 trials in memory, 65 min on 8 cores and about 2 h 20 min on 2 cores, with a line every 50 trials and no time. Ctrl-C lost every trial with a 40-line traceback, ``--trials 0`` ran the spec's 8,000 and ``--trials -3`` printed a negative rate. About 70% of a trial was the table lookup, 154 bisections of 20 steps, and the sampler's time grew with the history.
+     - every redesign waits an hour on the search
+     - One trial evaluates every corner, supply and common-mode step in one set of arrays over table curves stacked by corner, and a condition that leaves the tables is taken out by the point that raised the error. ``benches/search_speed.py`` gave 7.6 times the trials per second of the commit before on one core (1.00 against 7.62 on the 14 listed trials), short of the 10 times aimed at. The study is kept in optuna's journal file under ``build/search/``, in batches of 16 sampled and evaluated by a pool of workers and told in trial order, so a seed gives the same trials on any number of cores and after Ctrl-C and a resume. Progress is a tqdm bar, Ctrl-C ends with one line, and a count under 1 fails with one line. ``make size`` took 21 min 29 s on 2 cores; the 8-core time is in the README.
+     - ``tests/test_evaluation.py``: every figure of 14 listed trials (``tests/cases/search/``) within 0.5% of the commit before, conditions in either order, the solves. ``tests/test_study.py``: a search stopped by its count and by SIGINT and resumed, 1 and 3 workers, two processes on one journal, the argument checks.
+   * - T8
+     - A journal whose last line was cut (a crash or a full disk while writing) opened, because optuna skips the part line, and the next run wrote onto it and left a file that every later run refused. Binary junk or an operation optuna does not know ended in a traceback.
+     - a stored search of hours lost to one cut line
+     - A journal that does not end in a newline fails with one line giving the byte after which it is cut, before anything is written to it. Any failure to read the journal is one line naming it.
+     - ``tests/test_study.py``: the 16-trial journal less its last 30 bytes, left unchanged by the failed run, and the same journal with an operation 42 appended.
+   * - T9
+     - ``make replay`` wrote a sizing from an edited ``study.csv`` without error: another trial's cost set lowest, the best trial's design variables changed, its violation set to 0.5 (the next trial was taken), and the header's trial count changed.
+     - a sizing that no search produced, recorded as the search's
+     - The replay compares the cost it evaluates with the row's, within 1e-4 of it (the evaluation in arrays moved the committed best trial by 1.2e-5). A row with a violation and a cost under 1e4 (1 + violation), which no search writes, and a header count other than the rows' fail the read. An edit that moves the cost by less than 1e-4 still replays, for example Rz 1 kOhm higher (4e-6).
+     - ``tests/test_study.py``: the best trial's cost set to 3000, its Wn moved by 0.5 um, its violation set to 0.5, and the count set to 9000, each one line naming the file.
+   * - T10
+     - The new solve (8 halvings, then 4 steps of false position with the Illinois rule) claimed 2^-20 of the range. On synthetic residuals it missed by 155 uV where the slope changes 3 times at the root and by 1.6 mV where it changes 10 times. On the tables' residuals it came within 7.75 uV of 20 halvings at all 9.8 million points of 240 trials.
+     - a solve less exact than its comment says
+     - The comment gives the measured accuracy. No figure moved by more than 0.5% against the commit before, the largest on 240 trials being 8.2e-4 of the 10k rail gap (0.8 uV) and 8e-5 of the UGF.
+     - ``tests/test_evaluation.py``: the 14 listed trials, an exponential root within 2 uV, roots at either end of the range and residuals of one sign.
+   * - T11
+     - After ``kill -9`` of the search, its workers stayed asleep with parent 1.
+     - processes left behind on a shared machine
+     - Each worker asks Linux (``PR_SET_PDEATHSIG``) to end it with the main process.
+     - ``tests/test_study.py``: a search killed after one batch, whose workers must end.
+   * - T12
+     - A search killed in its first batch and resumed never evaluated the starting point, and one killed later held 28 of 76 trials of the search run through. Its running trials stay RUNNING in the journal.
+     - a killed search is not the search run through
+     - None. The README says that only a search stopped by Ctrl-C or by its count resumes to the same trials. Giving the starting point again after a kill would put it twice into a study that two processes start together.
+     - ``tests/test_study.py``: the running trials of a stopped process are named and not counted.
+   * - T13
+     - The class-AB crossing is sought on every third share and refined between, which assumes that Mn falls and Mp rises along the shares. Of 296,075 rows of 240 trials none broke it, but a row that did could leave the refined bracket inverted.
+     - a wrong quiescent current, in a case not yet seen
+     - A row whose currents do not fall across the five coarse shares is a sizing that can't be drawn (``DesignError``), and the refinement keeps its bracket ordered.
+     - None, since no sizing of the study gives such a row.
+   * - T14
+     - A study resumed after a change to the equations mixed trials of both, and only the final check of the best trial could see it.
+     - a search that ranks trials by two sets of equations
+     - The study records the sha256 of the package's Python sources, and a resume on other sources fails with one line naming the storage.
+     - ``tests/test_study.py``: a study started by other sources.
+   * - T15
+     - A journal with the study's start record removed was taken, and the running process wrote its own record in its place.
+     - a check of the resume that can be edited away
+     - None. A process that loads the study just after another created it must be able to write the record, and the journal file is the user's own.
+     - None.
    * - K4
      - With the tap strip between the rows removed, ``scripts/check_layout.py`` passed all six cells, and Magic's LU.2 and LU.3 saw it only in r2r_pair_n, r2r_pair_n_max and r2r_pair_p_max. With every mcon of one ring side removed, li and metal1 kept, it passed everywhere and Magic saw nothing. inp shorted to dinn passed, because shorts were looked for among the pair, rail and ring nets only, and four A gates moved to dinn with the centroid kept passed, because the gate counts of the sides were not compared. ``scripts/pair_coupling.py`` failed Magic's ``$ **FLOATING`` comment after a capacitor line as unreadable.
      - the generator's latch-up rule and the ring's contacts unchecked, a short or a wrong count in a cell unseen

@@ -11,6 +11,10 @@ from tetra_sizer import spec as specs
 from tetra_sizer.topologies import r2r
 
 GENERATOR = "tetra-sizer size"
+# Share of the cost by which a replay may differ from study.csv: above its six digits and the
+# solves' resolution (the evaluation in arrays moved the committed best trial by 1.2e-5), and
+# below an edit of the supply current by half a microampere
+REPLAY_TOLERANCE = 1e-4
 
 
 def _params(arguments):
@@ -157,6 +161,11 @@ def _size(arguments):
             for line in report.failing(found):
                 print(f"  {line}", file=sys.stderr)
             return 1
+        # An edited row or other equations show in the cost
+        recorded = search.recorded_cost(study_path, trial)
+        if not math.isclose(found.cost, recorded, rel_tol=REPLAY_TOLERANCE):
+            raise search.SearchError(f"{study_path}: trial {trial} records cost {recorded:.6g}, and evaluated again it "
+                                     f"gives {found.cost:.6g}; the study was edited or made by other equations")
         source.update({"trial": trial, "seed": seed, "trials": trials})
         _write_outputs(found, spec, out, source, _provenance(trial, trials, seed))
         return 0

@@ -288,12 +288,16 @@ def lookup(root, corner, device):
 
 
 def bisect(residual, low, high, steps=20, halvings=8, secants=4):
-    """Root of a residual that falls as its argument rises, elementwise between low and high,
-    to about 2**-steps of the range. Where it keeps one sign, the end it stays on is returned,
-    moved inwards by 2**-(steps + 1) of the range.
+    """Root of a residual that falls as its argument rises, elementwise between low and high.
+    Where it keeps one sign, the end it stays on is returned, moved inwards by 2**-(steps + 1)
+    of the range.
 
     The bracket is halved a few times and then closed by false position with the Illinois
-    rule, which takes 13 calls of the residual where halving alone would take 20."""
+    rule, which takes 13 calls of the residual where halving alone would take 20. On a smooth
+    residual it lands within a few microvolts, but where the slope changes at the root it can
+    miss by far more than 2**-steps of the range: by 1.6 mV over 0 to 3.3 V where the slope
+    changes tenfold. On the tables' residuals of 240 trials it came within 7.75 uV of 20 halvings
+    (design review, T10)."""
     low, high = np.broadcast_arrays(np.asarray(low, dtype=float), np.asarray(high, dtype=float))
     start, end = low.copy(), high.copy()
     low, high = low.copy(), high.copy()

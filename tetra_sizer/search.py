@@ -1,3 +1,4 @@
+import ctypes
 import hashlib
 import math
 import re
@@ -26,6 +27,7 @@ UNSIZED = 1e3  # violation of a choice that can't be sized
 BATCH = 16  # trials asked and told together, whatever the number of workers
 PROGRESS_EVERY = 500  # trials between plain progress lines
 STORAGE_FOLDER = Path("build/search")
+PR_SET_PDEATHSIG = 1  # prctl option of Linux
 
 
 class SearchError(Exception):
@@ -113,10 +115,35 @@ def open_storage(where):
             # get_storage puts optuna's cache of finished trials in front of the database, as create_study
             # does for a URL, so each sample does not read the whole study again
             return optuna.storages.get_storage(where)
-        Path(where).parent.mkdir(parents=True, exist_ok=True)
-        return optuna.storages.JournalStorage(optuna.storages.journal.JournalFileBackend(where))
+        path = Path(where)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        # optuna skips a last line cut by a crash and then writes onto it, which spoils the file
+        if path.is_file() and path.stat().st_size:
+            text = path.read_bytes()
+            if not text.endswith(b"\n"):
+                whole = text.rfind(b"\n") + 1
+                raise SearchError(f"{where}: the journal's last line is cut after byte {whole}; "
+                                  f"remove what follows that byte, or the file, to go on")
     except _storage_errors() as error:
         raise _storage_failure(where, error) from None
+    try:
+        storage = optuna.storages.JournalStorage(optuna.storages.journal.JournalFileBackend(where))
+        storage.get_all_studies()
+    except Exception as error:  # optuna asserts on an operation it does not know
+        raise _storage_failure(where, error) from None
+    return storage
+
+
+def code_digest():
+    """sha256 of the package's Python sources, so that a study is not resumed on other equations."""
+    text = hashlib.sha256()
+    package = Path(__file__).resolve().parent
+    for path in sorted(package.rglob("*.py")):
+        text.update(str(path.relative_to(package)).encode())
+        text.update(b"\0")
+        text.update(path.read_bytes())
+        text.update(b"\0")
+    return text.hexdigest()
 
 
 def start_record(spec, seed, tables_digest, batch):
@@ -125,12 +152,13 @@ def start_record(spec, seed, tables_digest, batch):
     for path in (spec.path, spec.limits):
         text.update(Path(path).read_bytes())
         text.update(b"\0")
-    return {"seed": int(seed), "batch": int(batch), "spec_digest": text.hexdigest(), "tables_digest": tables_digest}
+    return {"seed": int(seed), "batch": int(batch), "spec_digest": text.hexdigest(), "tables_digest": tables_digest,
+            "code_digest": code_digest()}
 
 
 def _differences(stored, record):
     names = {"seed": "seed", "batch": "batch size", "spec_digest": "spec and limits files",
-             "tables_digest": "tables"}
+             "tables_digest": "tables", "code_digest": "sources of tetra_sizer"}
     found = []
     for key, value in record.items():
         if stored.get(key) != value:
@@ -258,7 +286,17 @@ def score(evaluate, choice):
 _worker = {}
 
 
+def _end_with_parent():
+    """Ask Linux to end this worker when the main process dies, so a killed search leaves none."""
+    try:
+        libc = ctypes.CDLL(None, use_errno=True)
+        libc.prctl(PR_SET_PDEATHSIG, signal.SIGTERM)
+    except (OSError, AttributeError):
+        pass
+
+
 def _start_worker(spec, where, name, seed, startup):
+    _end_with_parent()
     # Ctrl-C reaches the whole process group; the main process alone decides when to stop
     signal.signal(signal.SIGINT, signal.SIG_IGN)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
@@ -380,6 +418,14 @@ def _counted(study, stale):
     return sum(trial.state == TrialState.COMPLETE or trial.number not in stale for trial in trials)
 
 
+def _stored(where, action):
+    """action on the storage, its failure given as one line naming the storage."""
+    try:
+        return action()
+    except _storage_errors() as error:
+        raise _storage_failure(where, error) from None
+
+
 def _tell(study, asked, results):
     for trial, (choice, cost, violation, reason) in zip(asked, results):
         study.sampler = _Given(choice)
@@ -426,7 +472,7 @@ def run(spec, storage, study_name, tables_digest, trials=None, seed=None, jobs=1
         try:
             while True:
                 if not interrupt.requested and _counted(study, stale) < trials:
-                    asked = [study.ask() for _ in range(batch)]
+                    asked = _stored(where, lambda: [study.ask() for _ in range(batch)])
                     given = {}
                     if first:
                         # The creator of the study puts the plan's starting point first
@@ -448,7 +494,7 @@ def run(spec, storage, study_name, tables_digest, trials=None, seed=None, jobs=1
                         for trial in pending:
                             study.tell(trial, state=TrialState.FAIL, skip_if_finished=True)
                     raise
-                _tell(study, asked, results)
+                _stored(where, lambda: _tell(study, asked, results))
                 told += len(asked)
                 finished = finished_trials(study)
                 shown.update(len(finished), *_standing(finished))
@@ -503,6 +549,15 @@ def write_study(study, path, spec, trials, seed):
 HEADER = re.compile(r"^# generated by .*: optuna TPE, seed (\d+), (\d+) trials$")
 
 
+def recorded_cost(path, trial):
+    """The cost that a saved study gives a trial."""
+    frame = pd.read_csv(path, comment="#")
+    row = frame[frame["trial"] == trial]
+    if len(row) != 1:
+        raise SearchError(f"{path}: no single row of trial {trial}")
+    return float(row["cost"].iloc[0])
+
+
 def best_choice(path):
     """(trial, design variables, seed, trials) of the feasible trial of least cost in a saved study."""
     path = Path(path)
@@ -525,6 +580,17 @@ def best_choice(path):
     repeated = numbers["trial"][numbers["trial"].duplicated()]
     if not repeated.empty:
         raise SearchError(f"{path}: trial {int(repeated.iloc[0])} is listed twice")
+    if len(frame) != int(header.group(2)):
+        raise SearchError(f"{path}: the first line gives {int(header.group(2))} trials and {len(frame)} are listed")
+
+    # A trial that misses carries INFEASIBLE_COST (1 + violation) in its cost, so a row that does not
+    # has been edited; %.6g keeps six digits
+    missing = numbers[(numbers["violation"] > 0)
+                      & (numbers["cost"] < INFEASIBLE_COST * (1 + numbers["violation"]) * (1 - 1e-5))]
+    if not missing.empty:
+        index = missing.index[0]
+        raise SearchError(f"{path}: line {index + 3} gives trial {int(numbers.loc[index, 'trial'])} a violation "
+                          f"and a cost under {INFEASIBLE_COST:g} (1 + violation), which no search writes")
 
     feasible = numbers[numbers["violation"] == 0]
     if feasible.empty:

@@ -751,6 +751,8 @@ class Evaluator:
         middle = last // 2
         coarse = solve(SPLIT_GRID[None, first])
         crossed = (coarse["difference"][:, 0] > 0) & (coarse["difference"][:, -1] < 0)
+        # The search between the third shares needs the one crossing that the circuit gives
+        crossed &= np.all(np.diff(coarse["difference"], axis=1) < 0, axis=1)
         if np.any(~crossed):
             where = int(np.flatnonzero(~crossed)[0])
             raise DesignError(f"Mn and Mp can't carry the same current at {self.corners[self.k[where]]}, "
@@ -764,7 +766,7 @@ class Evaluator:
         fine = solve(SPLIT_GRID[probes])
         for column in range(probes.shape[1]):
             negative = (fine["difference"][:, column] < 0) & (probes[:, column] < high)
-            positive = ~(fine["difference"][:, column] < 0) & (probes[:, column] > low)
+            positive = ~(fine["difference"][:, column] < 0) & (probes[:, column] > low) & (probes[:, column] < high)
             high = np.where(negative, probes[:, column], high)
             low = np.where(positive, probes[:, column], low)
             above = {name: np.where(negative, fine[name][:, column], values) for name, values in above.items()}
