@@ -15,7 +15,7 @@ make test
 
 The Makefile needs two variables. `PDK_ROOT` names the folder that holds `sky130A`, and `PYTHON_EXE` a python3 with the `klayout` module. Each defaults to the machine's own (`/opt/pdk` and `/opt/eda/bin/python3`) where that exists, and a target that needs one stops with a line naming it when it is missing.
 
-`make design` installs the Python environment in `.venv` on first use and builds the device tables if there are none or if `spec/corners.toml` or the table generator is newer than them. It then replays the committed study (`design/r2r_opamp/study.csv`) into the sizing and its report, annotates the schematics, builds the cells and the testbenches, and runs the operating-point bench, the prediction check and the start-up bench on them. `make size` runs the search itself in place of the replay, and then annotates the schematics and builds the cells from the new sizing. `make size` takes N min on 8 cores and M min on 2 cores (measured on ...). `make cells` clears the earlier netlists and layouts, and builds them again (`build/netlist/`, `build/gds/`) from the sizing file, so a sizing that is rejected leaves no views behind. `make test` builds the cells, the testbenches and the device tables, runs the layout checks, the block's operating-point bench, the prediction check, the start-up bench and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. pytest reads the tables that `make tables` wrote, and a missing table fails its tests. `.ci/run` does the same on a fresh clone, installing what it needs.
+`make design` installs the Python environment in `.venv` on first use and builds the device tables if there are none or if `spec/corners.toml` or the table generator is newer than them. It then replays the committed study (`design/r2r_opamp/study.csv`) into the sizing and its report, annotates the schematics, builds the cells and the testbenches, and runs the operating-point bench, the prediction check and the start-up bench on them. `make size` runs the search itself in place of the replay, and then annotates the schematics and builds the cells from the new sizing. With the tables built, `make size` took 6 min 5 s on 8 cores and 21 min 29 s on 2 cores of this machine (the whole target, from fresh clones of commits 641fbfc and 3839737), and both wrote the same study. `make cells` clears the earlier netlists and layouts, and builds them again (`build/netlist/`, `build/gds/`) from the sizing file, so a sizing that is rejected leaves no views behind. `make test` builds the cells, the testbenches and the device tables, runs the layout checks, the block's operating-point bench, the prediction check, the start-up bench and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. pytest reads the tables that `make tables` wrote, and a missing table fails its tests. `.ci/run` does the same on a fresh clone, installing what it needs.
 
 Every Python package the project imports (numpy, scipy, optuna, pandas, jinja2, tqdm, pytest) comes from PyPI, so none has a stand-in.
 
@@ -159,7 +159,7 @@ A trial is feasible when every binding row of the limits file is met at every co
 
 ### The stored study
 
-The search is kept in an optuna study, by default the journal file `build/search/r2r_opamp.journal` and the study `r2r_opamp`, both named after the spec file. The study records the seed, the batch size and the sha256 digests of the spec and limits files and of the device tables that it was started with. A run on a study started with other values stops with a line naming the storage and what differs, and we then remove the journal or name a new study.
+The search is kept in an optuna study, by default the journal file `build/search/r2r_opamp.journal` and the study `r2r_opamp`, both named after the spec file. The study records the seed, the batch size and the sha256 digests of the spec and limits files, of the device tables and of the package's Python sources that it was started with. A run on a study started with other values stops with a line naming the storage and what differs, and we then remove the journal or name a new study.
 
 | option of `tetra-sizer size` | default | use |
 |---|---|---|
@@ -174,7 +174,7 @@ A count under 1, a negative seed or a negative number of workers stops the comma
 
 Trials are asked in batches of 16, sampled and evaluated by a pool of worker processes, and told in trial order. Two batches are in the pool at a time, so that it keeps working while the main process records the older one. The TPE sampler of each trial is seeded from the seed and the trial number, and it learns from the finished trials numbered before the batch ahead of its own. This rule depends on trial numbers alone, so the trials do not depend on the number of workers or on timing. A trial is random while fewer than 40 trials are behind it, which makes the first 64 random, and the 40 comes from the spec file's trial count and not from `--trials`. The sampling runs in the workers because its time grows with the study, to 0.25 s a trial with 8,000 trials stored (measured on this machine), and in the main process it would hold up the pool.
 
-Running the same command again continues the study until it holds `--trials` finished trials. A search stopped and resumed holds the same trials as one run through, unless a process was killed in the middle of a batch. Ctrl-C stops the search once the batches in the pool are told, prints the count stored and exits with status 130. Trials left running by a killed process are not counted, and a line gives their number. Progress is shown as a bar on stderr, or as a line every 500 trials when stderr is not a terminal.
+A journal whose last line was cut, by a crash or a full disk, stops the command with a line giving the byte after which it is cut, and nothing is written to it until that part line is removed. Running the same command again continues the study until it holds `--trials` finished trials. A search stopped and resumed holds the same trials as one run through, unless a process was killed in the middle of a batch. Ctrl-C stops the search once the batches in the pool are told, prints the count stored and exits with status 130. Trials left running by a killed process are not counted, and a line gives their number. Progress is shown as a bar on stderr, or as a line every 500 trials when stderr is not a terminal.
 
 Several processes, on one machine or on several, can work on one study at the same time, each running `tetra-sizer size --storage URL --study NAME` with its own batch loop. The order of the trials then depends on timing, so such a search can't be repeated exactly. A process stops asking for trials once the study holds the count with the trials still running in it. Trials that another process had running when this one started can't be told from those of a killed process and are not counted, so the study can end past the count by less than one batch plus two batches (32 trials) for every further process. Across machines the study goes into optuna's RDB storage on a database server, for example `--storage postgresql://user@host/db --study r2r_opamp`. The database's driver is the user's to install, because the project itself only uses the journal file.
 
@@ -186,9 +186,11 @@ At the end `tetra-sizer size` writes into `design/r2r_opamp/` from the stored st
 | `report.md` | every predicted figure per corner and supply, each marked computed with its equation |
 | `study.csv` | every finished trial of the stored study with its design variables, cost and violation, for `make replay` |
 
+`make replay` evaluates the best feasible trial of `study.csv` again and fails when its cost differs from the recorded one by more than 1e-4 of it, when a trial with a violation carries a cost that no search writes, or when the first line's count differs from the rows.
+
 ### Figures of the last search
 
-From `make size` on this machine (trial 6413 of 8000, seed 20261225), as written in `design/r2r_opamp/report.md`. All are computed on the tables. The search took 3,870 s with 7 worker processes (2.07 trials per second, with a review's ngspice runs sharing the cores) and `make size` 64 min 52 s in all. Its first feasible trial came between trials 3,000 and 3,350, and 100 or so of the 8,000 trials were feasible; the three searches before it on the same equations, with 3,000 and 5,000 trials and design targets of 5 to 15 degrees and 110 to 120 mV, found none.
+From `make size` on this machine (trial 6413 of 8000, seed 20261225), as written in `design/r2r_opamp/report.md` and replayed since by the evaluation in arrays, which moved two figures of its step table in the last digit. All are computed on the tables. That search evaluated one trial at a time and sampled every trial in the main process. It took 3,870 s with 7 worker processes (2.07 trials per second, with a review's ngspice runs sharing the cores) and `make size` 64 min 52 s in all. The search as now built asks its trials in batches and samples them in the workers, so the same seed gives other trials. Its first feasible trial came between trials 3,000 and 3,350, and 100 or so of the 8,000 trials were feasible; the three searches before it on the same equations, with 3,000 and 5,000 trials and design targets of 5 to 15 degrees and 110 to 120 mV, found none.
 
 | figure | worst over the corners and supplies | limit |
 |---|---|---|
