@@ -385,7 +385,7 @@ Tying the PMOS well and the dummies of r2r_pair_p to the tail was found sound in
    * - T7
      - ``make size`` reran all 8,000 trials in memory, 65 min on 8 cores and about 2 h 20 min on 2 cores, with a line every 50 trials and no time. Ctrl-C lost every trial with a 40-line traceback, ``--trials 0`` ran the spec's 8,000 and ``--trials -3`` printed a negative rate. About 70% of a trial was the table lookup, 154 bisections of 20 steps, and the sampler's time grew with the history.
      - every redesign waits an hour on the search
-     - One trial evaluates every corner, supply and common-mode step in one set of arrays over table curves stacked by corner, and a condition that leaves the tables is taken out by the point that raised the error. ``benches/search_speed.py`` gave 7.6 times the trials per second of the commit before on one core (1.00 against 7.62 on the 14 listed trials), short of the 10 times aimed at. The study is kept in optuna's journal file under ``build/search/``, in batches of 16 sampled and evaluated by a pool of workers and told in trial order, so a seed gives the same trials on any number of cores and after Ctrl-C and a resume. Progress is a tqdm bar, Ctrl-C ends with one line, and a count under 1 fails with one line. ``make size`` took 21 min 29 s on 2 cores; the 8-core time is in the README.
+     - One trial evaluates every corner, supply and common-mode step in one set of arrays over table curves stacked by corner, and a condition that leaves the tables is taken out by the point that raised the error. ``benches/search_speed.py`` gave 7.6 times the trials per second of the commit before on one core at commit 9a4e5f5 (1.00 against 7.62 on the 14 listed trials), and 7.1 times at db2ee47 with a CI run on two other cores (1.06 against 7.46), short of the 10 times aimed at. The study is kept in optuna's journal file under ``build/search/``, in batches of 16 sampled and evaluated by a pool of workers and told in trial order, so a seed gives the same trials on any number of cores and after Ctrl-C and a resume. Progress is a tqdm bar, Ctrl-C ends with one line, and a count under 1 fails with one line. ``make size`` took 6 min 5 s on 8 cores and 21 min 29 s on 2 cores, and both wrote the same study.
      - ``tests/test_evaluation.py``: every figure of 14 listed trials (``tests/cases/search/``) within 0.5% of the commit before, conditions in either order, the solves. ``tests/test_study.py``: a search stopped by its count and by SIGINT and resumed, 1 and 3 workers, two processes on one journal, the argument checks.
    * - T8
      - A journal whose last line was cut (a crash or a full disk while writing) opened, because optuna skips the part line, and the next run wrote onto it and left a file that every later run refused. Binary junk or an operation optuna does not know ended in a traceback.

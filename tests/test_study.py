@@ -167,16 +167,20 @@ def _finished(journal):
     return len(search.finished_trials(study))
 
 
+def _wait_for_a_batch(process, journal):
+    deadline = time.monotonic() + HANG
+    while not journal.exists() or _finished(journal) < search.BATCH:
+        assert process.poll() is None, process.communicate()
+        assert time.monotonic() < deadline, "the search holds no batch yet, it hangs"
+        time.sleep(0.2)
+
+
 def test_ctrl_c_stops_after_the_batch_in_hand_and_the_search_resumes(small, digest, tmp_path):
     journal = tmp_path / "study.journal"
     process = subprocess.Popen(_size_command(small.path, tmp_path / "design", journal, 400, 4), cwd=ROOT,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
     try:
-        deadline = time.monotonic() + HANG
-        while not journal.exists() or _finished(journal) < search.BATCH:
-            assert process.poll() is None, process.communicate()
-            assert time.monotonic() < deadline, "the search holds no batch yet, it hangs"
-            time.sleep(0.2)
+        _wait_for_a_batch(process, journal)
         os.killpg(process.pid, signal.SIGINT)  # as Ctrl-C does, to the main process and its workers
         out, error = process.communicate(timeout=HANG)
     finally:
@@ -478,11 +482,7 @@ def test_the_workers_end_with_a_killed_search(small, tmp_path):
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
     workers = []
     try:
-        deadline = time.monotonic() + HANG
-        while not journal.exists() or _finished(journal) < search.BATCH:
-            assert process.poll() is None, process.communicate()
-            assert time.monotonic() < deadline, "the search holds no batch yet, it hangs"
-            time.sleep(0.2)
+        _wait_for_a_batch(process, journal)
         children = pathlib.Path(f"/proc/{process.pid}/task/{process.pid}/children").read_text().split()
         workers = [int(pid) for pid in children]
         assert len(workers) >= 2
