@@ -71,10 +71,7 @@ def _sampler():
     for count in HISTORY:
         history = optuna.create_study(direction="minimize")
         for _, row in frame.head(count).iterrows():
-            choice = {}
-            for name, (kind, *arguments) in r2r.SPACE.items():
-                integer = kind == "int" or (kind == "choice" and all(isinstance(item, int) for item in arguments[0]))
-                choice[name] = int(row[name]) if integer else float(row[name])
+            choice = {name: int(row[name]) if r2r.whole_number(name) else float(row[name]) for name in r2r.SPACE}
             history.add_trial(optuna.trial.create_trial(
                 params=choice, distributions=search.DISTRIBUTIONS, value=float(row["cost"]),
                 user_attrs={"violation": float(row["violation"])},

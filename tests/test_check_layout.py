@@ -230,23 +230,21 @@ def test_licon_gap(python_exe, layouts, gds, expected):
     assert values["ring_p_vss_licon_gap_um"] == expected
 
 
-@pytest.mark.parametrize("gds, expected", [("mcon_gap_under", "1.995"), ("mcon_gap_limit", "2.000"),
-                                           ("mcon_gaps_bottom_wider", "1.900"), ("mcon_gaps_top_wider", "1.900"),
-                                           ("double_ring_mcon_inner_wider", "1.900"),
-                                           ("double_ring_mcon_outer_wider", "1.900")])
-def test_mcon_gap(python_exe, layouts, gds, expected):
-    returncode, values, last = run_check(python_exe, layouts / f"{gds}.gds")
-    assert returncode == 0, last
-    assert values["ring_p_vss_mcon_gap_um"] == expected
+MCON = "ring_p_vss_mcon_gap_um"
+LICON = "strip_1_2_licon_gap_um"
 
 
-@pytest.mark.parametrize("gds, expected", [("strip_licon_gap_under", "1.995"), ("strip_licon_gap_limit", "2.000"),
-                                           ("strip_licon_gaps_left_wider", "1.900"),
-                                           ("strip_licon_gaps_right_wider", "1.900")])
-def test_strip_licon_gap(python_exe, layouts, gds, expected):
+@pytest.mark.parametrize("gds, figure, expected", [
+    ("mcon_gap_under", MCON, "1.995"), ("mcon_gap_limit", MCON, "2.000"),
+    ("mcon_gaps_bottom_wider", MCON, "1.900"), ("mcon_gaps_top_wider", MCON, "1.900"),
+    ("double_ring_mcon_inner_wider", MCON, "1.900"), ("double_ring_mcon_outer_wider", MCON, "1.900"),
+    ("strip_licon_gap_under", LICON, "1.995"), ("strip_licon_gap_limit", LICON, "2.000"),
+    ("strip_licon_gaps_left_wider", LICON, "1.900"), ("strip_licon_gaps_right_wider", LICON, "1.900"),
+])
+def test_contact_gap(python_exe, layouts, gds, figure, expected):
     returncode, values, last = run_check(python_exe, layouts / f"{gds}.gds")
     assert returncode == 0, last
-    assert values["strip_1_2_licon_gap_um"] == expected
+    assert values[figure] == expected
 
 
 @pytest.mark.parametrize("gds, expected", [("nmos_no_strip", "23.000"), ("strip_left_over", "0.005"),

@@ -429,6 +429,18 @@ def test_a_journal_whose_last_line_is_cut_fails_before_it_is_written_to(through,
     assert journal.read_bytes() == whole[:-30]
 
 
+@pytest.mark.parametrize("data, whole", [
+    (b"", None), (b"a\n", None), (b"abc", 0), (b"a\nbc", 2),
+    (b"x" * 20 + b"\n" + b"y" * 30, 21),  # the newline several chunks of 7 bytes before the end
+    (b"z" * 50, 0),
+])
+@pytest.mark.parametrize("chunk", [7, 1 << 16])
+def test_the_cut_is_found_from_the_tail(tmp_path, data, whole, chunk):
+    path = tmp_path / "study.journal"
+    path.write_bytes(data)
+    assert search._cut_after(path, chunk=chunk) == whole
+
+
 def test_a_journal_with_an_operation_optuna_does_not_know_fails_naming_it(through, folder, tmp_path):
     journal = tmp_path / "unknown.journal"
     journal.write_bytes((folder / "through.journal").read_bytes() + b'{"op_code": 42}\n')

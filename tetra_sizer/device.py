@@ -61,13 +61,15 @@ class Curves:
         self._shape = self.columns["id"].shape
         self._flat = {name: values.ravel() for name, values in self.columns.items()}
         self._inverse_flat = self.inverse.ravel()
-        self._steps = {}
-        for axis in (self.vgs, self.vsb, LOG_ID_W):
-            steps = np.diff(axis)
-            if np.allclose(steps, steps[0], rtol=1e-6, atol=1e-9):
-                self._steps[id(axis)] = float(steps[0])
+        self._alone = None
 
-    def _locate(self, axis, values, name, unit, low=None):
+    def _stack(self):
+        """These curves as a stack of one corner, which does the interpolation."""
+        if self._alone is None:
+            self._alone = Stack([self])
+        return self._alone
+
+    def _check(self, axis, values, name, unit, low=None):
         low = axis[0] if low is None else low
         least, greatest = values.min(), values.max()
         if not (least >= low - TOLERANCE and greatest <= axis[-1] + TOLERANCE):
@@ -76,64 +78,19 @@ class Curves:
             worst = least if low - least > greatest - axis[-1] else greatest
             raise OutsideTable(f"{self.device} at {self.corner}: {name} = {worst:.4g} {unit} is outside the table "
                                f"({low:g} to {axis[-1]:g} {unit}) at L = {self.l:g} um")
-        clipped = np.minimum(np.maximum(values, axis[0]), axis[-1])
-        step = self._steps.get(id(axis))
-        if step is not None:
-            upper = np.minimum((clipped - axis[0]) / step, len(axis) - 1.5).astype(int) + 1
-        else:
-            upper = np.minimum(np.searchsorted(axis, clipped, side="right"), len(axis) - 1)
-            upper = np.maximum(upper, 1)
-        lower = upper - 1
-        weight = (clipped - axis[lower]) / (axis[upper] - axis[lower])
-        return lower, upper, weight
-
-    @staticmethod
-    def _corners(sizes, first, second, third):
-        """Flat indices (8, N) and weights (8, N) of the grid points around each point."""
-        (a0, a1, aw), (b0, b1, bw), (c0, c1, cw) = first, second, third
-        index = np.empty((8,) + a0.shape, dtype=np.intp)
-        weight = np.empty((8,) + a0.shape)
-        k = 0
-        for a, wa in ((a0, 1 - aw), (a1, aw)):
-            for b, wb in ((b0, 1 - bw), (b1, bw)):
-                for c, wc in ((c0, 1 - cw), (c1, cw)):
-                    index[k] = (a * sizes[1] + b) * sizes[2] + c
-                    weight[k] = wa * wb * wc
-                    k += 1
-        return index, weight
 
     def at(self, names, vgs, vds, vsb):
-        """{name: array} per um of width at the points; VDS may go down to 0 V."""
+        """{name: array} per um of width at the points; VDS may go down to 0 V, and a point off
+        the table is an error."""
         vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
-        index, weight = self._corners(self._shape, self._locate(self.vsb, vsb, "VSB", "V"),
-                                      self._locate(self.vds, vds, "VDS", "V", low=0.0),
-                                      self._locate(self.vgs, vgs, "VGS", "V"))
-        triode = vds < self.vds[0]
-        result = {}
-        for name in names:
-            total = (self._flat[name][index] * weight).sum(axis=0)
-            value = np.exp(total) if name in LOG_COLUMNS else total
-            if name in TRIODE_QUANTITIES and triode.any():
-                value = np.where(triode, value * vds / self.vds[0], value)
-            result[name] = value
-        return result
+        self._check(self.vsb, vsb, "VSB", "V")
+        self._check(self.vds, vds, "VDS", "V", low=0.0)
+        self._check(self.vgs, vgs, "VGS", "V")
+        return self._stack().held(names, vgs, vds, vsb, 0)
 
     def vgs_at(self, id_w, vds, vsb):
         """VGS that carries the density id_w (A/um) at the points."""
-        id_w, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (id_w, vds, vsb)))
-        if np.any(~(id_w > 0)):
-            raise OutsideTable(f"{self.device} at {self.corner}: a density is not positive")
-        # Below 0.1 V the current was taken as falling linearly with VDS
-        scale = np.where(vds < self.vds[0], self.vds[0] / np.maximum(vds, 1e-6), 1.0)
-        log_id = np.log10(id_w * scale)
-        index, weight = self._corners(self.inverse.shape, self._locate(self.vsb, vsb, "VSB", "V"),
-                                      self._locate(self.vds, np.maximum(vds, self.vds[0]), "VDS", "V"),
-                                      self._locate(LOG_ID_W, log_id, "log10 ID/W", ""))
-        total = (self._inverse_flat[index] * weight).sum(axis=0)
-        if np.any(~np.isfinite(total)):
-            raise OutsideTable(f"{self.device} at {self.corner}: a density of {np.max(id_w):.3g} A/um is above "
-                               f"the top of the sweep at L = {self.l:g} um")
-        return total
+        return self._stack().vgs_at(id_w, vds, vsb, 0)
 
 
 def _outside(message, where, shape):

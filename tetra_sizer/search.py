@@ -1,5 +1,4 @@
 import ctypes
-import hashlib
 import math
 import re
 import signal
@@ -18,7 +17,7 @@ from optuna.study import StudyDirection
 from optuna.trial import TrialState
 from tqdm import tqdm
 
-from tetra_sizer import pelgrom
+from tetra_sizer import pelgrom, tables
 from tetra_sizer.lookup import OutsideTable
 from tetra_sizer.topologies import r2r
 
@@ -73,13 +72,13 @@ DISTRIBUTIONS = _distributions()
 
 def _suggest(trial):
     choice = {}
-    for name, (kind, *arguments) in r2r.SPACE.items():
-        if kind == "choice":
-            choice[name] = trial.suggest_categorical(name, list(arguments[0]))
-        elif kind == "int":
-            choice[name] = trial.suggest_int(name, arguments[0], arguments[1], step=arguments[2])
+    for name, distribution in DISTRIBUTIONS.items():
+        if isinstance(distribution, optuna.distributions.CategoricalDistribution):
+            choice[name] = trial.suggest_categorical(name, list(distribution.choices))
+        elif isinstance(distribution, optuna.distributions.IntDistribution):
+            choice[name] = trial.suggest_int(name, distribution.low, distribution.high, step=distribution.step)
         else:
-            choice[name] = trial.suggest_float(name, arguments[0], arguments[1], step=arguments[2])
+            choice[name] = trial.suggest_float(name, distribution.low, distribution.high, step=distribution.step)
     return choice
 
 
@@ -107,6 +106,26 @@ def _storage_failure(where, error):
     return SearchError(f"{where}: cannot use the study storage ({type(error).__name__}: {lines[0] if lines else ''})")
 
 
+def _cut_after(path, chunk=1 << 16):
+    """Bytes of whole lines in a file whose last line has no newline, else None. Reads only the tail."""
+    with open(path, "rb") as stream:
+        end = stream.seek(0, 2)
+        if not end:
+            return None
+        stream.seek(end - 1)
+        if stream.read(1) == b"\n":
+            return None
+        start = end
+        while start > 0:
+            start = max(0, start - chunk)
+            stream.seek(start)
+            found = stream.read(end - start).rfind(b"\n")
+            if found >= 0:
+                return start + found + 1
+            end = start
+        return 0
+
+
 def open_storage(where):
     """optuna storage of a database URL (postgresql://, sqlite:///, ...) or of a journal file path."""
     where = str(where)
@@ -118,12 +137,10 @@ def open_storage(where):
         path = Path(where)
         path.parent.mkdir(parents=True, exist_ok=True)
         # optuna skips a last line cut by a crash and then writes onto it, which spoils the file
-        if path.is_file() and path.stat().st_size:
-            text = path.read_bytes()
-            if not text.endswith(b"\n"):
-                whole = text.rfind(b"\n") + 1
-                raise SearchError(f"{where}: the journal's last line is cut after byte {whole}; "
-                                  f"remove what follows that byte, or the file, to go on")
+        whole = _cut_after(path) if path.is_file() else None
+        if whole is not None:
+            raise SearchError(f"{where}: the journal's last line is cut after byte {whole}; "
+                              f"remove what follows that byte, or the file, to go on")
     except _storage_errors() as error:
         raise _storage_failure(where, error) from None
     try:
@@ -136,23 +153,15 @@ def open_storage(where):
 
 def code_digest():
     """sha256 of the package's Python sources, so that a study is not resumed on other equations."""
-    text = hashlib.sha256()
     package = Path(__file__).resolve().parent
-    for path in sorted(package.rglob("*.py")):
-        text.update(str(path.relative_to(package)).encode())
-        text.update(b"\0")
-        text.update(path.read_bytes())
-        text.update(b"\0")
-    return text.hexdigest()
+    return tables.files_digest([(path.relative_to(package).as_posix(), path)
+                                for path in sorted(package.rglob("*.py"))])
 
 
 def start_record(spec, seed, tables_digest, batch):
     """What a study is started with, kept in its user attrs so that a resume can be held to it."""
-    text = hashlib.sha256()
-    for path in (spec.path, spec.limits):
-        text.update(Path(path).read_bytes())
-        text.update(b"\0")
-    return {"seed": int(seed), "batch": int(batch), "spec_digest": text.hexdigest(), "tables_digest": tables_digest,
+    spec_digest = tables.files_digest([("spec", spec.path), ("limits", spec.limits)])
+    return {"seed": int(seed), "batch": int(batch), "spec_digest": spec_digest, "tables_digest": tables_digest,
             "code_digest": code_digest()}
 
 
@@ -599,7 +608,7 @@ def best_choice(path):
     row = frame.loc[index]
     trial = int(numbers.loc[index, "trial"])
     choice = {}
-    for name, (kind, *arguments) in r2r.SPACE.items():
+    for name in r2r.SPACE:
         value = row[name]
         try:
             value = float(value)
@@ -607,7 +616,7 @@ def best_choice(path):
             raise SearchError(f"{path}: trial {trial} has {name} = {value!r}, not a number") from None
         if math.isnan(value):
             raise SearchError(f"{path}: trial {trial} has no value of {name}")
-        if kind == "int" or (kind == "choice" and all(isinstance(option, int) for option in arguments[0])):
+        if r2r.whole_number(name):
             if value != int(value):
                 raise SearchError(f"{path}: trial {trial} has {name} = {value:g}, not a whole number")
             value = int(value)

@@ -282,23 +282,28 @@ MISMATCH_FILE = "pelgrom.toml"  # written beside the corners by tetra_sizer.pelg
 CHUNK = 1 << 20
 
 
+def files_digest(named):
+    """sha256 over (name, path) pairs in the order given, each file's name and size ahead of its bytes."""
+    total = hashlib.sha256()
+    for name, path in named:
+        with open(path, "rb") as stream:
+            size = os.fstat(stream.fileno()).st_size
+            total.update(f"{name}\n{size}\n".encode())
+            for chunk in iter(lambda: stream.read(CHUNK), b""):
+                total.update(chunk)
+    return total.hexdigest()
+
+
 def digest(root, corner_names, devices=tuple(kits.DEVICES)):
     """sha256 over the tables of the corners, by corner name and then device name, and the
-    mismatch figures last. Each file's name and size go in ahead of its bytes."""
+    mismatch figures last."""
     root = Path(root)
     paths = [table_path(root, name, device) for name in sorted(corner_names) for device in sorted(devices)]
     paths.append(root / MISMATCH_FILE)
-    total = hashlib.sha256()
-    for path in paths:
-        try:
-            with open(path, "rb") as stream:
-                size = os.fstat(stream.fileno()).st_size
-                total.update(f"{path.relative_to(root).as_posix()}\n{size}\n".encode())
-                for chunk in iter(lambda: stream.read(CHUNK), b""):
-                    total.update(chunk)
-        except OSError as error:
-            raise TableError(f"{path}: cannot read ({error.strerror or error})") from None
-    return total.hexdigest()
+    try:
+        return files_digest([(path.relative_to(root).as_posix(), path) for path in paths])
+    except OSError as error:
+        raise TableError(f"{error.filename}: cannot read ({error.strerror or error})") from None
 
 
 # ONE CORNER

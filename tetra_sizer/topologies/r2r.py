@@ -184,6 +184,12 @@ START = {
 }
 
 
+def whole_number(name):
+    """Whether a design variable takes whole numbers only."""
+    kind, *arguments = SPACE[name]
+    return kind == "int" or (kind == "choice" and all(isinstance(option, int) for option in arguments[0]))
+
+
 def check_choice(choice):
     missing = [name for name in SPACE if name not in choice]
     unknown = [name for name in choice if name not in SPACE]
@@ -748,7 +754,7 @@ class Evaluator:
         # found on every third share first, then on the two shares between the pair around it.
         last = len(SPLIT_GRID) - 1
         first = np.arange(0, last + 1, 3)
-        middle = last // 2
+        middle = int(np.flatnonzero(first == last // 2)[0])
         coarse = solve(SPLIT_GRID[None, first])
         crossed = (coarse["difference"][:, 0] > 0) & (coarse["difference"][:, -1] < 0)
         # The search between the third shares needs the one crossing that the circuit gives
@@ -772,7 +778,7 @@ class Evaluator:
             above = {name: np.where(negative, fine[name][:, column], values) for name, values in above.items()}
             below = {name: np.where(positive, fine[name][:, column], values) for name, values in below.items()}
         # Each loop on its own, with M5 and M6 at half the floating current, for the report
-        i_mn, i_mp = coarse["i_mn"][:, middle // 3], coarse["i_mp"][:, middle // 3]
+        i_mn, i_mp = coarse["i_mn"][:, middle], coarse["i_mp"][:, middle]
 
         before, after = below["difference"], above["difference"]
         weight = np.clip(before / np.where(before - after == 0, 1, before - after), 0, 1)

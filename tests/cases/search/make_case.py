@@ -50,6 +50,7 @@ def choices(path):
     frame = pd.read_csv(path)
     found = {}
     for _, row in frame.iterrows():
+        # Spelled out here, because this runs under the package of the earlier commit too
         choice = {}
         for name, (kind, *arguments) in r2r.SPACE.items():
             integer = kind == "int" or (kind == "choice" and all(isinstance(item, int) for item in arguments[0]))
