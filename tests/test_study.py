@@ -360,6 +360,7 @@ def _record(rows):
     ([{"trial": 0, "cost": 3, "violation": 0}, {"trial": 1, "cost": 5, "violation": 0}], 0),
     ([{"trial": 1, "cost": 3, "violation": 0}, {"trial": 0, "cost": 3, "violation": 0}], 0),
     ([{"trial": 0, "cost": 15001, "violation": 0.5}, {"trial": 1, "cost": 3, "violation": 0}], 1),
+    ([{"trial": 0, "cost": 20000, "violation": 1}, {"trial": 1, "cost": 3, "violation": 0}], 1),  # at the least cost
 ])
 def test_the_replay_takes_the_feasible_trial_of_least_cost(tmp_path, rows, trial):
     path = tmp_path / "study.csv"
@@ -511,3 +512,24 @@ def test_the_workers_end_with_a_killed_search(small, tmp_path):
         for pid in workers:
             if pathlib.Path(f"/proc/{pid}").exists():
                 os.kill(pid, signal.SIGKILL)
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_a_count_one_off_the_rows_fails(tmp_path, count):
+    path = tmp_path / "study.csv"
+    text = _record([{"trial": 0, "cost": 3, "violation": 0}, {"trial": 1, "cost": 5, "violation": 0}])
+    path.write_text(text.replace("seed 1, 2 trials", f"seed 1, {count} trials", 1))
+    with pytest.raises(search.SearchError, match=f"the first line gives {count} trials and 2 are listed"):
+        search.best_choice(path)
+
+
+# The replay evaluates trial 6413 at 3461.06; its row may be off by 1e-4 of that (0.35) either way
+@pytest.mark.parametrize("cost, passes", [("3461.44", False), ("3460.68", False), ("3461.37", True),
+                                          ("3460.75", True)])
+def test_the_replay_holds_the_recorded_cost_within_its_tolerance(tmp_path, monkeypatch, capsys, cost, passes):
+    status, error, out = _replay(tmp_path, monkeypatch, capsys,
+                                 lambda text: text.replace("\n6413,3461.02,0,", f"\n6413,{cost},0,", 1))
+    if passes:
+        assert status == 0 and (out / "report.md").exists(), error
+    else:
+        assert status == 1 and f"trial 6413 records cost {cost}, and evaluated again it gives 3461.06" in error
