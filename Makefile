@@ -29,7 +29,7 @@ XSCHEM_BENCH := xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: design size replay cells venv lock tables params annotate netlist benches layout gds check-layout check-op check-prediction startup \
+.PHONY: design size replay cells venv lock tables params annotate netlist benches layout gds check-layout check-op check-prediction startup mc \
 	pytest \
 	signoff test clean \
 	need-pdk need-klayout need-tables clean-cells
@@ -105,7 +105,7 @@ replay: venv need-tables
 	@$(SIZER) size --replay
 
 # Testbenches, netlisted beside the block's schematics so that xschem finds its symbols
-TESTBENCHES := r2r_op supply loop
+TESTBENCHES := r2r_op supply loop buffer
 
 benches: venv need-pdk
 	@[[ -f build/netlist/r2r_opamp.spice ]] || $(MAKE) --no-print-directory netlist
@@ -201,6 +201,13 @@ startup: venv need-pdk
 	@[[ -f build/netlist/r2r_opamp.spice ]] || $(MAKE) --no-print-directory netlist
 	@$(VENV)/bin/python -m tetra_sizer.startup --netlist build/netlist/r2r_opamp.spice --out build/startup
 
+# Mismatch: 40 fixed-seed samples at every corner and supply, the constant-gm loop over the
+# common mode and the unity buffer's settling, on the block's netlist
+mc: venv need-pdk
+	@[[ -f build/netlist/r2r_opamp.spice ]] || $(MAKE) --no-print-directory netlist
+	@rm -rf build/mc
+	@$(VENV)/bin/python -m tetra_sizer.mcbench --netlist build/netlist/r2r_opamp.spice --out build/mc
+
 pytest: venv
 	@$(VENV)/bin/pytest -q
 
@@ -208,7 +215,7 @@ signoff:
 	@signoff run signoff/r2r_opamp.toml
 
 test:
-	@for target in cells benches tables check-layout check-op check-prediction startup pytest signoff; do \
+	@for target in cells benches tables check-layout check-op check-prediction startup mc pytest signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$target; \
 		echo "make test: $$target took $$(( $$(date +%s) - start )) s"; \

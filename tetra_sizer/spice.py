@@ -32,6 +32,7 @@ TIMEOUTS = {
     "class_ab": 30,  # 3.6 s, tests/test_class_ab.py
     "devices": 30,  # 3.6 s, the sweeps of tests/test_lookup_accuracy.py
     "miller": 10,  # 0.01 s, tests/test_poles.py
+    "mc": 150,  # 15.3 s, a tt deck of tetra_sizer.mcbench on 2 cores of the loaded machine
     "op": 40,  # 4.1 s, ff_hot at 3.3 V in tetra_sizer.opbench
     "passives": 30,  # 3.4 s, tests/test_passives.py
     "pelgrom": 300,  # 37.6 s, beside the seven corners of tetra-sizer tables

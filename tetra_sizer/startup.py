@@ -158,8 +158,9 @@ def check_netlist(path):
     raise StartupError(f"{path}: no .subckt {BLOCK}")
 
 
-def netlist_bench(folder, bench=BENCH, symbol=SYMBOL):
-    """The testbench as a plain ngspice deck, by xschem run in folder with the block's symbol beside it."""
+def netlist_bench(folder, bench=BENCH, symbol=SYMBOL, instance=INSTANCE):
+    """The testbench as a plain ngspice deck, by xschem run in folder with the block's symbol beside it.
+    The deck must hold the block's instance line as given."""
     work = Path(folder).resolve() / "xschem"
     work.mkdir(parents=True, exist_ok=True)
     for source in (bench, symbol):
@@ -174,8 +175,8 @@ def netlist_bench(folder, bench=BENCH, symbol=SYMBOL):
             raise StartupError(str(error)) from None
         path, failure = error.path, str(error)
     text = path.read_text()
-    if INSTANCE not in text.splitlines():
-        raise StartupError(f"{path}: no line '{INSTANCE}', so the block is not wired as a buffer")
+    if instance not in text.splitlines():
+        raise StartupError(f"{path}: no line '{instance}', so the block is not wired as a buffer")
     if failure:
         raise StartupError(failure)
     return text

@@ -259,6 +259,31 @@ TESTBENCHES = {
              '.endc"', {}),
         ],
     },
+    # Mismatch bench, run by tetra_sizer/mcbench.py. Every instance of the block draws its own
+    # mismatch, so the servo and the buffer share one instance: eshift holds inn at
+    # out + (inp - mid), the servo of r2r_op, and the runner sets its gain to zero for the
+    # transient, which leaves inn on out.
+    "buffer": {
+        "about": "Mismatch bench of r2r_opamp. With eshift at gain 1 the output is held at mid-supply and "
+                 "vstep sets the input common mode; at gain 0 the block is a unity buffer driven through "
+                 "1 kOhm by the step of vstep from \\{vfrom\\} to \\{vto\\} at \\{tstep\\}. "
+                 "ibias = \\{ibias\\} from an ideal source out of vdd, \\{cload\\} on out. The runner "
+                 "(tetra_sizer/mcbench.py) sets the corner, supply and gain with option and alter.",
+        "instances": [
+            ("x1", "r2r_opamp.sym", "", {"inp": "inp", "inn": "inn", "ibias": "ibias", "vdd": "vdd", "vss": "vss",
+                                         "out": "out"}),
+            ("vvdd", "devices/vsource.sym", "value=\\{vdd\\}", {"p": "vdd", "m": "0"}),
+            ("vvss", "devices/vsource.sym", "value=0", {"p": "vss", "m": "0"}),
+            ("vstep", "devices/vsource.sym",
+             'value="dc \\{vfrom\\} pwl(0 \\{vfrom\\} \\{tstep\\} \\{vfrom\\} \\{tstep+trise\\} \\{vto\\})"',
+             {"p": "src", "m": "0"}),
+            ("rin", "devices/res.sym", "value=1k", {"p": "src", "m": "inp"}),
+            ("vmid", "devices/vsource.sym", "value=\\{vdd/2\\}", {"p": "mid", "m": "0"}),
+            ("ibias", "devices/isource.sym", "value=\\{ibias\\}", {"p": "vdd", "m": "ibias"}),
+            ("eshift", "devices/vcvs.sym", "value=1", {"p": "inn", "m": "out", "cp": "inp", "cm": "mid"}),
+            ("cload", "devices/capa.sym", "value=\\{cload\\}", {"p": "out", "m": "0"}),
+        ],
+    },
 }
 
 

@@ -15,7 +15,7 @@ make test
 
 The Makefile needs two variables. `PDK_ROOT` names the folder that holds `sky130A`, and `PYTHON_EXE` a python3 with the `klayout` module. Each defaults to the machine's own (`/opt/pdk` and `/opt/eda/bin/python3`) where that exists, and a target that needs one stops with a line naming it when it is missing.
 
-`make design` installs the Python environment in `.venv` on first use and builds the device tables if there are none or if `spec/corners.toml` or the table generator is newer than them. It then replays the committed study (`design/r2r_opamp/study.csv`) into the sizing and its report, annotates the schematics, builds the cells and the testbenches, and runs the operating-point bench, the prediction check and the start-up bench on them. `make size` runs the search itself in place of the replay, and then annotates the schematics and builds the cells from the new sizing. With the tables built, `make size` took 6 min 5 s on 8 cores and 21 min 29 s on 2 cores of this machine (the whole target, from fresh clones of commits 641fbfc and 3839737), and both wrote the same study. `make cells` clears the earlier netlists and layouts, and builds them again (`build/netlist/`, `build/gds/`) from the sizing file, so a sizing that is rejected leaves no views behind. `make test` builds the cells, the testbenches and the device tables, runs the layout checks, the block's operating-point bench, the prediction check, the start-up bench and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. pytest reads the tables that `make tables` wrote, and a missing table fails its tests. `.ci/run` does the same on a fresh clone, installing what it needs.
+`make design` installs the Python environment in `.venv` on first use and builds the device tables if there are none or if `spec/corners.toml` or the table generator is newer than them. It then replays the committed study (`design/r2r_opamp/study.csv`) into the sizing and its report, annotates the schematics, builds the cells and the testbenches, and runs the operating-point bench, the prediction check and the start-up bench on them. `make size` runs the search itself in place of the replay, and then annotates the schematics and builds the cells from the new sizing. With the tables built, `make size` took 6 min 5 s on 8 cores and 21 min 29 s on 2 cores of this machine (the whole target, from fresh clones of commits 641fbfc and 3839737), and both wrote the same study. `make cells` clears the earlier netlists and layouts, and builds them again (`build/netlist/`, `build/gds/`) from the sizing file, so a sizing that is rejected leaves no views behind. `make test` builds the cells, the testbenches and the device tables, runs the layout checks, the block's operating-point bench, the prediction check, the start-up bench, the mismatch bench and pytest, and then runs `signoff run signoff/r2r_opamp.toml` whole. pytest reads the tables that `make tables` wrote, and a missing table fails its tests. `.ci/run` does the same on a fresh clone, installing what it needs.
 
 Every Python package the project imports (numpy, scipy, optuna, pandas, jinja2, tqdm, pytest) comes from PyPI, so none has a stand-in.
 
@@ -48,9 +48,10 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 | `check-op` | the block's operating point at every common-mode step, corner and supply, against the invariants |
 | `check-prediction` | the tool's GBW and output pole against ngspice at tt and 3.3 V, written into the sizing report |
 | `startup` | the block's start-up from ibias = 0 at every corner and supply |
+| `mc` | 40 fixed-seed mismatch samples of the block at every corner and supply: the constant-gm loop over the common mode and the unity buffer's settling |
 | `layout` | draws every cell into `build/gds/`, or leaves none when the sizing can't be drawn |
 | `check-layout` | runs `scripts/check_layout.py` and, on a flat Magic extraction, `scripts/pair_coupling.py` on every built cell |
-| `test` | `cells`, `benches`, `tables`, `check-layout`, `check-op`, `check-prediction`, `startup`, pytest and `signoff run`, with the time of each |
+| `test` | `cells`, `benches`, `tables`, `check-layout`, `check-op`, `check-prediction`, `startup`, `mc`, pytest and `signoff run`, with the time of each |
 | `lock` | copies the locked specification files from `../shared/lock` (developer checkouts only) |
 
 ## Device tables
@@ -255,6 +256,7 @@ The inp device of each pair drives side 2, which carries the class-AB stage, so 
 | `benches/supply.sch` | signoff (`make benches` netlists it) | the buffer at mid-supply, 10 pF, no resistive load, ibias from vdd | `iq_ua`, the vdd current with the bias reference |
 | `benches/loop.sch` | signoff, with `tetra_sizer/loop.py` as its post script | the buffer with the output held at mid-supply as in `r2r_op.sch`, and a 1 V AC source in series between the output and the level shift's input, which draws no current, so T = -v(out)/v(fb); vcm stepped through the loop bench's list with alter in one run | `gain_db`, `ugf_mhz` and `pm_deg` at every step, `gbw_spread_pct` over the VDD/20 steps, and the least of each with its step |
 | `benches/startup.sch` | `make startup` | the buffer at mid-supply with ibias stepped from 0 to 5 uA after 1 us, 8 us with 1 ns steps | the supply current with ibias at zero, and the operating point and the last 2 us of the loop and output currents |
+| `benches/buffer.sch` | `make mc` | one instance of the block, held at mid-supply by the level shift of `r2r_op.sch` at gain 1 or a unity buffer at gain 0, inp driven through 1 kOhm from a source stepped from 1.95 V to 2.00 V, 10 pF and ibias from vdd | a table of the DC sweep (supply currents, out, the nulling nodes, MC5, MC6, MC11 and the IB source M7) and one of the transient (supply currents, out and the nulling nodes) at every condition |
 
 `make check-op` (`tetra_sizer/opbench.py`) runs every corner and both supplies in their own folders and reads back each step of the loop bench's list (VDD/20 steps and 25 mV steps from 0.4 V to VDD - 0.6 V). A step whose vdd and vss currents differ by more than 0.5% is a false operating point and fails the run. It holds the steps to two invariants of `tetra_sizer/invariants.py`, each failure naming the device, step, corner and supply:
 
@@ -268,6 +270,15 @@ The loop bench's post script fails the run when the steps are not exactly the lo
 `make check-prediction` (`tetra_sizer/confirm.py`) compares the tool's GBW and p2 for the committed sizing with ngspice at tt, 3.3 V, mid-supply and the VDD step, and fails past 25% on either. GBW is f |T| a decade below the UGF of the loop bench's gain. It runs at cload and at twice cload. ngspice's .pz fails on the block (design review, P1), so the output pole is the pole that falls most with the load in fits of 20 to 32 poles to the loop gain at the load and at 1.1 times it, and every fit order must find it within 2%. There p2 and the nulling pole p3 have met as a complex pair, so the simulated p2 is the pair's |p|^2 over the predicted p3 (design review, L1). The result goes into `design/r2r_opamp/report.md`, section Prediction against ngspice, with the predicted and simulated UGF and PM beside it.
 
 `make startup` (`tetra_sizer/startup.py`) passes when the vdd current with ibias at zero is under 1 uA, the supply, Mn, Mp and both tail currents over the last 2 us lie within 2% of the operating point at 5 uA, the loop's devices MC1, MC4 and MC5 carry more than 0.1 uA at the operating point and more than 10% of it at the end, and Mn and Mp carry the same current within 1% at the operating point.
+
+`make mc` (`tetra_sizer/mcbench.py`) runs 40 samples of the kit's mismatch models at every corner and supply of the limits file, sample k with `.option seed=1+k` and the `_mm` section of the combined library. Every instance of the block draws its own mismatch, so a deck holds one instance, one sample and one process, 120 decks in all. Loading the models takes about 5 s, so a deck reaches the other temperatures of its process with `option temp` and both supplies with `alter`, which keep the draw. At each condition the deck runs `benches/buffer.sch` twice:
+
+- a DC sweep with the output held at mid-supply, read at common-mode steps of 0.25 V from 0 V to VDD, VDD included
+- a transient of 2 us with the level shift's gain at zero, so the block is a unity buffer, and the input source stepped from 1.95 V to 2.00 V at 0.2 us
+
+A sample passes a condition when MC5 stays under IB (the current of the class-AB stage's IB source M7) at every step and the buffer settles. It has settled when its output moves by less than 2 mV peak to peak over the last 1 us and stays within 20 mV of 2.00 V. Every step and the start of the transient must be a true operating point, with vdd and vss currents within 0.5% and out and the nulling nodes rn and rp within 50 mV of the rails, and a step that is not stops the run with one line naming the seed, corner, supply and step. A runaway or a buffer that does not settle passes only while `signoff/pending` holds the row `tetra:mc:constant_gm_runaway`, and once nothing fails the run says that the row can go. The figures of every sample and condition are printed and written to `build/mc/samples.csv`, and the table of the conditions below to `build/mc/summary.md`.
+
+`tests/test_mcbench.py` holds the switch share, MC5, IB and the supply current of the DC sweep to `tetra_sizer/opbench.py` within 0.5% at tt_hot and 2.5 V on the nominal models, a condition that the deck reaches by `option temp` and `alter` after tt and 3.3 V. It holds the transient's peak-to-peak, output range and mean supply current to ngspice's `meas` on the same run. It runs seeds 1 and 2 at tt and 3.3 V, and in each the servo's offset at the 2.00 V step and the settled buffer's agree within 0.1 mV, while the two seeds differ by more than 0.5 mV, so the DC sweep and the transient see one chip. A seed run again in a deck of its own gives the same figures.
 
 ### Figures of the block
 
@@ -304,6 +315,31 @@ The least loop figures over the steps, each with its step, from the loop bench i
 | ss_hot | 98.5 at 0.000 V | 5.81 at 2.400 V | 41.0 at 2.275 V | 98.1 at 0.000 V | 5.46 at 1.600 V | 38.7 at 1.475 V | 44.7 |
 | ff_cold | 108.2 at 3.300 V | 8.94 at 2.100 V | 41.0 at 3.300 V | 106.8 at 2.500 V | 8.19 at 1.300 V | 34.3 at 2.500 V | 43.0 |
 | ff_hot | 91.1 at 0.000 V | 5.92 at 2.500 V | 42.9 at 2.400 V | 90.6 at 0.000 V | 5.60 at 1.700 V | 40.4 at 1.575 V | 45.8 |
+
+The mismatch figures, from `make mc` on the committed sizing (trial 6413), seeds 1 to 40:
+
+| corner | supply | samples | largest share | largest MC5 / IB | settled | failing seeds |
+|---|---|---|---|---|---|---|
+| tt | 3.3 V | 40 | 0.990 (seed 8) | 0.622 (seed 8) | 40 | none |
+| tt | 2.5 V | 40 | 1.000 (seed 8) | 2.966 (seed 8) | 40 | 8 |
+| tt_cold | 3.3 V | 40 | 1.000 (seed 8) | 3.732 (seed 8) | 40 | 8 |
+| tt_cold | 2.5 V | 40 | 1.000 (seed 8) | 16.380 (seed 8) | 38 | 8, 13, 14, 24 |
+| tt_hot | 3.3 V | 40 | 0.960 (seed 8) | 0.414 (seed 8) | 40 | none |
+| tt_hot | 2.5 V | 40 | 0.981 (seed 8) | 0.513 (seed 8) | 40 | none |
+| ss_cold | 3.3 V | 40 | 1.000 (seed 8) | 4.744 (seed 8) | 40 | 8 |
+| ss_cold | 2.5 V | 40 | 1.000 (seed 8) | 16.796 (seed 8) | 38 | 8, 13, 14, 24, 26 |
+| ss_hot | 3.3 V | 40 | 0.963 (seed 8) | 0.417 (seed 8) | 40 | none |
+| ss_hot | 2.5 V | 40 | 0.984 (seed 8) | 0.533 (seed 8) | 40 | none |
+| ff_cold | 3.3 V | 40 | 1.000 (seed 8) | 2.896 (seed 8) | 40 | 8 |
+| ff_cold | 2.5 V | 40 | 1.000 (seed 8) | 14.105 (seed 8) | 38 | 8, 24 |
+| ff_hot | 3.3 V | 40 | 0.958 (seed 8) | 0.411 (seed 8) | 40 | none |
+| ff_hot | 2.5 V | 40 | 0.978 (seed 8) | 0.498 (seed 8) | 40 | none |
+
+- MC5 reaches IB in 15 of the 560 samples and conditions, all at -40 C but one (seed 8 at tt and 2.5 V). At ss_cold and 2.5 V it does so in five samples (seeds 8, 13, 14, 24 and 26), from the 1.5 V step up (1.25 V for seed 8), and runs at 1.17 to 16.8 times IB, up to 715 uA. `signoff/pending` lists the runaway.
+- Seeds 8 and 24 also oscillate as buffers on 2.5 V at all three cold corners, by 367 to 877 mV peak to peak at 51 to 60 MHz (counted from the run's transient tables). The other 554 buffers settle within 0.05 mV peak to peak, with their outputs from 1.9947 V to 2.0084 V.
+- Without the runaway the switch takes up to 0.997 of the 4 Iref sink (seed 13, ff_cold, 2.5 V), against 0.935 on the nominal models (`make check-op`).
+- Over every sample and condition that settles without a runaway, the servo's offset at 2.00 V and the buffer's agree within 0.05 mV, while the buffers' offsets spread from -8.4 to +5.3 mV.
+- `make mc` took 7 min 46 s on 2 cores (`taskset -c 0,1`) and 4 min 47 s on 4 (`taskset -c 0-3`), with other work on the machine, and 9 min 31 s in an earlier run on 2 cores under a heavier load. All three printed the same figures. Loading the models takes about 5 s of the 7 to 15 s of a deck, which over the 120 decks is about 5 minutes of the run on 2 cores.
 
 ## Input-pair cells
 
