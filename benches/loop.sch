@@ -80,8 +80,16 @@ while (coarse_k le 20) or (fine_k le fine_end)
   end
   let coarse_k = coarse_k + take_coarse
   let fine_k = fine_k + take_fine
+  * Each step starts afresh. Where source stepping fails, ngspice keeps a point whose vdd and
+  * vss currents part by several percent, and dynamic gmin stepping is tried once (R13)
+  reset
   alter vcm dc = $&step_v
   op
+  if abs(vvdd#branch + vvss#branch) gt 0.005 * abs(vvdd#branch)
+    option gminsteps=1
+    op
+    option gminsteps=0
+  end
   write loop_op.raw
   ac dec 10 0.1 1e9
   write loop_ac.raw v(out) v(fb)

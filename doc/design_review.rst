@@ -19,6 +19,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
 - M1 to M4 came from one fresh review of the circuit that the sizing equations assume, with ngspice operating points of the square-root loop and of the class-AB stage, and a nodal model of the output stage. M6 to M10 came from a second fresh review of the summing circuit and control loop as changed for M1 and M3, with ngspice operating points of the loop and of side 1.
 - M5 was found by the search and by two smaller searches over the class-AB loops alone. M11 was found by the first ngspice operating point of the drawn class-AB cell.
 - P1 was found by the first run of ``make check-prediction``.
+- R17 is a finding of Design review of the plan, section Findings on the block at transistor level, first shown on the committed sizing by ``make mc``.
 - T4 to T6 and K4 came from a review of the project's own checks on the commit that closed the block at transistor level, and are listed in Design review of the plan, section Findings on the block at transistor level. Each case was run on a copy that carried the fault.
 - T7 is the same review's finding on the search. T8 to T15 came from one fresh review of the stored search and the evaluation in arrays, which ran 240 trials of the committed study through the evaluation of the commit before and the new one, and stopped, killed, cut and edited small searches of 16 to 64 trials.
 - L1 to L7 came from one fresh review of the loop bench and the prediction check, with ngspice runs of the bench at 40 points a decade, a Tian probe of the unity buffer at three steps, load sweeps of 5 to 40 pF through the pole fit and fits of 12 to 32 poles.
@@ -88,6 +89,11 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - blocks gbw_spread, tightens pm at the top steps
      - The tool solves each pair at its own body bias at every step and weighs, in the search's cost, any miss of the NMOS pair alone at the VDD step against the PMOS pair alone at the 0 V step past the spec file's ``pair_balance`` (10%) at tt on both supplies, with the NMOS length, width and units as levers as well as the PMOS ones. It is weighed, not required, because the NMOS pair's body bias at the VDD step is 0.8 V higher on 3.3 V than on 2.5 V, and the best trial of a search that required it still missed by 17% on one supply.
      - Both sides of the balance limit, and a table whose NMOS curves are moved one VSB step up raising the NMOS pair's gm at the VDD step (``tests/test_r2r.py``).
+   * - R17
+     - Under mismatch at ss -40 C and 2.5 V the switch took the whole sink in 5 of 40 samples, so MC5 ran away.
+     - serious
+     - MC1 on the tail's reference diode, and the switch held 4.5 sigmas under the sink.
+     - ``make mc``, ``make check-op``.
    * - S1
      - At ff 125 C the NMOS half-gm point falls at 0.78 V, below the fine steps that start at 0.8 V, and the PMOS band runs 0.19 V past their end at VDD - 0.9 V. Gaps of 165 mV (3.3 V) and 125 mV (2.5 V) are left across both bands, where a UGF or PM dip passes unseen.
      - UGF or PM limit broken between steps while every row passes
@@ -252,7 +258,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - The Iref source of the square-root stack sat at 0.22 V VSD at ss -40 C and 2.5 V and gave 7.20 uA (-4%), so the switch reached 0.907 of the real 4 Iref sink, over the 0.90 limit, while the equations gave 0.872. The copies into the bias cell missed by up to 5.5%.
      - serious
      - The equations take the stack's Iref source and the summing sources' reference at their own VSD, mirrored from diodes of their density, as M11 does for IB.
-     - The search's switch_share check at every corner and supply. ``make check-op`` prints the schematic's share: on trial 6413 it reaches 0.935 at ss -40 C and 2.5 V against 0.90 in the equations, so the 4 Iref sink's and the PMOS tail's own output conductance still part them. Not covered yet: the Monte Carlo run of the loop at the VDD step (tetra:bench:mc_40).
+     - The search's switch_share check at every corner and supply, with the sink at the VDS of node x. ``make check-op`` holds the schematic's share to 0.90: on trial 6553 it reaches 0.876 at ss -40 C and 2.5 V against 0.878 in the equations. ``make mc`` runs the loop under mismatch (R17).
    * - B4
      - The PMOS cascode bias diode of 1 x 1 um sat 49 mV under the tables' VSG in ngspice at tt, so the summing mirror held 59 to 91 mV above VDSAT against 150 mV designed.
      - serious
@@ -306,8 +312,8 @@ Every finding gives the case that fails, its severity, the fix now in the design
    * - B14
      - The NMOS cascode bias diode can't reach 3 um at any length of the tables and falls back to 1.5 um at L = 8 um. Its VGS sat 32 to 47 mV above the tables, so the side-2 NMOS cascode held 123.5 mV against 156 mV predicted (ff 125 C, 3.3 V, VDD step).
      - minor (above 100 mV)
-     - None yet: a longer diode of units in series, or more current in it.
-     - ``make check-op``.
+     - The cascode bias diodes run at Iref, and a trial that needs one narrower than 4.5 um at L = 8 um is not sized (an NMOS diode of 4.5 um sat 3 mV above the tables at tt). The equations take each diode's feed at its own VDS, and the tables take the drain's impact-ionisation current, which adds about 5% at ff.
+     - ``make check-op``. ``tests/test_r2r.py`` holds the equations' cascode gates to the drawn bias cell within 10 mV at tt and ff 125 C on 3.3 V, and ``tests/test_tables.py`` the tables' drain current to ngspice's at ff.
    * - B15
      - The tail rule of B7 judges a tail only where its own pair carries 95% of its rail current, so a tail in triode all through the middle of the common mode at 3.3 V would go unjudged. Neither sizing has one: the NMOS tail leaves saturation only at turn-on, at 12% of its rail current or less.
      - minor
@@ -316,8 +322,8 @@ Every finding gives the case that fails, its severity, the fix now in the design
    * - B16
      - The bias cell's copies run at other VDS than their diodes. MB2 and MB3 read 1.5% high and push the summing sources' reference to +5.1% and the stack's Iref to +3.0% at ff 125 C, 3.3 V, and the stack's Iref to -4.4% at ss -40 C, 2.5 V.
      - minor
-     - None yet: MB2 and MB3 at their own VDS in the current solve.
-     - ``make check-op`` prints the switch share (0.935 at most, B3).
+     - None yet for the summing sources' reference: MB2 and MB3 at their own VDS in the current solve. The stack's Iref now shares the PMOS tail's reference (R17), so MB3 moves the tail and the sink alike.
+     - ``make check-op`` holds the switch share to 0.90 (B3).
    * - B17
      - Checked and found sound: the transcapacitance of B10 is within 0.38 to 0.43 of Cgs in ngspice on both pairs and the mirror; removing the shifter moved the systematic offset by 0.055 mV or less and left MS5 and MS3 over 520 mV; nothing meant to be saturated was in triode at ss -40 C, 2.5 V or ff 125 C, 3.3 V (least 103.6 mV on the IB sink).
      - none

@@ -15,7 +15,7 @@ def point(gbw=20.0, pole=30.0, damping=1.0):
 
 # AGREEMENT
 
-@pytest.mark.parametrize("share, fails", [(0.24, False), (0.26, True), (-0.24, False), (-0.26, True)])
+@pytest.mark.parametrize("share, fails", [(0.14, False), (0.16, True), (-0.14, False), (-0.16, True)])
 @pytest.mark.parametrize("figure", ["GBW", "p2"])
 def test_each_figure_just_inside_and_past_the_limit_on_each_side(figure, share, fails):
     found = point(gbw=20.0 * (1 + share)) if figure == "GBW" else point(pole=30.0 * (1 + share))
@@ -29,7 +29,7 @@ def test_a_factor_of_two_fails_both_ways():
     assert len(confirm.agreement([point(gbw=40.0, pole=15.0)])) == 2
 
 
-@pytest.mark.parametrize("share, fails", [(0.24, False), (0.26, True), (-0.24, False), (-0.26, True)])
+@pytest.mark.parametrize("share, fails", [(0.14, False), (0.16, True), (-0.14, False), (-0.16, True)])
 def test_a_pair_is_held_to_the_product_of_p2_and_p3(share, fails):
     # The roots of a pair multiply to p2 p3, so p2 off by a share moves |p| by its square root
     found = point(pole=math.sqrt(30.0 * 40.0 * (1 + share)), damping=0.7)
@@ -138,6 +138,17 @@ def test_a_failed_pole_zero_analysis_is_named():
                        for number in range(1, 7))
     assert "3 times" in confirm.pz_failure(repeated)
     assert "could not be read" in confirm.pz_failure("no poles here\n")
+
+
+@pytest.mark.parametrize("low, failed", [(4, False), (5, True)])
+def test_poles_crowding_under_a_kilohertz_just_past_their_count(low, failed):
+    # Distinct poles, low of them under 1 kHz (6283 rad/s) and two above
+    values = [-100.0 * (number + 1) for number in range(low)] + [-1.2e6, -3.4e7]
+    text = "".join(f"pole({number}) = {value:.6e},0.000000e+00\n" for number, value in enumerate(values, start=1))
+    found = confirm.pz_failure(text)
+    assert (found is not None) == failed
+    if failed:
+        assert found.startswith(f"it printed {low} poles under 1000 Hz")
 
 
 def test_a_usable_pole_zero_result_is_not_a_failure():

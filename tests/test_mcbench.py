@@ -258,11 +258,11 @@ def test_a_failure_passes_only_while_its_row_is_listed(row_listed, status):
     assert ("listed under tetra:mc:constant_gm_runaway" in lines[0]) == row_listed
 
 
-@pytest.mark.parametrize("row_listed", [True, False])
-def test_nothing_failing_passes_and_names_the_row(row_listed):
-    lines, status = mcbench.verdict([sample()], row_listed)
-    assert status == 0
-    assert any("can leave signoff/pending" in line for line in lines) == row_listed
+@pytest.mark.parametrize("row_listed, status", [(True, 1), (False, 0)])
+def test_nothing_failing_passes_only_once_the_row_has_left(row_listed, status):
+    lines, found = mcbench.verdict([sample()], row_listed)
+    assert found == status
+    assert any("must leave signoff/pending" in line for line in lines) == row_listed
 
 
 def test_each_failing_sample_is_named_by_seed():
@@ -443,3 +443,29 @@ def test_a_seed_draws_the_same_chip_again(draws):
     first, again, second = draws
     assert dataclasses.asdict(again) == dataclasses.asdict(first)
     assert second.share != first.share
+
+
+# SPREAD OF THE SWITCH SHARE AGAINST THE EQUATIONS
+
+def _shared(shares, condition=TT):
+    from dataclasses import replace
+    return [replace(sample(condition=condition), share=share, seed=number + 1) for number, share in enumerate(shares)]
+
+
+def test_the_spread_is_the_relative_deviation_of_the_shares():
+    # 0.88 and 0.92: a standard deviation of 0.02 sqrt(2) about a mean of 0.90
+    assert mcbench.spread(_shared([0.88, 0.92]), "tt", 3.3) == pytest.approx(0.02 * 2 ** 0.5 / 0.90)
+
+
+def test_a_spread_without_samples_at_the_condition_fails():
+    with pytest.raises(mcbench.McError, match="1 samples at tt 3.3 V"):
+        mcbench.spread(_shared([0.9]), "tt", 3.3)
+    with pytest.raises(mcbench.McError, match="0 samples at ss_cold 2.5 V"):
+        mcbench.spread(_shared([0.88, 0.92]), "ss_cold", 2.5)
+
+
+@pytest.mark.parametrize("predicted, status", [(0.0149, 0), (0.0151, 1), (0.0067, 0), (0.0066, 1)])
+def test_the_predicted_spread_just_past_a_factor_of_one_and_a_half_either_way(predicted, status):
+    line, found = mcbench.spread_verdict(0.01, predicted, "ss_cold", 2.5)
+    assert found == status
+    assert line.startswith("mc: switch share at ss_cold 2.5 V spreads 1.00% over the samples")

@@ -195,7 +195,28 @@ def test_the_summary_gives_the_largest_switch_share(found):
     rows = rails(found, middle={"x1.xgm.xmc6": (30e-6, 0.5)}, high={"x1.xgm.xmc6": (28e-6, 0.5)})
     steps = opbench.read(table(found, rows), found, [0.0, 1.65, 3.3])
     # 26 uA of the switch into a 28 uA sink at VDD, against 10 into 30 at mid-supply
-    assert opbench.summary({("tt", 3.3): steps})[0].endswith("switch up to 0.929 of the 4 Iref sink")
+    assert opbench.summary({("tt", 3.3): steps})[0].endswith("switch up to 0.929 of the sink")
+
+
+@pytest.mark.parametrize("sink, failed", [(26e-6 / 0.8999, False), (26e-6 / 0.9001, True)])
+def test_the_switch_share_just_past_its_limit_on_each_side(found, sink, failed):
+    rows = rails(found, middle={"x1.xgm.xmc6": (30e-6, 0.5)}, high={"x1.xgm.xmc6": (sink, 0.5)})
+    steps = opbench.read(table(found, rows), found, [0.0, 1.65, 3.3])
+    failures = opbench.switch_share({("tt", 3.3): steps}, 0.90)
+    assert bool(failures) is failed
+    if failed:
+        assert failures[0] == "switch at tt, 3.3 V, common mode 3.300 V: 0.900 of the sink, over 0.9"
+
+
+@pytest.mark.parametrize("first, second", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_the_largest_switch_share_leads_in_either_order(found, first, second):
+    runs = {}
+    for name, sink in ((first, 27e-6), (second, 26.5e-6)):
+        rows = rails(found, middle={"x1.xgm.xmc6": (30e-6, 0.5)}, high={"x1.xgm.xmc6": (sink, 0.5)})
+        runs[(name, 3.3)] = opbench.read(table(found, rows), found, [0.0, 1.65, 3.3])
+    failures = opbench.switch_share(runs, 0.90)
+    assert [failure.condition[0] for failure in failures] == [second, first]
+    assert failures[0].figure == pytest.approx(26 / 26.5)
 
 
 def test_one_step_is_not_enough(found):
@@ -469,7 +490,7 @@ def _condition_run(body, name, vdd, folder):
     design = sizing.design(ROOT / "design" / "r2r_opamp" / "sizing.toml")
     devices = opbench.devices(body)
     _, _, steps = opbench._run((body, kit.find(), corner, vdd, design, devices, r2r.steps(vdd)[0], folder))
-    failures = opbench.check(devices, {(name, vdd): steps}, {}, design)
+    failures = opbench.check(devices, {(name, vdd): steps}, {}, design, spec.design["switch_share_max"])
     conditions = [(corner.name, supply) for corner in spec.corners for supply in spec.supplies]
     return opbench.verdict(failures, opbench.pending_invariants(ROOT / "signoff" / "pending", conditions))
 

@@ -4,7 +4,8 @@ import pathlib
 import numpy as np
 import pytest
 
-from tetra_sizer import kit, pelgrom, tables
+from tetra_sizer import kit, pelgrom, search, spice, tables
+from tetra_sizer import spec as specs
 from tetra_sizer.lookup import Lookup, OutsideTable
 from tetra_sizer.topologies import r2r
 
@@ -180,27 +181,41 @@ def test_offset_against_the_pelgrom_sum_with_mirror_weighting(start):
 # DESIGN CHECKS OF THE SEARCH
 
 class _Spec:
-    design = {"pair_balance": 0.10, "switch_share_max": 0.90}
+    design = {"pair_balance": 0.10, "switch_share_max": 0.90, "switch_sigmas": 4.5}
 
 
-def _checks(share, ratio):
+def _checks(share, ratio, sigma=0.01, shares=None, sigmas=None):
     sizing = r2r.Sizing(groups={}, iref=5e-6, ib=20e-6, n=4, cc=2e-12, rz=4e3, v_extra=0.3, i_cascode=5e-6,
                         i_source=20e-6, ibias=5e-6)
-    found = {"i_switch": np.array([0.0, share * 20e-6]), "gm_n": np.array([1.0, ratio]),
-             "gm_p": np.array([1.0, 1.0])}
+    found = {"switch_share": np.array(shares or [0.0, share]), "switch_sigma": np.array(sigmas or [0.05, sigma]),
+             "gm_n": np.array([1.0, ratio]), "gm_p": np.array([1.0, 1.0])}
     checks = []
     r2r._design_checks(sizing, _Spec, {("tt", 3.3): found}, checks)
-    return {check.name: check.shortfall for check in checks}
+    return {check.name: check for check in checks}
 
 
 def test_switch_share_just_past_its_limit_on_each_side():
-    assert _checks(0.899, 1.0)["switch_share"] == 0
-    assert _checks(0.901, 1.0)["switch_share"] > 0
+    assert _checks(0.899, 1.0)["switch_share"].shortfall == 0
+    assert _checks(0.901, 1.0)["switch_share"].shortfall > 0
+
+
+@pytest.mark.parametrize("sigma, met", [(0.0246, True), (0.0248, False)])
+def test_switch_margin_in_sigmas_just_past_its_limit_on_each_side(sigma, met):
+    """At a share of 0.9 the sink is 0.1 / 0.9 above the switch current, 4.5 sigmas of 2.469%."""
+    assert (_checks(0.9, 1.0, sigma)["switch_sigmas"].shortfall == 0) == met
+
+
+@pytest.mark.parametrize("shares, sigmas", [([0.6, 0.9], [0.05, 0.01]), ([0.9, 0.6], [0.01, 0.05])])
+def test_the_margin_is_taken_at_the_largest_share_in_either_order(shares, sigmas):
+    """The margin is read where the share is largest, with the sigma of that step."""
+    checks = _checks(None, 1.0, shares=shares, sigmas=sigmas)
+    assert checks["switch_share"].value == 0.9
+    assert checks["switch_sigmas"].value == pytest.approx(0.1 / 0.9 / 0.01)
 
 
 @pytest.mark.parametrize("ratio, met", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
 def test_pair_balance_just_past_its_limit_on_each_side(ratio, met):
-    assert (_checks(0.5, ratio)["pair_balance"] == 0) == met
+    assert (_checks(0.5, ratio)["pair_balance"].shortfall == 0) == met
 
 
 def test_the_class_ab_current_stays_at_ib_over_the_common_mode(start):
@@ -239,3 +254,37 @@ def test_a_choice_without_a_variable_fails():
     del choice["rz_kohm"]
     with pytest.raises(r2r.DesignError, match="rz_kohm"):
         r2r.check_choice(choice)
+
+
+# CASCODE BIAS AGAINST NGSPICE
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+def test_the_cascode_gates_against_the_drawn_bias_cell(corner, tmp_path):
+    """The cascode bias diodes take what their feeds give at their own VDS. On the committed sizing the
+    NMOS gate comes within 5 mV of ngspice at tt and ff 125 C on 3.3 V, and with the feed held at
+    i_cascode it would read 12 and 14 mV low."""
+    netlist = ROOT / "build" / "netlist" / "r2r_opamp.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; make cells builds it")
+    spec = specs.load(ROOT / "spec" / "r2r_opamp.toml")
+    chosen = next(found for found in spec.corners if found.name == corner)
+    _, choice, _, _ = search.best_choice(ROOT / "design" / "r2r_opamp" / "study.csv")
+    sizing = r2r.size(choice, str(BUILT), 5e-6)
+    evaluator = r2r.Evaluator(sizing, str(BUILT), search.avt(BUILT))
+    evaluator._place([r2r.Condition(corner=corner, vdd=3.3, cload=10e-12, temp=chosen.temp)], [1])
+    predicted = {"ncas": float(evaluator._cascode_bias("n")[0]), "pcas": 3.3 - float(evaluator._cascode_bias("p")[0])}
+
+    deck = "\n".join([
+        f"r2r_bias cascode gates, {corner}",
+        kit.find().lib_line(chosen.process),
+        f".temp {chosen.temp:g}",
+        f".include {netlist}",
+        "x1 ibias vdd 0 pb_source pb_tail pcas ncas nsource r2r_bias",
+        "vvdd vdd 0 3.3",
+        "ibias vdd ibias 5u",
+        ".control", "op", "let ncas = v(ncas)", "let pcas = v(pcas)", f"print ncas > {spice.RESULTS}",
+        f"print pcas >> {spice.RESULTS}", ".endc", ".end",
+    ]) + "\n"
+    simulated = spice.run(deck, tmp_path / "run", expect=("ncas", "pcas"), name="op")
+    for net in ("ncas", "pcas"):
+        assert predicted[net] == pytest.approx(simulated[net], abs=0.010), net

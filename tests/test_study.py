@@ -368,6 +368,41 @@ def test_the_replay_takes_the_feasible_trial_of_least_cost(tmp_path, rows, trial
     assert search.best_choice(path)[:2] == (trial, r2r.START)
 
 
+THREE = [{"trial": 0, "cost": 5, "violation": 0}, {"trial": 1, "cost": 3, "violation": 0},
+         {"trial": 2, "cost": 20000, "violation": 1}]
+
+
+@pytest.mark.parametrize("rejected, trial", [([], 1), ([1], 0), ([0], 1), ([1, 0], None)])
+def test_the_replay_leaves_out_the_trials_that_ngspice_rejected(tmp_path, rejected, trial):
+    path = tmp_path / "study.csv"
+    path.write_text(_record(THREE))
+    if rejected:
+        (tmp_path / search.REJECTED).write_text("".join(f'[[rejected]]\ntrial = {number}\nreason = "make check-op"\n'
+                                                        for number in rejected))
+    if trial is None:
+        with pytest.raises(search.SearchError, match="no feasible trial that ngspice did not reject"):
+            search.best_choice(path)
+    else:
+        assert search.best_choice(path)[0] == trial
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[rejected]]\ntrial = 1\n', "entry 1 needs a trial number and a reason"),
+    ('[[rejected]]\ntrial = 1\nreason = " "\n', "entry 1 needs a trial number and a reason"),
+    ('[[rejected]]\ntrial = "1"\nreason = "make check-op"\n', "entry 1 needs a trial number"),
+    ('[[rejected]]\ntrial = 2\nreason = "make check-op"\n', "trial 2 is not a feasible trial"),
+    ('[[rejected]]\ntrial = 7\nreason = "make check-op"\n', "trial 7 is not a feasible trial"),
+    ('[[rejected]]\ntrial = 1\nreason = "a"\n[[rejected]]\ntrial = 1\nreason = "b"\n', "trial 1 is listed twice"),
+    ('rejected = [1, 0\n', "cannot read the rejected trials"),
+])
+def test_a_garbled_list_of_rejected_trials_fails(tmp_path, text, message):
+    path = tmp_path / "study.csv"
+    path.write_text(_record(THREE))
+    (tmp_path / search.REJECTED).write_text(text)
+    with pytest.raises(search.SearchError, match=message):
+        search.best_choice(path)
+
+
 @pytest.mark.parametrize("rows, message", [
     ([{"trial": 0, "cost": "cheap", "violation": 0}], "line 3 has no trial number, cost or violation"),
     ([{"trial": 0, "cost": 3, "violation": 0}, {"trial": 0.5, "cost": 3, "violation": 0}], "line 4 has no trial"),

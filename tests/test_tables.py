@@ -256,3 +256,19 @@ def test_garbled_table_fails(tmp_path, edit, message):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(tables.TableError, match="cannot read"):
         tables.read_table(tmp_path / "nothing.csv")
+
+
+def test_the_drain_current_holds_impact_ionisation_at_ff(tmp_path):
+    """At ff a PMOS of L = 2 um at 2.5 V VSD carries several percent of impact-ionisation
+    current, which BSIM4's id leaves out and the drain takes; the table holds the drain's current."""
+    device, point = "pfet_g5v0d10v5", dict(l=2.0, vgs=1.2, vds=2.5, vsb=0.0)
+    found = kit.find()
+    lines = ["drain current at ff", found.lib_line("ff"), ".temp -40", ".option wnflag=1",
+             *tables.bias_lines(device, point["vgs"], point["vds"], point["vsb"]),
+             f"xp dp gp 0 bp {kit.DEVICES[device]} w={tables.W_UM:g} l={point['l']:g} nf=1",
+             ".control", "op", "let drain = -i(vdp)", f"let inner = @m.xp.m{kit.DEVICES[device]}[id]",
+             "print drain >> results.txt", "print inner >> results.txt", ".endc", ".end"]
+    simulated = spice.run("\n".join(lines) + "\n", tmp_path / "run", expect=["drain", "inner"], name="devices")
+    expected = row(built("ff_cold", device), **point)["id"]
+    assert abs(simulated["drain"]) == pytest.approx(expected, rel=0.002)
+    assert abs(simulated["inner"]) < 0.98 * expected

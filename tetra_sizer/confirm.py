@@ -11,11 +11,15 @@ from pathlib import Path
 import numpy as np
 
 from tetra_sizer import kit, loop, poles, rawfile, search, spec as specs, spice
+from tetra_sizer.opbench import KCL_SHARE
 from tetra_sizer.topologies import r2r
 
 CORNER = "tt"
 VDD = 3.3
-AGREEMENT = 0.25  # the plan's limit on |ngspice / predicted - 1|
+# On |ngspice / predicted - 1|, tighter than the plan's 25%. Where p2 and the nulling pole meet in a
+# pair, p2 is read as |p|^2 / p3, and on trial 6553 a p2 without the gate-node capacitance read only
+# 23% off at 10 pF, against 4% for the full model.
+AGREEMENT = 0.15
 LOAD_RATIO = 1.1  # the output pole is the one that moves with the load
 LOADS = (1.0, 2.0)  # times the corner's cload
 POINTS_PER_DECADE = 40
@@ -24,6 +28,9 @@ FIT_ORDERS = (20, 24, 28, 32)
 FIT_SPREAD = 0.02  # the output pole's largest relative difference between the fit orders
 PROBE = "vprobe fb out dc 0 ac 1"
 SERVO = "lservo out fb 1e9\ncservo fb inject 1\nvinject inject 0 dc 0 ac 1"
+# A search that failed has also spread hundreds of poles under 1 kHz (trial 7293, VDD step)
+PZ_LOW_HZ = 1e3
+PZ_LOW_MAX = 4
 CONTROL = re.compile(r"(?ms)^\.control$.*?^\.endc$")
 SECTION = "## Prediction against ngspice"
 _SECTION_TEXT = re.compile(rf"(?ms)^{re.escape(SECTION)}\n.*?(?=^## |\Z)")
@@ -104,8 +111,11 @@ def header(title, kit_line, corner, cload, netlist):
 def probe_deck(body, head, vcms, points=POINTS_PER_DECADE, sweep=SWEEP):
     """The loop bench at the given steps, by default with the dense AC sweep of the pole fit."""
     control = [".control", "set filetype=ascii", "set appendwrite"]
+    # Each step from an operating point of its own, with the loop bench's second try (design review, R13)
     for vcm in vcms:
-        control += [f"alter vcm dc = {vcm:g}", "op", f"write {loop.OP_FILE}",
+        control += ["reset", f"alter vcm dc = {vcm:g}", "op",
+                    f"if abs(vvdd#branch + vvss#branch) gt {KCL_SHARE:g} * abs(vvdd#branch)",
+                    "option gminsteps=1", "op", "option gminsteps=0", "end", f"write {loop.OP_FILE}",
                     f"ac dec {points} {sweep[0]:g} {sweep[1]:g}",
                     f"write {loop.AC_FILE} v(out) v(fb)", "destroy all"]
     control.append(".endc")
@@ -132,6 +142,10 @@ def pz_failure(log):
     values, counts = np.unique(np.round(found, 6), return_counts=True)
     if counts.max() >= 3:
         return f"it printed the pole {values[np.argmax(counts)]:.6g} rad/s {counts.max()} times"
+    low = int(np.sum(np.abs(found) < 2 * math.pi * PZ_LOW_HZ))
+    if low > PZ_LOW_MAX:
+        return (f"it printed {low} poles under {PZ_LOW_HZ:g} Hz, where the servo and the block's dominant "
+                f"pole give {PZ_LOW_MAX} or fewer")
     return None
 
 

@@ -46,6 +46,12 @@ SETTLE_BAND = 0.02  # V about STEP_TO, ten times the 2 mV offset row
 
 ROW = "tetra:mc:constant_gm_runaway"
 
+# The equations' sigma of the tail against the sink is held to the samples' spread of the
+# switch share at one condition. 40 samples give the spread within about 11%, so a factor of
+# 1.5 either way catches a slip of 2.
+SPREAD_AT = ("ss_cold", 2.5)
+SPREAD_FACTOR = 1.5
+
 
 class McError(Exception):
     pass
@@ -486,13 +492,15 @@ def failing_lines(samples):
 
 
 def verdict(samples, row_listed):
-    """(lines, exit status): a runaway or a buffer that does not settle passes only while its row is listed."""
+    """(lines, exit status): a runaway or a buffer that does not settle passes only while its row is listed,
+    and a listed row under which nothing fails must leave the list."""
     failing = [sample for sample in samples if sample.fails]
     if not failing:
         lines = [f"mc: every sample keeps MC5 under IB at every step and the buffer settles, "
                  f"{len(samples)} samples and conditions"]
         if row_listed:
-            lines.append(f"mc: nothing fails, so the row {ROW} can leave signoff/pending")
+            lines.append(f"mc: nothing fails, so the row {ROW} must leave signoff/pending")
+            return lines, 1
         return lines, 0
     runaway = sum(sample.runaway for sample in failing)
     unsettled = sum(not sample.settled for sample in failing)
@@ -502,6 +510,44 @@ def verdict(samples, row_listed):
     if row_listed:
         return [f"mc: {head}, listed under {ROW} in signoff/pending"], 0
     return [f"mc: {head}, and signoff/pending does not list {ROW}"], 1
+
+
+def spread(samples, corner, vdd):
+    """Relative standard deviation of the largest switch share over the samples at one condition."""
+    shares = [sample.share for sample in samples if sample.condition.corner == corner
+              and abs(sample.condition.vdd - vdd) < 1e-9]
+    if len(shares) < 2:
+        raise McError(f"{len(shares)} samples at {corner} {vdd:g} V, the spread needs two or more")
+    return float(np.std(shares, ddof=1) / np.mean(shares))
+
+
+def predicted_spread(spec, study, corner, vdd):
+    """The equations' sigma of the tail against the sink, at the step of the largest share, for the
+    best trial of the study."""
+    from tetra_sizer import pelgrom, search
+    from tetra_sizer.lookup import OutsideTable
+    from tetra_sizer.topologies import r2r
+
+    try:
+        _, choice, _, _ = search.best_choice(study)
+        found = search.Evaluation(spec)(choice)
+    except (search.SearchError, tables.TableError, pelgrom.PelgromError, r2r.DesignError, OutsideTable,
+            OSError) as error:
+        raise McError(f"{study}: {error}") from None
+    outputs = found.outputs.get((corner, vdd))
+    if outputs is None:
+        raise McError(f"the equations give no figures at {corner} {vdd:g} V")
+    return float(outputs["switch_sigma"][int(np.argmax(outputs["switch_share"]))])
+
+
+def spread_verdict(measured, predicted, corner, vdd):
+    """(line, exit status) of the predicted sigma against the samples' spread."""
+    ratio = predicted / measured
+    line = (f"mc: switch share at {corner} {vdd:g} V spreads {measured * 100:.2f}% over the samples, "
+            f"{predicted * 100:.2f}% predicted ({ratio:.2f} times)")
+    if not 1 / SPREAD_FACTOR <= ratio <= SPREAD_FACTOR:
+        return line + f", outside a factor of {SPREAD_FACTOR:g}", 1
+    return line, 0
 
 
 def write_samples(samples, path):
@@ -535,6 +581,7 @@ def main(argv=None):
     parser.add_argument("--spec", default=str(specs.DEFAULT_PATH))
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--out", default="build/mc")
+    parser.add_argument("--study", default="design/r2r_opamp/study.csv")
     parser.add_argument("--jobs", type=int, default=None)
     arguments = parser.parse_args(argv)
 
@@ -543,6 +590,8 @@ def main(argv=None):
         spec = specs.load(arguments.spec)
         jobs = jobs_of(spec, arguments.netlist, arguments.out)
         samples, seconds = run(jobs, arguments.jobs)
+        measured = spread(samples, *SPREAD_AT)
+        predicted = predicted_spread(spec, arguments.study, *SPREAD_AT)
     except (McError, spice.SpiceError, specs.SpecError, kits.KitError, opbench.OpBenchError, OSError) as error:
         print(f"mc: {error}", file=sys.stderr)
         return 1
@@ -556,6 +605,9 @@ def main(argv=None):
     for line in failing:
         print(f"mc: {line}")
     verdict_lines, status = verdict(samples, row_listed)
+    line, spread_status = spread_verdict(measured, predicted, *SPREAD_AT)
+    verdict_lines.append(line)
+    status = max(status, spread_status)
     for line in verdict_lines:
         print(line)
     out = Path(arguments.out)

@@ -261,8 +261,21 @@ def run(netlist, spec, design, out, jobs=None):
     return found, {(name, vdd): steps for name, vdd, steps in results}
 
 
-def check(found, results, groups, design):
-    """Failure lines of both invariants over every run."""
+def switch_share(results, limit):
+    """Failure lines of the runs whose switch current passes limit of the sink at some step, largest first."""
+    failures = []
+    for (corner, vdd), steps in sorted(results.items()):
+        step = max(steps, key=lambda step: step.current[SWITCH] / step.current[SINK])
+        share = step.current[SWITCH] / step.current[SINK]
+        if share > limit:
+            where = invariants._where((corner, vdd, step.vcm))
+            failures.append(invariants.Failure(f"switch at {where}: {share:.3f} of the sink, over {limit:g}",
+                                               "switch_p", (corner, vdd, step.vcm), share, "share"))
+    return sorted(failures, key=lambda failure: -failure.figure)
+
+
+def check(found, results, groups, design, share_max):
+    """Failure lines of both invariants and of the switch share over every run."""
     points, currents = [], []
     for (corner, vdd), steps in sorted(results.items()):
         more_points, more_currents = judge(steps, found, groups, design, corner, vdd)
@@ -272,6 +285,7 @@ def check(found, results, groups, design):
         "headroom": invariants.headroom(points),
         "output_n_ib": invariants.output_n_ib(design["ib_ua"] * 1e-6, design["n"], currents,
                                               margin=invariants.OUTPUT_MARGIN),
+        "switch_share": switch_share(results, share_max),
     }
 
 
@@ -390,7 +404,7 @@ def summary(results):
         share = max(step.current[SWITCH] / step.current[SINK] for step in steps)
         lines.append(f"op: {corner} {vdd:g} V: I(Mn) {low * 1e6:.1f} to {high * 1e6:.1f} uA over {len(steps)} "
                      f"steps, {mid.current[OUTPUT['out_n']] * 1e6:.1f} uA and iq {mid.iq * 1e6:.1f} uA at "
-                     f"mid-supply, out {mid.out:.3f} V, switch up to {share:.3f} of the 4 Iref sink")
+                     f"mid-supply, out {mid.out:.3f} V, switch up to {share:.3f} of the sink")
     return lines
 
 
@@ -410,7 +424,7 @@ def main(argv=None):
         design = sizings.design(arguments.sizing)
         groups = groups_of(sorted(Path(arguments.schematics).glob("r2r_*.sch")))
         found, results = run(arguments.netlist, spec, design, arguments.out, arguments.jobs)
-        failures = check(found, results, groups, design)
+        failures = check(found, results, groups, design, spec.design["switch_share_max"])
         listed = pending_invariants(arguments.pending, [(corner.name, vdd) for corner in spec.corners
                                                         for vdd in spec.supplies])
     except (OpBenchError, spice.SpiceError, invariants.InvariantError, specs.SpecError, sizings.SizingError,

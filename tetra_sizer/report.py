@@ -71,6 +71,15 @@ def _sweep(assessment):
     return found
 
 
+
+# The worst of each design check: the largest shortfall, then the value nearest its failure
+WORST = {
+    "switch_share": lambda check: (check.shortfall, check.value),
+    "switch_sigmas": lambda check: (check.shortfall, -check.value),
+    "pair_balance": lambda check: (check.shortfall, abs(check.value - 1)),
+}
+
+
 def render(assessment, spec, generator, provenance):
     environment = jinja2.Environment(loader=jinja2.PackageLoader("tetra_sizer", "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -84,11 +93,12 @@ def render(assessment, spec, generator, provenance):
         invariants.append((name, "met at every corner and supply" if not lines else
                            f"**{len(lines)} failures**, worst: {lines[0]}"))
     checks = []
-    for name, text in (("switch_share", "largest switch current over the 4 Iref sink"),
+    for name, text in (("switch_share", "largest switch current over the sink"),
+                       ("switch_sigmas", "the sink's margin over the switch current, in sigmas of their mismatch"),
                        ("pair_balance", "NMOS pair alone at the VDD step over the PMOS pair alone at the 0 V step")):
         found = [check for check in assessment.checks if check.name == name]
         if found:
-            worst = max(found, key=lambda check: (check.shortfall, abs(check.value - 1)))
+            worst = max(found, key=WORST[name])
             met = "met" if all(check.shortfall == 0 for check in found) else "**missed**"
             checks.append((name, text, f"{worst.value:.3f} at {worst.where}", worst.limit, met))
     return environment.get_template("report.md.j2").render(

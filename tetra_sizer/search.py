@@ -4,6 +4,7 @@ import re
 import signal
 import sys
 import time
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass
@@ -567,8 +568,37 @@ def recorded_cost(path, trial):
     return float(row["cost"].iloc[0])
 
 
+# Beside the study: the feasible trials that ngspice turned down after the search, each with its reason
+REJECTED = "rejected.toml"
+
+
+def rejected_trials(path, feasible):
+    """{trial: reason} of the rejected trials; none without the file. A trial that is not a feasible one
+    of the study, a trial listed twice and an entry without a reason fail."""
+    path = Path(path)
+    if not path.exists():
+        return {}
+    try:
+        entries = tomllib.loads(path.read_text(encoding="utf-8")).get("rejected", [])
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SearchError(f"{path}: cannot read the rejected trials ({error})") from None
+    found = {}
+    for number, entry in enumerate(entries if isinstance(entries, list) else [None], start=1):
+        trial = entry.get("trial") if isinstance(entry, dict) else None
+        reason = entry.get("reason") if isinstance(entry, dict) else None
+        if isinstance(trial, bool) or not isinstance(trial, int) or not isinstance(reason, str) or not reason.strip():
+            raise SearchError(f"{path}: entry {number} needs a trial number and a reason")
+        if trial not in feasible:
+            raise SearchError(f"{path}: trial {trial} is not a feasible trial of the study")
+        if trial in found:
+            raise SearchError(f"{path}: trial {trial} is listed twice")
+        found[trial] = reason
+    return found
+
+
 def best_choice(path):
-    """(trial, design variables, seed, trials) of the feasible trial of least cost in a saved study."""
+    """(trial, design variables, seed, trials) of the feasible trial of least cost in a saved study,
+    leaving out the trials that ngspice rejected."""
     path = Path(path)
     try:
         header = HEADER.match(path.read_text(encoding="utf-8").split("\n", 1)[0])
@@ -602,8 +632,10 @@ def best_choice(path):
                           f"and a cost under {INFEASIBLE_COST:g} (1 + violation), which no search writes")
 
     feasible = numbers[numbers["violation"] == 0]
+    rejected = rejected_trials(path.with_name(REJECTED), set(feasible["trial"].astype(int)))
+    feasible = feasible[~feasible["trial"].astype(int).isin(rejected)]
     if feasible.empty:
-        raise SearchError(f"{path}: the study holds no feasible trial")
+        raise SearchError(f"{path}: the study holds no feasible trial that ngspice did not reject")
     index = feasible.sort_values(["cost", "trial"], kind="stable").index[0]
     row = frame.loc[index]
     trial = int(numbers.loc[index, "trial"])

@@ -14,6 +14,7 @@ DESIGN_KEYS = {
     "output_current_margin": (0.0, 0.25),  # the plan's invariant allows 25%
     "pair_balance": (0.0, 1.0),
     "switch_share_max": (0.5, 1.0),
+    "switch_sigmas": (3.0, 10.0),  # the sink's margin over the switch current in sigmas, at least 3
     "headroom_target_mv": (100.0, 500.0),  # the search's target, at or above the invariant's 100 mV
     "pm_margin_deg": (0.0, 45.0),  # searched above the phase margin rows
 }

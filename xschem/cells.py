@@ -43,7 +43,7 @@ CELLS = {
     },
     "r2r_bias": {
         "about": "Bias input. ibias sinks into MB1, whose half copies feed the PMOS reference diodes of the "
-                 "sources and of the PMOS tail. Sinks and sources of Iref/2 feed the cascode bias diodes, and one "
+                 "sources and of the PMOS tail with the loop's Iref source. Sinks and sources of Iref feed the cascode bias diodes, and one "
                  "of Iref the reference diode of the summing sources. W, L, nf and mult are written by "
                  "tetra-sizer annotate.",
         "ports": [("vdd", "inout"), ("vss", "inout"), ("ibias", "in"), ("pb_source", "out"), ("pb_tail", "out"),
@@ -65,11 +65,13 @@ CELLS = {
     "r2r_constant_gm": {
         "about": "Square-root constant-gm control. MC2 to MC5 form the translinear loop, MC5 is the NMOS tail "
                  "and MC6 the 4 Iref sink. The switch MC11 shares the PMOS tail's well and takes its current "
-                 "above VDD - VSG(MC12) - Iref R1. W, L, nf and mult are written by tetra-sizer annotate.",
-        "ports": [("vdd", "inout"), ("vss", "inout"), ("ibias", "in"), ("pb_source", "in"), ("pb_tail", "in"),
+                 "above VDD - VSG(MC12) - Iref R1. The loop's Iref source MC1 and the PMOS tail MC10 share one "
+                 "gate, so the tail against the sink follows one reference. W, L, nf and mult are written by "
+                 "tetra-sizer annotate.",
+        "ports": [("vdd", "inout"), ("vss", "inout"), ("ibias", "in"), ("pb_tail", "in"),
                   ("sn", "out"), ("sp", "out"), ("copy", "out")],
         "devices": [
-            ("MC1", "pmos", "source_iref_p", "top", "pb_source", "vdd", "vdd"),
+            ("MC1", "pmos", "loop_iref_p", "top", "pb_tail", "vdd", "vdd"),
             ("MC2", "nmos", "control_n", "mid", "mid", "vss", "vss"),
             ("MC3", "nmos", "control_n", "top", "top", "mid", "vss"),
             ("MC4", "nmos", "control_n", "drain", "top", "x", "vss"),
@@ -135,8 +137,8 @@ TOP = {
                                    "well": "sp", "vss": "vss"}),
             ("xbias", "r2r_bias", {"vdd": "vdd", "vss": "vss", "ibias": "ibias", "pb_source": "pb_source",
                                    "pb_tail": "pb_tail", "pcas": "pcas", "ncas": "ncas", "nsource": "nsource"}),
-            ("xgm", "r2r_constant_gm", {"vdd": "vdd", "vss": "vss", "ibias": "ibias", "pb_source": "pb_source",
-                                        "pb_tail": "pb_tail", "sn": "sn", "sp": "sp", "copy": "copy"}),
+            ("xgm", "r2r_constant_gm", {"vdd": "vdd", "vss": "vss", "ibias": "ibias", "pb_tail": "pb_tail",
+                                        "sn": "sn", "sp": "sp", "copy": "copy"}),
             ("xsum", "r2r_summing", {"vdd": "vdd", "vss": "vss", "pcas": "pcas", "ncas": "ncas",
                                      "nsource": "nsource", "copy": "copy", "top1": "top1",
                                      "top2": "top2", "bottom1": "bottom1", "bottom2": "bottom2", "gp": "gp",
@@ -249,8 +251,16 @@ TESTBENCHES = {
              '  end\n'
              '  let coarse_k = coarse_k + take_coarse\n'
              '  let fine_k = fine_k + take_fine\n'
+             '  * Each step starts afresh. Where source stepping fails, ngspice keeps a point whose vdd and\n'
+             '  * vss currents part by several percent, and dynamic gmin stepping is tried once (R13)\n'
+             '  reset\n'
              '  alter vcm dc = $&step_v\n'
              '  op\n'
+             '  if abs(vvdd#branch + vvss#branch) gt 0.005 * abs(vvdd#branch)\n'
+             '    option gminsteps=1\n'
+             '    op\n'
+             '    option gminsteps=0\n'
+             '  end\n'
              '  write loop_op.raw\n'
              '  ac dec 10 0.1 1e9\n'
              '  write loop_ac.raw v(out) v(fb)\n'

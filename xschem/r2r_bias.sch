@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Bias input. ibias sinks into MB1, whose half copies feed the PMOS reference diodes of the sources and of the PMOS tail. Sinks and sources of Iref/2 feed the cascode bias diodes, and one of Iref the reference diode of the summing sources. W, L, nf and mult are written by tetra-sizer annotate.
+T {Bias input. ibias sinks into MB1, whose half copies feed the PMOS reference diodes of the sources and of the PMOS tail with the loop's Iref source. Sinks and sources of Iref feed the cascode bias diodes, and one of Iref the reference diode of the summing sources. W, L, nf and mult are written by tetra-sizer annotate.
 Typed out by xschem/cells.py.} 0 -700 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 40 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 -570 0 0 {name=p2 lab=vss}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 880 -500 0 1 {name=l14 sig_type=std_logic lab=pb_source}
 C {devices/lab_pin.sym} 920 -530 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 -500 0 0 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -340 0 0 {name=MB5
-W=10.75
+W=8.46
 L=4
 nf=1
 mult=2
@@ -110,10 +110,10 @@ C {devices/lab_pin.sym} 280 -340 0 1 {name=l18 sig_type=std_logic lab=pb_tail}
 C {devices/lab_pin.sym} 320 -370 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -340 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -340 0 0 {name=MB6
-W=9.3
+W=9.72
 L=4
 nf=1
-mult=4
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -129,8 +129,8 @@ C {devices/lab_pin.sym} 480 -340 0 1 {name=l22 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 520 -310 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 -340 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -340 0 0 {name=MB7
-W=4.23
-L=8
+W=6.43
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -148,10 +148,10 @@ C {devices/lab_pin.sym} 680 -340 0 1 {name=l26 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 720 -370 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 -340 0 0 {name=l28 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -340 0 0 {name=MB8
-W=9.81
+W=9.87
 L=4
 nf=1
-mult=10
+mult=26
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 880 -340 0 1 {name=l30 sig_type=std_logic lab=pb_source}
 C {devices/lab_pin.sym} 920 -370 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 -340 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -180 0 0 {name=MB9
-W=1.5
+W=5.06
 L=8
 nf=1
 mult=1
@@ -186,10 +186,10 @@ C {devices/lab_pin.sym} 280 -180 0 1 {name=l34 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 320 -150 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -180 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -180 0 0 {name=MB10
-W=9.81
+W=9.87
 L=4
 nf=1
-mult=20
+mult=26
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -205,10 +205,10 @@ C {devices/lab_pin.sym} 480 -180 0 1 {name=l38 sig_type=std_logic lab=pb_source}
 C {devices/lab_pin.sym} 520 -210 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 -180 0 0 {name=l40 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -180 0 0 {name=MB11
-W=10.11
+W=8.81
 L=8
 nf=1
-mult=2
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

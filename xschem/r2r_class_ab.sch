@@ -14,9 +14,9 @@ C {devices/opin.sym} 40 -480 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} 40 -450 0 0 {name=p6 lab=pbias_ib}
 C {devices/ipin.sym} 40 -420 0 0 {name=p7 lab=nbias_ib}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -500 0 0 {name=M1
-W=36
-L=1
-nf=3
+W=24.5
+L=0.8
+nf=2
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -33,9 +33,9 @@ C {devices/lab_pin.sym} 280 -500 0 1 {name=l2 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 320 -470 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -500 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -500 0 0 {name=M2
-W=36
-L=1
-nf=3
+W=24.5
+L=0.8
+nf=2
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -52,9 +52,9 @@ C {devices/lab_pin.sym} 480 -500 0 1 {name=l6 sig_type=std_logic lab=ns2}
 C {devices/lab_pin.sym} 520 -470 0 0 {name=l7 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 520 -500 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -500 0 0 {name=M5
-W=36
-L=1
-nf=3
+W=24.5
+L=0.8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -71,9 +71,9 @@ C {devices/lab_pin.sym} 680 -500 0 1 {name=l10 sig_type=std_logic lab=ns2}
 C {devices/lab_pin.sym} 720 -470 0 0 {name=l11 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 720 -500 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -500 0 0 {name=MN
-W=36
-L=1
-nf=3
+W=24.5
+L=0.8
+nf=2
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -90,9 +90,9 @@ C {devices/lab_pin.sym} 880 -500 0 1 {name=l14 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 920 -470 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -500 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -340 0 0 {name=M3
-W=46
+W=42.51
 L=0.5
-nf=4
+nf=3
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -109,9 +109,9 @@ C {devices/lab_pin.sym} 280 -340 0 1 {name=l18 sig_type=std_logic lab=ps1}
 C {devices/lab_pin.sym} 320 -370 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -340 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -340 0 0 {name=M4
-W=46
+W=42.51
 L=0.5
-nf=4
+nf=3
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -128,9 +128,9 @@ C {devices/lab_pin.sym} 480 -340 0 1 {name=l22 sig_type=std_logic lab=ps2}
 C {devices/lab_pin.sym} 520 -370 0 0 {name=l23 sig_type=std_logic lab=ps1}
 C {devices/lab_pin.sym} 520 -340 0 0 {name=l24 sig_type=std_logic lab=ps1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -340 0 0 {name=M6
-W=46
+W=42.51
 L=0.5
-nf=4
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -147,9 +147,9 @@ C {devices/lab_pin.sym} 680 -340 0 1 {name=l26 sig_type=std_logic lab=ps2}
 C {devices/lab_pin.sym} 720 -370 0 0 {name=l27 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 720 -340 0 0 {name=l28 sig_type=std_logic lab=gp}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -340 0 0 {name=MP
-W=46
+W=42.51
 L=0.5
-nf=4
+nf=3
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -166,10 +166,10 @@ C {devices/lab_pin.sym} 880 -340 0 1 {name=l30 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 920 -370 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 -340 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -180 0 0 {name=M7
-W=10.02
+W=10
 L=4
 nf=1
-mult=137
+mult=118
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -185,10 +185,10 @@ C {devices/lab_pin.sym} 280 -180 0 1 {name=l34 sig_type=std_logic lab=pbias_ib}
 C {devices/lab_pin.sym} 320 -210 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -180 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -180 0 0 {name=M8
-W=10.01
+W=9.94
 L=4
 nf=1
-mult=52
+mult=45
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

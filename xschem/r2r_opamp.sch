@@ -38,36 +38,35 @@ C {devices/lab_pin.sym} 1280 -340 0 0 {name=l20 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 1280 -320 0 0 {name=l21 sig_type=std_logic lab=nsource}
 C {r2r_constant_gm.sym} 400 -100 0 0 {name=xgm}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l22 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 320 -80 0 1 {name=l23 sig_type=std_logic lab=pb_source}
-C {devices/lab_pin.sym} 320 -60 0 1 {name=l24 sig_type=std_logic lab=pb_tail}
-C {devices/lab_pin.sym} 320 -40 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 320 -20 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 480 -100 0 0 {name=l27 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 480 -80 0 0 {name=l28 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 480 -60 0 0 {name=l29 sig_type=std_logic lab=copy}
+C {devices/lab_pin.sym} 320 -80 0 1 {name=l23 sig_type=std_logic lab=pb_tail}
+C {devices/lab_pin.sym} 320 -60 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 -40 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 -100 0 0 {name=l26 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 480 -80 0 0 {name=l27 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 480 -60 0 0 {name=l28 sig_type=std_logic lab=copy}
 C {r2r_summing.sym} 800 -100 0 0 {name=xsum}
-C {devices/lab_pin.sym} 720 -100 0 1 {name=l30 sig_type=std_logic lab=pcas}
-C {devices/lab_pin.sym} 720 -80 0 1 {name=l31 sig_type=std_logic lab=ncas}
-C {devices/lab_pin.sym} 720 -60 0 1 {name=l32 sig_type=std_logic lab=nsource}
-C {devices/lab_pin.sym} 720 -40 0 1 {name=l33 sig_type=std_logic lab=copy}
-C {devices/lab_pin.sym} 720 -20 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 0 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 720 20 0 1 {name=l36 sig_type=std_logic lab=top1}
-C {devices/lab_pin.sym} 720 40 0 1 {name=l37 sig_type=std_logic lab=top2}
-C {devices/lab_pin.sym} 720 60 0 1 {name=l38 sig_type=std_logic lab=bottom1}
-C {devices/lab_pin.sym} 720 80 0 1 {name=l39 sig_type=std_logic lab=bottom2}
-C {devices/lab_pin.sym} 880 -100 0 0 {name=l40 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 880 -80 0 0 {name=l41 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 720 -100 0 1 {name=l29 sig_type=std_logic lab=pcas}
+C {devices/lab_pin.sym} 720 -80 0 1 {name=l30 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 720 -60 0 1 {name=l31 sig_type=std_logic lab=nsource}
+C {devices/lab_pin.sym} 720 -40 0 1 {name=l32 sig_type=std_logic lab=copy}
+C {devices/lab_pin.sym} 720 -20 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 0 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 20 0 1 {name=l35 sig_type=std_logic lab=top1}
+C {devices/lab_pin.sym} 720 40 0 1 {name=l36 sig_type=std_logic lab=top2}
+C {devices/lab_pin.sym} 720 60 0 1 {name=l37 sig_type=std_logic lab=bottom1}
+C {devices/lab_pin.sym} 720 80 0 1 {name=l38 sig_type=std_logic lab=bottom2}
+C {devices/lab_pin.sym} 880 -100 0 0 {name=l39 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 880 -80 0 0 {name=l40 sig_type=std_logic lab=gn}
 C {r2r_class_ab.sym} 1200 -100 0 0 {name=xab}
-C {devices/lab_pin.sym} 1120 -100 0 1 {name=l42 sig_type=std_logic lab=pb_source}
-C {devices/lab_pin.sym} 1120 -80 0 1 {name=l43 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 1120 -60 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1120 -40 0 1 {name=l45 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1120 -20 0 1 {name=l46 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 1120 0 0 1 {name=l47 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 1280 -100 0 0 {name=l48 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1120 -100 0 1 {name=l41 sig_type=std_logic lab=pb_source}
+C {devices/lab_pin.sym} 1120 -80 0 1 {name=l42 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1120 -60 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 -40 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 -20 0 1 {name=l45 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1120 0 0 1 {name=l46 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1280 -100 0 0 {name=l47 sig_type=std_logic lab=out}
 C {r2r_compensation.sym} 400 200 0 0 {name=xcomp}
-C {devices/lab_pin.sym} 320 200 0 1 {name=l49 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 320 220 0 1 {name=l50 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 320 240 0 1 {name=l51 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 320 260 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l48 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 320 220 0 1 {name=l49 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 320 240 0 1 {name=l50 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 320 260 0 1 {name=l51 sig_type=std_logic lab=vss}

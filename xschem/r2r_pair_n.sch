@@ -24,10 +24,10 @@ C {devices/opin.sym} 100 -430 0 0 {name=p4 lab=dinn}
 C {devices/iopin.sym} 100 -400 0 0 {name=p5 lab=tail}
 C {devices/iopin.sym} 100 -370 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -300 0 0 {name=M1
-W=14.5
-L=0.6
+W=11
+L=1.5
 nf=1
-mult=8
+mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -39,10 +39,10 @@ spiceprefix=X
 sizing=pair_n
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -300 0 1 {name=M2
-W=14.5
-L=0.6
+W=11
+L=1.5
 nf=1
-mult=8
+mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

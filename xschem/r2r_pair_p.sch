@@ -27,10 +27,10 @@ C {devices/iopin.sym} 100 -440 0 0 {name=p5 lab=tail}
 C {devices/iopin.sym} 100 -410 0 0 {name=p6 lab=well}
 C {devices/iopin.sym} 100 -380 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=M3
-W=11.5
-L=0.6
+W=7.5
+L=4
 nf=1
-mult=28
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -42,10 +42,10 @@ spiceprefix=X
 sizing=pair_p
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -300 0 1 {name=M4
-W=11.5
-L=0.6
+W=7.5
+L=4
 nf=1
-mult=28
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -19,10 +19,10 @@ C {devices/iopin.sym} 40 -330 0 0 {name=p10 lab=bottom2}
 C {devices/opin.sym} 40 -300 0 0 {name=p11 lab=gp}
 C {devices/opin.sym} 40 -270 0 0 {name=p12 lab=gn}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -500 0 0 {name=MS1
-W=10.02
+W=9.97
 L=8
 nf=1
-mult=22
+mult=19
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -38,10 +38,10 @@ C {devices/lab_pin.sym} 280 -500 0 1 {name=l2 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 320 -530 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -500 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -500 0 0 {name=MS2
-W=10.02
+W=9.97
 L=8
 nf=1
-mult=22
+mult=19
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -57,10 +57,10 @@ C {devices/lab_pin.sym} 480 -500 0 1 {name=l6 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 520 -530 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 -500 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -500 0 0 {name=MS3
-W=10.06
-L=2
+W=9.98
+L=0.5
 nf=1
-mult=63
+mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -76,10 +76,10 @@ C {devices/lab_pin.sym} 680 -500 0 1 {name=l10 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 720 -530 0 0 {name=l11 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 720 -500 0 0 {name=l12 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -500 0 0 {name=MS4
-W=10.06
-L=2
+W=9.98
+L=0.5
 nf=1
-mult=63
+mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -95,10 +95,10 @@ C {devices/lab_pin.sym} 880 -500 0 1 {name=l14 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 920 -530 0 0 {name=l15 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 920 -500 0 0 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -340 0 0 {name=MS5
-W=10.21
-L=2
+W=8.36
+L=0.5
 nf=1
-mult=9
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -114,10 +114,10 @@ C {devices/lab_pin.sym} 280 -340 0 1 {name=l18 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 320 -310 0 0 {name=l19 sig_type=std_logic lab=bottom1}
 C {devices/lab_pin.sym} 320 -340 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -340 0 0 {name=MS6
-W=10.21
-L=2
+W=8.36
+L=0.5
 nf=1
-mult=9
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -133,10 +133,10 @@ C {devices/lab_pin.sym} 480 -340 0 1 {name=l22 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 520 -310 0 0 {name=l23 sig_type=std_logic lab=bottom2}
 C {devices/lab_pin.sym} 520 -340 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -340 0 0 {name=MS7
-W=9.88
+W=10.43
 L=8
 nf=1
-mult=14
+mult=11
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -152,10 +152,10 @@ C {devices/lab_pin.sym} 680 -340 0 1 {name=l26 sig_type=std_logic lab=nsource}
 C {devices/lab_pin.sym} 720 -310 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -340 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -340 0 0 {name=MS8
-W=9.88
+W=10.43
 L=8
 nf=1
-mult=14
+mult=11
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -171,10 +171,10 @@ C {devices/lab_pin.sym} 880 -340 0 1 {name=l30 sig_type=std_logic lab=nsource}
 C {devices/lab_pin.sym} 920 -310 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -340 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -180 0 0 {name=MS9
-W=10.11
+W=10.58
 L=8
 nf=1
-mult=4
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -190,10 +190,10 @@ C {devices/lab_pin.sym} 280 -180 0 1 {name=l34 sig_type=std_logic lab=copy}
 C {devices/lab_pin.sym} 320 -150 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -180 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -180 0 0 {name=MS10
-W=10.11
+W=10.58
 L=8
 nf=1
-mult=4
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -49,9 +49,11 @@ BOTTOM_PLATE = 0.015  # share of Cc from the MIM bottom plate (metal3) to substr
 # lengths that gives it a width of at least BIAS_W_MIN. The tables hold 10 um
 # devices. A PMOS diode of 1/1 um sat 49 mV under the tables' VSG in ngspice at tt
 # and left the summing mirror 60 mV short, while one of 4/4 um came within 6 mV.
+# At L = 8 um and tt an NMOS diode sat 35, 22, 16 and 3 mV above one of 10 um at
+# the same density at widths of 1.5, 2.27, 3 and 4.5 um, so no narrower one is drawn.
 BIAS_LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
-BIAS_W_MIN = 3.0
-BIAS_W_FLOOR = 0.5  # the longest L is taken down to this width, with the headroom bench to judge it
+BIAS_W_MIN = 5.0
+BIAS_W_FLOOR = 4.5  # the longest L is taken down to this width, and a trial that needs less is not sized
 
 # res_xhigh_po body coefficients of the kit, about its 25 C. ngspice drops them for the
 # kit's behavioural body resistor, so the equations apply them to Rz and to the switch shift.
@@ -216,7 +218,7 @@ def size(choice, root, ibias, corner="tt", vdd=3.3):
     # PMOS tail at tail_ratio of 4 Iref the copy runs (1 - tail_ratio) 2 Iref above the PMOS
     # pair's half, which the source gives up so the floating pair keeps IB.
     i_source = ib - (1 - float(choice["tail_ratio"])) * 2 * iref
-    i_cascode = iref / 2
+    i_cascode = iref
 
     def table(device):
         return devices.lookup(root, corner, TABLE[device])
@@ -251,9 +253,13 @@ def size(choice, root, ibias, corner="tt", vdd=3.3):
     groups["copy_n"] = copy
     groups["copy_diode_n"] = replace(copy, name="copy_diode_n", units=2 * copy.units, count=1,
                                      role="diode of the copy, twice a half-copy sink")
-    groups["source_iref_p"] = by_gm_id("source_iref_p", PFET, iref, "source", vds=0.3, count=2,
-                                       role="Iref source of the square-root loop's diode stack and of the "
-                                            "summing sources' reference diode")
+    groups["source_iref_p"] = by_gm_id("source_iref_p", PFET, iref, "source", vds=0.3, count=1,
+                                       role="Iref source of the summing sources' reference diode")
+    # The loop's Iref source shares the PMOS tail's reference diode and density, so the tail
+    # against the 4 Iref sink depends on one chain only
+    tail = groups["tail_p"]
+    groups["loop_iref_p"] = _group("loop_iref_p", PFET, tail.width / (4 * tail_ratio), tail.l, 1,
+                                   "Iref source of the square-root loop's diode stack, on the PMOS tail's reference")
 
     targets = {}
     for side, device, i_mirror, role in (("p", PFET, ib, "summing mirror, input on side 1"),
@@ -315,10 +321,10 @@ def size(choice, root, ibias, corner="tt", vdd=3.3):
     # Bias input. ibias sinks into an NMOS diode at the IB sink's current density, so the IB sink
     # takes its gate straight from the pin. Half copies of that diode feed PMOS diodes at the
     # density of the PMOS sources and of the PMOS tail, and sinks of the same density feed the
-    # switch reference at Iref and the PMOS cascode bias diode at Iref/2. Each PMOS source and
-    # each mirror runs at the density of its own reference diode, so a ratio of widths sets its
-    # current. The references run at half of ibias and the cascode bias at half of Iref to keep
-    # the supply current under its row.
+    # switch reference and the PMOS cascode bias diode at Iref. Each PMOS source and each mirror
+    # runs at the density of its own reference diode, so a ratio of widths sets its current. The
+    # references run at half of ibias to keep the supply current under its row, and the cascode
+    # bias diodes at Iref to keep them wide enough for the tables.
     sink = groups["sink_ib_n"]
     groups["bias_in_n"] = _group("bias_in_n", NFET, sink.width * ibias / ib, sink.l, 1, "ibias diode")
     groups["bias_copy_n"] = _group("bias_copy_n", NFET, sink.width * ibias / 2 / ib, sink.l, 2,
@@ -332,9 +338,8 @@ def size(choice, root, ibias, corner="tt", vdd=3.3):
                                         "source of the NMOS cascode bias diode")
     groups["ref_source_p"] = _group("ref_source_p", PFET, source.width * ibias / 2 / iref, source.l, 1,
                                     "reference diode of the PMOS sources, at ibias/2")
-    tail = groups["tail_p"]
     groups["ref_tail_p"] = _group("ref_tail_p", PFET, tail.width * ibias / 2 / (tail_ratio * 4 * iref), tail.l, 1,
-                                  "reference diode of the PMOS tail, at ibias/2")
+                                  "reference diode of the PMOS tail and of the loop's Iref source, at ibias/2")
     mirror = groups["mirror_n"]
     groups["mirror_ref_n"] = _group("mirror_ref_n", NFET, mirror.width * iref / i_source, mirror.l, 1,
                                     "reference diode of the summing current sources, at Iref")
@@ -430,20 +435,22 @@ class Evaluator:
         headroom = {}  # device -> VDS - VDSAT at every point
         at, current, diode = self.at, self.current, self.diode
 
-        # Square-root loop reference, switch reference and PMOS tail bias. The stack takes what
-        # its Iref source gives at its own VSD, mirrored from a diode of its density at Iref,
-        # and the 4 Iref sink copies the stack.
+        # PMOS tail bias and square-root loop reference. The tail's reference diode runs at the
+        # tail's density, and the loop's Iref source on the same gate gives what it does at its
+        # own VSD into the stack.
         kc, vddc, expand = self.kc, self.vddc, self.expand
         r_scale = resistor_scale(self.temp)
-        vsg_source = diode("source_iref_p", s.iref, corner=kc)
+        vsg_tail = diode("tail_p", s.tail_ratio * 4 * s.iref, corner=kc)
         i_stack = s.iref
         for _ in range(4):
             vgs_a = diode("control_n", i_stack, corner=kc)
             v_top = vgs_a + diode("control_n", i_stack, vsb=vgs_a, corner=kc)
-            i_stack = current("source_iref_p", vsg_source, vddc - v_top, corner=kc)
-        headroom["source_iref_p"] = expand(
-            (vddc - v_top) - at("source_iref_p", ["vdsat"], vsg_source, vddc - v_top, corner=kc)["vdsat"])
-        vsg_source, vgs_a, v_top, i_stack = expand(vsg_source), expand(vgs_a), expand(v_top), expand(i_stack)
+            i_stack = current("loop_iref_p", vsg_tail, vddc - v_top, corner=kc)
+        headroom["loop_iref_p"] = expand(
+            (vddc - v_top) - at("loop_iref_p", ["vdsat"], vsg_tail, vddc - v_top, corner=kc)["vdsat"])
+        stack_gm_id = at("control_n", ["gm"], vgs_a, vgs_a, corner=kc)["gm"] * g["control_n"].width / i_stack
+        source_gm_id = at("loop_iref_p", ["gm"], vsg_tail, vddc - v_top, corner=kc)["gm"] * g["loop_iref_p"].width / i_stack
+        vsg_tail, vgs_a, v_top, i_stack = expand(vsg_tail), expand(vgs_a), expand(v_top), expand(i_stack)
         switch_density = 4 * s.iref / g["switch_p"].width
         vsg_ref = np.full_like(vddc, 1.2)
         for _ in range(4):
@@ -452,7 +459,6 @@ class Evaluator:
             except OutsideTable as error:
                 raise self._condition(error, kc) from None
         v_sw = vdd - expand(vsg_ref) - s.v_extra * r_scale
-        vsg_tail = expand(diode("tail_p", s.tail_ratio * 4 * s.iref, corner=kc))
 
         # The pairs see the summing devices at their design VDS; the headroom uses the solved ones
         fold_top = vdd - s.fold["p"]
@@ -473,15 +479,21 @@ class Evaluator:
         # Square-root loop: the third device carries the 4 Iref sink less the switch current.
         # A switch current at the sink's leaves it nothing, and the NMOS tail runs away;
         # the floor only keeps the solve finite, the switch_share check rejects the case.
-        seen = np.maximum(4 * i_stack - isw, 0.01 * s.iref)
+        # The sink mirrors the stack's lower diode at the VDS of node x, found on a second pass.
+        i_sink = 4 * i_stack
+        for _ in range(2):
+            seen = np.maximum(i_sink - isw, 0.01 * s.iref)
 
-        # Its drain sits under the PMOS diode that copies its current
-        v_copy = vdd - diode("copy_p", seen)
+            # Its drain sits under the PMOS diode that copies its current
+            v_copy = vdd - diode("copy_p", seen)
 
-        def loop_residual(v_x):
-            return current("control_n", v_top - v_x, v_copy - v_x, v_x) - seen
+            def loop_residual(v_x):
+                return current("control_n", v_top - v_x, v_copy - v_x, v_x) - seen
 
-        v_x = devices.bisect(loop_residual, np.zeros_like(vcm), v_top)
+            v_x = devices.bisect(loop_residual, np.zeros_like(vcm), v_top)
+            i_sink = current("sink_n", vgs_a, v_x)
+        seen = np.maximum(i_sink - isw, 0.01 * s.iref)
+        switch_share = isw / i_sink
         third = at("control_n", ["vdsat"], v_top - v_x, v_copy - v_x, v_x)["vdsat"]
         headroom["control_n"] = (v_copy - v_x) - third
 
@@ -509,6 +521,9 @@ class Evaluator:
         for _ in range(3):
             v_reference = diode("mirror_ref_n", i_reference, corner=kc)
             i_reference = current("source_iref_p", vsg_reference, vddc - v_reference, corner=kc)
+        headroom["source_iref_p"] = expand(
+            (vddc - v_reference) - at("source_iref_p", ["vdsat"], vsg_reference, vddc - v_reference,
+                                      corner=kc)["vdsat"])
         i_source = expand(current("mirror_n", diode("mirror_ref_n", i_reference, corner=kc), s.fold["n"], corner=kc))
         i_float = i_source + seen / 2 - ip / 2
         if np.any(i_float <= 0):
@@ -529,7 +544,20 @@ class Evaluator:
         gm_p = pp["gm"] * g["pair_p"].width
         gm = gm_n + gm_p
         tn = at("control_n", ["vdsat"], v_x, v_sn)
-        tp = at("tail_p", ["vdsat"], vsg_tail, vdd - v_sp)
+        tp = at("tail_p", ["vdsat", "gm"], vsg_tail, vdd - v_sp)
+
+        # Mismatch of the PMOS tail against the sink, a share of the switch current: the tail
+        # and the loop's Iref source on one gate, the sink and the stack's lower diode on another.
+        # AVT is that of a pair, so each device alone takes AVT / sqrt(2 W L).
+        def sigma_vt(name):
+            group = g[name]
+            return self.avt[TABLE[group.device]] * 1e-3 / math.sqrt(2 * group.width * group.l)
+
+        sink_gm_id = at("sink_n", ["gm"], vgs_a, v_x)["gm"] * g["sink_n"].width / i_sink
+        switch_sigma = np.sqrt((tp["gm"] * g["tail_p"].width / i_tail_p * sigma_vt("tail_p")) ** 2
+                               + expand(source_gm_id * sigma_vt("loop_iref_p")) ** 2
+                               + expand(stack_gm_id * sigma_vt("control_n")) ** 2
+                               + (sink_gm_id * sigma_vt("sink_n")) ** 2)
         floor = invariants.PAIR_ON * 4 * s.iref
         on_n = i_n > floor
         on_p = ip > floor
@@ -620,7 +648,8 @@ class Evaluator:
 
         points = {
             "vcm": vcm, "coarse": coarse, "mode": mode, "gm_n": gm_n, "gm_p": gm_p, "gm": gm, "i_n": i_n,
-            "i_p": ip, "i_switch": isw, "i_float": i_float, "i_seen": seen, "v_sn": v_sn, "v_sp": v_sp, "v_x": v_x,
+            "i_p": ip, "i_switch": isw, "i_sink": i_sink, "switch_share": switch_share,
+            "switch_sigma": switch_sigma, "i_float": i_float, "i_seen": seen, "v_sn": v_sn, "v_sp": v_sp, "v_x": v_x,
             "v_sw": v_sw, "gain_db": 20 * np.log10(gain), "gbw_mhz": gbw / 1e6, "ugf_mhz": ugf / 1e6, "pm_deg": pm,
             "p2_mhz": p2 / 1e6, "p3_mhz": p3 / 1e6 * np.ones_like(gm),
             "zero_mhz": np.where(zero_r > 0, 1, -1) / (2 * math.pi * cc * np.maximum(abs(zero_r), 1e-3)) / 1e6,
@@ -834,7 +863,7 @@ class Evaluator:
         biases = {}
         for side, cascode_current, gate in (("p", i_top, vdd - ab["v_gp"]), ("n", i_float, ab["v_gn"])):
             mirror, cascode = g[f"mirror_{side}"], g[f"cascode_{side}"]
-            v_bias = self.expand(self.diode(f"bias_{side}", s.i_cascode, corner=self.kc))
+            v_bias = self.expand(self._cascode_bias(side))
             biases[side] = v_bias
 
             # Summing device VDS from the cascode's VGS, with the cascode's source as its body bias
@@ -878,6 +907,19 @@ class Evaluator:
         result["headroom"]["cascode_n"] = np.minimum(result["headroom"]["cascode_n"],
                                                      (v_input - bottom["vds_m"]) - k1["vdsat"])
         return result
+
+    def _cascode_bias(self, side):
+        """Gate voltage of each side's cascodes, from its bias diode at what the diode's feed gives at its
+        own VDS: a PMOS source on pb_source for the NMOS side, an NMOS sink on ibias for the PMOS side."""
+        s = self.sizing
+        kc, vddc = self.kc, self.vddc
+        feed, gate = {"n": ("source_cascode_p", self.diode("source_iref_p", s.iref, corner=kc)),
+                      "p": ("bias_cascode_n", self.diode("bias_in_n", s.ibias, corner=kc))}[side]
+        current = np.full_like(vddc, s.i_cascode)
+        for _ in range(3):
+            v_bias = self.diode(f"bias_{side}", current, corner=kc)
+            current = self.current(feed, gate, vddc - v_bias, corner=kc)
+        return self.diode(f"bias_{side}", current, corner=kc)
 
     @staticmethod
     def _loop_gain(cc, r, frequencies):
@@ -994,7 +1036,7 @@ class Evaluator:
 
 
 # Headroom of devices whose voltages are the same at every step of a condition
-PER_CONDITION = {"source_iref_p", "sink_ib_n", "source_p"}
+PER_CONDITION = {"loop_iref_p", "source_iref_p", "sink_ib_n", "source_p"}
 
 
 # FIGURES OF THE SPECIFICATION'S ROWS
@@ -1258,10 +1300,16 @@ def _grades(sizing, spec, outputs):
 def _design_checks(sizing, spec, outputs, checks):
     balance = spec.design["pair_balance"]
     for (corner, vdd), found in sorted(outputs.items()):
-        share = float(np.max(found["i_switch"])) / (4 * sizing.iref)
+        index = int(np.argmax(found["switch_share"]))
+        share = float(found["switch_share"][index])
         limit = spec.design["switch_share_max"]
         checks.append(Check("switch_share", f"{corner}, {vdd:g} V", share, f"<= {limit:g}",
                             max(0.0, share - limit) / limit))
+        # The sink's margin over the switch current, in sigmas of their mismatch
+        sigmas = (1 - share) / (share * float(found["switch_sigma"][index]))
+        least = spec.design["switch_sigmas"]
+        checks.append(Check("switch_sigmas", f"{corner}, {vdd:g} V", sigmas, f">= {least:g}",
+                            max(0.0, least - sigmas) / least))
         if corner != "tt":
             continue
         # Each pair alone: the NMOS pair at the VDD step, the PMOS pair at the 0 V step

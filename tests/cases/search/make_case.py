@@ -1,9 +1,11 @@
 """Types out the case of the array evaluation: a fixed list of trials of the committed study
 and their figures from the evaluation of an earlier commit.
 
-    python tests/cases/search/make_case.py --commit COMMIT
+    python tests/cases/search/make_case.py --commit COMMIT [--keep-trials]
 
-writes trials.csv (the design variables) and figures.json beside this file. The figures are
+writes trials.csv (the design variables) and figures.json beside this file. The list's trials
+were picked from the study of trial 6413, and --keep-trials keeps their design variables once the
+study is searched again. The figures are
 made by the tetra_sizer package of COMMIT, taken out with git archive and run in a process
 of its own on the tables in build/tables.
 """
@@ -127,15 +129,18 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--commit", required=True)
     parser.add_argument("--evaluate", nargs=2, metavar=("TRIALS", "OUT"), help=argparse.SUPPRESS)
+    parser.add_argument("--keep-trials", action="store_true",
+                        help="keep trials.csv, for a study whose trial numbers no longer name the list's cases")
     arguments = parser.parse_args()
     if arguments.evaluate:
         _evaluate_here(*arguments.evaluate)
         return
 
-    study = pd.read_csv(STUDY, comment="#")
-    picked = study.set_index("trial").loc[TRIALS].reset_index()
-    from tetra_sizer.topologies import r2r
-    picked[["trial", *r2r.SPACE]].to_csv(HERE / "trials.csv", index=False)
+    if not arguments.keep_trials:
+        study = pd.read_csv(STUDY, comment="#")
+        picked = study.set_index("trial").loc[TRIALS].reset_index()
+        from tetra_sizer.topologies import r2r
+        picked[["trial", *r2r.SPACE]].to_csv(HERE / "trials.csv", index=False)
 
     with tempfile.TemporaryDirectory() as folder:
         package(arguments.commit, folder)

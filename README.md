@@ -136,8 +136,9 @@ The gds of the nfet does not scale with W, even inside the 7 to 15 um model bin 
 |---|---|
 | `pair_n`, `pair_p` | the input pairs, drawn by the pair generator; the PMOS pair's well on its tail |
 | `switch_p`, `switch_ref_p` | a PMOS current switch of twice a pair side on the PMOS tail, and its reference diode |
-| `tail_p` | the PMOS tail at `tail_ratio` of 4 Iref |
-| `control_n`, `sink_n`, `source_iref_p` | the square-root loop of four units (two Iref diodes, the device that carries 4 Iref less the switch current, and the NMOS tail), its 4 Iref sink and its Iref source; `source_iref_p` also feeds the two Iref diodes of the bias cell |
+| `tail_p`, `loop_iref_p` | the PMOS tail at `tail_ratio` of 4 Iref, and the loop's Iref source on the same gate and at the same current density |
+| `control_n`, `sink_n` | the square-root loop of four devices (two Iref diodes, the device that carries 4 Iref less the switch current, and the NMOS tail) and its 4 Iref sink |
+| `source_iref_p` | the Iref source of the summing sources' reference diode |
 | `mirror_p`, `cascode_p`, `bias_p` | the PMOS low-voltage cascode mirror on top, with its input on side 1, and its cascode bias diode |
 | `mirror_n`, `cascode_n`, `bias_n` | the cascoded NMOS current sources below, and their cascode bias diode |
 | `copy_p`, `copy_diode_n`, `copy_n` | a copy of the loop's switch-current device, half of which sinks at each NMOS source |
@@ -148,15 +149,15 @@ The gds of the nfet does not scale with W, even inside the 7 to 15 um model bin 
 | `ref_source_p`, `ref_tail_p`, `mirror_ref_n` | reference diodes of the PMOS sources, of the PMOS tail and of the summing sources |
 | `[shift]` | the res_xhigh_po strip below the switch reference diode, v_extra across it at Iref |
 
-The copy at the sources gives back what the PMOS pair takes from them, so the floating pair carries IB over the whole common mode, and the output pair idles at n IB. The PMOS tail stays under 0.90 of the loop's 4 Iref sink, because the NMOS tail runs away once the switch current reaches the sink. On side 1 both summing cascodes end on the mirror's gate.
+The copy at the sources gives back what the PMOS pair takes from them, so the floating pair carries IB over the whole common mode, and the output pair idles at n IB. The NMOS tail runs away once the switch current reaches the sink, so the PMOS tail is held under 0.90 of the sink, and that margin must be at least 4.5 sigmas of their mismatch. The tail and the loop's Iref source share one reference diode, so only the tail against the Iref source and the sink against the stack's lower diode mismatch. Each sigma comes from the pair AVT of the tables at each device's gm/ID and gate area. On side 1 both summing cascodes end on the mirror's gate.
 
-The loop gain is solved from the nodal equations of the two output gates and the output, with the Miller branch to each gate, the floating pair between the gates, the folding-node poles, the input mirror's pole and the drain-gate transcapacitance of the pairs and of the mirror (design review, B1). Every current source and reference diode is taken at its own VDS. Rz and the switch's shift resistor follow the kit's temperature coefficients of res_xhigh_po, which ngspice drops (design review, B2).
+The loop gain is solved from the nodal equations of the two output gates and the output, with the Miller branch to each gate, the floating pair between the gates, the folding-node poles, the input mirror's pole and the drain-gate transcapacitance of the pairs and of the mirror (design review, B1). Every current source and reference diode is taken at its own VDS, the feeds of the cascode bias diodes too. Rz and the switch's shift resistor follow the kit's temperature coefficients of res_xhigh_po, which ngspice drops (design review, B2).
 
 ### Search
 
 optuna's TPE sampler, with the spec file's seed and trial count and never a time-out, chooses Iref, IB, n, Cc, Rz, the unit width of the NMOS loop, one L for each class-AB loop, the units, width and L of each pair, the gm/ID and L of the mirrors, cascodes, control loop, tails and bias sources, and the margin above VDSAT at which the cascode bias holds the mirrors. The PMOS loop's unit follows from gm matching in the tables. Pair sizes are chosen only inside the pair generator's range. The plan's starting point is the first trial.
 
-A trial is feasible when every binding row of the limits file is met at every corner and supply at which signoff judges it (the offset row at the 1.69 mV design target and the phase margin rows 3 degrees above their limits), every invariant of `tetra_sizer/invariants.py` holds but one (the headroom at 105 mV, above the invariant's 100 mV, for the tables' error against ngspice), and the switch current stays under 0.90 of the sink. The output pair's current against n IB is the exception. It can't be held within 25% at every corner and supply together with the IB sink's headroom at 2.5 V and ss -40 C (design review, M5), so the search weighs its miss in the cost instead of rejecting the trial, and the report gives it. The balance of the pairs is weighed in the same way: the NMOS pair alone at the VDD step should be within 10% of the PMOS pair alone at the 0 V step at tt, but its body bias differs by 0.8 V between the supplies (design review, R11). The search minimises the supply current at tt and 3.3 V plus the area estimate over 200 um2 a uA, with 100 uA for each limit by which a stretch row misses, 300 uA for each 10% of pair imbalance past the balance limit and 1000 uA for each 25% by which the output pair's current misses. A trial that misses weighs its misses, each as a share of its limit, so the search can tell which of two failing trials comes nearer.
+A trial is feasible when every binding row of the limits file is met at every corner and supply at which signoff judges it (the offset row at the 1.69 mV design target and the phase margin rows 3 degrees above their limits), every invariant of `tetra_sizer/invariants.py` holds but one (the headroom at 105 mV, above the invariant's 100 mV, for the tables' error against ngspice), and the switch current stays under 0.90 of the sink by 4.5 sigmas of their mismatch or more. The output pair's current against n IB is the exception. It can't be held within 25% at every corner and supply together with the IB sink's headroom at 2.5 V and ss -40 C (design review, M5), so the search weighs its miss in the cost instead of rejecting the trial, and the report gives it. The balance of the pairs is weighed in the same way: the NMOS pair alone at the VDD step should be within 10% of the PMOS pair alone at the 0 V step at tt, but its body bias differs by 0.8 V between the supplies (design review, R11). The search minimises the supply current at tt and 3.3 V plus the area estimate over 200 um2 a uA, with 100 uA for each limit by which a stretch row misses, 300 uA for each 10% of pair imbalance past the balance limit and 1000 uA for each 25% by which the output pair's current misses. A trial that misses weighs its misses, each as a share of its limit, so the search can tell which of two failing trials comes nearer.
 
 ### The stored study
 
@@ -191,26 +192,28 @@ At the end `tetra-sizer size` writes into `design/r2r_opamp/` from the stored st
 
 ### Figures of the last search
 
-From `make size` on this machine (trial 6413 of 8000, seed 20261225), as written in `design/r2r_opamp/report.md` and replayed since by the evaluation in arrays, which moved two figures of its step table in the last digit. All are computed on the tables. That search evaluated one trial at a time and sampled every trial in the main process. It took 3,870 s with 7 worker processes (2.07 trials per second, with a review's ngspice runs sharing the cores) and `make size` 64 min 52 s in all. The search as now built asks its trials in batches and samples them in the workers, so the same seed gives other trials. Its first feasible trial came between trials 3,000 and 3,350, and 100 or so of the 8,000 trials were feasible; the three searches before it on the same equations, with 3,000 and 5,000 trials and design targets of 5 to 15 degrees and 110 to 120 mV, found none.
+From `make size` on this machine (seed 20261225, 8,000 trials, 7 worker processes, 8 min 7 s for the whole target while other runs shared the cores), replayed as trial 6584 and written in `design/r2r_opamp/report.md`. All figures below are computed on the tables. 268 of the 8,000 trials were feasible, the first of them trial 3842. The three cheapest feasible trials (7293, 7246 and 7151) were each written as the sizing in a copy of this checkout and run through `make check-op` and `make check-prediction`. ngspice turned all three down, and `design/r2r_opamp/rejected.toml` gives the line that failed for each. `make replay` leaves the trials of that file out and takes trial 6584, the fourth cheapest, which passed both.
 
 | figure | worst over the corners and supplies | limit |
 |---|---|---|
-| DC gain | 93.5 dB (3.3 V), 91.6 dB (2.5 V), ff_hot | 75 dB, 70 dB |
-| UGF | 5.55 MHz (3.3 V), 5.33 MHz (2.5 V), ss_hot | 5 MHz |
-| PM | 58.3 deg (3.3 V), 55.1 deg (2.5 V), ss_hot | 55 deg, 50 deg |
-| rail gap into 10 kOhm | 9.5 mV (3.3 V), 11.4 mV (2.5 V), ss_hot | 150 mV |
-| supply current | 427.4 uA, ff_hot | 500 uA |
-| offset sigma at tt, 2.5 V | 1.51 mV | 1.69 mV design target, 2 mV row |
-| GBW spread over the VDD/20 steps | 47.8%, ss_hot, 3.3 V | 15% (stretch, missed) |
-| slew | 5.36 V/us, ss_cold, 3.3 V | 3 V/us (stretch) |
-| area estimate | 153,000 um2 | 60,000 um2 (stretch, missed) |
-| output pair against n IB | +42%, ff_hot, 3.3 V | 25% (invariant, missed, design review M5) |
+| DC gain | 84.8 dB (3.3 V, ff_hot), 83.0 dB (2.5 V, ss_cold) | 75 dB, 70 dB |
+| UGF | 5.68 MHz (3.3 V, tt_hot), 5.22 MHz (2.5 V, ss_cold) | 5 MHz |
+| PM | 76.4 deg (3.3 V, tt_cold), 74.1 deg (2.5 V, ss_hot) | 55 deg, 50 deg |
+| rail gap into 10 kOhm | 11.8 mV (3.3 V), 13.7 mV (2.5 V), ss_hot | 150 mV |
+| supply current | 410.4 uA, ff_hot | 500 uA |
+| offset sigma at tt, 2.5 V | 1.54 mV | 1.69 mV design target, 2 mV row |
+| switch current over the sink | 0.878, ss_cold, 2.5 V | 0.90 |
+| the sink's margin over the switch current | 5.85 sigmas, ss_cold, 2.5 V | 4.5 sigmas |
+| GBW spread over the VDD/20 steps | 19.5%, ff_hot, 3.3 V | 15% (stretch, missed) |
+| slew | 4.78 V/us, ss_cold, 3.3 V | 3 V/us (stretch) |
+| area estimate | 146,000 um2 | 60,000 um2 (stretch, missed) |
+| output pair against n IB | +48%, ff_hot, 3.3 V | 25% (invariant, missed, design review M5) |
 
-The sizing runs Iref at 6.5 uA, IB at 45.5 uA and n at 2, with Cc of 1.65 pF and Rz of 10.25 kOhm. The GBW spread is far from its stretch limit because the PMOS pair alone gives about twice the NMOS pair's Gm (234 against 113 uS at tt and 3.3 V), and the NMOS tail carries only about 1.2 uA over the middle of the common mode. The pair balance is weighed in the cost, not required (design review, R11).
+The sizing runs Iref at 8.5 uA, IB at 37.4 uA and n at 2, with Cc of 2.15 pF and Rz of 18.5 kOhm. The PMOS tail is 0.87 of 4 Iref, and the square-root loop and its sink run at L = 2 um. The pairs alone come within 1% of each other (124.7 uS for the NMOS pair at the VDD step and 125.4 uS for the PMOS pair at 0 V, tt and 3.3 V), and the NMOS tail carries 3.7 uA at mid-supply. The pair balance is weighed in the cost, not required (design review, R11).
 
 ### Class-AB cell
 
-`xschem/r2r_class_ab.sch` is the class-AB output stage as a schematic of its own, typed out with its symbol by `xschem/cells.py` and annotated from the sizing. Its IB source and sink take their gates from ports, `pbias_ib` and `nbias_ib`, which the block ties to the bias cell's `pb_source` and to `ibias`. `benches/probes/class_ab_current.py` netlists it and holds it in ngspice with IB into `gp` and out of `gn` (as the summing circuit feeds it) and the output at mid-supply, with its IB source and sink mirrored from diodes of their own size. On the committed sizing (trial 6413) one run of that probe put the equations within 8.8% of ngspice at all seven corners on both supplies, the worst at ss_cold and 2.5 V (64.9 against 71.2 uA). ngspice put the cell alone at -22% to +42% of n IB. `tests/test_class_ab.py` repeats the comparison at tt, ss_cold and ff_hot within 12%.
+`xschem/r2r_class_ab.sch` is the class-AB output stage as a schematic of its own, typed out with its symbol by `xschem/cells.py` and annotated from the sizing. Its IB source and sink take their gates from ports, `pbias_ib` and `nbias_ib`, which the block ties to the bias cell's `pb_source` and to `ibias`. `benches/probes/class_ab_current.py` netlists it and holds it in ngspice with IB into `gp` and out of `gn` (as the summing circuit feeds it) and the output at mid-supply, with its IB source and sink mirrored from diodes of their own size. On an earlier sizing (trial 6413) one run of that probe put the equations within 8.8% of ngspice at all seven corners on both supplies, the worst at ss_cold and 2.5 V (64.9 against 71.2 uA). ngspice put the cell alone at -22% to +42% of n IB. `tests/test_class_ab.py` repeats the comparison at tt, ss_cold and ff_hot within 12%.
 
 ### Compensation cell
 
@@ -218,7 +221,7 @@ The sizing runs Iref at 6.5 uA, IB at 45.5 uA and n at 2, with Cc of 1.65 pF and
 
 ### What the equations leave out
 
-- The tables hold devices of 10 um. Units between 7 and 15 um keep ID and gm within 2.7%, but the nfet's gds moves by up to 20% (design review, T1). The cascode bias diodes take the shortest L that makes them 3 um wide or more, and narrow-width shifts of VT below that are not in the tables.
+- The tables hold devices of 10 um. Units between 7 and 15 um keep ID and gm within 2.7%, but the nfet's gds moves by up to 20% (design review, T1). The cascode bias diodes run at Iref and take the shortest L that makes them 5 um wide or more. A trial whose diode would be narrower than 4.5 um at L = 8 um is not sized, because the narrow-width shift of VT is not in the tables (16 mV at 3 um and 3 mV at 4.5 um in ngspice at tt, design review B14).
 - Junction capacitances are not in the tables, so the gate, folding and output nodes hold gate, overlap and transcapacitances and the load only. The transcapacitance is taken as 0.4 Cgs of a saturated device, and no other non-quasi-static effect is modelled.
 - The gates of the floating devices are taken as AC grounds. In an ngspice AC run of the earlier sizing (trial 2852) they moved by at most 2% of the output gates up to 5 MHz.
 - The input's common mode reaches the PMOS tail's node, the switch and the NMOS tail, which the loop gain leaves out. With the junctions, it is why ngspice puts the phase margin of the last sizing 16 to 34 degrees under the equations (design review, B11 to B13).
@@ -240,8 +243,8 @@ The sizing runs Iref at 6.5 uA, IB at 45.5 uA and n at 2, with Cc of 1.65 pF and
 
 | cell | ports | contents |
 |---|---|---|
-| `r2r_bias` | vdd vss ibias pb_source pb_tail pcas ncas nsource | the ibias diode at the IB sink's current density, its copies into the PMOS reference diodes of the sources and of the PMOS tail, and the Iref sinks and sources of the cascode bias diodes and of the summing sources' reference diode |
-| `r2r_constant_gm` | vdd vss ibias pb_source pb_tail sn sp copy | the square-root loop with its Iref source and 4 Iref sink, the PMOS tail, the current switch in the tail's well with its reference diode and shift resistor, and the copy of the switch-current device |
+| `r2r_bias` | vdd vss ibias pb_source pb_tail pcas ncas nsource | the ibias diode at the IB sink's current density, its copies into the PMOS reference diodes of the sources and of the PMOS tail with the loop's Iref source, and the Iref sinks and sources of the cascode bias diodes and of the summing sources' reference diode |
+| `r2r_constant_gm` | vdd vss ibias pb_tail sn sp copy | the square-root loop with its Iref source and 4 Iref sink, the PMOS tail, the current switch in the tail's well with its reference diode and shift resistor, and the copy of the switch-current device |
 | `r2r_summing` | vdd vss pcas ncas nsource copy top1 top2 bottom1 bottom2 gp gn | the PMOS low-voltage cascode mirror with its input on side 1, the NMOS cascodes, the summing current sources and the half copies |
 | `r2r_class_ab` | vdd vss gp gn out pbias_ib nbias_ib | the Monticelli output stage |
 | `r2r_compensation` | out gn gp vss | the two Miller branches |
@@ -267,7 +270,7 @@ An invariant that fails may pass only as a listed miss, a row `tetra:invariant:N
 
 The loop bench's post script fails the run when the steps are not exactly the loop bench's list, when a step's vdd and vss currents differ by more than 0.5%, a node lies more than 50 mV outside the rails, the output sits more than 10 mV from VDD/2, or the loop gain's phase at 0.1 Hz is more than 5 degrees from zero. The UGF is the first unity crossing of |T| and the PM the least of 180 degrees plus the phase over every crossing. `tests/test_loop_bench.py` runs the bench at tt and 3.3 V at the mid-supply and VDD steps against the block open-loop with a DC servo, whose figures ngspice's meas lines take.
 
-`make check-prediction` (`tetra_sizer/confirm.py`) compares the tool's GBW and p2 for the committed sizing with ngspice at tt, 3.3 V, mid-supply and the VDD step, and fails past 25% on either. GBW is f |T| a decade below the UGF of the loop bench's gain. It runs at cload and at twice cload. ngspice's .pz fails on the block (design review, P1), so the output pole is the pole that falls most with the load in fits of 20 to 32 poles to the loop gain at the load and at 1.1 times it, and every fit order must find it within 2%. There p2 and the nulling pole p3 have met as a complex pair, so the simulated p2 is the pair's |p|^2 over the predicted p3 (design review, L1). The result goes into `design/r2r_opamp/report.md`, section Prediction against ngspice, with the predicted and simulated UGF and PM beside it.
+`make check-prediction` (`tetra_sizer/confirm.py`) compares the tool's GBW and p2 for the committed sizing with ngspice at tt, 3.3 V, mid-supply and the VDD step, and fails past 15% on either, tighter than the plan's 25% so that a p2 without the gate-node capacitance shows (it reads 23% off on the committed sizing). GBW is f |T| a decade below the UGF of the loop bench's gain. It runs at cload and at twice cload. ngspice's .pz fails on the block (design review, P1), so the output pole is the pole that falls most with the load in fits of 20 to 32 poles to the loop gain at the load and at 1.1 times it, and every fit order must find it within 2%. There p2 and the nulling pole p3 have met as a complex pair, so the simulated p2 is the pair's |p|^2 over the predicted p3 (design review, L1). The result goes into `design/r2r_opamp/report.md`, section Prediction against ngspice, with the predicted and simulated UGF and PM beside it.
 
 `make startup` (`tetra_sizer/startup.py`) passes when the vdd current with ibias at zero is under 1 uA, the supply, Mn, Mp and both tail currents over the last 2 us lie within 2% of the operating point at 5 uA, the loop's devices MC1, MC4 and MC5 carry more than 0.1 uA at the operating point and more than 10% of it at the end, and Mn and Mp carry the same current within 1% at the operating point.
 
@@ -276,70 +279,70 @@ The loop bench's post script fails the run when the steps are not exactly the lo
 - a DC sweep with the output held at mid-supply, read at common-mode steps of 0.25 V from 0 V to VDD, VDD included
 - a transient of 2 us with the level shift's gain at zero, so the block is a unity buffer, and the input source stepped from 1.95 V to 2.00 V at 0.2 us
 
-A sample passes a condition when MC5 stays under IB (the current of the class-AB stage's IB source M7) at every step and the buffer settles. It has settled when its output moves by less than 2 mV peak to peak over the last 1 us and stays within 20 mV of 2.00 V. Every step and the start of the transient must be a true operating point, with vdd and vss currents within 0.5% and out and the nulling nodes rn and rp within 50 mV of the rails, and a step that is not stops the run with one line naming the seed, corner, supply and step. A runaway or a buffer that does not settle passes only while `signoff/pending` holds the row `tetra:mc:constant_gm_runaway`, and once nothing fails the run says that the row can go. The figures of every sample and condition are printed and written to `build/mc/samples.csv`, and the table of the conditions below to `build/mc/summary.md`.
+A sample passes a condition when MC5 stays under IB (the current of the class-AB stage's IB source M7) at every step and the buffer settles. It has settled when its output moves by less than 2 mV peak to peak over the last 1 us and stays within 20 mV of 2.00 V. Every step and the start of the transient must be a true operating point, with vdd and vss currents within 0.5% and out and the nulling nodes rn and rp within 50 mV of the rails, and a step that is not stops the run with one line naming the seed, corner, supply and step. A runaway or a buffer that does not settle passes only while `signoff/pending` holds the row `tetra:mc:constant_gm_runaway`, and a run under which nothing fails while the row stands fails too, so the row must go. The figures of every sample and condition are printed and written to `build/mc/samples.csv`, and the table of the conditions below to `build/mc/summary.md`.
 
 `tests/test_mcbench.py` holds the switch share, MC5, IB and the supply current of the DC sweep to `tetra_sizer/opbench.py` within 0.5% at tt_hot and 2.5 V on the nominal models, a condition that the deck reaches by `option temp` and `alter` after tt and 3.3 V. It holds the transient's peak-to-peak, output range and mean supply current to ngspice's `meas` on the same run. It runs seeds 1 and 2 at tt and 3.3 V, and in each the servo's offset at the 2.00 V step and the settled buffer's agree within 0.1 mV, while the two seeds differ by more than 0.5 mV, so the DC sweep and the transient see one chip. A seed run again in a deck of its own gives the same figures.
 
 ### Figures of the block
 
-The figures below come from `make check-op`, `make startup`, `make check-prediction` and `signoff run signoff/r2r_opamp.toml` on the committed sizing (trial 6413), on this machine.
+The figures below come from `make check-op`, `make startup`, `make check-prediction` and `signoff run signoff/r2r_opamp.toml` on the committed sizing (trial 6553), on this machine.
 
 | corner | I(Mn) over the steps at 3.3 V (uA) | at 2.5 V (uA) | iq at 3.3 V, signoff (uA) | start-up, off current at 3.3 V (nA) |
 |---|---|---|---|---|
-| tt | 108.3 to 109.7 | 85.8 to 87.0 | 410.8 | 4.9 |
-| tt_cold | 101.4 to 102.9 | 76.7 to 77.9 | 401.5 | 4.0 |
-| tt_hot | 117.4 to 118.9 | 96.6 to 97.9 | 423.0 | 49.5 |
-| ss_cold | 96.8 to 98.2 | 72.3 to 73.5 | 395.9 | 3.8 |
-| ss_hot | 111.7 to 113.1 | 92.7 to 94.0 | 416.5 | 44.6 |
-| ff_cold | 107.1 to 108.9 | 80.6 to 82.0 | 408.4 | 4.2 |
-| ff_hot | 124.6 to 126.3 | 101.1 to 102.5 | 431.4 | 57.9 |
+| tt | 96.5 to 97.8 | 73.6 to 74.6 | 392.2 | 5.0 |
+| tt_cold | 89.5 to 90.9 | 64.3 to 65.4 | 370.9 | 4.0 |
+| tt_hot | 105.6 to 106.9 | 84.7 to 85.8 | 416.0 | 53.5 |
+| ss_cold | 85.1 to 86.5 | 60.0 to 61.1 | 359.1 | 3.8 |
+| ss_hot | 100.1 to 101.4 | 80.8 to 81.9 | 405.2 | 47.9 |
+| ff_cold | 95.1 to 96.4 | 68.3 to 69.3 | 384.8 | 4.3 |
+| ff_hot | 112.4 to 113.8 | 89.3 to 90.3 | 427.0 | 63.2 |
 
 - Every device that its mode means to be saturated keeps 100 mV above VDSAT at every step, corner and supply.
-- The output pair runs within 25% of n IB = 91.0 uA at twelve of the fourteen conditions. At 125 C on 3.3 V it runs at +31% (tt_hot) and +39% (ff_hot), which `signoff/pending` lists (design review, M5).
-- The switch reaches up to 0.935 of the 4 Iref sink in ngspice (ss_cold, 2.5 V) against 0.90 in the equations, which leaves less margin against the NMOS tail's runaway than the search meant (design review, B3).
-- All fourteen start-up runs reach the operating point within 0.85% at the end of the transient, and the supply current with ibias at zero stays at 58 nA or less.
-- signoff judges iq_3v3 on the schematic at 395.9 to 431.4 uA against the 500 uA row, within 1% of the equations (427.4 uA at ff_hot).
-- The phase margin is not met. The loop bench gives 28.2 to 42.9 degrees as the least over the steps at each corner and supply, where the equations give 55.1 degrees or more, and `signoff/pending` lists both pm rows (design review, B11 to B13). Gain and UGF are met at every step, corner and supply.
-- The loop bench holds the output at mid-supply while vcm moves, which is not the unity buffer's own loop away from mid-supply. A Tian probe of the buffer put the PM 3.4 degrees under the bench's at the 2.8 V step and 2.0 degrees over at 0.5 V (tt, 3.3 V), and the buffer run with its output 150 mV from each rail is not built (design review, L3).
-- gbw_spread reads 40 to 46% against the stretch row's 15%. Above about 2.1 V only the NMOS pair is on, and the GBW at tt falls from 21.2 to 10.7 MHz.
-- `make check-prediction` puts the GBW at 21.20 MHz (mid-supply) and 10.73 MHz (VDD step) against 21.73 and 10.44 MHz predicted, and p2 at 33.7 MHz against 32.3 MHz at 10 pF (a pair with p3 at 36.4 MHz, damping 0.72). The tool's PM at the same points is 64.0 and 66.5 degrees against 47.4 and 41.0 degrees simulated.
+- The output pair runs within 25% of n IB = 78.2 uA at ten of the fourteen conditions. On 3.3 V it runs at +25.0% (tt), +30% (ss_hot), +37% (tt_hot) and +46% (ff_hot), which `signoff/pending` lists (design review, M5).
+- The switch takes up to 0.876 of the sink in ngspice (ss_cold, 2.5 V) against 0.878 in the equations, and `make check-op` fails past 0.90 at any step.
+- All fourteen start-up runs reach the operating point within 0.61% at the end of the transient, and the supply current with ibias at zero stays at 64 nA or less.
+- signoff judges iq_3v3 on the schematic at 359.1 to 427.0 uA against the 500 uA row, within 4% of the equations (410.4 uA at ff_hot).
+- Gain, UGF and PM are met at every step, corner and supply. The least phase margin is 67.7 degrees on 3.3 V and 65.2 degrees on 2.5 V (ss_hot), where the equations give 76.4 and 74.1 degrees.
+- The loop bench holds the output at mid-supply while vcm moves, which is not the unity buffer's own loop away from mid-supply. A Tian probe of the buffer on an earlier sizing (trial 6413) put the PM 3.4 degrees under the bench's at the 2.8 V step and 2.0 degrees over at 0.5 V (tt, 3.3 V), and the buffer run with its output 150 mV from each rail is not built (design review, L3).
+- gbw_spread reads 8.0 to 16.8% on 3.3 V against the stretch row's 15%, and 28.4% at its worst on 2.5 V.
+- `make check-prediction` puts the GBW at 8.85 MHz (mid-supply) and 8.90 MHz (VDD step) against 8.97 and 8.57 MHz predicted, and p2 at 34.0 MHz against 35.5 MHz at 10 pF (a pair with p3 at 41.8 MHz, damping 0.59). The tool's PM at the same points is 82.0 and 85.5 degrees against 72.5 and 69.1 degrees simulated.
 
 The least loop figures over the steps, each with its step, from the loop bench in `signoff run signoff/r2r_opamp.toml` on the schematic:
 
 | corner | gain, 3.3 V (dB) | UGF, 3.3 V (MHz) | PM, 3.3 V (deg) | gain, 2.5 V (dB) | UGF, 2.5 V (MHz) | PM, 2.5 V (deg) | gbw_spread, 3.3 V (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 106.6 at 3.300 V | 7.25 at 2.200 V | 41.4 at 3.300 V | 105.3 at 2.500 V | 6.75 at 1.425 V | 36.1 at 2.500 V | 42.4 |
-| tt_cold | 109.2 at 3.300 V | 8.82 at 2.050 V | 38.4 at 3.300 V | 108.0 at 2.500 V | 8.05 at 1.250 V | 31.2 at 2.500 V | 40.4 |
-| tt_hot | 95.1 at 0.000 V | 5.86 at 2.450 V | 41.8 at 2.350 V | 94.7 at 0.000 V | 5.52 at 1.650 V | 39.5 at 1.525 V | 46.3 |
-| ss_cold | 90.3 at 2.025 V | 8.73 at 2.000 V | 36.4 at 3.300 V | 88.3 at 1.225 V | 7.88 at 1.200 V | 28.2 at 2.500 V | 40.7 |
-| ss_hot | 98.5 at 0.000 V | 5.81 at 2.400 V | 41.0 at 2.275 V | 98.1 at 0.000 V | 5.46 at 1.600 V | 38.7 at 1.475 V | 44.7 |
-| ff_cold | 108.2 at 3.300 V | 8.94 at 2.100 V | 41.0 at 3.300 V | 106.8 at 2.500 V | 8.19 at 1.300 V | 34.3 at 2.500 V | 43.0 |
-| ff_hot | 91.1 at 0.000 V | 5.92 at 2.500 V | 42.9 at 2.400 V | 90.6 at 0.000 V | 5.60 at 1.700 V | 40.4 at 1.575 V | 45.8 |
+| tt | 90.1 at 0.000 V | 7.51 at 1.850 V | 70.3 at 3.300 V | 90.0 at 0.000 V | 6.99 at 1.050 V | 65.9 at 2.500 V | 11.6 |
+| tt_cold | 91.8 at 0.000 V | 9.70 at 1.725 V | 74.0 at 1.550 V | 91.9 at 0.450 V | 8.29 at 0.925 V | 68.4 at 0.850 V | 8.4 |
+| tt_hot | 86.2 at 0.000 V | 5.76 at 2.025 V | 68.5 at 1.900 V | 85.8 at 0.000 V | 5.46 at 1.200 V | 66.1 at 1.100 V | 16.2 |
+| ss_cold | 91.1 at 0.500 V | 9.57 at 1.675 V | 72.7 at 1.525 V | 90.4 at 0.825 V | 7.16 at 0.850 V | 65.8 at 0.850 V | 9.6 |
+| ss_hot | 87.0 at 0.000 V | 5.71 at 1.950 V | 67.7 at 1.875 V | 86.4 at 1.175 V | 5.41 at 1.150 V | 65.2 at 1.075 V | 16.3 |
+| ff_cold | 92.1 at 0.000 V | 9.84 at 1.775 V | 75.2 at 0.990 V | 92.3 at 0.375 V | 8.80 at 0.975 V | 70.3 at 0.900 V | 8.0 |
+| ff_hot | 84.9 at 0.000 V | 5.79 at 2.050 V | 69.4 at 1.950 V | 84.4 at 0.000 V | 5.51 at 1.250 V | 66.9 at 1.150 V | 16.8 |
 
-The mismatch figures, from `make mc` on the committed sizing (trial 6413), seeds 1 to 40:
+The mismatch figures, from `make mc` on the committed sizing (trial 6553), seeds 1 to 40:
 
 | corner | supply | samples | largest share | largest MC5 / IB | settled | failing seeds |
 |---|---|---|---|---|---|---|
-| tt | 3.3 V | 40 | 0.990 (seed 8) | 0.622 (seed 8) | 40 | none |
-| tt | 2.5 V | 40 | 1.000 (seed 8) | 2.966 (seed 8) | 40 | 8 |
-| tt_cold | 3.3 V | 40 | 1.000 (seed 8) | 3.732 (seed 8) | 40 | 8 |
-| tt_cold | 2.5 V | 40 | 1.000 (seed 8) | 16.380 (seed 8) | 38 | 8, 13, 14, 24 |
-| tt_hot | 3.3 V | 40 | 0.960 (seed 8) | 0.414 (seed 8) | 40 | none |
-| tt_hot | 2.5 V | 40 | 0.981 (seed 8) | 0.513 (seed 8) | 40 | none |
-| ss_cold | 3.3 V | 40 | 1.000 (seed 8) | 4.744 (seed 8) | 40 | 8 |
-| ss_cold | 2.5 V | 40 | 1.000 (seed 8) | 16.796 (seed 8) | 38 | 8, 13, 14, 24, 26 |
-| ss_hot | 3.3 V | 40 | 0.963 (seed 8) | 0.417 (seed 8) | 40 | none |
-| ss_hot | 2.5 V | 40 | 0.984 (seed 8) | 0.533 (seed 8) | 40 | none |
-| ff_cold | 3.3 V | 40 | 1.000 (seed 8) | 2.896 (seed 8) | 40 | 8 |
-| ff_cold | 2.5 V | 40 | 1.000 (seed 8) | 14.105 (seed 8) | 38 | 8, 24 |
-| ff_hot | 3.3 V | 40 | 0.958 (seed 8) | 0.411 (seed 8) | 40 | none |
-| ff_hot | 2.5 V | 40 | 0.978 (seed 8) | 0.498 (seed 8) | 40 | none |
+| tt | 3.3 V | 40 | 0.880 (seed 15) | 0.355 (seed 8) | 40 | none |
+| tt | 2.5 V | 40 | 0.901 (seed 15) | 0.384 (seed 8) | 40 | none |
+| tt_cold | 3.3 V | 40 | 0.891 (seed 15) | 0.371 (seed 8) | 40 | none |
+| tt_cold | 2.5 V | 40 | 0.917 (seed 15) | 0.413 (seed 8) | 40 | none |
+| tt_hot | 3.3 V | 40 | 0.867 (seed 15) | 0.335 (seed 8) | 40 | none |
+| tt_hot | 2.5 V | 40 | 0.884 (seed 15) | 0.357 (seed 8) | 40 | none |
+| ss_cold | 3.3 V | 40 | 0.892 (seed 15) | 0.373 (seed 8) | 40 | none |
+| ss_cold | 2.5 V | 40 | 0.922 (seed 15) | 0.423 (seed 8) | 40 | none |
+| ss_hot | 3.3 V | 40 | 0.869 (seed 15) | 0.337 (seed 8) | 40 | none |
+| ss_hot | 2.5 V | 40 | 0.886 (seed 15) | 0.360 (seed 8) | 40 | none |
+| ff_cold | 3.3 V | 40 | 0.889 (seed 15) | 0.368 (seed 8) | 40 | none |
+| ff_cold | 2.5 V | 40 | 0.914 (seed 15) | 0.406 (seed 8) | 40 | none |
+| ff_hot | 3.3 V | 40 | 0.866 (seed 15) | 0.333 (seed 8) | 40 | none |
+| ff_hot | 2.5 V | 40 | 0.883 (seed 15) | 0.354 (seed 8) | 40 | none |
 
-- MC5 reaches IB in 15 of the 560 samples and conditions, all at -40 C but one (seed 8 at tt and 2.5 V). At ss_cold and 2.5 V it does so in five samples (seeds 8, 13, 14, 24 and 26), from the 1.5 V step up (1.25 V for seed 8), and runs at 1.17 to 16.8 times IB, up to 715 uA. `signoff/pending` lists the runaway.
-- Seeds 8 and 24 also oscillate as buffers on 2.5 V at all three cold corners, by 367 to 877 mV peak to peak at 51 to 60 MHz (counted from the run's transient tables). The other 554 buffers settle within 0.05 mV peak to peak, with their outputs from 1.9947 V to 2.0084 V.
-- Without the runaway the switch takes up to 0.997 of the 4 Iref sink (seed 13, ff_cold, 2.5 V), against 0.935 on the nominal models (`make check-op`).
-- Over every sample and condition that settles without a runaway, the servo's offset at 2.00 V and the buffer's agree within 0.05 mV, while the buffers' offsets spread from -8.4 to +5.3 mV.
-- `make mc` took 7 min 46 s on 2 cores (`taskset -c 0,1`) and 4 min 47 s on 4 (`taskset -c 0-3`), with other work on the machine, and 9 min 31 s in an earlier run on 2 cores under a heavier load. All three printed the same figures. Loading the models takes about 5 s of the 7 to 15 s of a deck, which over the 120 decks is about 5 minutes of the run on 2 cores.
+- No sample runs away. MC5 stays at 0.42 of IB or less (15.5 uA at most against IB of 35.3 uA or more at ss_cold and 2.5 V), and the switch takes at most 0.922 of the sink (seed 15, ss_cold, 2.5 V), against 0.876 on the nominal models (`make check-op`).
+- Every buffer settles, within 0.016 mV peak to peak over the last 1 us, with its output from 1.9944 V to 2.0041 V.
+- The switch share spreads by 2.21% (one sigma over the 40 samples) at ss_cold and 2.5 V, where the equations predict 2.50%. The run fails when the two part by more than a factor of 1.5.
+- Over every sample and condition the servo's offset at 2.00 V and the buffer's agree within 0.051 mV, while the buffers' offsets spread from -4.1 to +5.6 mV.
+- `make mc` took 2 min 38 s on 8 cores of this machine. Loading the models takes about 5 s of the 7 to 12 s of a deck, which over the 120 decks is about 5 minutes of a run on 2 cores.
 
 ## Input-pair cells
 
