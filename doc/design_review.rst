@@ -258,7 +258,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - The Iref source of the square-root stack sat at 0.22 V VSD at ss -40 C and 2.5 V and gave 7.20 uA (-4%), so the switch reached 0.907 of the real 4 Iref sink, over the 0.90 limit, while the equations gave 0.872. The copies into the bias cell missed by up to 5.5%.
      - serious
      - The equations take the stack's Iref source and the summing sources' reference at their own VSD, mirrored from diodes of their density, as M11 does for IB.
-     - The search's switch_share check at every corner and supply, with the sink at the VDS of node x. ``make check-op`` holds the schematic's share to 0.90: on trial 6553 it reaches 0.876 at ss -40 C and 2.5 V against 0.878 in the equations. ``make mc`` runs the loop under mismatch (R17).
+     - The search's switch_share check at every corner and supply, with the sink at the VDS of node x. ``make check-op`` holds the schematic's share to 0.90: on trial 6553 it reaches 0.876 at ss -40 C and 2.5 V against 0.881 in the equations. ``make mc`` runs the loop under mismatch (R17).
    * - B4
      - The PMOS cascode bias diode of 1 x 1 um sat 49 mV under the tables' VSG in ngspice at tt, so the summing mirror held 59 to 91 mV above VDSAT against 150 mV designed.
      - serious

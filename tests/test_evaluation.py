@@ -14,6 +14,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "tables"
 CASE = ROOT / "tests" / "cases" / "search"
 sys.path.insert(0, str(CASE))
+sys.path.insert(0, str(CASE.parent))
+from choice import SIZED  # noqa: E402
 import make_case  # noqa: E402
 
 NFET = "nfet_g5v0d10v5"
@@ -90,7 +92,7 @@ def test_a_garbled_case_file_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def sizing():
-    return r2r.size(r2r.START, str(BUILT), 5e-6)
+    return r2r.size(SIZED, str(BUILT), 5e-6)
 
 
 def _same(first, second):

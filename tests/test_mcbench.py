@@ -276,14 +276,17 @@ def test_each_failing_sample_is_named_by_seed():
 
 @pytest.fixture
 def runner(monkeypatch, tmp_path):
-    """mcbench.main with the runs replaced by the samples given, or by an error."""
-    def run(found, pending_text=ROW_TEXT):
+    """mcbench.main with the runs replaced by the samples given, or by an error, and the switch share's
+    spread by the two given figures (measured, predicted)."""
+    def run(found, pending_text=ROW_TEXT, spreads=(0.01, 0.01)):
         def stand_in(jobs, workers=None):
             if isinstance(found, Exception):
                 raise found
             return found, [1.0] * len(jobs)
         monkeypatch.setattr(mcbench, "jobs_of", lambda spec, netlist, out: [SimpleNamespace(process="tt", seed=1)])
         monkeypatch.setattr(mcbench, "run", stand_in)
+        monkeypatch.setattr(mcbench, "spread", lambda samples, corner, vdd: spreads[0])
+        monkeypatch.setattr(mcbench, "predicted_spread", lambda spec, study, corner, vdd: spreads[1])
         pending = tmp_path / "pending"
         if pending_text is not None:
             pending.write_text(pending_text)
@@ -304,6 +307,12 @@ def test_the_runner_lists_the_failures_and_writes_the_summary(runner, tmp_path, 
 
 def test_the_runner_fails_without_the_row(runner):
     assert runner(_failing(), pending_text="# none\n") == 1
+
+
+@pytest.mark.parametrize("spreads, status", [((0.01, 0.0149), 0), ((0.01, 0.0151), 1)])
+def test_the_runner_holds_the_predicted_spread(runner, capsys, spreads, status):
+    assert runner([sample()], pending_text="# none\n", spreads=spreads) == status
+    assert "mc: switch share at ss_cold 2.5 V spreads 1.00% over the samples" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("error", [mcbench.McError("seed 8, ss_cold 2.5 V, step 1.5 V: a false operating point"),
@@ -455,6 +464,11 @@ def _shared(shares, condition=TT):
 def test_the_spread_is_the_relative_deviation_of_the_shares():
     # 0.88 and 0.92: a standard deviation of 0.02 sqrt(2) about a mean of 0.90
     assert mcbench.spread(_shared([0.88, 0.92]), "tt", 3.3) == pytest.approx(0.02 * 2 ** 0.5 / 0.90)
+
+
+def test_samples_that_do_not_spread_fail_the_comparison():
+    assert mcbench.spread(_shared([0.9, 0.9]), "tt", 3.3) == 0
+    assert mcbench.spread_verdict(0.0, 0.02, "tt", 3.3)[1] == 1
 
 
 def test_a_spread_without_samples_at_the_condition_fails():

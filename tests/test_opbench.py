@@ -67,12 +67,14 @@ def rails(found, middle=None, low=None, high=None):
     middle = middle or {}
     high = high or {}
     zero = {"x1.xpn.xm1": (1e-12, -1.0), "x1.xpn.xm2": (1e-12, -1.0), "x1.xpp.xm3": (14e-6, 0.6),
-            "x1.xpp.xm4": (14e-6, 0.6), "x1.xgm.xmc11": (0.0, 0.5), "x1.xgm.xmc5": (0.1e-6, -0.2)}
+            "x1.xpp.xm4": (14e-6, 0.6), "x1.xgm.xmc11": (0.0, 0.5), "x1.xgm.xmc5": (0.1e-6, -0.2),
+            "x1.xgm.xmc6": (30e-6, 0.5)}
     mid = {"x1.xpn.xm1": (1.5e-6, 1.0), "x1.xpn.xm2": (1.5e-6, 1.0), "x1.xpp.xm3": (8e-6, 0.6),
            "x1.xpp.xm4": (8e-6, 0.6), "x1.xgm.xmc11": (10e-6, 0.5), "x1.xgm.xmc5": (3e-6, 0.05),
-           "x1.xgm.xmc10": (26e-6, 0.05)}
+           "x1.xgm.xmc10": (26e-6, 0.05), "x1.xgm.xmc6": (30e-6, 0.5)}
     top = {"x1.xpn.xm1": (5.5e-6, 1.0), "x1.xpn.xm2": (5.5e-6, 1.0), "x1.xpp.xm3": (1e-12, -1.0),
-           "x1.xpp.xm4": (1e-12, -1.0), "x1.xgm.xmc11": (26e-6, 0.5), "x1.xgm.xmc5": (11e-6, 0.5)}
+           "x1.xpp.xm4": (1e-12, -1.0), "x1.xgm.xmc11": (26e-6, 0.5), "x1.xgm.xmc5": (11e-6, 0.5),
+           "x1.xgm.xmc6": (30e-6, 0.5)}
     return [(0.0, {**zero, **low}), (1.65, {**mid, **middle}), (3.3, {**top, **high})]
 
 
@@ -392,6 +394,8 @@ def runner(monkeypatch, tmp_path):
             return corner.name, vdd, opbench.read(table(found, rows(found)), found, [0.0, 1.65, 3.3])
         monkeypatch.setattr(opbench, "_run", one)
         monkeypatch.setattr(opbench, "ProcessPoolExecutor", ThreadPoolExecutor)
+        # The stand-in tables carry the output currents of DESIGN, not of the committed sizing
+        monkeypatch.setattr(opbench.sizings, "design", lambda path: dict(DESIGN))
         pending = tmp_path / "pending"
         if pending_text is not None:
             pending.write_text(pending_text)
@@ -456,8 +460,8 @@ def block(tmp_path_factory):
 
 def test_the_output_pair_runs_near_n_ib(block):
     _, steps, design = block
-    # n IB from the sizing: 2 x (1.75 x 4 x 6.5 uA) = 91 uA
-    target = 2 * 1.75 * 4 * 6.5e-6
+    # n IB from the sizing: 2 x (1.15 x 4 x 8.5 uA) = 78.2 uA
+    target = 2 * 1.15 * 4 * 8.5e-6
     assert design["n"] * design["ib_ua"] * 1e-6 == pytest.approx(target)
     mid = steps[1]
     current = mid.current[opbench.OUTPUT["out_n"]]
@@ -510,4 +514,4 @@ def test_the_output_device_at_half_width_fails(block, tmp_path):
     half = body[:where] + "mult=2 m=2" + body[where + len("mult=4 m=4"):]
     lines, status = _condition_run(half, "ss_cold", 2.5, tmp_path / "ss_cold")
     assert status == 1
-    assert "outside its row" in lines[1] and "ss_cold, 2.5 V" in lines[1] and "-47%" in lines[1]
+    assert "outside its row" in lines[1] and "ss_cold, 2.5 V" in lines[1] and "-48%" in lines[1]

@@ -1,10 +1,14 @@
 import pathlib
 import shutil
+import sys
 
 import pytest
 
-from tetra_sizer import cli, confirm, kit, search, tables
+from tetra_sizer import cli, confirm, kit, report, search, tables
 from tetra_sizer import spec as specs
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
+from choice import SIZED  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "tables"
@@ -63,9 +67,13 @@ def test_an_infeasible_spec_names_its_rows_and_keeps_the_sizing(tmp_path, capsys
                        "--storage", str(tmp_path / "study.journal")])
     error = capsys.readouterr().err
     assert status == 1
-    assert "no sizing meets" in error and "gain_3v3 at " in error and "needs >= 300 dB" in error
+    # Two trials of this space do not size (the start's cascode bias diodes are too narrow), so the
+    # rows are named from a choice that sizes
+    assert "no sizing meets" in error and "no trial could be sized" in error
     assert (out / "sizing.toml").read_text() == "previous\n"
     assert not (out / "report.md").exists() and not (out / "study.csv").exists()
+    lines = report.failing(search.Evaluation(specs.load(path))(SIZED))
+    assert any(line.startswith("gain_3v3 at ") and "needs >= 300 dB" in line for line in lines)
 
 
 def test_a_missing_table_is_named(tmp_path, capsys):
@@ -103,7 +111,7 @@ def test_a_limits_row_the_equations_do_not_know_fails(tmp_path, spec):
     evaluate = search.Evaluation(specs.load(path))
     from tetra_sizer.topologies import r2r
     with pytest.raises(r2r.DesignError, match="no figure slew.sr_kvus"):
-        evaluate(r2r.START)
+        evaluate(SIZED)
 
 
 def test_a_study_without_a_feasible_trial_can_not_be_replayed(tmp_path):
@@ -125,6 +133,7 @@ def test_the_committed_sizing_is_the_replay_of_its_study(tmp_path, spec, monkeyp
     out = tmp_path / "design"
     out.mkdir()
     shutil.copy(design / "study.csv", out / "study.csv")
+    shutil.copy(design / search.REJECTED, out / search.REJECTED)
     shutil.copy(design / "sizing.toml", out / "sizing.toml")
     monkeypatch.chdir(ROOT)
     status = cli.main(["size", "--replay", "--out", str(out), "--jobs", "1"])

@@ -1,9 +1,13 @@
 import pathlib
+import sys
 
 import pytest
 
 from tetra_sizer import emit, kit, sizing, tables
 from tetra_sizer.topologies import r2r
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
+from choice import SIZED  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "tables"
@@ -16,7 +20,7 @@ def sized():
     for device in kit.DEVICES:
         if not tables.table_path(BUILT, "tt", device).is_file():
             pytest.fail(f"{tables.table_path(BUILT, 'tt', device)} is missing; make tables builds it")
-    found = r2r.size(r2r.START, str(BUILT), 5e-6)
+    found = r2r.size(SIZED, str(BUILT), 5e-6)
     return found, emit.sizing_text(found, SOURCE, "tetra-sizer size from spec/r2r_opamp.toml")
 
 

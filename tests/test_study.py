@@ -302,7 +302,8 @@ def test_a_stored_best_trial_that_evaluates_otherwise_fails(small, digest, tmp_p
     found = search.Evaluation(small)(choice)
     assert found.feasible
     record = search.start_record(small, small.seed, digest, search.BATCH)
-    cases = [(choice, found.cost * (1 + 0.5e-9), 0), (choice, found.cost * (1 + 2e-9), 1), (r2r.START, found.cost, 1)]
+    other = {**choice, "wn_um": choice["wn_um"] + 0.5}  # feasible, at another cost
+    cases = [(choice, found.cost * (1 + 0.5e-9), 0), (choice, found.cost * (1 + 2e-9), 1), (other, found.cost, 1)]
     for index, (params, cost, expected) in enumerate(cases):
         journal = tmp_path / f"{index}.journal"
         study, _ = search.open_study(search.open_storage(journal), str(journal), "spec", record)
@@ -498,6 +499,7 @@ def _replay(tmp_path, monkeypatch, capsys, edit):
     out = tmp_path / "design"
     out.mkdir()
     (out / "sizing.toml").write_text((DESIGN / "sizing.toml").read_text())
+    (out / search.REJECTED).write_text((DESIGN / search.REJECTED).read_text())
     text = (DESIGN / "study.csv").read_text()
     edited = edit(text)
     assert edited != text
@@ -508,12 +510,12 @@ def _replay(tmp_path, monkeypatch, capsys, edit):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("\n6413,3461.02,0,", "\n6413,3000,0,", 1),
-     "trial 6413 records cost 3000, and evaluated again it gives 3461.06"),
-    (lambda text: text.replace("\n6413,3461.02,0,6.5,1.75,2,1.65,10.25,36,", "\n6413,3461.02,0,6.5,1.75,2,1.65,10.25,36.5,", 1),
-     "trial 6413 records cost 3461.02, and evaluated again it gives 3472.2"),
-    (lambda text: text.replace("\n6413,3461.02,0,", "\n6413,3461.02,0.5,", 1),
-     "gives trial 6413 a violation and a cost under"),
+    (lambda text: text.replace("\n6553,2208.84,0,", "\n6553,2000,0,", 1),
+     "trial 6553 records cost 2000, and evaluated again it gives 2208.84"),
+    (lambda text: text.replace("\n6553,2208.84,0,8.5,1.15,2,2.2,16.5,24.5,", "\n6553,2208.84,0,8.5,1.15,2,2.2,16.5,25,", 1),
+     "trial 6553 records cost 2208.84, and evaluated again it gives 2222.62"),
+    (lambda text: text.replace("\n6553,2208.84,0,", "\n6553,2208.84,0.5,", 1),
+     "gives trial 6553 a violation and a cost under"),
     (lambda text: text.replace("seed 20261225, 8000 trials", "seed 20261225, 9000 trials", 1),
      "the first line gives 9000 trials and 8000 are listed"),
 ])
@@ -558,13 +560,13 @@ def test_a_count_one_off_the_rows_fails(tmp_path, count):
         search.best_choice(path)
 
 
-# The replay evaluates trial 6413 at 3461.06; its row may be off by 1e-4 of that (0.35) either way
-@pytest.mark.parametrize("cost, passes", [("3461.44", False), ("3460.68", False), ("3461.37", True),
-                                          ("3460.75", True)])
+# The replay evaluates trial 6553 at 2208.84; its row may be off by 1e-4 of that (0.22) either way
+@pytest.mark.parametrize("cost, passes", [("2209.08", False), ("2208.59", False), ("2209.04", True),
+                                          ("2208.64", True)])
 def test_the_replay_holds_the_recorded_cost_within_its_tolerance(tmp_path, monkeypatch, capsys, cost, passes):
     status, error, out = _replay(tmp_path, monkeypatch, capsys,
-                                 lambda text: text.replace("\n6413,3461.02,0,", f"\n6413,{cost},0,", 1))
+                                 lambda text: text.replace("\n6553,2208.84,0,", f"\n6553,{cost},0,", 1))
     if passes:
         assert status == 0 and (out / "report.md").exists(), error
     else:
-        assert status == 1 and f"trial 6413 records cost {cost}, and evaluated again it gives 3461.06" in error
+        assert status == 1 and f"trial 6553 records cost {cost}, and evaluated again it gives 2208.84" in error

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import shutil
 import sys
 import time
@@ -542,7 +543,7 @@ def predicted_spread(spec, study, corner, vdd):
 
 def spread_verdict(measured, predicted, corner, vdd):
     """(line, exit status) of the predicted sigma against the samples' spread."""
-    ratio = predicted / measured
+    ratio = predicted / measured if measured > 0 else math.inf
     line = (f"mc: switch share at {corner} {vdd:g} V spreads {measured * 100:.2f}% over the samples, "
             f"{predicted * 100:.2f}% predicted ({ratio:.2f} times)")
     if not 1 / SPREAD_FACTOR <= ratio <= SPREAD_FACTOR:

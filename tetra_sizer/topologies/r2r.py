@@ -1305,8 +1305,9 @@ def _design_checks(sizing, spec, outputs, checks):
         limit = spec.design["switch_share_max"]
         checks.append(Check("switch_share", f"{corner}, {vdd:g} V", share, f"<= {limit:g}",
                             max(0.0, share - limit) / limit))
-        # The sink's margin over the switch current, in sigmas of their mismatch
-        sigmas = (1 - share) / (share * float(found["switch_sigma"][index]))
+        # The sink's margin over the switch current, in sigmas of their mismatch; none is needed
+        # where the switch never conducts
+        sigmas = (1 - share) / (share * float(found["switch_sigma"][index])) if share > 0 else math.inf
         least = spec.design["switch_sigmas"]
         checks.append(Check("switch_sigmas", f"{corner}, {vdd:g} V", sigmas, f">= {least:g}",
                             max(0.0, least - sigmas) / least))

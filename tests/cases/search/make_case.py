@@ -3,9 +3,8 @@ and their figures from the evaluation of an earlier commit.
 
     python tests/cases/search/make_case.py --commit COMMIT [--keep-trials]
 
-writes trials.csv (the design variables) and figures.json beside this file. The list's trials
-were picked from the study of trial 6413, and --keep-trials keeps their design variables once the
-study is searched again. The figures are
+writes trials.csv (the design variables) and figures.json beside this file, and --keep-trials
+leaves trials.csv as it is. The figures are
 made by the tetra_sizer package of COMMIT, taken out with git archive and run in a process
 of its own on the tables in build/tables.
 """
@@ -25,10 +24,10 @@ ROOT = HERE.parents[2]
 STUDY = ROOT / "design" / "r2r_opamp" / "study.csv"
 SPEC = ROOT / "spec" / "r2r_opamp.toml"
 
-# The starting point, the best three, feasible and infeasible trials, trials that can't be
-# sized (a class-AB loop without a crossing, a width off the tables) and trials with one or
-# two conditions off the tables
-TRIALS = [0, 6413, 7632, 7962, 5038, 5216, 7737, 65, 343, 156, 4, 2, 9, 10]
+# The starting point, the replayed trial and two cheaper ones that ngspice rejected, feasible and
+# infeasible trials, trials that can't be sized (a class-AB loop without a crossing, a width off the
+# tables, a cascode bias diode under its least width) and trials with conditions off the tables
+TRIALS = [0, 6553, 7293, 7246, 3902, 4083, 4142, 234, 241, 1130, 1224, 179, 44, 208, 340, 467]
 
 ARRAYS = ["gain_db", "ugf_mhz", "pm_deg", "gbw_mhz", "p2_mhz", "zero_mhz", "gm", "gm_n", "gm_p", "i_n", "i_p",
           "i_switch", "i_float", "v_sn", "v_sp", "v_x", "i_q_ua", "offset_mv", "c1", "cc", "r_sum"]
@@ -99,7 +98,7 @@ def figures(evaluate, choice):
         for name, margin in out["headroom"].items():
             values[f"headroom {name}"] = _number(min(list(margin) if hasattr(margin, "__len__") else [margin]))
         values["v_sw"] = _number(out["v_sw"])
-        values["mid"] = out["mid"]
+        values["mid"] = int(out["mid"])
         conditions[key] = values
     return {"cost": _number(found.cost), "violation": _number(found.violation), "conditions": conditions}
 
