@@ -19,7 +19,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
 - M1 to M4 came from one fresh review of the circuit that the sizing equations assume, with ngspice operating points of the square-root loop and of the class-AB stage, and a nodal model of the output stage. M6 to M10 came from a second fresh review of the summing circuit and control loop as changed for M1 and M3, with ngspice operating points of the loop and of side 1.
 - M5 was found by the search and by two smaller searches over the class-AB loops alone. M11 was found by the first ngspice operating point of the drawn class-AB cell.
 - P1 was found by the first run of ``make check-prediction``.
-- R17 is a finding of Design review of the plan, section Findings on the block at transistor level, first shown on the committed sizing by ``make mc``.
+- R17 is a finding of Design review of the plan, section Findings on the block at transistor level, first shown on the committed sizing by ``make mc``. G1 to G5 came from one fresh review of the change for R17, with a full search, mismatch runs at all fourteen conditions, supply ramps and sags at ss -40 C and sweeps of the tables' devices at ff.
 - T4 to T6 and K4 came from a review of the project's own checks on the commit that closed the block at transistor level, and are listed in Design review of the plan, section Findings on the block at transistor level. Each case was run on a copy that carried the fault.
 - T7 is the same review's finding on the search. T8 to T15 came from one fresh review of the stored search and the evaluation in arrays, which ran 240 trials of the committed study through the evaluation of the commit before and the new one, and stopped, killed, cut and edited small searches of 16 to 64 trials.
 - L1 to L7 came from one fresh review of the loop bench and the prediction check, with ngspice runs of the bench at 40 points a decade, a Tian probe of the unity buffer at three steps, load sweeps of 5 to 40 pF through the pole fit and fits of 12 to 32 poles.
@@ -328,6 +328,31 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - Checked and found sound: the transcapacitance of B10 is within 0.38 to 0.43 of Cgs in ngspice on both pairs and the mirror; removing the shifter moved the systematic offset by 0.055 mV or less and left MS5 and MS3 over 520 mV; nothing meant to be saturated was in triode at ss -40 C, 2.5 V or ff 125 C, 3.3 V (least 103.6 mV on the IB sink).
      - none
      - None.
+     - ``make check-op``.
+   * - G1
+     - ``make size`` wrote trial 7293, which ``rejected.toml`` names, because only the replay read the file.
+     - serious
+     - The search and the replay both leave the rejected trials out, and a list that rejects every feasible trial fails.
+     - ``tests/test_study.py``: a stored study of two trials with none, the first and both rejected.
+   * - G2
+     - ``rejected.toml`` named trials by number only, so after another search it would hide another design without a word.
+     - minor
+     - Each entry gives the trial's cost as ``study.csv`` does, and a cost that is not the study's fails.
+     - ``tests/test_study.py``: costs 1e-4 either side of the study's.
+   * - G3
+     - The tables add isub to id but not its slope to gds: at ff and 2.5 V VDS on a pfet of L = 2 um the table's gds is 0.12 uS against 0.38 uS from the drain current (-40 C) and 0.31 against 1.64 uS (125 C).
+     - minor (DC gain 85.0 dB predicted against 84.9 dB in ngspice at ff 125 C)
+     - None yet: gds as the slope of the drain current.
+     - None yet.
+   * - G4
+     - With the input and output at VDD, ss -40 C, MC5 passes IB below a supply of about 2.34 V (1.2 mA at 2.32 V) and on a ramp from 0 V until 2.41 V (2.44 V for seed 15). Above 2.5 V every case settled.
+     - minor (the supplies are 2.5 V and 3.3 V)
+     - None yet: a least supply in the specification, or the equations at VDD less a margin.
+     - None yet (``make mc`` runs at 2.5 V and 3.3 V only).
+   * - G5
+     - The listed miss of output_n_ib widened from +39% at two conditions to +46% at four, and trial 7939 was turned down at +48% against the row's own figure of the time.
+     - minor
+     - None: the pending row bounds the new figure, and the search weighs the miss in its cost (M5).
      - ``make check-op``.
    * - P1
      - ngspice's .pz on the block open-loop, held by a DC servo, either gives up ("Pole-zero iteration limit reached") or prints one pole at -1.3e-5 +/- j1e8 rad/s 83 to 145 times, at tt, 3.3 V, mid-supply and the VDD step. The plan's p2 by .pz can't be had from this ngspice.

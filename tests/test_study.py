@@ -297,6 +297,31 @@ def test_a_storage_url_without_its_driver_fails_naming_it(small, tmp_path, capsy
     assert status == 1 and len(error.splitlines()) == 1 and f"{url}: cannot use the study storage" in error
 
 
+@pytest.mark.parametrize("rejected, written", [([], 0), ([0], 1), ([0, 1], None)])
+def test_the_search_leaves_out_the_rejected_trials(small, digest, tmp_path, capsys, rejected, written):
+    _, choice, _, _ = search.best_choice(DESIGN / "study.csv")
+    found = search.Evaluation(small)(choice)
+    record = search.start_record(small, small.seed, digest, search.BATCH)
+    journal = tmp_path / "study.journal"
+    study, _ = search.open_study(search.open_storage(journal), str(journal), "spec", record)
+    for _ in range(2):
+        study.add_trial(optuna.trial.create_trial(params=choice, distributions=search.DISTRIBUTIONS, value=found.cost,
+                                                  user_attrs={"violation": 0.0}))
+    out = tmp_path / "design"
+    out.mkdir()
+    (out / search.REJECTED).write_text("".join(f'[[rejected]]\ntrial = {number}\ncost = {found.cost:.6g}\n'
+                                               f'reason = "make check-op"\n' for number in rejected))
+    status = cli.main(["size", "--spec", str(small.path), "--out", str(out), "--storage", str(journal),
+                       "--trials", "2"])
+    error = capsys.readouterr().err
+    if written is None:
+        assert status == 1 and "rejects every feasible trial" in error
+        assert not (out / "sizing.toml").exists()
+    else:
+        assert status == 0, error
+        assert f"trial = {written}\n" in (out / "sizing.toml").read_text()
+
+
 def test_a_stored_best_trial_that_evaluates_otherwise_fails(small, digest, tmp_path, capsys):
     _, choice, _, _ = search.best_choice(DESIGN / "study.csv")
     found = search.Evaluation(small)(choice)
@@ -378,8 +403,9 @@ def test_the_replay_leaves_out_the_trials_that_ngspice_rejected(tmp_path, reject
     path = tmp_path / "study.csv"
     path.write_text(_record(THREE))
     if rejected:
-        (tmp_path / search.REJECTED).write_text("".join(f'[[rejected]]\ntrial = {number}\nreason = "make check-op"\n'
-                                                        for number in rejected))
+        costs = {row["trial"]: row["cost"] for row in THREE}
+        (tmp_path / search.REJECTED).write_text("".join(f'[[rejected]]\ntrial = {number}\ncost = {costs[number]}\n'
+                                                        f'reason = "make check-op"\n' for number in rejected))
     if trial is None:
         with pytest.raises(search.SearchError, match="no feasible trial that ngspice did not reject"):
             search.best_choice(path)
@@ -388,12 +414,16 @@ def test_the_replay_leaves_out_the_trials_that_ngspice_rejected(tmp_path, reject
 
 
 @pytest.mark.parametrize("text, message", [
-    ('[[rejected]]\ntrial = 1\n', "entry 1 needs a trial number and a reason"),
-    ('[[rejected]]\ntrial = 1\nreason = " "\n', "entry 1 needs a trial number and a reason"),
-    ('[[rejected]]\ntrial = "1"\nreason = "make check-op"\n', "entry 1 needs a trial number"),
-    ('[[rejected]]\ntrial = 2\nreason = "make check-op"\n', "trial 2 is not a feasible trial"),
-    ('[[rejected]]\ntrial = 7\nreason = "make check-op"\n', "trial 7 is not a feasible trial"),
-    ('[[rejected]]\ntrial = 1\nreason = "a"\n[[rejected]]\ntrial = 1\nreason = "b"\n', "trial 1 is listed twice"),
+    ('[[rejected]]\ntrial = 1\ncost = 3\n', "entry 1 needs a trial number, its cost and a reason"),
+    ('[[rejected]]\ntrial = 1\ncost = 3\nreason = " "\n', "entry 1 needs a trial number, its cost and a reason"),
+    ('[[rejected]]\ntrial = 1\nreason = "make check-op"\n', "entry 1 needs a trial number, its cost"),
+    ('[[rejected]]\ntrial = "1"\ncost = 3\nreason = "make check-op"\n', "entry 1 needs a trial number"),
+    ('[[rejected]]\ntrial = 2\ncost = 20000\nreason = "make check-op"\n', "trial 2 is not a feasible trial"),
+    ('[[rejected]]\ntrial = 7\ncost = 3\nreason = "make check-op"\n', "trial 7 is not a feasible trial"),
+    ('[[rejected]]\ntrial = 1\ncost = 3.0001\nreason = "make check-op"\n', "the list belongs to another study"),
+    ('[[rejected]]\ntrial = 1\ncost = 2.9999\nreason = "make check-op"\n', "the list belongs to another study"),
+    ('[[rejected]]\ntrial = 1\ncost = 3\nreason = "a"\n[[rejected]]\ntrial = 1\ncost = 3\nreason = "b"\n',
+     "trial 1 is listed twice"),
     ('rejected = [1, 0\n', "cannot read the rejected trials"),
 ])
 def test_a_garbled_list_of_rejected_trials_fails(tmp_path, text, message):

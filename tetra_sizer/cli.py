@@ -189,7 +189,14 @@ def _size(arguments):
     else:
         print(f"search: the study already holds {outcome.finished:,} trials")
 
-    best, closest = search.best_trials(outcome.study)
+    costs = {trial.number: trial.value for trial in search.finished_trials(outcome.study)
+             if trial.user_attrs.get("violation") == 0}
+    rejected = search.rejected_trials(out / search.REJECTED, costs)
+    best, closest = search.best_trials(outcome.study, rejected)
+    if best is None and rejected:
+        print(f"tetra-sizer: {out / search.REJECTED} rejects every feasible trial of the study; the previous "
+              f"sizing is left as it was", file=sys.stderr)
+        return 1
     if best is None:
         print(f"tetra-sizer: no sizing meets {spec.path}; the previous sizing is left as it was", file=sys.stderr)
         if closest is None:

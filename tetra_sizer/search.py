@@ -518,11 +518,11 @@ def run(spec, storage, study_name, tables_digest, trials=None, seed=None, jobs=1
                    left_running=len(stale))
 
 
-def best_trials(study):
-    """(feasible trial of least cost or None, trial of least violation and then cost or None), each
-    the lowest number on a tie."""
+def best_trials(study, rejected=()):
+    """(feasible trial of least cost that is not rejected or None, trial of least violation and then
+    cost or None), each the lowest number on a tie."""
     trials = sorted(finished_trials(study), key=lambda trial: trial.number)
-    feasible = [trial for trial in trials if trial.user_attrs.get("violation") == 0]
+    feasible = [trial for trial in trials if trial.user_attrs.get("violation") == 0 and trial.number not in rejected]
     best = min(feasible, key=lambda trial: trial.value, default=None)
     sized = [trial for trial in trials if trial.user_attrs.get("violation", UNSIZED) < UNSIZED]
     closest = min(sized, key=lambda trial: (trial.user_attrs["violation"], trial.value), default=None)
@@ -568,13 +568,16 @@ def recorded_cost(path, trial):
     return float(row["cost"].iloc[0])
 
 
-# Beside the study: the feasible trials that ngspice turned down after the search, each with its reason
+# Beside the study: the feasible trials that ngspice turned down after the search, each with its cost
+# (six digits, as study.csv gives it) and its reason
 REJECTED = "rejected.toml"
+REJECTED_COST = 1e-5
 
 
 def rejected_trials(path, feasible):
-    """{trial: reason} of the rejected trials; none without the file. A trial that is not a feasible one
-    of the study, a trial listed twice and an entry without a reason fail."""
+    """{trial: reason} of the rejected trials; none without the file. feasible gives the cost of each
+    feasible trial of the study. A trial that is not a feasible one, a cost that is not the study's
+    (the file of another study), a trial listed twice and an entry without a reason fail."""
     path = Path(path)
     if not path.exists():
         return {}
@@ -584,12 +587,16 @@ def rejected_trials(path, feasible):
         raise SearchError(f"{path}: cannot read the rejected trials ({error})") from None
     found = {}
     for number, entry in enumerate(entries if isinstance(entries, list) else [None], start=1):
-        trial = entry.get("trial") if isinstance(entry, dict) else None
-        reason = entry.get("reason") if isinstance(entry, dict) else None
-        if isinstance(trial, bool) or not isinstance(trial, int) or not isinstance(reason, str) or not reason.strip():
-            raise SearchError(f"{path}: entry {number} needs a trial number and a reason")
+        entry = entry if isinstance(entry, dict) else {}
+        trial, cost, reason = entry.get("trial"), entry.get("cost"), entry.get("reason")
+        if (isinstance(trial, bool) or not isinstance(trial, int) or isinstance(cost, bool)
+                or not isinstance(cost, (int, float)) or not isinstance(reason, str) or not reason.strip()):
+            raise SearchError(f"{path}: entry {number} needs a trial number, its cost and a reason")
         if trial not in feasible:
             raise SearchError(f"{path}: trial {trial} is not a feasible trial of the study")
+        if not math.isclose(cost, feasible[trial], rel_tol=REJECTED_COST):
+            raise SearchError(f"{path}: trial {trial} is listed at cost {cost:g} and the study gives it "
+                              f"{feasible[trial]:.6g}, so the list belongs to another study")
         if trial in found:
             raise SearchError(f"{path}: trial {trial} is listed twice")
         found[trial] = reason
@@ -632,7 +639,7 @@ def best_choice(path):
                           f"and a cost under {INFEASIBLE_COST:g} (1 + violation), which no search writes")
 
     feasible = numbers[numbers["violation"] == 0]
-    rejected = rejected_trials(path.with_name(REJECTED), set(feasible["trial"].astype(int)))
+    rejected = rejected_trials(path.with_name(REJECTED), dict(zip(feasible["trial"].astype(int), feasible["cost"])))
     feasible = feasible[~feasible["trial"].astype(int).isin(rejected)]
     if feasible.empty:
         raise SearchError(f"{path}: the study holds no feasible trial that ngspice did not reject")

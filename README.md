@@ -187,13 +187,13 @@ At the end `tetra-sizer size` writes into `design/r2r_opamp/` from the stored st
 | `sizing.toml` | every group's W, L, nf, units and count, the currents, Cc and Rz, and the spec, limits, tables (with the sha256 digest of their files) and trial it came from |
 | `report.md` | every predicted figure per corner and supply, each marked computed with its equation |
 | `study.csv` | every finished trial of the stored study with its design variables, cost and violation, for `make replay` |
-| `rejected.toml` | feasible trials of the study that ngspice turned down after the search, each with the line of the check that failed; `make replay` leaves them out |
+| `rejected.toml` | feasible trials of the study that ngspice turned down after the search, each with its cost and the line of the check that failed; `make size` and `make replay` leave them out, and fail when a cost is not the study's |
 
 `make replay` evaluates the best feasible trial of `study.csv` that `rejected.toml` does not name again and fails when its cost differs from the recorded one by more than 1e-4 of it, when a trial with a violation carries a cost that no search writes, or when the first line's count differs from the rows.
 
 ### Figures of the last search
 
-From `make size` on this machine (seed 20261225, 8,000 trials, 7 worker processes, 8 min 7 s for the whole target while other runs shared the cores), replayed as trial 6553 and written in `design/r2r_opamp/report.md`. All figures below are computed on the tables. 268 of the 8,000 trials were feasible, the first of them trial 3842. The seven cheapest feasible trials were each written as the sizing in a copy of this checkout and run through `make check-op` and `make check-prediction`, and the loop bench of `signoff run` was run on the netlists of two of them. ngspice turned down the six cheapest (7293, 7246, 7151, 6584, 7939 and 7613), and `design/r2r_opamp/rejected.toml` gives the line that failed for each. `make replay` leaves the trials of that file out and takes trial 6553, the seventh cheapest, which passed all three.
+From `make size` on this machine (seed 20261225, 8,000 trials, 7 worker processes, 8 min 7 s for the whole target while other runs shared the cores), replayed as trial 6553 and written in `design/r2r_opamp/report.md`. All figures below are computed on the tables. 268 of the 8,000 trials were feasible, the first of them trial 3842. The seven cheapest feasible trials were each written as the sizing in a copy of this checkout and run through `make check-op` and `make check-prediction`, and the loop bench of `signoff run` was run on the netlists of two of them. ngspice turned down the six cheapest (7293, 7246, 7151, 6584, 7939 and 7613), and `design/r2r_opamp/rejected.toml` gives the line that failed for each. `make size` and `make replay` leave the trials of that file out and take trial 6553, the seventh cheapest, which passed all three.
 
 | figure | worst over the corners and supplies | limit |
 |---|---|---|
