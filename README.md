@@ -343,7 +343,7 @@ The mismatch figures, from `make mc` on the committed sizing (trial 6553), seeds
 - Every buffer settles, within 0.016 mV peak to peak over the last 1 us, with its output from 1.9944 V to 2.0041 V.
 - The switch share spreads by 2.21% (one sigma over the 40 samples) at ss_cold and 2.5 V, where the equations predict 2.50%. The run fails when the two part by more than a factor of 1.5.
 - Over every sample and condition the servo's offset at 2.00 V and the buffer's agree within 0.051 mV, while the buffers' offsets spread from -4.1 to +5.6 mV.
-- `make mc` took 2 min 38 s on 8 cores of this machine. Loading the models takes about 5 s of the 7 to 12 s of a deck, which over the 120 decks is about 5 minutes of a run on 2 cores.
+- `make mc` took 2 min 38 s on 8 cores of this machine, and 7 min 48 s to 8 min 41 s on 2 cores in four runs of `.ci/run` (commits 2b11ee3 and d36176a, each pinned to two cores while the others ran). Loading the models takes about 5 s of the 7 to 12 s of a deck, which over the 120 decks is about 5 minutes of a run on 2 cores.
 
 ## Input-pair cells
 
