@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from tetra_sizer import rawfile
-from tetra_sizer.opbench import KCL_FLOOR, KCL_SHARE
+from tetra_sizer.opbench import currents_part
 from tetra_sizer.topologies import r2r
 
 OP_FILE = "loop_op.raw"
@@ -47,7 +47,7 @@ def check_operating_point(plot, vdd, vcm, label):
         raise LoopError(f"{label}: v(cm) is {held:.6g} V against the step {vcm:.6g} V")
 
     iq, iss = -float(plot["i(vvdd)"][0]), float(plot["i(vvss)"][0])
-    if abs(iq - iss) > KCL_SHARE * abs(iq) + KCL_FLOOR:
+    if currents_part(iq, iss):
         raise LoopError(f"{label}: the block takes {iq * 1e6:.3f} uA from vdd and ibias "
                         f"but returns {iss * 1e6:.3f} uA to vss")
 

@@ -216,7 +216,7 @@ def _read(path, names):
 
 def check_point(iq, iss, nodes, vdd, where):
     """A false operating point shows as vdd and vss currents that differ, or a node outside the rails."""
-    if abs(iq - iss) > opbench.KCL_SHARE * abs(iq) + opbench.KCL_FLOOR:
+    if opbench.currents_part(iq, iss):
         raise McError(f"{where}: the block takes {iq * 1e6:.3f} uA from vdd and ibias but gives "
                       f"{iss * 1e6:.3f} uA to vss, a false operating point")
     for node, value in nodes.items():

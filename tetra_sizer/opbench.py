@@ -36,6 +36,12 @@ class OpBenchError(Exception):
     pass
 
 
+def currents_part(iq, iss):
+    """Whether the current from vdd and ibias and the current into vss part, the mark of a false
+    operating point."""
+    return abs(iq - iss) > KCL_SHARE * abs(iq) + KCL_FLOOR
+
+
 @dataclass(frozen=True)
 class Device:
     path: str  # instance path from the testbench, lower case
@@ -197,7 +203,7 @@ def read(text, found, vcms, label="op table"):
             raise OpBenchError(f"{label}: {len(hits)} rows at the common mode {vcm:g} V")
         row = table[hits[0]]
         iq, iss = row[columns["iq"]], row[columns["iss"]]
-        if abs(iq - iss) > KCL_SHARE * abs(iq) + KCL_FLOOR:
+        if currents_part(iq, iss):
             raise OpBenchError(f"{label}: at {vcm:g} V the block takes {iq * 1e6:.3f} uA from vdd and ibias "
                                f"but gives {iss * 1e6:.3f} uA to vss, a false operating point")
         steps.append(Step(vcm=float(vcm), out=row[columns["out_v"]], iq=row[columns["iq"]],
@@ -261,12 +267,17 @@ def run(netlist, spec, design, out, jobs=None):
     return found, {(name, vdd): steps for name, vdd, steps in results}
 
 
+def largest_share(steps):
+    """(share, step) of the step whose switch current is the largest share of the sink."""
+    step = max(steps, key=lambda step: step.current[SWITCH] / step.current[SINK])
+    return step.current[SWITCH] / step.current[SINK], step
+
+
 def switch_share(results, limit):
     """Failure lines of the runs whose switch current passes limit of the sink at some step, largest first."""
     failures = []
     for (corner, vdd), steps in sorted(results.items()):
-        step = max(steps, key=lambda step: step.current[SWITCH] / step.current[SINK])
-        share = step.current[SWITCH] / step.current[SINK]
+        share, step = largest_share(steps)
         if share > limit:
             where = invariants._where((corner, vdd, step.vcm))
             failures.append(invariants.Failure(f"switch at {where}: {share:.3f} of the sink, over {limit:g}",
@@ -401,7 +412,7 @@ def summary(results):
         mid = min(steps, key=lambda step: abs(step.vcm - vdd / 2))
         low = min(step.current[OUTPUT["out_n"]] for step in steps)
         high = max(step.current[OUTPUT["out_n"]] for step in steps)
-        share = max(step.current[SWITCH] / step.current[SINK] for step in steps)
+        share, _ = largest_share(steps)
         lines.append(f"op: {corner} {vdd:g} V: I(Mn) {low * 1e6:.1f} to {high * 1e6:.1f} uA over {len(steps)} "
                      f"steps, {mid.current[OUTPUT['out_n']] * 1e6:.1f} uA and iq {mid.iq * 1e6:.1f} uA at "
                      f"mid-supply, out {mid.out:.3f} V, switch up to {share:.3f} of the sink")
