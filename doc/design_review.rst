@@ -24,6 +24,7 @@ Every finding gives the case that fails, its severity, the fix now in the design
 - T7 is the same review's finding on the search. T8 to T15 came from one fresh review of the stored search and the evaluation in arrays, which ran 240 trials of the committed study through the evaluation of the commit before and the new one, and stopped, killed, cut and edited small searches of 16 to 64 trials.
 - L1 to L7 came from one fresh review of the loop bench and the prediction check, with ngspice runs of the bench at 40 points a decade, a Tian probe of the unity buffer at three steps, load sweeps of 5 to 40 pF through the pole fit and fits of 12 to 32 poles.
 - B1 to B9 came from one fresh review of the whole block as first drawn (the bias cell, the v_extra resistor, the top and the headroom rule), with ngspice DC sweeps at every corner and supply, AC loop gains, transients and operating points from several starting guesses, and from the first runs of the operating-point and start-up benches. B10 came from the ngspice AC loop gain of the gate nodes that followed B1. B11 to B17 came from a second fresh review of the block as changed for B1 to B10, with ngspice loop gains, step transients and DC sweeps of the new sizing at tt, ss -40 C and ff 125 C on both supplies.
+- E1 came from ngspice AC runs of the unity buffer with 1 V AC on vdd at every corner and supply, on trial 6553.
 
 .. list-table::
    :header-rows: 1
@@ -394,10 +395,6 @@ Every finding gives the case that fails, its severity, the fix now in the design
      - minor, a copied deck run without hsa gives other numbers
      - The second simulation of the loop bench and ``make check-prediction`` run with ngbehavior=hsa, as signoff's runs do.
      - ``tests/test_loop_bench.py`` and ``make check-prediction`` run with hsa.
-
-The same review compared the class-AB quiescent current of the tables' model with ngspice operating points of the stage alone, with ideal IB sources, at tt, ss -40 C and ff 125 C on both supplies. The model was within 4% in every case, and about 3.5% under ngspice. At L = 0.5 um and 3.3 V the output pair idled 54% above n x IB in both, so the loops run at longer L. It also found no pole of the folding nodes or of the floating pair below 1 GHz that the PM equation misses.
-
-Tying the PMOS well and the dummies of r2r_pair_p to the tail was found sound in the review of the later changes. The tail is an AC ground for the differential signal, so the 216 fF from well to vss enters no pole of the loop, and the dummies carry no current.
    * - T4
      - With the output device Mn at half width in the operating-point deck (``mult=2 m=2`` on XMN), ``make check-op`` exited 0 and printed output_n_ib failing 700 times as a listed miss, worst -47% at ss_cold and 2.5 V, where the committed block fails 444 times, worst +39% at ff_hot and 3.3 V. The row in ``signoff/pending`` was read by its key alone.
      - a regression of the block hides behind a listed miss
@@ -463,3 +460,12 @@ Tying the PMOS well and the dummies of r2r_pair_p to the tail was found sound in
      - the generator's latch-up rule and the ring's contacts unchecked, a short or a wrong count in a cell unseen
      - ``scripts/check_layout.py`` checks the strip (the ring's type and net, between the rows, over both rows' diffusion, licon along it), the longest ring stretch without mcon (2.0 um, the built cells leave 1.07 um at most), shorts between every two labelled nets, and each side's gate count against the sizing's units, which ``make check-layout`` passes from the layout parameter file. ``scripts/pair_coupling.py`` reads the floating comment.
      - ``tests/test_check_layout.py``: synthetic cells for each case, and the six built cells with each fault made in a copy of their GDS (``tests/cases/cell_faults.py``), which all fail. ``tests/test_pair_coupling.py``: an extraction with a floating metal3 box and garbled comments.
+   * - E1
+     - The report read the PSRR estimate as met; the buffer at mid-supply misses 70 dB everywhere, and at tt, 3.3 V the supply moves the pairs' split.
+     - minor (stretch row)
+     - The report marks it not judged (estimate).
+     - ``tests/test_search.py``; tetra:bench:psrr_cmrr_noise.
+
+The review that found M6 to M10 also compared the class-AB quiescent current of the tables' model with ngspice operating points of the stage alone, with ideal IB sources, at tt, ss -40 C and ff 125 C on both supplies. The model was within 4% in every case, and about 3.5% under ngspice. At L = 0.5 um and 3.3 V the output pair idled 54% above n x IB in both, so the loops run at longer L. It also found no pole of the folding nodes or of the floating pair below 1 GHz that the PM equation misses.
+
+Tying the PMOS well and the dummies of r2r_pair_p to the tail was found sound in the review of the later changes. The tail is an AC ground for the differential signal, so the 216 fF from well to vss enters no pole of the loop, and the dummies carry no current.

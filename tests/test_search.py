@@ -76,6 +76,31 @@ def test_an_infeasible_spec_names_its_rows_and_keeps_the_sizing(tmp_path, capsys
     assert any(line.startswith("gain_3v3 at ") and "needs >= 300 dB" in line for line in lines)
 
 
+def _row_line(text, name):
+    lines = [line for line in text.splitlines() if line.startswith(f"| {name} |")]
+    assert len(lines) == 1, f"the report has {len(lines)} lines of row {name}"
+    return [cell.strip() for cell in lines[0].strip("|").split("|")]
+
+
+@pytest.mark.parametrize("psrr_min", [70, 150])
+def test_the_report_does_not_judge_the_psrr_estimate(tmp_path, spec, psrr_min):
+    # The PSRR estimate leaves out the input stage's path, so the report gives it as not judged
+    # whether the estimate meets the limit (70 dB) or not (150 dB); the other rows keep yes and no
+    text = LIMITS.read_text()
+    if psrr_min != 70:
+        text = text.replace('figure = "psrr.psrr_dc_db"\nmin = 70', f'figure = "psrr.psrr_dc_db"\nmin = {psrr_min}')
+        assert f"min = {psrr_min}" in text
+    path = _spec_copy(tmp_path, text)
+    loaded = specs.load(path)
+    found = search.Evaluation(loaded)(SIZED)
+    (psrr,) = [passes for row, _, _, passes in found.rows if row.name == "psrr_dc"]
+    assert psrr is (psrr_min == 70)
+    written = report.render(found, loaded, "test", "test")
+    assert _row_line(written, "psrr_dc")[4] == "not judged (estimate)"
+    assert _row_line(written, "gain_3v3")[4] == "yes"
+    assert _row_line(written, "area")[4] == "**no**"
+
+
 def test_a_missing_table_is_named(tmp_path, capsys):
     partial = tmp_path / "tables"
     shutil.copytree(BUILT / "tt", partial / "tt")

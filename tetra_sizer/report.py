@@ -27,8 +27,12 @@ def _rows(assessment, spec):
             where = "every corner" if row.figure == r2r.AREA_FIGURE else f"{corner}, {vdd:g} V"
         equation = r2r.AREA_EQUATION if row.figure == r2r.AREA_FIGURE else r2r.FIGURES[row.figure][1]
         kind = "computed, stretch" if row.stretch else "computed"
+        if row.figure in r2r.NOT_JUDGED:
+            met = "not judged (estimate)"
+        else:
+            met = "yes" if passes else "**no**"
         found.append({"name": row.name, "limit": row.limit_text, "value": _number(worst), "where": where,
-                      "met": "yes" if passes else "**no**", "kind": f"{kind} ({equation})"})
+                      "met": met, "kind": f"{kind} ({equation})"})
     return found
 
 

@@ -1070,6 +1070,10 @@ FIGURES = {
 AREA_FIGURE = "r2r_opamp.area_um2"
 AREA_EQUATION = "1.5 (4 x gate area + 1.2 Cc / 2 fF/um2 + the Rz strips), an estimate before layout"
 NOT_PREDICTED = {"mc.yield_pass": "a share of mismatch samples, which the equations do not model"}
+# Row figures whose equation is an estimate that leaves out a path the schematic has. The report
+# gives the figure but does not judge it against the limit; the search still weighs its miss as a
+# stretch row's. The PSRR estimate leaves out the supply's path through the input stage.
+NOT_JUDGED = frozenset({"psrr.psrr_dc_db"})
 MIM_DENSITY = 2e-15  # F/um2 of cap_mim_m3_1
 XHIGH_SHEET = 2000.0  # ohm/sq of res_xhigh_po
 RZ_WIDTH = 0.69  # um

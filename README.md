@@ -226,7 +226,7 @@ The sizing runs Iref at 8.5 uA, IB at 39.1 uA and n at 2, with Cc of 2.2 pF and 
 - Junction capacitances are not in the tables, so the gate, folding and output nodes hold gate, overlap and transcapacitances and the load only. The transcapacitance is taken as 0.4 Cgs of a saturated device, and no other non-quasi-static effect is modelled.
 - The gates of the floating devices are taken as AC grounds. In an ngspice AC run of the earlier sizing (trial 2852) they moved by at most 2% of the output gates up to 5 MHz.
 - The input's common mode reaches the PMOS tail's node, the switch and the NMOS tail, which the loop gain leaves out. With the junctions, it is why ngspice puts the phase margin of the last sizing 16 to 34 degrees under the equations (design review, B11 to B13).
-- PSRR is estimated from the output conductance of Mp alone, and the mismatch yield is not predicted.
+- PSRR is estimated from the output conductance of Mp alone, and the mismatch yield is not predicted. The estimate leaves out the supply's path through the input stage, and the schematic misses the stretch row at every corner on both supplies with the input at mid-supply. The report gives the estimate as not judged.
 - The spread of res_xhigh_po between its process corners is not in the specification's corners, and the equations take its nominal sheet.
 
 `make size` then annotates the schematics and builds the cells from the new sizing. A spec that no trial meets makes it print the rows and invariants that the closest trial misses, at which corners and supplies and by how much, and exit with status 1. The sizing, report and study of the previous run are left as they were.

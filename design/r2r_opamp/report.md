@@ -58,7 +58,7 @@ Every figure here is **computed** by the equations of `tetra_sizer/topologies/r2
 
 ## Rows of the specification
 
-The worst value over the corners and supplies at which each row is judged. The offset row is searched at the design target of 1.69 mV, under the specification's limit, the phase margin rows 3 degrees above theirs and the headroom at 105 mV.
+The worst value over the corners and supplies at which each row is judged. The offset row is searched at the design target of 1.69 mV, under the specification's limit, the phase margin rows 3 degrees above theirs and the headroom at 105 mV. The PSRR estimate is given but not judged against its row, because it leaves out the supply's path through the input stage.
 
 | row | limit | predicted | at | met | kind |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The worst value over the corners and supplies at which each row is judged. The o
 | mc_yield_2v5 | >= 1 fraction | not predicted |  |  | a share of mismatch samples, which the equations do not model |
 | gbw_spread | <= 15 % | 19.33 | ff_hot, 3.3 V | **no** | computed, stretch (largest deviation of Gm / (2 pi Cc) from its mean over the VDD/20 steps) |
 | slew | >= 3 V/us | 4.65 | ss_cold, 3.3 V | yes | computed, stretch (least tail current over VDD/2 +/- 1 V, divided by Cc) |
-| psrr_dc | >= 70 dB | 88.59 | ff_hot, 3.3 V | yes | computed, stretch (DC gain times (gds,n + gds,p) / gds,p, the output conductance of Mp alone (an estimate)) |
+| psrr_dc | >= 70 dB | 88.59 | ff_hot, 3.3 V | not judged (estimate) | computed, stretch (DC gain times (gds,n + gds,p) / gds,p, the output conductance of Mp alone (an estimate)) |
 | area | <= 60000 um2 | 138576.13 | every corner | **no** | computed, stretch (1.5 (4 x gate area + 1.2 Cc / 2 fF/um2 + the Rz strips), an estimate before layout) |
 
 ## Figures per corner and supply
