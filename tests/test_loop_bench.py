@@ -5,11 +5,12 @@ ngspice's own meas lines. The deck runs as signoff runs it, with the kit's model
 .temp, .param vdd and cload, and the block's netlist included ahead of the deck.
 """
 
+import re
 from pathlib import Path
 
 import pytest
 
-from tetra_sizer import confirm, corners, kit, loop, spice
+from tetra_sizer import confirm, corners, kit, loop, opbench, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "build" / "benches" / "loop.spice"
@@ -68,3 +69,18 @@ def test_the_probe_agrees_with_the_open_loop_servo(both, number):
     assert step.gain_db == pytest.approx(served[f"gain_db_{number}"], abs=0.5)
     assert step.ugf_mhz == pytest.approx(served[f"ugf_hz_{number}"] / 1e6, rel=0.03)
     assert step.pm_deg == pytest.approx(180 + served[f"phase_deg_{number}"], abs=1.5)
+
+
+RETRY = re.compile(r"^\s*if abs\(vvdd#branch \+ vvss#branch\) gt (\S+) \* abs\(vvdd#branch\)\n"
+                   r"\s*option gminsteps=1\n\s*op\n\s*option gminsteps=0\n\s*end$", re.M)
+
+
+def test_the_bench_and_the_probe_deck_retry_an_operating_point_at_one_share():
+    # The loop bench's control is typed out by xschem/cells.py, which does not import the tool, so
+    # its share of parted supply currents is written twice; both must be opbench's KCL_SHARE
+    bench = (ROOT / "benches" / "loop.sch").read_text()
+    probe = confirm.probe_deck("* body\n.control\nop\n.endc\n", ["* head"], [1.65, 3.3])
+    shares = [float(found) for found in RETRY.findall(bench)]
+    assert shares == [opbench.KCL_SHARE]
+    assert [float(found) for found in RETRY.findall(probe)] == [opbench.KCL_SHARE] * 2
+    assert bench.count("  reset\n") == 1 and probe.count("reset\n") == 2

@@ -12,8 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-from tetra_sizer import kit as kits, opbench, spec as specs, spice, startup, tables
+from tetra_sizer import kit as kits, opbench, pelgrom, search, spec as specs, spice, startup, tables
+from tetra_sizer.lookup import OutsideTable
 from tetra_sizer.loop import RAIL_MARGIN
+from tetra_sizer.topologies import r2r
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "buffer.sch"
@@ -525,10 +527,6 @@ def spread(samples, corner, vdd):
 def predicted_spread(spec, study, corner, vdd):
     """The equations' sigma of the tail against the sink, at the step of the largest share, for the
     best trial of the study."""
-    from tetra_sizer import pelgrom, search
-    from tetra_sizer.lookup import OutsideTable
-    from tetra_sizer.topologies import r2r
-
     try:
         _, choice, _, _ = search.best_choice(study)
         found = search.Evaluation(spec)(choice)

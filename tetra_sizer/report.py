@@ -75,7 +75,6 @@ def _sweep(assessment):
     return found
 
 
-
 # The worst of each design check: the largest shortfall, then the value nearest its failure
 WORST = {
     "switch_share": lambda check: (check.shortfall, check.value),
